@@ -1,0 +1,116 @@
+# ----------------------------------------------------------------------
+# Makefile   Build, characterise and sign off the caloxa library
+# ----------------------------------------------------------------------
+
+PDK_ROOT ?= /opt/pdk
+PDK      ?= sky130A
+export PDK_ROOT PDK
+
+MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
+TCLSH    ?= tclsh
+
+CELLS    := caloxa__tap_1 caloxa__inv_1
+BUILD    := build
+SIGNOFF  := signoff
+
+# xschem and Magic keep state in HOME, so each run gets a folder here
+RUNHOME  := $(abspath $(BUILD)/home)
+
+.PHONY: all cdl mag gds lef site views extract sizing enclosure-study \
+        test unit signoff pending clean
+.DELETE_ON_ERROR:
+.SECONDEXPANSION:
+
+all: cdl mag gds lef site
+
+# ----------------------------------------------------------------------
+# Schematic netlists
+# ----------------------------------------------------------------------
+
+cdl: $(CELLS:%=$(BUILD)/cdl/%.cdl)
+
+$(BUILD)/cdl/%.cdl: cells/$$*/$$*.sch
+	@mkdir -p $(@D) $(RUNHOME)/$*/.xschem
+	cd $(@D) && HOME=$(RUNHOME)/$* xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl 'set undo_type memory; set lvs_netlist 1; set top_subckt 1' \
+	    -o $(abspath $(@D)) -N $*.cdl $(abspath $<) > $(abspath $(BUILD))/cdl/$*.log 2>&1
+	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+	@grep -q '^\.subckt $* ' $@ || { echo "$@ has no subcircuit $*"; exit 1; }
+	sed -i 's|^\*\* sch_path: .*|** sch_path: cells/$*/$*.sch|' $@
+
+# ----------------------------------------------------------------------
+# Layout, GDS and LEF
+# ----------------------------------------------------------------------
+
+LAYOUT_SOURCES := layout/template.tcl layout/devices.tcl layout/build.tcl \
+                  layout/inverter.tcl
+
+mag: $(CELLS:%=$(BUILD)/mag/%.mag)
+gds: $(CELLS:%=$(BUILD)/gds/%.gds)
+lef: $(CELLS:%=$(BUILD)/lef/%.lef) site
+
+$(BUILD)/mag/%.mag: layout/%.tcl $(BUILD)/cdl/%.cdl $(LAYOUT_SOURCES)
+	@mkdir -p $(@D) $(RUNHOME)/$*
+	HOME=$(RUNHOME)/$* CALOXA_CELL=$* CALOXA_CDL=$(BUILD)/cdl/$*.cdl \
+	    CALOXA_OUT=$(@D) $(MAGIC) layout/build.tcl > $(@D)/$*.log 2>&1 \
+	    || { cat $(@D)/$*.log; exit 1; }
+	@test -s $@
+
+$(BUILD)/lef/%.lef $(BUILD)/gds/%.gds: $(BUILD)/mag/%.mag layout/lef.tcl
+	@mkdir -p $(BUILD)/lef $(BUILD)/gds $(RUNHOME)/$*
+	HOME=$(RUNHOME)/$* CALOXA_CELL=$* CALOXA_MAG=$(BUILD)/mag \
+	    CALOXA_LEF=$(BUILD)/lef CALOXA_GDS=$(BUILD)/gds \
+	    $(MAGIC) layout/lef.tcl > $(BUILD)/lef/$*.log 2>&1 \
+	    || { cat $(BUILD)/lef/$*.log; exit 1; }
+	@test -s $(BUILD)/lef/$*.lef && test -s $(BUILD)/gds/$*.gds
+
+site: $(BUILD)/lef/caloxa_site.lef
+
+$(BUILD)/lef/caloxa_site.lef $(BUILD)/block/tracks.tcl &: layout/site.tcl layout/template.tcl
+	$(TCLSH) layout/site.tcl $(BUILD)/lef/caloxa_site.lef $(BUILD)/block/tracks.tcl
+
+# ----------------------------------------------------------------------
+# Committed views
+# ----------------------------------------------------------------------
+
+views: all
+	mkdir -p cdl mag lef block
+	cp $(CELLS:%=$(BUILD)/cdl/%.cdl) cdl/
+	cp $(CELLS:%=$(BUILD)/mag/%.mag) mag/
+	cp $(CELLS:%=$(BUILD)/lef/%.lef) $(BUILD)/lef/caloxa_site.lef lef/
+	cp $(BUILD)/block/tracks.tcl block/tracks.tcl
+
+# ----------------------------------------------------------------------
+# Extraction and studies
+# ----------------------------------------------------------------------
+
+extract: all
+	$(SIGNOFF) extract signoff/central.toml
+
+sizing:
+	$(TCLSH) sizing/sweep.tcl caloxa__inv_1
+
+enclosure-study:
+	@mkdir -p $(RUNHOME)/study
+	HOME=$(RUNHOME)/study $(MAGIC) layout/enclosure_study.tcl
+
+# ----------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------
+
+test: unit signoff pending
+
+unit: all
+	$(TCLSH) tests/all.tcl
+
+signoff: all
+	$(SIGNOFF) run signoff/central.toml
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,131 @@
+# ----------------------------------------------------------------------
+# template.tcl   Row template constants of the caloxa library
+# ----------------------------------------------------------------------
+#
+# Every length is in microns, on the 0.005 um manufacturing grid. The
+# site LEF and the track file are generated from this file, so each
+# number is written here once.
+
+namespace eval template {
+
+    # ------------------------------------------------------------------
+    # Site and tracks
+    # ------------------------------------------------------------------
+
+    variable site_name      caloxa_site
+    variable site_width     0.48
+    variable site_height    4.07
+    variable grid           0.005
+
+    # layer  direction  pitch  offset
+    variable tracks {
+        li1   X  0.48  0.24
+        met1  Y  0.37  0.185
+        met2  X  0.48  0.24
+        met3  Y  0.74  0.37
+        met4  X  0.96  0.48
+        met5  Y  3.33  1.665
+    }
+
+    # ------------------------------------------------------------------
+    # Rails
+    # ------------------------------------------------------------------
+
+    variable rail_width     0.48
+    variable rail_mcon_x    0.24
+    variable mcon_size      0.17
+
+    # ------------------------------------------------------------------
+    # Horizontal bands, bottom to top
+    # ------------------------------------------------------------------
+    #
+    # The P tap straddles the VGND edge and the N tap the VPWR edge, so
+    # that taps of two flipped rows merge. A tap reaches 0.205 um into the
+    # next row, so the N band starts 0.37 um above it (rule diff/tap.15b)
+    # and the P band ends 0.27 um below the N tap (rule diff/tap.3).
+
+    variable ptap_bottom      -0.205
+    variable ptap_top          0.205
+    variable psdm_low_top      0.39
+    variable ndiff_bottom      0.575
+    variable ndiff_top         1.325
+    variable nwell_bottom      1.665
+    variable gate_contact_y    1.635
+    variable pdiff_bottom      1.995
+    variable pdiff_top         3.595
+    variable nsdm_high_bottom  3.74
+    variable ntap_bottom       3.865
+    variable ntap_top          4.275
+    variable nwell_top         4.605
+    variable implant_reach     0.66
+
+    # HVNTM stripe over the N band, 0.185 um past the N diffusion. Its
+    # bottom keeps 0.39 um from the VGND edge, so the stripes of two
+    # flipped rows are 0.78 um apart against the 0.7 um of rule hvntm.2.
+
+    variable hvntm_bottom      0.39
+    variable hvntm_top         1.51
+
+    # A one-site N tap needs 0.33 um of nwell round it (rule diff/tap.19),
+    # so tap_1's nwell reaches past both of its sides.
+
+    variable tap_nwell_reach   0.19
+
+    # ------------------------------------------------------------------
+    # Side margins and device pitch
+    # ------------------------------------------------------------------
+    #
+    # Every diffusion keeps diff_margin from the left and right edges.
+    # With tap_1's P tap inset by tap_inset this gives the 0.37 um of
+    # rule diff/tap.15b, and two abutted cells get 0.46 um of diffusion
+    # spacing against the 0.30 um of rule diff/tap.15a.
+
+    variable diff_margin    0.23
+    variable tap_inset      0.14
+    variable li_margin      0.085
+    variable poly_margin    0.105
+
+    variable licon          0.17
+    variable licon_gate     0.055
+    variable diff_licon     0.04
+    variable poly_licon     0.05
+    variable li_licon       0.08
+    variable li_width       0.17
+    variable li_space       0.17
+    variable gate_overhang  0.13
+    variable pc_pad         0.27
+
+    # Diffusion from its outer edge to the first gate
+    variable end_contact    [expr {0.04 + 0.17 + 0.055}]
+
+    # Diffusion between two gates that share a contact
+    variable inner_contact  [expr {0.055 + 0.17 + 0.055}]
+}
+
+# ----------------------------------------------------------------------
+# Derived figures
+# ----------------------------------------------------------------------
+
+# Width in sites of one transistor row with nf fingers of length L
+proc template::sites_for {length fingers} {
+    variable diff_margin
+    variable end_contact
+    variable inner_contact
+    variable site_width
+    set width [expr {2 * $diff_margin + 2 * $end_contact \
+                     + ($fingers - 1) * $inner_contact + $fingers * $length}]
+    return [expr {int(ceil($width / $site_width - 1e-9))}]
+}
+
+# Largest N and P widths of one finger
+proc template::max_ndiff {} {
+    variable ndiff_bottom
+    variable ndiff_top
+    return [expr {$ndiff_top - $ndiff_bottom}]
+}
+
+proc template::max_pdiff {} {
+    variable pdiff_bottom
+    variable pdiff_top
+    return [expr {$pdiff_top - $pdiff_bottom}]
+}

@@ -1,0 +1,116 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 0
+<< nwell >>
+rect 0 333 384 921
+<< pwell >>
+rect 0 0 384 333
+<< mvnmos >>
+rect 99 115 259 265
+<< mvpmos >>
+rect 99 419 259 719
+<< mvndiff >>
+rect 46 253 99 265
+rect 46 127 54 253
+rect 88 127 99 253
+rect 46 115 99 127
+rect 259 253 312 265
+rect 259 127 270 253
+rect 304 127 312 253
+rect 259 115 312 127
+<< mvpdiff >>
+rect 46 707 99 719
+rect 46 431 54 707
+rect 88 431 99 707
+rect 46 419 99 431
+rect 259 707 312 719
+rect 259 431 270 707
+rect 304 431 312 707
+rect 259 419 312 431
+<< mvndiffc >>
+rect 54 127 88 253
+rect 270 127 304 253
+<< mvpdiffc >>
+rect 54 431 88 707
+rect 270 431 304 707
+<< poly >>
+rect 99 719 259 745
+rect 99 344 259 419
+rect 99 310 162 344
+rect 196 310 259 344
+rect 99 265 259 310
+rect 99 89 259 115
+<< polycont >>
+rect 162 310 196 344
+<< locali >>
+rect 0 831 384 862
+rect 0 797 31 831
+rect 65 797 127 831
+rect 161 797 223 831
+rect 257 797 319 831
+rect 353 797 384 831
+rect 0 766 384 797
+rect 54 707 88 766
+rect 54 415 88 431
+rect 270 707 304 723
+rect 270 360 304 431
+rect 127 344 196 360
+rect 127 310 162 344
+rect 127 294 196 310
+rect 270 294 353 360
+rect 54 253 88 269
+rect 54 48 88 127
+rect 270 253 304 294
+rect 270 111 304 127
+rect 0 17 384 48
+rect 0 -17 31 17
+rect 65 -17 127 17
+rect 161 -17 223 17
+rect 257 -17 319 17
+rect 353 -17 384 17
+rect 0 -48 384 -17
+<< viali >>
+rect 31 797 65 831
+rect 127 797 161 831
+rect 223 797 257 831
+rect 319 797 353 831
+rect 31 -17 65 17
+rect 127 -17 161 17
+rect 223 -17 257 17
+rect 319 -17 353 17
+<< metal1 >>
+rect 0 831 384 862
+rect 0 797 31 831
+rect 65 797 127 831
+rect 161 797 223 831
+rect 257 797 319 831
+rect 353 797 384 831
+rect 0 766 384 797
+rect 0 17 384 48
+rect 0 -17 31 17
+rect 65 -17 127 17
+rect 161 -17 223 17
+rect 257 -17 319 17
+rect 353 -17 384 17
+rect 0 -48 384 -17
+<< labels >>
+rlabel metal1 0 766 384 862 0 VPWR
+port 1 nsew power bidirectional
+rlabel metal1 0 -48 384 48 0 VGND
+port 2 nsew ground bidirectional
+rlabel nwell 172 554 212 594 0 VPB
+port 3 nsew power bidirectional
+rlabel pwell 172 120 212 160 0 VNB
+port 4 nsew ground bidirectional
+rlabel locali 127 294 196 360 0 A
+port 5 nsew signal input
+rlabel locali 270 294 353 360 0 Y
+port 6 nsew signal output
+<< properties >>
+string FIXED_BBOX 0 0 384 814
+string MASKHINTS_PSDM 0 -66 384 78 0 333 384 748
+string MASKHINTS_NSDM 0 78 384 333 0 748 384 880
+string MASKHINTS_HVNTM 0 78 384 302
+string MASKHINTS_HVI 0 0 384 814
+<< end >>

@@ -1,0 +1,50 @@
+# caloxa
+
+caloxa is a 3.3 V standard-cell library for the always-on domain of a
+SKY130 chip. Every transistor is a thick-oxide
+`sky130_fd_pr__nfet_g5v0d10v5` or `sky130_fd_pr__pfet_g5v0d10v5` with a
+drawn length of at least 0.5 um, because leakage in sleep sets the
+battery budget. The specification is `doc/specification.rst`.
+
+## 1. Commands
+
+The library is built and judged with two commands from the repository's
+root.
+
+| Command | Effect |
+|---|---|
+| `make` | builds every view into `build/`: CDL from the xschem schematics, Magic layout, GDS, LEF, the site LEF and the track file |
+| `make test` | runs the unit tests, then `signoff run` on the central configuration and on the whole library, then prints `signoff/pending` |
+
+`make views` copies the built views into the committed folders `cdl/`,
+`mag/`, `lef/` and `block/`. `make sizing` reruns the sizing sweep and
+`make enclosure-study` the ring enclosure study; both commit their
+reports. `.ci/run` installs what it uses and runs `make` and
+`make test` with an empty HOME.
+
+## 2. Sign-off
+
+`signoff` is the project's sign-off command. Only a last line of
+`SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has failing
+items, each listed with its reason in `signoff/pending`, and no release
+is cut while that list holds a row. The list also names every cell,
+block and fault of the specification that is not built yet.
+
+## 3. Tools
+
+The flow needs the tools below. Each is taken where the machine image
+installs it, since no package registry serves these builds.
+
+| Tool | Version named by the plan | Version used | Use |
+|---|---|---|---|
+| Magic | 8.3 with the sky130A tech file | 8.3.629 | layout, GDS, LEF, extraction |
+| Netgen | any | 1.5.321 | LVS, inside `signoff` |
+| ngspice | 45 | 45 | sizing, benches, characterisation |
+| xschem | 3.4 | 3.4.7 | schematics and CDL netlists |
+| Yosys | any | 0.69 | proving blocks |
+| OpenSTA | any | 3.1.0 | block timing |
+| OpenROAD | any | 26Q2 | proving blocks |
+| signoff | any | 1.6c | sign-off |
+| tclsh and tcllib | 8.6 and 2.0 | Debian packages tcl8.6 and tcllib | scripts and tests |
+
+The process kit is sky130A under `$PDK_ROOT` (default `/opt/pdk`).
