@@ -65,7 +65,7 @@ foreach suite $suites {
     if {$skip > 0} {
         lappend broken "$name skipped $skip cases"
     }
-    set failures [regexp -all -inline -line {^==== (\S+) .*FAILED$} $output]
+    set failures [regexp -all -inline -line {^==== (\S+) FAILED$} $output]
     set listed 0
     foreach {line test} $failures {
         if {[dict exists $misses $test]} {
