@@ -54,7 +54,7 @@ lef: $(CELLS:%=$(BUILD)/lef/%.lef) site
 $(BUILD)/mag/%.mag: layout/%.tcl $(BUILD)/cdl/%.cdl $(LAYOUT_SOURCES)
 	@mkdir -p $(@D) $(RUNHOME)/$*
 	HOME=$(RUNHOME)/$* CALOXA_CELL=$* CALOXA_CDL=$(BUILD)/cdl/$*.cdl \
-	    CALOXA_OUT=$(@D) $(MAGIC) layout/build.tcl > $(@D)/$*.log 2>&1 \
+	    CALOXA_OUT=$(@D) $(MAGIC) layout/build.tcl < /dev/null > $(@D)/$*.log 2>&1 \
 	    || { cat $(@D)/$*.log; exit 1; }
 	@test -s $@
 
@@ -62,7 +62,7 @@ $(BUILD)/lef/%.lef $(BUILD)/gds/%.gds: $(BUILD)/mag/%.mag layout/lef.tcl
 	@mkdir -p $(BUILD)/lef $(BUILD)/gds $(RUNHOME)/$*
 	HOME=$(RUNHOME)/$* CALOXA_CELL=$* CALOXA_MAG=$(BUILD)/mag \
 	    CALOXA_LEF=$(BUILD)/lef CALOXA_GDS=$(BUILD)/gds \
-	    $(MAGIC) layout/lef.tcl > $(BUILD)/lef/$*.log 2>&1 \
+	    $(MAGIC) layout/lef.tcl < /dev/null > $(BUILD)/lef/$*.log 2>&1 \
 	    || { cat $(BUILD)/lef/$*.log; exit 1; }
 	@test -s $(BUILD)/lef/$*.lef && test -s $(BUILD)/gds/$*.gds
 
@@ -94,7 +94,7 @@ sizing:
 
 enclosure-study:
 	@mkdir -p $(RUNHOME)/study
-	HOME=$(RUNHOME)/study $(MAGIC) layout/enclosure_study.tcl
+	HOME=$(RUNHOME)/study $(MAGIC) layout/enclosure_study.tcl < /dev/null
 
 # ----------------------------------------------------------------------
 # Tests and sign-off
