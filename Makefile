@@ -18,7 +18,7 @@ SIGNOFF  := signoff
 # xschem and Magic keep state in HOME, so each run gets a folder here
 RUNHOME  := $(abspath $(BUILD)/home)
 
-.PHONY: all cdl mag gds lef site views extract sizing enclosure-study \
+.PHONY: all cdl mag gds lef site views extract sizing enclosure-study ring-trial \
         test unit signoff pending clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
@@ -95,6 +95,24 @@ sizing:
 enclosure-study:
 	@mkdir -p $(RUNHOME)/study
 	HOME=$(RUNHOME)/study $(MAGIC) layout/enclosure_study.tcl < /dev/null
+
+KLAYOUT_DRC := $(PDK_ROOT)/$(PDK)/libs.tech/klayout/drc/$(PDK)_mr.drc
+TRIALS      := near_over near_broken spaced_broken spaced_over spaced_packed
+
+ring-trial: mag
+	rm -rf $(BUILD)/ring_trial
+	@mkdir -p $(BUILD)/ring_trial $(RUNHOME)/trial
+	cd $(BUILD)/ring_trial && for phase in draw check; do \
+	    HOME=$(RUNHOME)/trial CALOXA_PHASE=$$phase $(MAGIC) $(abspath layout/ring_trial.tcl) \
+	        < /dev/null > $$phase.log 2>&1 || { cat $$phase.log; exit 1; }; \
+	done
+	cd $(BUILD)/ring_trial && for trial in $(TRIALS); do \
+	    test -s rows_$$trial.gds || { echo "no rows_$$trial.gds"; exit 1; }; \
+	    klayout -b -r $(KLAYOUT_DRC) -rd input=rows_$$trial.gds -rd top_cell=rows_$$trial \
+	        -rd report=klayout_$$trial.xml -rd feol=true -rd beol=true -rd offgrid=true \
+	        > klayout_$$trial.log 2>&1 || { cat klayout_$$trial.log; exit 1; }; \
+	done
+	CALOXA_PHASE=report $(TCLSH) layout/ring_trial.tcl
 
 # ----------------------------------------------------------------------
 # Tests and sign-off

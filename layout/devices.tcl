@@ -467,13 +467,19 @@ proc dev::ring::draw {kind x1 y1 x2 y2 ring_width port {options {}}} {
         dev::rect $cont {*}[lmap value $box {dev::ring::microns $value}]
     }
 
-    # li1 cover, one band round a ring so that no gap opens at a corner
+    # li1 cover, one band round a ring so that no gap opens at a corner.
+    # Rule li.5 asks for the enclosure in one direction only, so a solid
+    # region's cover grows along its contact row and stays flush across
+    # it, which keeps li1 off the cell's sides.
     if {$ring_width == 0} {
         lassign [lindex $contacts 0] cx1 cy1 cx2 cy2
-        set covers [list [list [expr {$cx1 - $li}] [expr {$cy1 - $li}] \
-                               [expr {$cx2 + $li}] [expr {$cy2 + $li}]]]
+        if {[lindex $axes 0] eq "x"} {
+            set covers [list [list [expr {$cx1 - $li}] $cy1 [expr {$cx2 + $li}] $cy2]]
+        } else {
+            set covers [list [list $cx1 [expr {$cy1 - $li}] $cx2 [expr {$cy2 + $li}]]]
+        }
     } else {
-        set inset [expr {$margin - $li}]
+        set inset [expr {max(0, $margin - $li)}]
         set band  [expr {$ring_width - 2 * $inset}]
         set outer [list [expr {$x1 + $inset}] [expr {$y1 + $inset}] \
                         [expr {$x2 - $inset}] [expr {$y2 - $inset}]]

@@ -1,0 +1,343 @@
+====================
+Caloxa design review
+====================
+
+1. Scope
+========
+
+This document carries one row for each finding of the Design review of the
+architecture, R1 to R13, and for each of four cases raised by a second review
+of the same plan, S1 to S4. Each row gives the finding, the case in which the plan failed, the
+severity, the fix, and the test or run that covers the fix. A row that no
+test or run covers yet says so, and names the part of Caloxa Architecture
+and the row of ``signoff/pending`` that will cover it.
+
+1.1 State of the library
+------------------------
+
+The coverage column rests on the parts listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Part
+     - State
+   * - tap_1 and inv_1
+     - Drawn on the row template and judged by
+       ``signoff run signoff/central.toml``. The checks drc, abutment, lvs,
+       pex, lef, original, rebuilt, spec, faults and lock pass. The checks
+       logic, liberty, arcs and routed are open in ``signoff/pending``,
+       because no characteriser and no proving block exist yet.
+   * - ``signoff/caloxa.toml``
+     - Lists tap_1 and inv_1, the same two cells as the central
+       configuration.
+   * - Sizing sweep
+     - ``make sizing`` has swept inv_1 and written
+       ``sizing/reports/caloxa__inv_1.txt``.
+   * - Enclosure study
+     - ``make enclosure-study`` writes the Enclosure study of the ring
+       procedure.
+   * - Guard ring trial
+     - ``make ring-trial`` writes the Guard ring trial on the row template.
+   * - Characteriser, ``char/check_leakage.tcl`` and ``make leakage``
+     - Not built.
+   * - Every other cell, block A and block B
+     - Not built.
+
+1.2 Severity
+------------
+
+A finding is high when a check or the flow would fail outright, or when a
+limit would stand unjudged. It is medium when a figure, a test or a cost is
+wrong and the flow still completes. R1 to R13 keep the grades of the Design
+review of the architecture, and S1 to S4 are graded here by the same
+measure.
+
+2. Ordinary operation
+=====================
+
+The findings on the ordinary run of the flow are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 17 19 7 22 30
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Coverage
+   * - R1
+     - Block A has no fill cell, so every gap between its cells breaks the
+       thick-oxide nwell rules.
+     - An inv_1 placed two sites from a tap leaves the two nwells 0.96 um
+       apart against the 2.0 um of nwell.8, and leaves an nwell island with
+       no tap (LU.3).
+     - high
+     - tap_1 is one site wide and is block A's filler. Every cell keeps
+       0.23 um between its diffusion and its sides, and tap_1 insets its
+       taps by 0.14 um, so tap_1 abuts any cell.
+     - Partly covered. The abutment check of the central run places every
+       pair of tap_1 and inv_1 in every flip, and passes. Block A does not
+       exist yet, so its gaps are not covered yet. The routed check of the
+       central configuration judges them once block A is built (Caloxa
+       Architecture, section 8, and pending row ``central:routed``).
+   * - R2
+     - Block B does not use every row cell, so the routed check fails.
+     - Yosys maps the timer onto inv_1, the gates and dfrtp_1. Nothing needs
+       inv_2, inv_4, buf_4 or conb_1, and routed reports that each of them
+       has no instance.
+     - high
+     - Block B has a structural top level whose clock spine and drivers use
+       every drive cell, kept from removal, beside the synthesised timer. A
+       test compares the masters in the block database with the cell list
+       of the configuration.
+     - Not covered yet. Block B and its master test come with the drive and
+       physical group (Caloxa Architecture, section 8, and pending rows
+       ``caloxa:routed`` and ``plan:block:block_b``).
+   * - R3
+     - The plan put an ff corner among the locked sign-off corners, though
+       Liberty is written at tt and ss only.
+     - The sign-off checks would look at ff for a Liberty file that the flow
+       never writes, and a locked file cannot be mended later.
+     - high
+     - The locked limits files hold ``tt_025C_3v30`` and ``ss_100C_3v00``
+       only. ``ff_125C_3v60`` is judged by ``make leakage``.
+     - Covered. Both locked limits files hold those two corners and no
+       other. ``signoff run`` checks the lock, and the lock check of the
+       central run passes.
+   * - R4
+     - Leakage at tt measured the simulator's gmin rather than the
+       transistors.
+     - At the default gmin of 1e-12 S, each junction reverse-biased by 3.3 V
+       passes 3.3 pA through gmin, several times the tt leakage of an
+       inverter at L 0.8 um. The Design review of the architecture, R4,
+       gives the figures of both gmin values.
+     - medium
+     - ``[spice] options = "gmin=1e-18"`` in both sign-off configurations,
+       read from there by the project's decks, and a test that tt leakage
+       moves by less than 1 percent when gmin falls tenfold.
+     - The option is set in both configurations, and the sizing sweep reads
+       it from ``signoff/central.toml``. The gmin test comes with the
+       characteriser and is not covered yet (Caloxa Architecture, section 7,
+       and pending row ``plan:tool:characteriser``).
+   * - R5
+     - The cell leakage limits did not add up to the block limit.
+     - At the first limits, 17 dfrtp_1 at 2.0 nA and 31 xor2_1 at 1.0 nA
+       came to 65 nA against 60 nA, and to about 82 nA with the gates and
+       the clock root.
+     - medium
+     - The cell limits are derived from a written block budget that totals
+       57.8 nA, and ``make leakage`` sums block B and fails unless the sum
+       is under 60 nA.
+     - Not covered yet. The budget is written in the Caloxa specification,
+       section 6. ``make leakage`` is not built (Caloxa Architecture,
+       section 10, and pending rows ``plan:tool:leakage_sweep`` and
+       ``plan:block:block_b_leakage``).
+
+3. Limits, errors and mode changes
+==================================
+
+The findings on limits, errors and the order of work are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 17 19 7 22 30
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Coverage
+   * - R6
+     - The build order deadlocked.
+     - The drive and physical group could not route before the sequential
+       group existed, because block B needed the sequential cells, and the
+       sequential group waited for the drive and physical group.
+     - high
+     - Each group joins a block when it is drawn. Block B starts as the
+       clock spine with the drive and physical group and gains the timer
+       with the sequential group.
+     - Not covered yet. The build order is the one of Caloxa Architecture,
+       section 2.3, and this release builds the central group first. No
+       block exists yet, so no group has joined one.
+   * - R7
+     - The delay and transition limits were never judged after extraction.
+     - Sizing on schematic netlists takes the lowest leakage that meets the
+       delay limit, which can leave inv_1 a few percent under 0.60 ns. The
+       wiring that extraction adds can then push it over.
+     - high
+     - The delay and transition limits are ``[[spec]]`` rows judged on the
+       extracted netlists at ``ss_100C_3v00``, and sizing aims at 85 percent
+       of each limit.
+     - Partly covered. ``make sizing`` aims the inv_1 sweep at 0.51 ns,
+       85 percent of the 0.60 ns limit, and writes
+       ``sizing/reports/caloxa__inv_1.txt``. The ``[[spec]]`` rows on
+       extracted netlists come with the characteriser and its benches
+       (pending rows ``plan:spec:inv_1_delay`` and
+       ``plan:spec:delay_limits``).
+   * - R8
+     - The row template test read the wrong box and had no reference of its
+       own.
+     - The drawn box of every cell is taller than 4.07 um, because the rails
+       and the nwell reach past the edges. An error of one unit in
+       ``layout/template.tcl`` would move every view together and still
+       pass a test that reads the template.
+     - medium
+     - The test reads ``FIXED_BBOX`` and the LEF ``SIZE`` and compares them
+       with 0.48 um and 4.07 um written in the test. A patch that moves the
+       template's site width by one unit must make it fail.
+     - Covered by ``tests/template.test``. It holds the site LEF, every cell
+       LEF ``SIZE``, every ``.mag`` ``FIXED_BBOX`` and the track file to
+       0.48 um and 4.07 um written in the test. It fails on patched copies
+       whose site width is off by 0.001 um in either direction.
+   * - R9
+     - The enclosure study had no step for a reference value that fails.
+     - A reference value drawn to a low-voltage rule fails on thick oxide,
+       as an nwell overlap of 0.18 um does against 0.33 um, and the study
+       tried only one step below the reference.
+     - medium
+     - The study steps upward from a failing reference to the smallest clean
+       value, and records the reference value, the smallest clean value and
+       the value used.
+     - Covered by ``make enclosure-study``. It draws each value, steps
+       upward from a failing reference, and writes the three values of
+       every rule into the Enclosure study of the ring procedure, section 3.
+
+4. Budgets
+==========
+
+The findings on run time, check caps and cell size are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 17 19 7 22 30
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Coverage
+   * - R10
+     - One leakage deck for each Liberty entry broke the CI time budget.
+     - About 39 entries in each of two Liberty files gave 78 ngspice
+       processes, each loading the model library, which came to 7.8 minutes
+       on two cores at best before the fault rerun.
+     - high
+     - One deck for each Liberty file holds every cell and state and runs a
+       single operating point, two processes a run.
+     - Not covered yet. ``char/check_leakage.tcl`` comes with the
+       characteriser (Caloxa Architecture, section 7, and pending row
+       ``plan:tool:characteriser``).
+   * - R11
+     - Abutment of the whole library exceeds the cap of an ordinary run.
+     - 16 row cells in every pair and flip give 1,024 junctions, against
+       the 500 that an ordinary run judges.
+     - medium
+     - The central run judges all its junctions. An ordinary whole run
+       judges what the cap allows and says so in a note, and
+       ``signoff run --release`` judges all of them before a release.
+     - Partly covered. The central run judges every junction of its cells.
+       The cap of 500 applies to the whole-library run once more cells
+       exist, and ``signoff run --release`` judges every junction before a
+       release.
+   * - R12
+     - The clkbuf_8 guard ring does not fit a single finger.
+     - A ring takes 1.0 to 2.0 um of the cell height. One finger then
+       reaches about 1.2 ns into 100 fF against 1.0 ns, and the limit needs
+       9 or more fingers.
+     - medium
+     - clkbuf_8 has a width limit of 32 sites, the sweep covers the finger
+       count, and the ring style and the nwell edge are chosen together.
+     - Not covered yet. clkbuf_8 is not drawn (pending row
+       ``plan:cell:caloxa__clkbuf_8``). The nwell edge is now fixed by the
+       row template, and the guard ring trial of S3 shows that a ring round
+       the whole cell fits it.
+   * - R13
+     - The sizing sweep grew exponentially with the number of transistors.
+     - A sweep of every transistor's width over 60 values gives 1.3e7 points
+       for buf_2 and 60 to the power 24 for dfrtp_1.
+     - medium
+     - One length a cell, one width scale a stage at a fixed P to N ratio,
+       and the finger count, with sequential cells swept stage by stage. The
+       sweep runs by hand and commits its reports.
+     - Covered for inv_1. ``make sizing`` runs 96 points, 6 lengths by
+       8 widths by 2 finger counts, in one ngspice deck for each corner. The
+       stage-by-stage sweep of sequential cells comes with dfrtp_1 and is
+       not covered yet (pending row ``plan:cell:caloxa__dfrtp_1``).
+
+5. Second review
+================
+
+The cases of the second review are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 17 19 7 22 30
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Coverage
+   * - S1
+     - The plan measured flip-flop leakage by input state alone.
+     - By its inputs dfrtp_1 has 8 states, but with its stored bit it has
+       12. An operating point settles on whichever stored bit ngspice finds,
+       so the worst state can go unmeasured.
+     - medium
+     - Leakage states are listed by inputs and stored bit. Each bit is set
+       by a clocked or reset sequence and confirmed before the operating
+       point, and the cell's figure is the worst over all states.
+     - Not covered yet. dfrtp_1 and the characteriser are not built. The
+       rule is written in the Caloxa specification, section 7.1 (pending row
+       ``plan:case:flop_held_states``).
+   * - S2
+     - Hold is never checked at a fast corner.
+     - In an illustrative case, a path that holds by 0.6 ns at ss fails by
+       0.05 ns at ff, where CLK to Q is 0.4 ns against 0.35 ns of clock
+       skew.
+     - high
+     - A Liberty file at ``ff_n40C_3v60``, ff at 3.60 V and the lowest
+       rated temperature of -40 C, outside the locked sign-off corners.
+       Block B hold is checked and repaired on it.
+     - Not covered yet. No Liberty file and no block B exist. The rule is
+       written in the Caloxa specification, section 7.2 (pending row
+       ``plan:case:hold_at_fast_corner``).
+   * - S3
+     - The clkbuf_8 guard ring conflicts with the frozen row template.
+     - The vertical sides of a P tap ring cross the full-width NSDM and
+       HVNTM stripes. The sizing sweep that was to choose the nwell edge runs
+       on schematic netlists and cannot choose it.
+     - high
+     - A trial guard ring is drawn between neighbours on the row template
+       before more cells freeze it, and the template defines the stripe
+       breaks at ring sides.
+     - Covered by ``make ring-trial``, which writes the Guard ring trial on
+       the row template. A ring round the whole cell, with its stripes
+       broken over the ring sides, sits in three rows beside tap_1, inv_1
+       and itself. Its clean variant passes Magic's full rules and the kit's
+       KLayout deck with the nwell edge unchanged, so no finished cell needs
+       a redraw. The rules it needs are written in the Caloxa specification,
+       section 7.3, and clkbuf_8 itself is not drawn yet (pending row
+       ``plan:cell:caloxa__clkbuf_8``).
+   * - S4
+     - The plan counted leakage from VPWR alone.
+     - The current of a reverse-biased PMOS drain flows from the nwell pin
+       VPB and never passes VPWR, though the battery supplies it through the
+       taps.
+     - medium
+     - Leakage is the total static current from VPWR and VPB, in the worst
+       input state.
+     - Partly covered. The definition is in the Caloxa specification,
+       section 5.1. The inv_1 sizing sweep measures the sum, and its report
+       gives both parts. The tap_1 ``[[spec]]`` row ties the wells to the
+       rails and so reads both, at ``tt_025C_3v30`` and ``ss_100C_3v00``
+       only. The characteriser, the Liberty leakage check and
+       ``make leakage`` do not exist yet (pending row
+       ``plan:case:leakage_with_vpb``).

@@ -1,0 +1,707 @@
+====================
+Caloxa specification
+====================
+
+1. Design
+=========
+
+Caloxa is a standard-cell library for the always-on domain of a SKY130
+sensor-interface chip. It runs from a 3.3 V supply, and its cells are built
+for low leakage in sleep, because that leakage sets the battery budget. The
+kit holds no cells built from its thick-oxide devices, so the library draws
+its own.
+
+Every transistor is a ``sky130_fd_pr__nfet_g5v0d10v5`` or a
+``sky130_fd_pr__pfet_g5v0d10v5`` with a drawn length of 0.5 um or more. Every
+cell name begins with the library prefix ``caloxa__``, as in
+``caloxa__inv_1``. The rest of this document names cells without the prefix.
+
+The xschem schematic is the source of each cell. A Magic script draws the
+layout on the row template of section 4 with the device sizes of the
+schematic, and Magic writes the GDS and the LEF abstract. The project's
+characteriser runs ngspice on the extracted netlist to write Liberty, and the
+Verilog model is generated from Liberty. A cell is signed off when
+``signoff run`` on a configuration that lists it ends with the line
+``SIGNOFF PASS``.
+
+2. Operating conditions
+=======================
+
+2.1 Corners
+-----------
+
+The library is judged at the three corners below. VDD is the voltage of VPWR
+and VPB, and VGND and VNB are at 0 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 10 14 50
+
+   * - Corner
+     - Process
+     - VDD
+     - Temperature
+     - Use
+   * - ``tt_025C_3v30``
+     - tt
+     - 3.30 V
+     - 25 C
+     - Liberty, logic and arcs
+   * - ``ss_100C_3v00``
+     - ss
+     - 3.00 V
+     - 100 C
+     - Liberty, logic and arcs, and the delay and transition limits of
+       section 5
+   * - ``ff_125C_3v60``
+     - ff
+     - 3.60 V
+     - 125 C
+     - the leakage limits of section 5 and the block budget of section 6
+
+The locked limits files of both sign-off configurations name
+``tt_025C_3v30`` and ``ss_100C_3v00`` and no other corner, and the sign-off
+Liberty files are written at these two. ``ff_125C_3v60`` has no Liberty file,
+stays outside the sign-off corners and is judged by ``make leakage``. The hold
+corner of section 7.2 also stays outside them.
+
+2.2 Models
+----------
+
+Every simulation reads the model library
+``$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`` at the section that
+bears the corner's process name. Loading the library is slow next to a single
+measurement, so each deck of the project holds many measurements in one
+ngspice process. The project's decks run ngspice 45 with one thread and a
+fixed random seed.
+
+2.3 Simulator options
+---------------------
+
+Every simulation, those of ``signoff`` and those of the project alike, runs
+with ``gmin=1e-18``. The value is written once in each sign-off
+configuration, as ``options = "gmin=1e-18"`` in its ``[spice]`` table.
+``signoff`` applies that table to its own simulations. The project's decks
+read the options from ``signoff/central.toml`` and hold no copy of their own.
+
+ngspice places the conductance gmin across every pn junction. At the default
+of 1e-12 S, a junction reverse-biased by 3.3 V passes 3.3 pA through gmin
+alone, which is more than the tt leakage of a whole thick-oxide inverter at
+L 0.8 um (Design review of the architecture, R4). At 1e-18 S the same
+junction at 3.60 V passes 3.6e-18 A, seven orders of magnitude below the
+smallest leakage limit of section 5.
+
+3. Cells
+========
+
+3.1 Groups
+----------
+
+The cells are built in the four groups below, in the order of the table. A
+group is drawn only when the groups before it pass every check and route in a
+proving block. Each group joins a proving block as soon as it is drawn, so no
+group waits for a later one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 36 20
+
+   * - Group
+     - Cells
+     - Function
+     - Proving block
+   * - Central
+     - tap_1, inv_1, buf_2, clkbuf_4, conb_1
+     - well tap, inverter, two-stage buffer, clock buffer, and a tie cell
+       with a high and a low output
+     - block A
+   * - Drive and physical
+     - inv_2, inv_4, buf_4, clkbuf_8, fill_1, fill_2, decap_4
+     - stronger inverters and buffer, the clock root buffer with its guard
+       ring, fillers of one and two sites, and a decoupling capacitor
+     - block B, clock spine
+   * - Sequential and logic
+     - dfrtp_1, nand2_1, nor2_1, xor2_1
+     - rising-edge D flip-flop with asynchronous reset, and two-input NAND,
+       NOR and XOR gates, which form the register and the next-state logic
+       of the wake-up counter
+     - block B, with the wake-up timer
+   * - Next release
+     - sleep-gated buffer, isolation cell, 5 V option
+     - planned, and not part of this release
+     - block B
+
+Block A is a structural netlist of the central cells alone, and tap_1 fills
+its gaps. Block B holds every row cell. Its clock spine uses each drive cell,
+and it gains the wake-up timer once the sequential cells exist.
+
+3.2 Pins
+--------
+
+Every cell has the four supply pins below, in this order, followed by its
+signal pins. The CDL subcircuit, the port numbers of the ``.mag`` and the LEF
+pins give the pins in the same order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 30 26 22
+
+   * - Order
+     - Pin
+     - Connection
+     - Shape
+     - LEF use
+   * - 1
+     - VPWR
+     - positive supply
+     - met1 rail on the top edge
+     - ``POWER``
+   * - 2
+     - VGND
+     - ground
+     - met1 rail on the bottom edge
+     - ``GROUND``
+   * - 3
+     - VPB
+     - nwell, the body of every PMOS
+     - nwell, with no metal
+     - ``POWER``
+   * - 4
+     - VNB
+     - substrate, the body of every NMOS
+     - pwell, with no metal
+     - ``GROUND``
+   * - 5 onwards
+     - signals
+     - the cell's inputs and outputs
+     - li1
+     - ``SIGNAL``
+
+A well pin has no metal shape, so its LEF pin carries the use of the supply
+that feeds it. In a row, tap_1 ties VPB to VPWR and VNB to VGND. Signal pins
+lie on the vertical li1 tracks of section 4.2, between the rails and clear of
+them.
+
+4. Row template
+===============
+
+Every row cell is drawn on the template of this section. Its numbers are
+written once, in ``layout/template.tcl``, and ``layout/site.tcl`` generates
+the site LEF ``lef/caloxa_site.lef`` and the track file ``block/tracks.tcl``
+from them. A caloxa row never holds sky130_fd_sc_hd cells. Lengths are in um
+on the manufacturing grid, and heights are measured from the VGND edge of the
+cell.
+
+4.1 Site and boundary
+---------------------
+
+The site and the cell boundary are defined below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Item
+     - Value
+   * - Site
+     - ``caloxa_site``, ``CLASS CORE``, ``SYMMETRY Y``
+   * - Site width
+     - 0.48
+   * - Row height
+     - 4.07, which is eleven met1 tracks
+   * - Cell width
+     - a whole number of sites
+   * - Cell boundary
+     - the Magic property ``FIXED_BBOX``, equal to the LEF ``SIZE``
+   * - Manufacturing grid
+     - 0.005
+
+The rails, the implants and the nwell reach past the cell edges, so the box
+that Magic draws round a cell is larger than the cell. ``FIXED_BBOX`` and the
+LEF ``SIZE`` are therefore the only measures of a cell's size.
+
+4.2 Routing tracks
+------------------
+
+The track file defines the tracks below. It gives each layer's pitch and
+offset in both directions, as OpenROAD's ``make_tracks`` expects.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 25 25
+
+   * - Layer
+     - Preferred direction
+     - Pitch
+     - Offset
+   * - li1
+     - vertical
+     - 0.48
+     - 0.24
+   * - met1
+     - horizontal
+     - 0.37
+     - 0.185
+   * - met2
+     - vertical
+     - 0.48
+     - 0.24
+   * - met3
+     - horizontal
+     - 0.74
+     - 0.37
+   * - met4
+     - vertical
+     - 0.96
+     - 0.48
+   * - met5
+     - horizontal
+     - 3.33
+     - 1.665
+
+4.3 Rails
+---------
+
+Each cell carries the two rails below across its full width. Each rail is
+met1 over li1 of the same extent, and is centred on its edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 40
+
+   * - Rail
+     - Edge
+     - Width
+     - Extent in y
+   * - VGND
+     - bottom
+     - 0.48
+     - -0.24 to 0.24
+   * - VPWR
+     - top
+     - 0.48
+     - 3.83 to 4.31
+
+Each rail has one mcon of 0.17 by 0.17 in the middle of every site. The
+mcons of two abutted cells are then 0.31 apart, which keeps the 0.19 of rule
+mcon.2.
+
+4.4 Horizontal bands
+--------------------
+
+Each cell draws the layers below in horizontal bands across its full width.
+Rows are flipped about their rails, so a band that reaches past an edge meets
+the same band of the neighbouring row. The nwell edge lies at the same height
+in every cell, and the nwell runs past the top edge, so that abutted cells
+and flipped rows form one well.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 12 52
+
+   * - Band
+     - From
+     - To
+     - Bound by
+   * - P tap of tap_1
+     - -0.205
+     - 0.205
+     - It straddles the VGND edge, so the P taps of two rows flipped about
+       VGND merge.
+   * - PSDM stripe
+     - -0.33
+     - 0.39
+     - It encloses the P tap by at least 0.125 (psd.5b) and is wider than
+       the 0.38 of psdm.1.
+   * - pwell, pin VNB
+     - 0
+     - 1.665
+     - It ends at the nwell edge.
+   * - HVNTM stripe
+     - 0.39
+     - 1.51
+     - It reaches 0.185 past the N band (hvntm.3) and is wider than the 0.7
+       of hvntm.1. The stripes of two rows flipped about VGND are 0.78
+       apart, against the 0.7 of hvntm.2.
+   * - NSDM stripe
+     - 0.39
+     - 1.665
+     - It covers the N band and is wider than the 0.38 of nsdm.1.
+   * - N diffusion band
+     - 0.575
+     - 1.325
+     - It keeps 0.37 from the P tap (diff/tap.15b). An N finger starts at the
+       bottom of the band and is at most 0.75 wide.
+   * - Gate contact row
+     - 1.50
+     - 1.77
+     - The poly pad of each gate contact, 0.27 by 0.27, is centred in this
+       band with its licon. The signal pins also lie in the gap between the N
+       and P bands.
+   * - nwell, pin VPB
+     - 1.665
+     - 4.605
+     - Its edge keeps 0.34 from the N band (diff/tap.9).
+   * - PSDM stripe
+     - 1.665
+     - 3.74
+     - It covers the P band and is wider than the 0.38 of psdm.1. Its
+       spacing to the lower PSDM stripe exceeds the 0.38 of psdm.2.
+   * - P diffusion band
+     - 1.995
+     - 3.595
+     - The nwell encloses it by 0.33 (diff/tap.17), and it keeps 0.27 from
+       the N tap (diff/tap.3). A P finger ends at the top of the band and is
+       at most 1.60 wide.
+   * - NSDM stripe
+     - 3.74
+     - 4.40
+     - It encloses the N tap by 0.125 (nsd.5b).
+   * - N tap of tap_1
+     - 3.865
+     - 4.275
+     - It straddles the VPWR edge, and the nwell encloses it by 0.33
+       (diff/tap.19).
+   * - HVI marker
+     - 0
+     - 4.07
+     - It covers the whole cell boundary, so the markers of abutted cells
+       join with no gap.
+
+4.5 Side margins and taps
+-------------------------
+
+The side distances below let any cell abut any other, tap_1 included, in
+either flip.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 12 52
+
+   * - Item
+     - Value
+     - Bound by
+   * - Diffusion to the left and right edges, in every cell but tap_1
+     - 0.23
+     - Together with the tap inset it keeps the spacing of diff/tap.15b
+       given in section 4.4 to the P tap of tap_1. Two abutted cells get
+       0.46 between diffusions, against the 0.30 of diff/tap.15a.
+   * - P and N taps of tap_1 to both of its sides
+     - 0.14
+     - Two abutted tap_1 cells get 0.28 between taps, against the 0.27 of
+       diff/tap.3.
+   * - nwell of tap_1 past both of its sides
+     - 0.19
+     - The nwell encloses the N tap on its sides as it does in section 4.4
+       (diff/tap.19).
+   * - Signal li1 to the left and right edges
+     - 0.085
+     - Half the li1 spacing of 0.17 (li.3).
+   * - Poly to the left and right edges
+     - 0.105
+     - Half the poly spacing of 0.21 (poly.2).
+
+tap_1 is one site wide, so it fills any gap in a row. An empty site between
+two cells would leave their thick-oxide nwells 0.48 apart, against the 2.0
+of rule nwell.8. Every row also begins and ends with tap_1. The nwell of any
+other cell stops at its sides, 0.23 past its P diffusion, and the 0.33 of rule
+diff/tap.17 is met only by the nwell of the neighbour, which tap_1 supplies at
+a row's end. Each tap of tap_1 is 0.20 wide, holds one licon and has an
+area above the 0.07011 um2 of rules nsd.10b and psd.10b. The block flow places
+tap_1 cells 14 apart along each row, inside the 15 of rule LU.3.
+
+4.6 Mask hints
+--------------
+
+The implant stripes, the HVNTM stripe and the HVI marker are drawn as Magic
+mask hints. Magic 8.3.629 keeps no value for a ``MASKHINTS_`` property set in
+batch, so the ``mag`` target writes each hint into the ``.mag`` as a line
+``string MASKHINTS_<layer> x1 y1 x2 y2`` in Magic internal units of 0.005.
+Magic then reads the hints and streams them to GDS. HVI is written to GDS
+layer 75/20.
+
+5. Limits
+=========
+
+5.1 Measurement conditions
+--------------------------
+
+Delay is measured at ``ss_100C_3v00``. The input is a ramp with a transition
+of 0.3 ns from 10 to 90 percent of the supply. Delay runs from 50 percent of
+the input to 50 percent of the output, and the limit holds for the rising and
+the falling output alike. Transition is the output's time from 10 to
+90 percent.
+
+Leakage is measured at ``ff_125C_3v60``. It is the total static current drawn
+from VPWR and VPB together, in the worst input state of the cell. VPB is
+counted because a PMOS whose drain is low has its drain junction reverse-biased
+against the nwell. That current flows from VPB into the drain and never passes
+VPWR, yet in a row tap_1 ties VPB to VPWR and the battery supplies it.
+Section 7.1 defines the states of a sequential cell.
+
+5.2 Limits by cell
+------------------
+
+Each cell meets the limits below. A dash means that the cell has no such
+limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 24 12 14 14 20
+
+   * - Cell
+     - Load for delay
+     - Delay max (ns)
+     - Output transition max (ns)
+     - Leakage max (nA)
+     - Width max (sites)
+   * - inv_1
+     - four inv_1 inputs
+     - 0.60
+     - \-
+     - 0.30
+     - 4
+   * - inv_2
+     - four inv_2 inputs
+     - 0.60
+     - \-
+     - 0.60
+     - 4
+   * - inv_4
+     - four inv_4 inputs
+     - 0.60
+     - \-
+     - 1.20
+     - 8
+   * - buf_2
+     - 20 fF
+     - 0.90
+     - \-
+     - 0.60
+     - 6
+   * - buf_4
+     - 40 fF
+     - 0.90
+     - \-
+     - 1.20
+     - 10
+   * - clkbuf_4
+     - 50 fF
+     - 1.00
+     - 0.60
+     - 1.20
+     - 12
+   * - clkbuf_8
+     - 100 fF
+     - 1.00
+     - 0.60
+     - 2.40
+     - 32, guard ring included
+   * - conb_1
+     - \-
+     - \-
+     - \-
+     - 0.30
+     - 4
+   * - decap_4
+     - \-
+     - \-
+     - \-
+     - 0.20
+     - 4
+   * - tap_1
+     - \-
+     - \-
+     - \-
+     - 0.05
+     - 1
+   * - fill_1, fill_2
+     - \-
+     - \-
+     - \-
+     - 0.05
+     - 1 and 2
+   * - dfrtp_1
+     - 20 fF
+     - 1.50, CLK to Q
+     - \-
+     - 1.20
+     - 40
+   * - nand2_1, nor2_1
+     - four inv_1 inputs
+     - 0.80
+     - \-
+     - 0.30
+     - 6
+   * - xor2_1
+     - four inv_1 inputs
+     - 1.20
+     - \-
+     - 0.50
+     - 12
+
+5.3 Judgement
+-------------
+
+The delay and transition limits are ``[[spec]]`` rows of the sign-off
+configurations. ``signoff`` judges them on the extracted netlists at
+``ss_100C_3v00`` with the project's own benches. The leakage limits are judged
+by ``make leakage`` on the extracted netlists at ``ff_125C_3v60``.
+
+A ``[[spec]]`` row holds at every corner of the locked limits. The tap_1
+leakage row of the configurations therefore bounds tap_1 at ``tt_025C_3v30``
+and ``ss_100C_3v00``, and its limit at ``ff_125C_3v60`` is judged by
+``make leakage``.
+
+The sizing sweep chooses device sizes on schematic netlists, which carry no
+wiring. It therefore aims at 85 percent of each delay limit, so that the
+wiring that extraction adds still fits under the limit. Among the points that
+meet that target within the width limit, it takes the one with the lowest
+leakage.
+
+6. Block budget
+===============
+
+Block B keeps its summed worst-state leakage under 60 nA at
+``ff_125C_3v60``. It meets timing at ``ss_100C_3v00`` with a 1 MHz clock. The
+leakage limits of section 5.2 are derived from this budget.
+
+The budget below shows that the cell limits close for the wake-up timer and
+its clock spine. The timer is a 16-bit counter with a compare against a
+threshold input and a sticky wake flag.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 26 22 22
+
+   * - Part
+     - Cells
+     - Limit each (nA)
+     - Total (nA)
+   * - count register and wake flag
+     - 17 dfrtp_1
+     - 1.20
+     - 20.4
+   * - next-state and compare logic
+     - 31 xor2_1
+     - 0.50
+     - 15.5
+   * - carry and reduction gates
+     - 29 nand2_1 or nor2_1
+     - 0.30
+     - 8.7
+   * - clock spine
+     - 1 clkbuf_8 and 4 clkbuf_4
+     - 2.40 and 1.20
+     - 7.2
+   * - drivers, ties and inverters
+     - about 10
+     - 0.30 to 1.20
+     - 4.0
+   * - taps, fillers and decap
+     - about 40
+     - 0.05 to 0.20
+     - 2.0
+   * - **Total**
+     -
+     -
+     - **57.8**
+
+The last two rows are allotments, not counts times limits. One each of
+inv_1, inv_2, inv_4, buf_2, buf_4 and conb_1 at their limits comes to 4.2 nA,
+and each decap_4 at its limit draws more than a tap or a filler at theirs.
+``make leakage`` therefore sums the measured worst-state leakage of every
+instance of block B, and fails unless the sum stays under the block limit.
+
+7. Rules for parts not built yet
+================================
+
+The parts of this section come with later groups and tools. Their rules are
+set now so that each part is built to them.
+
+7.1 Leakage of sequential cells
+-------------------------------
+
+A sequential cell has a leakage state for each combination of its inputs and
+its stored bit. Each state is set by a clocked or reset sequence. The stored
+bit is confirmed at the storage node before the operating point that gives
+the state's leakage, and again in that operating point. A state whose bit
+does not read as set fails the run. The Liberty file lists one leakage entry
+for each state, and the cell's worst-state leakage is the worst over all of
+them.
+
+The states of dfrtp_1 are counted below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 30 20
+
+   * - Reset
+     - CLK and D
+     - Stored bit
+     - States
+   * - released
+     - each of the four combinations
+     - 0 and 1
+     - 8
+   * - asserted
+     - each of the four combinations
+     - 0, forced by the reset
+     - 4
+   * - **Total**
+     -
+     -
+     - **12**
+
+7.2 Hold at the fast corner
+---------------------------
+
+The library is rated from -40 C to 125 C. Liberty is also written at
+``ff_n40C_3v60``, process ff, 3.60 V and -40 C. This corner stays outside the
+locked sign-off corners, as ``ff_125C_3v60`` does. Block B's hold is checked
+with this Liberty file, and every hold violation found there is repaired in
+the block before it is signed off. Hold is easiest to meet at
+``ss_100C_3v00``, where CLK to Q is slowest, so a path that holds there can
+fail at ff, where CLK to Q is shortest while wiring skew shrinks less.
+
+7.3 Guard ring of clkbuf_8
+--------------------------
+
+clkbuf_8 carries a guard ring within its width limit. A trial ring was drawn
+on the row template between tap_1, inv_1 and itself, in three rows that share
+rails, and judged by Magic and the kit's KLayout deck. The trial and its
+results are given in "Guard ring trial on the row template", which
+``make ring-trial`` writes. The nwell edge of section 4.4 stays, and the
+clkbuf_8 layout follows the rules below, which the trial's clean variant
+meets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Item
+     - Rule
+   * - Ring style
+     - one ring round the whole cell, P tap along the VGND edge and up both
+       sides, N tap along the VPWR edge and down both sides
+   * - Ring sides
+     - 0.17 wide, inset 0.14 from the cell edge like the taps of tap_1
+   * - Opening at the well edge
+     - the P sides end 0.76 below the P band, at 1.235, and the N sides start
+       at 2.17
+   * - Implant stripes
+     - PSDM over the P sides and NSDM over the N sides, 0.125 past the tap;
+       the PSDM left at the cell edge between 1.665 and 2.045 is 0.38 tall
+   * - HVNTM stripe
+     - runs on over the ring sides, across the full width
+   * - N diffusion inside the ring
+     - starts 0.885 from each cell edge, so that the HVNTM that Magic grows,
+       which stops 0.185 short of a P tap, keeps 0.7 from the neighbour's
+   * - Licons of the tap bands along the rails
+     - one a site, on the site grid at the rail mcon positions, so that the
+       bands of two flipped rows hold licons that coincide or keep apart
+
+A ring round each device type does not fit the template. Its P side between
+the bands would leave an N band only 0.12 tall, below the 0.42 of the device
+model. clkbuf_8 is checked against these rules by ``signoff``'s drc and
+abutment checks once it is drawn.
