@@ -7,39 +7,39 @@ rect 0 333 384 921
 << pwell >>
 rect 0 0 384 333
 << mvnmos >>
-rect 99 115 259 265
+rect 99 115 259 199
 << mvpmos >>
-rect 99 419 259 719
+rect 99 467 259 719
 << mvndiff >>
-rect 46 253 99 265
-rect 46 127 54 253
-rect 88 127 99 253
+rect 46 187 99 199
+rect 46 127 54 187
+rect 88 127 99 187
 rect 46 115 99 127
-rect 259 253 312 265
-rect 259 127 270 253
-rect 304 127 312 253
+rect 259 187 312 199
+rect 259 127 270 187
+rect 304 127 312 187
 rect 259 115 312 127
 << mvpdiff >>
 rect 46 707 99 719
-rect 46 431 54 707
-rect 88 431 99 707
-rect 46 419 99 431
+rect 46 479 54 707
+rect 88 479 99 707
+rect 46 467 99 479
 rect 259 707 312 719
-rect 259 431 270 707
-rect 304 431 312 707
-rect 259 419 312 431
+rect 259 479 270 707
+rect 304 479 312 707
+rect 259 467 312 479
 << mvndiffc >>
-rect 54 127 88 253
-rect 270 127 304 253
+rect 54 127 88 187
+rect 270 127 304 187
 << mvpdiffc >>
-rect 54 431 88 707
-rect 270 431 304 707
+rect 54 479 88 707
+rect 270 479 304 707
 << poly >>
 rect 99 719 259 745
-rect 99 344 259 419
+rect 99 344 259 467
 rect 99 310 162 344
 rect 196 310 259 344
-rect 99 265 259 310
+rect 99 199 259 310
 rect 99 89 259 115
 << polycont >>
 rect 162 310 196 344
@@ -52,16 +52,16 @@ rect 257 797 319 831
 rect 353 797 384 831
 rect 0 766 384 797
 rect 54 707 88 766
-rect 54 415 88 431
+rect 54 463 88 479
 rect 270 707 304 723
-rect 270 360 304 431
+rect 270 360 304 479
 rect 127 344 196 360
 rect 127 310 162 344
 rect 127 294 196 310
 rect 270 294 353 360
-rect 54 253 88 269
+rect 54 187 88 203
 rect 54 48 88 127
-rect 270 253 304 294
+rect 270 187 304 294
 rect 270 111 304 127
 rect 0 17 384 48
 rect 0 -17 31 17

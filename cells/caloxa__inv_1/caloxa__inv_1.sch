@@ -16,7 +16,7 @@ N 100 -150 140 -150 {lab=VPB}
 N 100 -50 140 -50 {lab=VNB}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 80 -50 0 0 {name=MN
 L=0.8
-W=0.75
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -30,7 +30,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 80 -150 0 0 {name=MP
 L=0.8
-W=1.5
+W=1.26
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

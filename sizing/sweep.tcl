@@ -1,0 +1,17 @@
+# ----------------------------------------------------------------------
+# sweep.tcl   Leakage against delay sweep of one cell
+# ----------------------------------------------------------------------
+
+source [file join [file dirname [file normalize [info script]]] sizing.tcl]
+
+if {[llength $argv] != 1} {
+    puts stderr "usage: tclsh sizing/sweep.tcl CELL"
+    exit 2
+}
+
+set start [clock milliseconds]
+if {[catch {sizing::sweep [lindex $argv 0]} message]} {
+    puts stderr "sizing: $message"
+    exit 1
+}
+puts [format "sizing: done in %.1f s" [expr {([clock milliseconds] - $start) / 1000.0}]]

@@ -1,0 +1,4 @@
+# Sign-off configuration whose [spice] options string is not quoted
+
+[spice]
+options = gmin=1e-18

@@ -1,0 +1,487 @@
+# ----------------------------------------------------------------------
+# sizing.test   Tests of the sizing sweep, its choice and report
+# ----------------------------------------------------------------------
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+::tcltest::configure {*}$argv
+
+set root  [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases]
+source [file join $root sizing sizing.tcl]
+
+set cell      caloxa__inv_1
+set report    [file join $root sizing reports $cell.txt]
+set schematic [file join $root cells $cell $cell.sch]
+set config    [file join $root signoff central.toml]
+set scratch   [file join $root build sizing test_[pid]]
+
+proc case {name} {
+    return [file join $::cases $name]
+}
+
+# A point with the fields that the choice reads
+proc point {args} {
+    return [dict merge [dict create sites 4 delay 0.40 total 100.0] $args]
+}
+
+# Tolerance of the comparison with the hand-written decks
+set tolerance 0.02
+
+# Mismatch text, empty when a figure agrees within a relative tolerance
+# or within floor, which covers the rounding of the report
+proc agree {name have want {floor 0}} {
+    if {abs($have - $want) <= max($::tolerance * abs($want), $floor)} {
+        return ""
+    }
+    return "$name: hand-written deck [format %.6g $have], report $want"
+}
+
+# ----------------------------------------------------------------------
+# Settings and inputs
+# ----------------------------------------------------------------------
+
+test sizing-target-1 {delay target is 85 percent of the inv_1 limit} -body {
+    sizing::target $cell
+} -result 0.51
+
+test sizing-target-2 {a cell without settings fails} -body {
+    sizing::target caloxa__missing_1
+} -returnCodes error -result {no sizing settings for cell caloxa__missing_1}
+
+test sizing-options-1 {sign-off configuration sets a gmin} -body {
+    string match *gmin=* [sizing::spice_options $config]
+} -result 1
+
+test sizing-options-2 {options come from the spice table only} -body {
+    sizing::spice_options [case sizing_config.toml]
+} -result {gmin=1e-18 reltol=1e-4}
+
+test sizing-options-3 {options outside the spice table fail} -body {
+    sizing::spice_options [case sizing_config_no_spice.toml]
+} -returnCodes error -match glob -result {no options string in the \[spice\] table*}
+
+test sizing-options-4 {spice table without options fails} -body {
+    sizing::spice_options [case sizing_config_no_options.toml]
+} -returnCodes error -match glob -result {no options string in the \[spice\] table*}
+
+test sizing-options-5 {options without gmin fail} -body {
+    sizing::spice_options [case sizing_config_no_gmin.toml]
+} -returnCodes error -match glob -result {no gmin in the \[spice\] options*}
+
+test sizing-options-6 {unquoted options fail} -body {
+    sizing::spice_options [case sizing_config_unquoted.toml]
+} -returnCodes error -match glob -result {unparsed options line*}
+
+test sizing-options-7 {missing configuration fails} -body {
+    sizing::spice_options [case sizing_config_missing.toml]
+} -returnCodes error -match glob -result {cannot read sign-off configuration*}
+
+test sizing-section-1 {model library has both sweep sections} -body {
+    set models [sizing::models]
+    sizing::check_section $models ss
+    sizing::check_section $models ff
+} -result {}
+
+test sizing-section-2 {a section the library lacks fails} -body {
+    sizing::check_section [sizing::models] nokit
+} -returnCodes error -match glob -result {model library * has no section nokit}
+
+# ----------------------------------------------------------------------
+# Candidates and decks
+# ----------------------------------------------------------------------
+
+test sizing-candidates-1 {every width fits the kit minimum, the row and the grid} -body {
+    set misses {}
+    foreach point [sizing::candidates] {
+        dict with point {}
+        set nfinger [expr {$wn / $fingers}]
+        set pfinger [expr {$wp / $fingers}]
+        set grid [expr {round($wn / 0.005) * 0.005}]
+        if {$nfinger < 0.42 - 1e-9 || $nfinger > [template::max_ndiff] + 1e-9
+                || $pfinger > [template::max_pdiff] + 1e-9
+                || abs($wn - $grid) > 1e-9 || abs($wp - $sizing::ratio * $wn) > 1e-9
+                || $sites != [template::sites_for $length $fingers]} {
+            lappend misses $point
+        }
+    }
+    set misses
+} -result {}
+
+test sizing-candidates-2 {sweep covers every L, nf and width} -body {
+    set points [sizing::candidates]
+    list [llength $points] \
+        [lsort -unique [lmap point $points {dict get $point length}]] \
+        [lsort -unique [lmap point $points {dict get $point fingers}]] \
+        [lindex [sizing::finger_widths] 0]
+} -result {96 {0.50 0.60 0.70 0.80 0.90 1.00} {1 2} 0.420}
+
+test sizing-deck-1 {delay deck drives four loads per point from a 0.375 ns ramp} -body {
+    set points [lrange [sizing::candidates] 0 1]
+    set deck [sizing::delay_deck $cell $points models.spice gmin=1e-18]
+    list \
+        [regexp -all -line {^\.option gmin=1e-18$} $deck] \
+        [regexp -all -line {^\.lib models\.spice ss$} $deck] \
+        [regexp -all -line {^X1_\d y1 } $deck] \
+        [regexp -all -line {^X2_\d y2 } $deck] \
+        [regexp -all -line {^meas tran } $deck] \
+        [regexp -all -line {^VIN a 0 PWL\(0 0 1n 0 1\.3750n 3\.00 6n 3\.00 6\.3750n 0\)$} $deck]
+} -result {1 1 4 4 4 1}
+
+test sizing-deck-2 {leakage deck gives each point and state its own supplies} -body {
+    set points [lrange [sizing::candidates] 0 1]
+    set deck [sizing::leakage_deck $cell $points models.spice gmin=1e-18]
+    list \
+        [regexp -all -line {^\.option gmin=1e-18$} $deck] \
+        [regexp -all -line {^\.lib models\.spice ff$} $deck] \
+        [regexp -all -line {^Vvpwr_\d_\d vpwr_\d_\d 0 3\.60$} $deck] \
+        [regexp -all -line {^Vvpb_\d_\d vpb_\d_\d 0 3\.60$} $deck] \
+        [regexp -all -line {^X\d_0 a0 } $deck] \
+        [regexp -all -line {^X\d_1 a1 } $deck]
+} -result {1 1 4 4 2 2}
+
+test sizing-deck-3 {devices carry the diffusion geometry of the kit symbol} -body {
+    sizing::device XMN Y A VGND VNB nfet_g5v0d10v5 0.80 0.840 2
+} -result {XMN Y A VGND VNB sky130_fd_pr__nfet_g5v0d10v5 L=0.80 W=0.840 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84 nrd=0.345238 nrs=0.345238 sa=0 sb=0 sd=0 mult=1 m=1}
+
+# ----------------------------------------------------------------------
+# Simulator output
+# ----------------------------------------------------------------------
+
+test sizing-log-1 {a clean log passes} -body {
+    sizing::check_log [sizing::read_file [case sizing_log_delay.txt]]
+} -result {}
+
+test sizing-log-2 {a failed measurement fails} -body {
+    sizing::check_log [sizing::read_file [case sizing_log_measure_failed.txt]]
+} -returnCodes error -match glob -result {ngspice reported: Error: measure*}
+
+test sizing-log-3 {a time step failure fails} -body {
+    sizing::check_log [sizing::read_file [case sizing_log_timestep.txt]]
+} -returnCodes error -match glob -result {ngspice reported: *Timestep too small*}
+
+test sizing-values-1 {a missing value fails} -body {
+    sizing::read_values [sizing::read_file [case sizing_log_measure_failed.txt]] {rise_1 fall_1}
+} -returnCodes error -result {no value for fall_1 in the ngspice output}
+
+test sizing-values-2 {a garbled value fails} -body {
+    sizing::read_values [sizing::read_file [case sizing_log_garbled.txt]] {rise_1 fall_1}
+} -returnCodes error -result {unparsed value for rise_1: 4.6196x6e-10}
+
+test sizing-values-3 {a value printed twice fails} -body {
+    sizing::read_values [sizing::read_file [case sizing_log_twice.txt]] {rise_1 fall_1}
+} -returnCodes error -result {value rise_1 printed twice}
+
+test sizing-merge-1 {delays become ns and source currents become pA drawn} -body {
+    set point [dict create length 0.80 wn 0.420 wp 1.260 fingers 1 sites 4]
+    set merged [lindex [sizing::merge [list $point] \
+        [sizing::read_file [case sizing_log_delay.txt]] \
+        [sizing::read_file [case sizing_log_leakage.txt]]] 0]
+    dict with merged {}
+    format "%.4f %.4f %.4f %d %.3f %.3f %.3f" $rise $fall $delay $state $total \
+        [dict get $states 1 vpwr] [dict get $states 1 vpb]
+} -result {0.4620 0.4321 0.4620 0 98.890 2.436 0.361}
+
+# ----------------------------------------------------------------------
+# Worst state, Pareto front and choice
+# ----------------------------------------------------------------------
+
+test sizing-worst-1 {VPB current decides the worst state, one order} -body {
+    dict get [sizing::worst_state {0 {vpwr 1.0 vpb 0.0} 1 {vpwr 0.8 vpb 0.3}}] state
+} -result 1
+
+test sizing-worst-2 {VPB current decides the worst state, other order} -body {
+    dict get [sizing::worst_state {1 {vpwr 0.8 vpb 0.3} 0 {vpwr 1.0 vpb 0.0}}] state
+} -result 1
+
+test sizing-worst-3 {no input state fails} -body {
+    sizing::worst_state {}
+} -returnCodes error -result {no input states}
+
+test sizing-choose-1 {a point just past the target is refused, one just inside taken} -body {
+    dict get [sizing::choose [list \
+        [point delay 0.5101 total 10.0] \
+        [point delay 0.5099 total 20.0]] 0.51 4] total
+} -result 20.0
+
+test sizing-choose-2 {a point just past the target alone fails} -body {
+    sizing::choose [list [point delay 0.5101 total 10.0]] 0.51 4
+} -returnCodes error -result {no point meets 0.51 ns within 4 sites}
+
+test sizing-choose-3 {a point one site over the budget is refused} -body {
+    dict get [sizing::choose [list \
+        [point sites 5 total 10.0] \
+        [point sites 4 total 20.0]] 0.51 4] total
+} -result 20.0
+
+test sizing-choose-4 {lower leakage wins, one order} -body {
+    dict get [sizing::choose [list [point total 30.0] [point total 20.0]] 0.51 4] total
+} -result 20.0
+
+test sizing-choose-5 {lower leakage wins, other order} -body {
+    dict get [sizing::choose [list [point total 20.0] [point total 30.0]] 0.51 4] total
+} -result 20.0
+
+test sizing-choose-6 {equal leakage goes to the lower delay in both orders} -body {
+    list \
+        [dict get [sizing::choose [list [point delay 0.45] [point delay 0.40]] 0.51 4] delay] \
+        [dict get [sizing::choose [list [point delay 0.40] [point delay 0.45]] 0.51 4] delay]
+} -result {0.40 0.40}
+
+test sizing-choose-7 {an empty candidate list fails} -body {
+    sizing::choose {} 0.51 4
+} -returnCodes error -result {no candidate points}
+
+test sizing-choose-8 {a point without leakage fails} -body {
+    sizing::choose [list [dict create sites 4 delay 0.40]] 0.51 4
+} -returnCodes error -match glob -result {point without a numeric total*}
+
+test sizing-pareto-1 {dominated point leaves the front in either order} -body {
+    set fast  [point delay 0.30 total 100.0]
+    set slow  [point delay 0.40 total 50.0]
+    set worse [point delay 0.45 total 60.0]
+    list \
+        [lmap point [sizing::pareto [list $fast $slow $worse]] {dict get $point delay}] \
+        [lmap point [sizing::pareto [list $worse $slow $fast]] {dict get $point delay}]
+} -result {{0.30 0.40} {0.30 0.40}}
+
+# ----------------------------------------------------------------------
+# Report
+# ----------------------------------------------------------------------
+
+test sizing-report-1 {chosen point and its states read back} -body {
+    set chosen [sizing::chosen_point [case sizing_report_good.txt]]
+    dict with chosen {}
+    list $length $wn $wp $fingers $sites $delay $total \
+        [dict get $states 1 vpwr] [dict get $states 1 vpb]
+} -result {0.80 0.420 1.260 1 4 0.4620 98.890 2.436 0.361}
+
+test sizing-report-2 {a missing report fails} -body {
+    sizing::chosen_point [case sizing_report_missing.txt]
+} -returnCodes error -match glob -result {cannot read sizing report*}
+
+test sizing-report-3 {a garbled row fails} -body {
+    sizing::chosen_point [case sizing_report_garbled.txt]
+} -returnCodes error -match glob -result {*line 40: garbled row:*0.52x1*}
+
+test sizing-report-4 {two chosen points fail} -body {
+    sizing::chosen_point [case sizing_report_two_choices.txt]
+} -returnCodes error -match glob -result {*2 chosen points instead of one}
+
+test sizing-report-5 {a chosen point without input states fails} -body {
+    sizing::chosen_point [case sizing_report_no_states.txt]
+} -returnCodes error -match glob -result {*no input states of the chosen point}
+
+test sizing-report-6 {a report without the banner fails} -body {
+    sizing::chosen_point [case sizing_report_no_banner.txt]
+} -returnCodes error -match glob -result {*does not start with the sizing banner}
+
+test sizing-report-7 {a failed write keeps the previous report} -setup {
+    set folder [file join $scratch report]
+    file mkdir $folder
+    set path [file join $folder report.txt]
+    sizing::write_file $path previous
+    file mkdir $path.partial
+} -body {
+    list [catch {sizing::write_report $path next}] [sizing::read_file $path]
+} -cleanup {
+    file delete -force $folder
+} -result {1 previous}
+
+test sizing-report-8 {committed report lists every point of the sweep} -body {
+    set tables [sizing::read_report $report]
+    set listed [lmap values [dict get $tables Points points] {
+        dict with values {}
+        list $length $wn $wp $fingers $sites
+    }]
+    set swept [lmap values [sizing::candidates] {
+        dict with values {}
+        list $length $wn $wp $fingers $sites
+    }]
+    expr {$listed eq $swept}
+} -result 1
+
+# ----------------------------------------------------------------------
+# Schematic
+# ----------------------------------------------------------------------
+
+test sizing-schematic-1 {a schematic with the chosen sizes passes} -body {
+    sizing::check_schematic [case sizing_report_good.txt] [case inv_1_match.sch]
+} -result ok
+
+test sizing-schematic-2 {an MN width that differs from the report fails} -body {
+    sizing::check_schematic [case sizing_report_good.txt] [case inv_1_wide.sch]
+} -returnCodes error -match glob -result {*differs from*MN width 0.75, report 0.420}
+
+test sizing-schematic-3 {a length with a unit suffix fails} -body {
+    sizing::check_schematic [case sizing_report_good.txt] [case inv_1_unit.sch]
+} -returnCodes error -match glob -result {*MN has L=0.8u, not a number}
+
+test sizing-schematic-4 {a schematic without MP fails} -body {
+    sizing::check_schematic [case sizing_report_good.txt] [case inv_1_no_mp.sch]
+} -returnCodes error -match glob -result {*has 0 instances named MP instead of one}
+
+test sizing-schematic-5 {an MN on the PMOS symbol fails} -body {
+    sizing::check_schematic [case sizing_report_good.txt] [case inv_1_wrong_symbol.sch]
+} -returnCodes error -match glob -result {*MN is sky130_fd_pr/pfet_g5v0d10v5.sym, not nfet_g5v0d10v5}
+
+test sizing-schematic-6 {unbalanced braces fail} -body {
+    sizing::read_schematic [case inv_1_unbalanced.sch]
+} -returnCodes error -match glob -result {*instance with unbalanced braces}
+
+test sizing-schematic-7 {a missing schematic fails} -body {
+    sizing::check_schematic [case sizing_report_good.txt] [case inv_1_missing.sch]
+} -returnCodes error -match glob -result {cannot read schematic*}
+
+test sizing-schematic-8 {the inv_1 schematic holds to its report} -body {
+    sizing::check_schematic $report $schematic
+} -result ok
+
+# ----------------------------------------------------------------------
+# Sweep command
+# ----------------------------------------------------------------------
+
+# Exit status and output of the sweep command without some variables
+proc sweep {unset args} {
+    set command [list env]
+    foreach name $unset {
+        lappend command -u $name
+    }
+    lappend command [info nameofexecutable] [file join $::root sizing sweep.tcl] {*}$args
+    set status [catch {exec {*}$command 2>@1} output options]
+    if {$status} {
+        set status [lindex [dict get $options -errorcode] 2]
+        regsub {\nchild process exited abnormally$} $output {} output
+    }
+    return [list $status $output]
+}
+
+test sizing-sweep-1 {an unknown cell stops the sweep with a message} -body {
+    sweep {} caloxa__missing_1
+} -result {1 {sizing: no sizing settings for cell caloxa__missing_1}}
+
+test sizing-sweep-2 {a missing kit stops the sweep and keeps the report} -body {
+    set before [sizing::read_file $report]
+    list {*}[sweep PDK_ROOT $cell] [expr {[sizing::read_file $report] eq $before}]
+} -result {1 {sizing: PDK_ROOT is not set} 1}
+
+test sizing-sweep-3 {the sweep wants one cell} -body {
+    lindex [sweep {}] 0
+} -result 2
+
+# ----------------------------------------------------------------------
+# Hand-written decks
+# ----------------------------------------------------------------------
+
+# Values printed as name = value by a hand-written deck, run once each
+proc deck_values {deck} {
+    global deck_runs
+    if {[info exists deck_runs($deck)]} {
+        return $deck_runs($deck)
+    }
+    set folder [file join $::scratch hand]
+    file mkdir $folder
+    file copy -force [case $deck] $folder
+    sizing::write_file [file join $folder .spiceinit] \
+        "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset rndseed=1\n"
+    set start [pwd]
+    cd $folder
+    try {
+        set output [exec ngspice -b $deck 2>@1]
+    } finally {
+        cd $start
+    }
+    sizing::check_log $output
+    set values [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^\s*(\w+)\s+=\s+(\S+)} $line -> name value]} {
+            dict set values $name $value
+        }
+    }
+    set deck_runs($deck) $values
+    return $values
+}
+
+# L, W and nf of every device line of a deck
+proc deck_sizes {deck} {
+    set sizes {}
+    foreach {all type length width fingers} [regexp -all -inline -line \
+            {^X\S+\s.*sky130_fd_pr__([np])fet_g5v0d10v5\s+L=(\S+)\s+W=(\S+)\s+nf=(\S+)} \
+            [sizing::read_file [case $deck]]] {
+        lappend sizes [list $type $length $width $fingers]
+    }
+    return $sizes
+}
+
+test sizing-hand-1 {hand-written decks carry the chosen sizes and sign-off options} -body {
+    set chosen [sizing::chosen_point $report]
+    set misses {}
+    foreach {deck count} {inv_hand_ss.spice 10 inv_hand_ff.spice 4} {
+        set sizes [deck_sizes $deck]
+        if {[llength $sizes] != $count} {
+            lappend misses "$deck has [llength $sizes] devices instead of $count"
+        }
+        foreach size $sizes {
+            lassign $size type length width fingers
+            set wanted [dict get $chosen [expr {$type eq "n" ? "wn" : "wp"}]]
+            if {abs($length - [dict get $chosen length]) > 1e-6
+                    || abs($width - $wanted) > 1e-6 || $fingers != [dict get $chosen fingers]} {
+                lappend misses "$deck: $size"
+            }
+        }
+        set option ".option [sizing::spice_options $config]"
+        if {![regexp -line -- "^[string map {. \\. + \\+} $option]\$" [sizing::read_file [case $deck]]]} {
+            lappend misses "$deck lacks $option"
+        }
+    }
+    set misses
+} -result {}
+
+test sizing-hand-2 {chosen fanout-of-four delays agree with a hand-written deck} -body {
+    set chosen [sizing::chosen_point $report]
+    set values [deck_values inv_hand_ss.spice]
+    set misses {}
+    foreach {name key} {tplh rise tphl fall} {
+        set figure [expr {[dict get $values $name] * 1e9}]
+        lappend misses [agree $key $figure [dict get $chosen $key]]
+    }
+    string trim [join $misses]
+} -result {}
+
+test sizing-hand-3 {chosen leakage agrees with a hand-written deck} -body {
+    set chosen [sizing::chosen_point $report]
+    set values [deck_values inv_hand_ff.spice]
+    set misses {}
+    foreach state {0 1} {
+        set report_state [dict get $chosen states $state]
+        set vpwr [dict get $values vpwr_a$state]
+        set vpb  [dict get $values vpb_a$state]
+        lappend misses \
+            [agree "A=$state VPWR" $vpwr [dict get $report_state vpwr] 0.005] \
+            [agree "A=$state VPB" $vpb [dict get $report_state vpb] 0.005] \
+            [agree "A=$state total" [expr {$vpwr + $vpb}] [dict get $report_state total] 0.005]
+    }
+    string trim [join $misses]
+} -result {}
+
+# With A=1 the NMOS holds Y at VGND and the PMOS is off with the full
+# supply across it. VPWR then feeds only the PMOS channel, and VPB only
+# the reverse current of the PMOS drain junction, which is several times
+# smaller than the channel current. With A=0 both PMOS junctions sit at
+# zero bias, so VPB feeds almost nothing and the NMOS off current flows
+# from VPWR.
+test sizing-hand-4 {leakage at A=1 is mostly PMOS channel current} -body {
+    set values [deck_values inv_hand_ff.spice]
+    dict with values {}
+    list [expr {$vpwr_a1 > 5 * $vpb_a1}] [expr {$vpb_a1 > 0}] \
+        [expr {abs($vpb_a0) < 1e-3 * $vpwr_a0}]
+} -result {1 1 1}
+
+# ----------------------------------------------------------------------
+# Summary
+# ----------------------------------------------------------------------
+
+set failed $::tcltest::numTests(Failed)
+file delete -force $scratch
+cleanupTests
+exit [expr {$failed > 0}]
