@@ -123,8 +123,10 @@ test: unit signoff pending
 unit: all
 	$(TCLSH) tests/all.tcl
 
+# The whole library is judged only once the central cells pass
 signoff: all
 	$(SIGNOFF) run signoff/central.toml
+	$(SIGNOFF) run signoff/caloxa.toml
 
 pending:
 	@echo "signoff/pending:"

@@ -439,6 +439,14 @@ against the nwell. That current flows from VPB into the drain and never passes
 VPWR, yet in a row tap_1 ties VPB to VPWR and the battery supplies it.
 Section 7.1 defines the states of a sequential cell.
 
+The nwell of a row forms a junction with the substrate, and its reverse
+current also flows from VPB. Magic extracts no well junction, so a leakage
+bench adds the junction under the cell as an instance of
+``sky130_fd_pr__model__parasitic__diode_pd2nw``. Each site owns 1.1544 um2 of
+nwell, 0.48 by the 2.405 from the nwell edge to the VPWR edge, and 0.48 of
+nwell edge. The tap_1 bench adds it now. The inv_1 sizing sweep, which works
+on schematics, leaves it out.
+
 5.2 Limits by cell
 ------------------
 
