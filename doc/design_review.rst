@@ -175,7 +175,10 @@ The findings on limits, errors and the order of work are listed below.
        of each limit.
      - Partly covered. ``make sizing`` aims the inv_1 sweep at 0.51 ns,
        85 percent of the 0.60 ns limit, and writes
-       ``sizing/reports/caloxa__inv_1.txt``. The ``[[spec]]`` rows on
+       ``sizing/reports/caloxa__inv_1.txt``. It chose L 0.8 um with
+       0.42 um and 1.26 um, at 0.462 ns on the schematic, and refused
+       L 0.9 um at 0.554 ns. ``tests/sizing.test`` holds the schematic to
+       the report. The ``[[spec]]`` rows on
        extracted netlists come with the characteriser and its benches
        (pending rows ``plan:spec:inv_1_delay`` and
        ``plan:spec:delay_limits``).
@@ -338,6 +341,8 @@ The cases of the second review are listed below.
        section 5.1. The inv_1 sizing sweep measures the sum, and its report
        gives both parts. The tap_1 ``[[spec]]`` row ties the wells to the
        rails and so reads both, at ``tt_025C_3v30`` and ``ss_100C_3v00``
-       only. The characteriser, the Liberty leakage check and
+       only, and adds the nwell junction under one site, which Magic does
+       not extract (pending row ``plan:case:well_junction`` for the other
+       benches). The characteriser, the Liberty leakage check and
        ``make leakage`` do not exist yet (pending row
        ``plan:case:leakage_with_vpb``).
