@@ -398,8 +398,10 @@ either flip.
      - 0.085
      - Half the li1 spacing of 0.17 (li.3).
    * - Poly to the left and right edges
-     - 0.105
-     - Half the poly spacing of 0.21 (poly.2).
+     - 0.105 or more
+     - Half the poly spacing of 0.21 (poly.2). Gates lie over diffusion and
+       gate contacts over gates, so the diffusion margin keeps poly 0.23
+       from the edges.
 
 tap_1 is one site wide, so it fills any gap in a row. An empty site between
 two cells would leave their thick-oxide nwells 0.48 apart, against the 2.0

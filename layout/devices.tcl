@@ -171,9 +171,9 @@ proc dev::stack {kind x0 bottom width length fingers} {
     set total [expr {2 * $end + ($fingers - 1) * $inner + $fingers * $length}]
     dev::rect $diff $x0 $bottom [expr {$x0 + $total}] $top
 
-    # contact rows, 0.06 in from the diffusion ends
-    set contact_bottom [expr {$bottom + 0.06}]
-    set contact_top    [expr {$top - 0.06}]
+    # contact rows, in from the diffusion ends
+    set contact_bottom [expr {$bottom + $template::diff_licon_end}]
+    set contact_top    [expr {$top - $template::diff_licon_end}]
     if {[dev::cuts [expr {$contact_top - $contact_bottom}]] < 1} {
         error "diffusion of width $width holds no licon"
     }

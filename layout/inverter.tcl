@@ -75,7 +75,7 @@ proc inverter::draw {sizes nname pname} {
 
     # sources to the rails, drains joined through the gap
     set half [expr {$template::licon / 2.0}]
-    set pfoot [expr {$pbottom + 0.06 - $template::li_licon}]
+    set pfoot [expr {$pbottom + $template::diff_licon_end - $template::li_licon}]
     set drains {}
     set index 0
     foreach x $ncolumns {

@@ -83,23 +83,21 @@ namespace eval template {
     variable diff_margin    0.23
     variable tap_inset      0.14
     variable li_margin      0.085
-    variable poly_margin    0.105
 
     variable licon          0.17
     variable licon_gate     0.055
     variable diff_licon     0.04
-    variable poly_licon     0.05
+    variable diff_licon_end 0.06
     variable li_licon       0.08
-    variable li_width       0.17
     variable li_space       0.17
     variable gate_overhang  0.13
     variable pc_pad         0.27
 
     # Diffusion from its outer edge to the first gate
-    variable end_contact    [expr {0.04 + 0.17 + 0.055}]
+    variable end_contact    [expr {$diff_licon + $licon + $licon_gate}]
 
     # Diffusion between two gates that share a contact
-    variable inner_contact  [expr {0.055 + 0.17 + 0.055}]
+    variable inner_contact  [expr {2 * $licon_gate + $licon}]
 }
 
 # ----------------------------------------------------------------------
