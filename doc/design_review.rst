@@ -267,7 +267,8 @@ The findings on run time, check caps and cell size are listed below.
      - medium
      - One length a cell, one width scale a stage at a fixed P to N ratio,
        and the finger count, with sequential cells swept stage by stage. The
-       sweep runs by hand and commits its reports.
+       sweep runs outside CI, through ``make sizing``, and its reports are
+       committed. CI holds each schematic to its report.
      - Covered for inv_1. ``make sizing`` runs 96 points, 6 lengths by
        8 widths by 2 finger counts, in one ngspice deck for each corner. The
        stage-by-stage sweep of sequential cells comes with dfrtp_1 and is
