@@ -17,10 +17,12 @@ root.
 | `make test` | runs the unit tests, then `signoff run` on the central configuration and on the whole library, then prints `signoff/pending` |
 
 `make views` copies the built views into the committed folders `cdl/`,
-`mag/`, `lef/` and `block/`. `make sizing` reruns the sizing sweep and
-`make enclosure-study` the ring enclosure study; both commit their
-reports. `.ci/run` installs what it uses and runs `make` and
-`make test` with an empty HOME.
+`mag/`, `lef/` and `block/`. Three studies run outside CI and commit
+what they write. `make sizing` sweeps inv_1 into
+`sizing/reports/caloxa__inv_1.txt`, `make enclosure-study` writes
+`doc/enclosure_study.rst`, and `make ring-trial` writes
+`doc/ring_trial.rst`. `.ci/run` installs what it uses and runs `make`
+and `make test` with an empty HOME.
 
 ## 2. Sign-off
 
