@@ -97,7 +97,7 @@ enclosure-study:
 	HOME=$(RUNHOME)/study $(MAGIC) layout/enclosure_study.tcl < /dev/null
 
 KLAYOUT_DRC := $(PDK_ROOT)/$(PDK)/libs.tech/klayout/drc/$(PDK)_mr.drc
-TRIALS      := near_over near_broken spaced_broken spaced_over spaced_packed
+TRIALS      := near_over near_broken spaced_broken spaced_over spaced_packed n_ring
 
 ring-trial: mag
 	rm -rf $(BUILD)/ring_trial

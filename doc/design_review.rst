@@ -7,7 +7,8 @@ Caloxa design review
 
 This document carries one row for each finding of the Design review of the
 architecture, R1 to R13, and for each of four cases raised by a second review
-of the same plan, S1 to S4. Each row gives the finding, the case in which the plan failed, the
+of the same plan, S1 to S4, and for each fault found in the changes that
+the project made to the plan, C1 to C10. Each row gives the finding, the case in which the plan failed, the
 severity, the fix, and the test or run that covers the fix. A row that no
 test or run covers yet says so, and names the part of Caloxa Architecture
 and the row of ``signoff/pending`` that will cover it.
@@ -322,14 +323,13 @@ The cases of the second review are listed below.
      - A trial guard ring is drawn between neighbours on the row template
        before more cells freeze it, and the template defines the stripe
        breaks at ring sides.
-     - Covered by ``make ring-trial``, which writes the Guard ring trial on
-       the row template. A ring round the whole cell, with its stripes
-       broken over the ring sides, sits in three rows beside tap_1, inv_1
-       and itself. Its clean variant passes Magic's full rules and the kit's
-       KLayout deck with the nwell edge unchanged, so no finished cell needs
-       a redraw. The rules it needs are written in the Caloxa specification,
-       section 7.3, and clkbuf_8 itself is not drawn yet (pending row
-       ``plan:cell:caloxa__clkbuf_8``).
+     - Open. ``make ring-trial`` drew six variants in three rows beside
+       tap_1, inv_1 and themselves (the Guard ring trial on the row
+       template). A P side across the N band breaks hvntm.6a or hvntm.1
+       against the full-width HVNTM stripe (C1). A P band along VGND with an
+       N ring round the P devices is clean, and the Caloxa specification,
+       section 7.3, takes it as the rule. Whether that guard serves
+       clkbuf_8 is open (pending row ``plan:case:guard_ring_template``).
    * - S4
      - The plan counted leakage from VPWR alone.
      - The current of a reverse-biased PMOS drain flows from the nwell pin
@@ -347,3 +347,119 @@ The cases of the second review are listed below.
        benches). The characteriser, the Liberty leakage check and
        ``make leakage`` do not exist yet (pending row
        ``plan:case:leakage_with_vpb``).
+
+6. Review of the changes
+========================
+
+The project changed the plan while building the central cells: the row
+template as drawn, leakage counted from VPWR and VPB with the well junction,
+a hold corner at ff and -40 C, the guard ring style, the sizing sweep's fixed
+P to N ratio and the tap_1 bench. One reviewer who had no part in those
+changes read them and ran short checks of its own, Magic, KLayout and ngspice
+runs on copies, and found the faults below. C3, C4, C6, C9 and C10 rest on
+reasoning and the rule tables, and the others on those runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 17 19 7 22 30
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Coverage
+   * - C1
+     - The first clean variant of the ring trial laid HVNTM over P tap.
+     - The variant with P sides across the N band and the HVNTM hint over
+       them put 0.17 by 0.845 um of HVNTM on each P side, against the
+       0.185 um of hvntm.6a. Breaking the hint instead left a lone tap_1
+       beside the ring with HVNTM 0.48 um wide, against hvntm.1.
+     - high
+     - No P side across the N band. The guard is the P band along VGND with
+       an N ring round the P devices, and an own check covers hvntm.6a.
+     - Covered by ``make ring-trial``, whose variant ``n_ring`` is clean and
+       whose variant with P sides is reported. Whether that guard serves
+       clkbuf_8 is open (pending row ``plan:case:guard_ring_template``).
+   * - C2
+     - The N tap of tap_1 lay 0.125 um from the P band's PSDM stripe.
+     - Rules nsd.7 and psd.7 ask 0.13 um between an implant and a tap or
+       diffusion of the other type. Neither of the kit's decks checks them.
+     - high
+     - The NSDM stripe along VPWR starts at 3.735 um, 0.13 um below the N
+       tap and 0.14 um above the P band.
+     - Fixed in ``layout/template.tcl``. The own check of the Caloxa
+       specification, section 4.7, judges the cells and the abutment rows.
+   * - C3
+     - The N band ended 0.34 um below the nwell, the thin-oxide value.
+     - hvdifftap.18 and .24 ask 0.43 um between N+ diffusion and thick-oxide
+       nwell. Any N finger wider than 0.66 um, such as a decap at full band
+       height, would have broken it, and Magic checks only 0.34 um.
+     - high
+     - The N band ends at 1.235 um and the HVNTM stripe at 1.42 um.
+     - Fixed in ``layout/template.tcl``. The own check of section 4.7
+       judges it.
+   * - C4
+     - Liberty leakage that carries the well junction fails the arcs check.
+     - For inv_1 at A=1 at ss_100C_3v00, 0.108 pA from the transistors and
+       0.252 pA from four sites of junction differ by a factor of 3.3 from
+       ``signoff``'s run of the extracted netlist, against 1.35.
+     - high
+     - Liberty carries the junction only where ``signoff``'s run does, as a
+       cell fixture, and otherwise ``make leakage`` adds it.
+     - Not covered yet. The rule is in the Caloxa specification, section
+       5.1, and comes with the characteriser (pending row
+       ``plan:case:well_junction``).
+   * - C5
+     - The tap_1 leakage row could not fail at its own limit.
+     - At tt and ss the row read 6.6e-9 nA and 6.3e-5 nA against 0.05 nA,
+       while the limit is set at ff_125C_3v60.
+     - high
+     - The row is judged at 125 C and 3.60 V on both sign-off corners.
+     - Covered by the central run. The row reads 7.9e-4 nA at both corners.
+   * - C6
+     - Nothing judges the Liberty file and the hold check at the fast corner.
+     - The liberty and arcs checks run only at a configuration's corners,
+       and a configuration of kind cells runs no slack check.
+     - high
+     - The whole-library configuration includes the corner from a project
+       file, and a project test fails on negative hold slack.
+     - Not covered yet. The rule is in the Caloxa specification, section
+       7.2 (pending row ``plan:case:hold_at_fast_corner``).
+   * - C7
+     - A rating to 125 C was stated, while delay is limited at 100 C.
+     - inv_1's fanout-of-four delay at ss and 3.00 V rises from 0.462 ns at
+       100 C to 0.472 ns at 125 C, and no limit judges it there.
+     - medium
+     - Each limit names its own corner, and no delay limit is set at 125 C.
+     - Fixed in the Caloxa specification, section 7.2.
+   * - C8
+     - One length a cell and a fixed P to N ratio miss a better inverter.
+     - The worst state of inv_1 is A=0, set by the NMOS alone. Ln 0.9 um and
+       Lp 0.6 um with 0.42 and 0.90 um reach 0.392 ns and 69.9 pA within
+       4 sites, against 0.462 ns and 98.9 pA for the chosen point.
+     - medium
+     - Sweep the N and P lengths apart and widen the P range, with a gate
+       that steps its length in the gap between the bands.
+     - Open. The plan's sweep takes one length a cell (pending row
+       ``plan:case:split_length``).
+   * - C9
+     - The CI budget has no room for a third Liberty corner.
+     - Two corners cost 32 processes and about 10 minutes; three take the
+       estimate from 51 to about 56 of 60 minutes before the corner is
+       judged.
+     - medium
+     - Budget the corner now and replace the estimate with measured figures
+       when the characteriser runs.
+     - Not covered yet. It comes with the characteriser (pending row
+       ``plan:tool:characteriser``).
+   * - C10
+     - The block budget has no room for hold-repair buffers.
+     - Four buf_2 added for hold at their 0.60 nA limit take the 57.8 nA
+       budget to 60.2 nA.
+     - medium
+     - A hold-repair allotment of three buf_2, 1.8 nA, which brings the
+       budget to 59.6 nA, with the added instances listed.
+     - Written into the Caloxa specification, section 6. Judged by
+       ``make leakage``, which is not built yet (pending row
+       ``plan:block:block_b_leakage``).

@@ -309,29 +309,32 @@ and flipped rows form one well.
      - It straddles the VGND edge, so the P taps of two rows flipped about
        VGND merge.
    * - PSDM stripe
-     - -0.33
+     - -0.39
      - 0.39
-     - It encloses the P tap by at least 0.125 (psd.5b) and is wider than
-       the 0.38 of psdm.1.
+     - It encloses the P tap by at least 0.125 (psd.5b), keeps 0.37 from the
+       N band and is wider than the 0.38 of psdm.1. It mirrors about the
+       VGND edge.
    * - pwell, pin VNB
      - 0
      - 1.665
      - It ends at the nwell edge.
    * - HVNTM stripe
      - 0.39
-     - 1.51
-     - It reaches 0.185 past the N band (hvntm.3) and is wider than the 0.7
-       of hvntm.1. The stripes of two rows flipped about VGND are 0.78
-       apart, against the 0.7 of hvntm.2.
+     - 1.42
+     - It reaches 0.185 past the N band (hvntm.3), keeps 0.185 from the P
+       tap (hvntm.6a) and is wider than the 0.7 of hvntm.1. The stripes of
+       two rows flipped about VGND are 0.78 apart, against the 0.7 of
+       hvntm.2.
    * - NSDM stripe
      - 0.39
      - 1.665
      - It covers the N band and is wider than the 0.38 of nsdm.1.
    * - N diffusion band
      - 0.575
-     - 1.325
-     - It keeps 0.37 from the P tap (diff/tap.15b). An N finger starts at the
-       bottom of the band and is at most 0.75 wide.
+     - 1.235
+     - It keeps 0.37 from the P tap (hvdifftap.15b) and 0.43 from the nwell
+       (hvdifftap.18 and .24). An N finger starts at the bottom of the band
+       and is at most 0.66 wide.
    * - Gate contact row
      - 1.50
      - 1.77
@@ -341,12 +344,15 @@ and flipped rows form one well.
    * - nwell, pin VPB
      - 1.665
      - 4.605
-     - Its edge keeps 0.34 from the N band (diff/tap.9).
+     - Its edge keeps 0.43 from the N band. Magic's deck checks the 0.34 of
+       the thin-oxide rule diff/tap.9 here, and the own check of section
+       4.7 checks the 0.43.
    * - PSDM stripe
      - 1.665
-     - 3.74
-     - It covers the P band and is wider than the 0.38 of psdm.1. Its
-       spacing to the lower PSDM stripe exceeds the 0.38 of psdm.2.
+     - 3.735
+     - It covers the P band, keeps 0.13 from the N tap (psd.7) and is wider
+       than the 0.38 of psdm.1. Its spacing to the lower PSDM stripe exceeds
+       the 0.38 of psdm.2.
    * - P diffusion band
      - 1.995
      - 3.595
@@ -354,9 +360,10 @@ and flipped rows form one well.
        the N tap (diff/tap.3). A P finger ends at the top of the band and is
        at most 1.60 wide.
    * - NSDM stripe
-     - 3.74
-     - 4.40
-     - It encloses the N tap by 0.125 (nsd.5b).
+     - 3.735
+     - 4.405
+     - It encloses the N tap by 0.13 and keeps 0.14 from the P band, against
+       the 0.13 of nsd.7. It mirrors about the VPWR edge.
    * - N tap of tap_1
      - 3.865
      - 4.275
@@ -447,7 +454,11 @@ bench adds the junction under the cell as an instance of
 ``sky130_fd_pr__model__parasitic__diode_pd2nw``. Each site owns 1.1544 um2 of
 nwell, 0.48 by the 2.405 from the nwell edge to the VPWR edge, and 0.48 of
 nwell edge. The tap_1 bench adds it now. The inv_1 sizing sweep, which works
-on schematics, leaves it out.
+on schematics, leaves it out. ``signoff``'s arcs check compares Liberty
+leakage with its own run of the extracted netlist, within a factor of 1.35.
+Liberty therefore carries the junction only where that run carries it too,
+through a ``fixture`` of the cell, and otherwise ``make leakage`` adds it to
+each cell and to the block sum.
 
 5.2 Limits by cell
 ------------------
@@ -558,10 +569,11 @@ configurations. ``signoff`` judges them on the extracted netlists at
 ``ss_100C_3v00`` with the project's own benches. The leakage limits are judged
 by ``make leakage`` on the extracted netlists at ``ff_125C_3v60``.
 
-A ``[[spec]]`` row holds at every corner of the locked limits. The tap_1
-leakage row of the configurations therefore bounds tap_1 at ``tt_025C_3v30``
-and ``ss_100C_3v00``, and its limit at ``ff_125C_3v60`` is judged by
-``make leakage``.
+A ``[[spec]]`` row holds at every corner of the locked limits, which are
+``tt_025C_3v30`` and ``ss_100C_3v00``. The tap_1 leakage row is therefore
+judged at 125 C and 3.60 V on both. The only current of tap_1 is its share of
+the well junction, whose model has no process corner, so this judges the
+limit of ``ff_125C_3v60``.
 
 The sizing sweep chooses device sizes on schematic netlists, which carry no
 wiring. It therefore aims at 85 percent of each delay limit, so that the
@@ -612,16 +624,26 @@ threshold input and a sticky wake flag.
      - about 40
      - 0.05 to 0.20
      - 2.0
+   * - hold repair
+     - at most 3 buf_2
+     - 0.60
+     - 1.8
    * - **Total**
      -
      -
-     - **57.8**
+     - **59.6**
 
-The last two rows are allotments, not counts times limits. One each of
+The drivers row and the taps row are allotments, not counts times limits. One each of
 inv_1, inv_2, inv_4, buf_2, buf_4 and conb_1 at their limits comes to 4.2 nA,
 and each decap_4 at its limit draws more than a tap or a filler at theirs.
 ``make leakage`` therefore sums the measured worst-state leakage of every
 instance of block B, and fails unless the sum stays under the block limit.
+
+Buffers that the flow inserts to repair hold at the fast corner of
+section 7.2 leak as well. They are allotted 1.8 nA, three buf_2 at their
+limit, which brings the budget to 59.6 nA. ``make leakage`` lists the
+instances that the repair added, and a repair that needs more than three
+fails the budget.
 
 7. Rules for parts not built yet
 ================================
@@ -666,24 +688,40 @@ The states of dfrtp_1 are counted below.
 7.2 Hold at the fast corner
 ---------------------------
 
-The library is rated from -40 C to 125 C. Liberty is also written at
-``ff_n40C_3v60``, process ff, 3.60 V and -40 C. This corner stays outside the
-locked sign-off corners, as ``ff_125C_3v60`` does. Block B's hold is checked
-with this Liberty file, and every hold violation found there is repaired in
-the block before it is signed off. Hold is easiest to meet at
-``ss_100C_3v00``, where CLK to Q is slowest, so a path that holds there can
-fail at ff, where CLK to Q is shortest while wiring skew shrinks less.
+Liberty is also written at ``ff_n40C_3v60``, process ff, 3.60 V and -40 C,
+the fast end of the domain. Hold is easiest to meet at ``ss_100C_3v00``,
+where CLK to Q is slowest, so a path that holds there can fail at ff, where
+CLK to Q is shortest while wiring skew shrinks less. Block B's hold is
+checked with this Liberty file and the block's extracted parasitics, and
+every violation found there is repaired in the block before it is signed off.
+
+The corner stays outside the locked limits, as ``ff_125C_3v60`` does. The
+whole-library configuration adds it through a project file that it includes,
+so that ``signoff``'s liberty and arcs checks judge its Liberty file. A
+configuration of kind cells runs no slack check, so a project test fails on
+any negative hold slack of block B at this corner.
+
+Each limit names its own corner. Delay and transition are limited at
+``ss_100C_3v00``, leakage at ``ff_125C_3v60`` and hold at ``ff_n40C_3v60``.
+No delay limit is set at 125 C.
 
 7.3 Guard ring of clkbuf_8
 --------------------------
 
 clkbuf_8 carries a guard ring within its width limit. A trial ring was drawn
 on the row template between tap_1, inv_1 and itself, in three rows that share
-rails, and judged by Magic and the kit's KLayout deck. The trial and its
-results are given in "Guard ring trial on the row template", which
-``make ring-trial`` writes. The nwell edge of section 4.4 stays, and the
-clkbuf_8 layout follows the rules below, which the trial's clean variant
-meets.
+rails, and judged by Magic, the kit's KLayout deck and the own check of
+section 4.7. The trial and its results are given in "Guard ring trial on the
+row template", which ``make ring-trial`` writes.
+
+The trial shows that the full-width HVNTM stripe of section 4.4 admits no P
+tap across the N band. A P ring side there either lies under the HVNTM stripe,
+against the 0.185 of hvntm.6a, or breaks the stripe so that a lone tap_1
+beside the ring keeps an HVNTM piece 0.48 wide, against the 0.7 of hvntm.1.
+Neither of the kit's decks checks hvntm.6a on thick oxide, so both decks pass
+the first case. The style that the template admits is the P tap band along
+the VGND edge with an N ring round the P devices, and its variant in the
+trial is clean.
 
 .. list-table::
    :header-rows: 1
@@ -691,27 +729,20 @@ meets.
 
    * - Item
      - Rule
-   * - Ring style
-     - one ring round the whole cell, P tap along the VGND edge and up both
-       sides, N tap along the VPWR edge and down both sides
-   * - Ring sides
-     - 0.17 wide, inset 0.14 from the cell edge like the taps of tap_1
-   * - Opening at the well edge
-     - the P sides end 0.76 below the P band, at 1.235, and the N sides start
-       at 2.17
+   * - P guard
+     - the P tap band along the VGND edge, with no side across the N band
+   * - N ring
+     - the N tap band along the VPWR edge and two sides down to 2.175, 0.17
+       wide and inset 0.14 from the cell edge like the taps of tap_1
    * - Implant stripes
-     - PSDM over the P sides and NSDM over the N sides, 0.125 past the tap;
-       the PSDM left at the cell edge between 1.665 and 2.045 is 0.38 tall
-   * - HVNTM stripe
-     - runs on over the ring sides, across the full width
-   * - N diffusion inside the ring
-     - starts 0.885 from each cell edge, so that the HVNTM that Magic grows,
-       which stops 0.185 short of a P tap, keeps 0.7 from the neighbour's
+     - NSDM over the N sides, 0.13 past the tap, and the PSDM left at the
+       cell edge between 1.665 and 2.045 is 0.38 tall
+   * - P diffusion inside the ring
+     - starts 0.27 from the N sides (diff/tap.3)
    * - Licons of the tap bands along the rails
      - one a site, on the site grid at the rail mcon positions, so that the
        bands of two flipped rows hold licons that coincide or keep apart
 
-A ring round each device type does not fit the template. Its P side between
-the bands would leave an N band only 0.12 tall, below the 0.42 of the device
-model. clkbuf_8 is checked against these rules by ``signoff``'s drc and
-abutment checks once it is drawn.
+Whether a guard that rings only the P devices meets the purpose of the
+clkbuf_8 ring is open, and so is a template whose HVNTM stripe leaves room for
+a P ring. Both stay in ``signoff/pending`` until clkbuf_8 is drawn.

@@ -117,11 +117,13 @@ proc dev::frame {sites} {
     dev::rect pwell 0 0 $width $template::nwell_bottom
 
     # implant, tip implant and thick-oxide stripes
-    set reach $template::implant_reach
-    dev::hint PSDM 0 [expr {-$reach / 2.0}] $width $template::psdm_low_top
-    dev::hint NSDM 0 $template::psdm_low_top $width $template::nwell_bottom
-    dev::hint PSDM 0 $template::nwell_bottom $width $template::nsdm_high_bottom
-    dev::hint NSDM 0 $template::nsdm_high_bottom $width [expr {$height + $reach / 2.0}]
+    # the rail stripes mirror about the edge, as the next row does
+    set low  $template::psdm_low_top
+    set high $template::nsdm_high_bottom
+    dev::hint PSDM 0 [expr {-$low}] $width $low
+    dev::hint NSDM 0 $low $width $template::nwell_bottom
+    dev::hint PSDM 0 $template::nwell_bottom $width $high
+    dev::hint NSDM 0 $high $width [expr {2 * $height - $high}]
     dev::hint HVNTM 0 $template::hvntm_bottom $width $template::hvntm_top
     dev::hint HVI 0 0 $width $height
 

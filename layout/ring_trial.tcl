@@ -19,20 +19,24 @@ namespace eval trial {
     # A P tap keeps 0.76 um from any MV diffusion in the nwell (rule
     # diff/tap.20 with diff/tap.17 and .19), which includes a
     # neighbour's P band, so the P sides stop that far below it.
-    # The N sides start low enough that the PSDM left at the cell edge
-    # between the well edge and their NSDM is 0.38 um tall (psdm.1).
+    # An implant over a ring side reaches 0.13 um past it, so that the
+    # other implant keeps the 0.13 um of rules nsd.7 and psd.7. The N sides
+    # start high enough that the PSDM left at the cell edge between the
+    # well edge and their NSDM is 0.38 um tall (psdm.1).
     variable side           0.17
+    variable implant        0.13
     variable p_side_top     [expr {$template::pdiff_bottom - 0.76}]
-    variable n_side_bottom  [expr {$template::nwell_bottom + 0.38 + 0.125}]
+    variable n_side_bottom  [expr {$template::nwell_bottom + 0.38 + $implant}]
 
-    # variant       N diffusion  HVNTM over  band licons
+    # variant       N diffusion  HVNTM over  band licons       P sides
     #               start        the sides   on the site grid
     variable variants {
-        near_over       0.68     1           1
-        near_broken     0.68     0           1
-        spaced_broken   0.885    0           1
-        spaced_over     0.885    1           1
-        spaced_packed   0.885    1           0
+        near_over       0.68     1           1                 1
+        near_broken     0.68     0           1                 1
+        spaced_broken   0.885    0           1                 1
+        spaced_over     0.885    1           1                 1
+        spaced_packed   0.885    1           0                 1
+        n_ring          0.58     1           1                 0
     }
 }
 
@@ -56,7 +60,7 @@ proc trial::band {tap contact x1 x2 y1 y2} {
     }
 }
 
-proc trial::draw {variant start continuous gridded} {
+proc trial::draw {variant start continuous gridded p_sides} {
     variable sites
     variable side
     variable p_side_top
@@ -85,18 +89,15 @@ proc trial::draw {variant start continuous gridded} {
         dev::ring::draw n $inset $template::ntap_bottom [expr {$width - $inset}] \
             $template::ntap_top 0 "" {nwell_enclosure 0}
     }
+    # ring sides, joined to the rails on li1
     foreach pair [list $left $right] {
         lassign $pair x1 x2
-        dev::ring::draw p $x1 $template::ptap_top $x2 $p_side_top 0 ""
+        if {$p_sides} {
+            dev::ring::draw p $x1 $template::ptap_top $x2 $p_side_top 0 ""
+            dev::rect locali $x1 0 $x2 [expr {$p_side_top - 0.12 + 0.08}]
+        }
         dev::ring::draw n $x1 $n_side_bottom $x2 $template::ntap_bottom 0 "" \
             {nwell_enclosure 0}
-    }
-
-    # ring sides joined to the rails on li1
-    set half [expr {$template::rail_width / 2.0}]
-    foreach pair [list $left $right] {
-        lassign $pair x1 x2
-        dev::rect locali $x1 0 $x2 [expr {$p_side_top - 0.12 + 0.08}]
         dev::rect locali $x1 [expr {$n_side_bottom + 0.12 - 0.08}] $x2 $template::site_height
     }
 
@@ -116,20 +117,24 @@ proc trial::draw {variant start continuous gridded} {
         [expr {$middle + $pad}] [expr {$y + $pad + 0.08}]
 
     # implant stripes broken at the ring sides
-    set band [expr {$inset + $side + 0.125}]
-    set reach [expr {$template::implant_reach / 2.0}]
+    set band [expr {$inset + $side + $trial::implant}]
     set height $template::site_height
     set well $template::nwell_bottom
-    set split [expr {$n_side_bottom - 0.125}]
-    dev::hint PSDM 0 [expr {-$reach}] $width $template::psdm_low_top
-    dev::hint PSDM 0 $template::psdm_low_top $band $well
-    dev::hint PSDM [expr {$width - $band}] $template::psdm_low_top $width $well
-    dev::hint NSDM $band $template::psdm_low_top [expr {$width - $band}] $well
+    set split [expr {$n_side_bottom - $trial::implant}]
+    dev::hint PSDM 0 [expr {-$template::psdm_low_top}] $width $template::psdm_low_top
+    if {$p_sides} {
+        dev::hint PSDM 0 $template::psdm_low_top $band $well
+        dev::hint PSDM [expr {$width - $band}] $template::psdm_low_top $width $well
+        dev::hint NSDM $band $template::psdm_low_top [expr {$width - $band}] $well
+    } else {
+        dev::hint NSDM 0 $template::psdm_low_top $width $well
+    }
     dev::hint PSDM 0 $well $width $split
     dev::hint PSDM $band $split [expr {$width - $band}] $template::nsdm_high_bottom
     dev::hint NSDM 0 $split $band $template::nsdm_high_bottom
     dev::hint NSDM [expr {$width - $band}] $split $width $template::nsdm_high_bottom
-    dev::hint NSDM 0 $template::nsdm_high_bottom $width [expr {$height + $reach}]
+    dev::hint NSDM 0 $template::nsdm_high_bottom $width \
+        [expr {2 * $height - $template::nsdm_high_bottom}]
     dev::hint HVI 0 0 $width $height
     if {$continuous} {
         dev::hint HVNTM 0 $template::hvntm_bottom $width $template::hvntm_top
@@ -266,7 +271,7 @@ proc trial::report {} {
     variable n_side_bottom
 
     set rows {}
-    foreach {variant start continuous gridded} $variants {
+    foreach {variant start continuous gridded p_sides} $variants {
         set magic [trial::magic_counts [file join $output magic_$variant.txt]]
         set klayout [trial::klayout_counts [file join $output klayout_$variant.xml]]
         set found {}
@@ -279,7 +284,8 @@ proc trial::report {} {
         if {[llength $found] == 0} {
             set found [list clean]
         }
-        lappend rows [list $variant $start [expr {$continuous ? "over the sides" : "broken at the sides"}] \
+        lappend rows [list $variant [expr {$p_sides ? "yes" : "no"}] $start \
+            [expr {$continuous ? "over the sides" : "broken at the sides"}] \
             [expr {$gridded ? "site grid" : "packed by the ring procedure"}] $found]
     }
 
@@ -323,13 +329,15 @@ proc trial::report {} {
     lappend lines "   :header-rows: 1"
     lappend lines ""
     lappend lines "   * - Variant"
+    lappend lines "     - P sides"
     lappend lines "     - N diffusion from"
     lappend lines "     - HVNTM"
     lappend lines "     - Band licons"
     lappend lines "     - Reported"
     foreach row $rows {
-        lassign $row variant start hvntm band found
+        lassign $row variant sides start hvntm band found
         lappend lines "   * - $variant"
+        lappend lines "     - $sides"
         lappend lines "     - [format %.3f $start]"
         lappend lines "     - $hvntm"
         lappend lines "     - $band"
@@ -344,9 +352,10 @@ proc trial::report {} {
     lappend lines "conditions are met, and the clkbuf_8 layout takes them as rules."
     lappend lines ""
     lappend lines "* The P sides stop 0.76 um below the P band and the N sides start"
-    lappend lines "  0.505 um above the nwell edge, so the ring is open at the well edge."
-    lappend lines "* Over the ring sides the implant stripes change type, and the PSDM"
-    lappend lines "  left at the cell edge above the nwell edge is 0.38 um tall."
+    lappend lines "  [format %.3f [expr {$n_side_bottom - $template::nwell_bottom}]] um above the nwell edge, so the ring is open at the well edge."
+    lappend lines "* Over the ring sides the implant stripes change type, reaching"
+    lappend lines "  [format %.2f $trial::implant] um past the tap, and the PSDM left at the cell edge above"
+    lappend lines "  the nwell edge is 0.38 um tall."
     lappend lines "* The licons of the tap bands along the rails sit on the site grid, at"
     lappend lines "  the rail mcon positions. Bands of two flipped rows overlap, and Magic"
     lappend lines "  refuses licons of two cells that overlap in part."
@@ -390,9 +399,9 @@ source [file join $here devices.tcl]
 if {[catch {
     snap internal
     drc off
-    foreach {variant start continuous gridded} $trial::variants {
+    foreach {variant start continuous gridded p_sides} $trial::variants {
         if {$phase eq "draw"} {
-            trial::draw $variant $start $continuous $gridded
+            trial::draw $variant $start $continuous $gridded $p_sides
         } elseif {$phase eq "check"} {
             trial::rows $variant
         } else {

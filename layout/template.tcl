@@ -43,28 +43,34 @@ namespace eval template {
     # that taps of two flipped rows merge. A tap reaches 0.205 um into the
     # next row, so the N band starts 0.37 um above it (rule diff/tap.15b)
     # and the P band ends 0.27 um below the N tap (rule diff/tap.3).
+    #
+    # The N band ends 0.43 um below the thick-oxide nwell (rule
+    # diff/tap.18). Magic's deck checks only the 0.34 um of the thin-oxide
+    # rule there, so a wider N band would pass DRC and break the rule.
+    #
+    # Each implant stripe keeps 0.13 um from a tap or diffusion of the
+    # other type (rules nsd.7 and psd.7), which neither deck checks.
 
     variable ptap_bottom      -0.205
     variable ptap_top          0.205
     variable psdm_low_top      0.39
     variable ndiff_bottom      0.575
-    variable ndiff_top         1.325
+    variable ndiff_top         1.235
     variable nwell_bottom      1.665
     variable gate_contact_y    1.635
     variable pdiff_bottom      1.995
     variable pdiff_top         3.595
-    variable nsdm_high_bottom  3.74
+    variable nsdm_high_bottom  3.735
     variable ntap_bottom       3.865
     variable ntap_top          4.275
     variable nwell_top         4.605
-    variable implant_reach     0.66
 
     # HVNTM stripe over the N band, 0.185 um past the N diffusion. Its
     # bottom keeps 0.39 um from the VGND edge, so the stripes of two
     # flipped rows are 0.78 um apart against the 0.7 um of rule hvntm.2.
 
     variable hvntm_bottom      0.39
-    variable hvntm_top         1.51
+    variable hvntm_top         1.42
 
     # A one-site N tap needs 0.33 um of nwell round it (rule diff/tap.19),
     # so tap_1's nwell reaches past both of its sides.
