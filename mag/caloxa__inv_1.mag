@@ -109,8 +109,8 @@ rlabel locali 270 294 353 360 0 Y
 port 6 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 384 814
-string MASKHINTS_PSDM 0 -66 384 78 0 333 384 748
-string MASKHINTS_NSDM 0 78 384 333 0 748 384 880
-string MASKHINTS_HVNTM 0 78 384 302
+string MASKHINTS_PSDM 0 -78 384 78 0 333 384 747
+string MASKHINTS_NSDM 0 78 384 333 0 747 384 881
+string MASKHINTS_HVNTM 0 78 384 284
 string MASKHINTS_HVI 0 0 384 814
 << end >>

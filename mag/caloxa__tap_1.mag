@@ -52,8 +52,8 @@ rlabel pwell 28 120 68 160 0 VNB
 port 4 nsew ground bidirectional
 << properties >>
 string FIXED_BBOX 0 0 96 814
-string MASKHINTS_PSDM 0 -66 96 78 0 333 96 748 3 -66 93 66
-string MASKHINTS_NSDM 0 78 96 333 0 748 96 880 3 748 93 880
-string MASKHINTS_HVNTM 0 78 96 302
+string MASKHINTS_PSDM 0 -78 96 78 0 333 96 747 3 -66 93 66
+string MASKHINTS_NSDM 0 78 96 333 0 747 96 881 3 748 93 880
+string MASKHINTS_HVNTM 0 78 96 284
 string MASKHINTS_HVI 0 0 96 814
 << end >>
