@@ -19,7 +19,7 @@ SIGNOFF  := signoff
 RUNHOME  := $(abspath $(BUILD)/home)
 
 .PHONY: all cdl mag gds lef site views extract sizing enclosure-study ring-trial \
-        test unit signoff pending clean
+        test unit rules signoff pending clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -118,10 +118,17 @@ ring-trial: mag
 # Tests and sign-off
 # ----------------------------------------------------------------------
 
-test: unit signoff pending
+test: unit rules signoff pending
 
 unit: all
 	$(TCLSH) tests/all.tcl
+
+# Rules that signoff's decks leave out, on every cell and on the rows
+# that signoff's abutment check places
+rules: all
+	$(SIGNOFF) run signoff/central.toml --only abutment
+	$(TCLSH) layout/thick_oxide_rules.tcl $(BUILD)/gds/*.gds \
+	    $(BUILD)/signoff/central/abutment/placed.gds
 
 # The whole library is judged only once the central cells pass
 signoff: all

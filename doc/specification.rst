@@ -429,6 +429,48 @@ batch, so the ``mag`` target writes each hint into the ``.mag`` as a line
 Magic then reads the hints and streams them to GDS. HVI is written to GDS
 layer 75/20.
 
+4.7 Rules the sign-off decks leave out
+--------------------------------------
+
+``signoff``'s drc check runs the kit's KLayout deck and Magic's full rules.
+Neither checks the thick-oxide rules below, so ``make rules`` runs the
+project's own KLayout deck, ``layout/thick_oxide_rules.drc``, on every cell
+and on the rows that the abutment check places. A run that cannot judge a
+file, or whose report lacks a rule, fails. The values are those of the SKY130
+periphery rules.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 56 20
+
+   * - Rule
+     - What it bounds
+     - Value
+   * - hvdifftap.18 and .24
+     - N+ diffusion in HVI to nwell
+     - 0.43
+   * - hvdifftap.20
+     - P+ tap in HVI to nwell
+     - 0.43
+   * - hvntm.5
+     - P+ diffusion to HVNTM, with no overlap
+     - 0.185
+   * - hvntm.6a
+     - P+ tap to HVNTM, with no overlap, except along an edge where tap and
+       diffusion butt
+     - 0.185
+   * - nsd.7 and psd.7
+     - an implant to diffusion or tap of the other type, except where they
+       butt
+     - 0.13
+   * - licon.16
+     - every tap holds a licon wholly inside it
+     - at least one
+
+The deck also reports, as ``scope``, any diffusion or tap outside HVI or under
+no implant or both, so that a GDS that lost a mask hint cannot pass
+unjudged.
+
 5. Limits
 =========
 

@@ -281,6 +281,13 @@ proc trial::report {} {
         dict for {category count} $klayout {
             lappend found "KLayout $count x $category"
         }
+        set own [thick_oxide_rules::check_file [file join $output rows_$variant.gds] \
+            [file join $output rules_$variant.lyrdb]]
+        dict for {rule count} [dict get $own counts] {
+            if {$count > 0} {
+                lappend found "own check $count x $rule"
+            }
+        }
         if {[llength $found] == 0} {
             set found [list clean]
         }
@@ -299,21 +306,25 @@ proc trial::report {} {
     lappend lines "1. Drawing"
     lappend lines "----------"
     lappend lines ""
-    lappend lines "The trial cell is 8 sites wide and holds one guard ring round the whole"
-    lappend lines "cell, with one dummy MV N finger and one MV P finger inside it. The P"
-    lappend lines "ring runs along the VGND edge and up both sides to"
-    lappend lines "[format %.3f $p_side_top] um. The N ring runs along the VPWR edge and"
-    lappend lines "down both sides to [format %.3f $n_side_bottom] um, so that the ring"
-    lappend lines "is open for [format %.2f [expr {$n_side_bottom - $p_side_top}]] um at the well edge. Its sides are"
+    lappend lines "The trial cell is 8 sites wide and holds a guard ring with one dummy"
+    lappend lines "MV N finger and one MV P finger inside it. A P tap band runs along the"
+    lappend lines "VGND edge and an N tap band along the VPWR edge. N sides run down from"
+    lappend lines "the VPWR band to [format %.3f $n_side_bottom] um, and in all variants but"
+    lappend lines "one, P sides run up from the VGND band to [format %.3f $p_side_top] um,"
+    lappend lines "so that the ring is open for [format %.2f [expr {$n_side_bottom - $p_side_top}]] um at the well edge. The sides are"
     lappend lines "[format %.2f $side] um wide and inset [format %.2f $template::tap_inset] um"
     lappend lines "from the cell edge, like the taps of caloxa__tap_1. The implant stripes"
-    lappend lines "change type over the ring sides and keep the template's heights"
-    lappend lines "elsewhere. The nwell edge stays at [format %.3f $template::nwell_bottom] um."
+    lappend lines "change type over the ring sides, reaching [format %.2f $trial::implant] um past the tap,"
+    lappend lines "and keep the template's heights elsewhere. The nwell edge stays at"
+    lappend lines "[format %.3f $template::nwell_bottom] um."
     lappend lines ""
     lappend lines "Each variant sits in three rows that share rails, the outer two"
     lappend lines "flipped, beside caloxa__tap_1, caloxa__inv_1 and itself. Magic"
-    lappend lines "judged the rows in DRC style drc(full), and the kit's KLayout deck"
-    lappend lines "judged their GDS with its front-end, back-end and grid rules."
+    lappend lines "judged the rows in DRC style drc(full), the kit's KLayout deck"
+    lappend lines "judged their GDS with its front-end, back-end and grid rules, and"
+    lappend lines "the project's thick-oxide check, layout/thick_oxide_rules.drc, judged"
+    lappend lines "the rules that neither of the others checks. A count of the own check"
+    lappend lines "is a count of markers, so one corner can count twice."
     lappend lines ""
     lappend lines "2. Results"
     lappend lines "----------"
@@ -347,25 +358,28 @@ proc trial::report {} {
     lappend lines "3. Findings"
     lappend lines "-----------"
     lappend lines ""
-    lappend lines "A ring round the whole cell fits the row template without moving the"
-    lappend lines "nwell edge, so no finished cell needs a redraw. It holds when four"
-    lappend lines "conditions are met, and the clkbuf_8 layout takes them as rules."
+    lappend lines "A P side across the N band does not fit the full-width HVNTM stripe."
+    lappend lines "With the HVNTM hint over the side, HVNTM covers P tap, against the"
+    lappend lines "0.185 um of rule hvntm.6a, which neither Magic nor the kit's deck checks"
+    lappend lines "on thick oxide. Both therefore pass that variant, and only the own"
+    lappend lines "check reports it. With the hint broken at the side, the neighbour's"
+    lappend lines "stripe still ends 0.14 um from the P side, again against hvntm.6a, a"
+    lappend lines "lone caloxa__tap_1 beside the ring keeps an HVNTM piece 0.48 um wide,"
+    lappend lines "against the 0.7 um of hvntm.1, and an N diffusion nearer than 0.885 um"
+    lappend lines "to the cell edge brings Magic's own HVNTM within 0.7 um of the"
+    lappend lines "neighbour's."
     lappend lines ""
-    lappend lines "* The P sides stop 0.76 um below the P band and the N sides start"
-    lappend lines "  [format %.3f [expr {$n_side_bottom - $template::nwell_bottom}]] um above the nwell edge, so the ring is open at the well edge."
-    lappend lines "* Over the ring sides the implant stripes change type, reaching"
-    lappend lines "  [format %.2f $trial::implant] um past the tap, and the PSDM left at the cell edge above"
-    lappend lines "  the nwell edge is 0.38 um tall."
-    lappend lines "* The licons of the tap bands along the rails sit on the site grid, at"
-    lappend lines "  the rail mcon positions. Bands of two flipped rows overlap, and Magic"
-    lappend lines "  refuses licons of two cells that overlap in part."
-    lappend lines "* The HVNTM hint runs on over the ring sides, and the N diffusion inside"
-    lappend lines "  starts 0.885 um from the cell edge. Magic grows its own HVNTM, which"
-    lappend lines "  stops 0.185 um short of a P tap, and that layer must keep 0.7 um from"
-    lappend lines "  the neighbour's."
+    lappend lines "Without P sides the ring is clean. The guard is then the P band along"
+    lappend lines "VGND with an N ring round the P devices, and the P diffusion inside"
+    lappend lines "keeps 0.27 um from the N sides."
     lappend lines ""
-    lappend lines "A ring round each device type does not fit. Its P side between the two"
-    lappend lines "bands would have to end 0.76 um below the P band, at"
+    lappend lines "The licons of the tap bands along the rails must sit on the site grid,"
+    lappend lines "at the rail mcon positions. Bands of two flipped rows overlap, and Magic"
+    lappend lines "refuses licons of two cells that overlap in part, as the packed variant"
+    lappend lines "shows."
+    lappend lines ""
+    lappend lines "A ring round each device type does not fit either. Its P side between"
+    lappend lines "the bands would have to end 0.76 um below the P band, at"
     lappend lines "[format %.3f $p_side_top] um, and keep 0.37 um from the N diffusion"
     lappend lines "beneath it across a 0.17 um side, which leaves an N band ending at"
     lappend lines "[format %.3f [expr {$p_side_top - 0.17 - 0.37}]] um. That is"
@@ -388,6 +402,7 @@ if {$phase eq "library"} {
     return
 }
 if {$phase eq "report"} {
+    source [file join $here thick_oxide_rules.tcl]
     if {[catch {trial::report} message]} {
         puts stderr "ring_trial.tcl: $message"
         exit 1
