@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# Makefile   Build, characterise and sign off the caloxa library
+# Makefile   Build, test and sign off the caloxa library
 # ----------------------------------------------------------------------
 
 PDK_ROOT ?= /opt/pdk
