@@ -41,6 +41,12 @@ The coverage column rests on the parts listed below.
        procedure.
    * - Guard ring trial
      - ``make ring-trial`` writes the Guard ring trial on the row template.
+   * - Thick-oxide rules
+     - ``make rules`` runs the project's own deck for the rules that the
+       sign-off decks leave out, on both cells and on the central abutment
+       rows, and finds nothing. The fault that cuts the licon of tap_1 is
+       caught by ``signoff``'s drc check (LU.2) and by this deck
+       (licon.16).
    * - Characteriser, ``char/check_leakage.tcl`` and ``make leakage``
      - Not built.
    * - Every other cell, block A and block B
