@@ -126,8 +126,8 @@ The findings on the ordinary run of the flow are listed below.
      - ``[spice] options = "gmin=1e-18"`` in both sign-off configurations,
        read from there by the project's decks, and a test that tt leakage
        moves by less than 1 percent when gmin falls tenfold.
-     - The option is set in both configurations, and the sizing sweep reads
-       it from ``signoff/central.toml``. The gmin test comes with the
+     - The option is set once, in ``signoff/library.toml``, which both
+       configurations include, and the sizing sweep reads it from there. The gmin test comes with the
        characteriser and is not covered yet (Caloxa Architecture, section 7,
        and pending row ``plan:tool:characteriser``).
    * - R5

@@ -79,10 +79,11 @@ fixed random seed.
 ---------------------
 
 Every simulation, those of ``signoff`` and those of the project alike, runs
-with ``gmin=1e-18``. The value is written once in each sign-off
-configuration, as ``options = "gmin=1e-18"`` in its ``[spice]`` table.
+with ``gmin=1e-18``. The value is written once, as
+``options = "gmin=1e-18"`` in the ``[spice]`` table of
+``signoff/library.toml``, which both sign-off configurations include.
 ``signoff`` applies that table to its own simulations. The project's decks
-read the options from ``signoff/central.toml`` and hold no copy of their own.
+read the options from the same file and hold no copy of their own.
 
 ngspice places the conductance gmin across every pn junction. At the default
 of 1e-12 S, a junction reverse-biased by 3.3 V passes 3.3 pA through gmin

@@ -17,6 +17,19 @@ proc dev::snap {value} {
     return [expr {round($value / $template::grid) * $template::grid}]
 }
 
+# Length in microns as a whole number of grid units; what names the
+# length in an error, such as "cell width" or "ring x1"
+proc dev::units {what value} {
+    if {![string is double -strict $value]} {
+        error "$what must be a length in microns, not \"$value\""
+    }
+    set units [expr {round($value / $template::grid)}]
+    if {abs($value / $template::grid - $units) > 1e-6} {
+        error "$what $value um is off the $template::grid um grid"
+    }
+    return $units
+}
+
 proc dev::um {value} {
     return [format "%.3fum" [dev::snap $value]]
 }
@@ -89,11 +102,8 @@ proc dev::write_hints {magfile} {
 proc dev::frame {sites} {
     set width  [expr {$sites * $template::site_width}]
     set height $template::site_height
-    foreach {name value} [list width $width height $height] {
-        if {abs($value / $template::grid - round($value / $template::grid)) > 1e-6} {
-            error "cell $name $value um is off the $template::grid um grid"
-        }
-    }
+    dev::units "cell width" $width
+    dev::units "cell height" $height
     set half   [expr {$template::rail_width / 2.0}]
 
     # rails on met1 and li1
@@ -300,16 +310,8 @@ namespace eval dev::ring {
     variable tap_area     0.07011
 }
 
-# Length in microns as a whole number of grid units
 proc dev::ring::units {name value} {
-    if {![string is double -strict $value]} {
-        error "ring $name must be a length in microns, not \"$value\""
-    }
-    set units [expr {round($value / $template::grid)}]
-    if {abs($value / $template::grid - $units) > 1e-6} {
-        error "ring $name $value um is off the $template::grid um grid"
-    }
-    return $units
+    return [dev::units "ring $name" $value]
 }
 
 proc dev::ring::microns {units} {

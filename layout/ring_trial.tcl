@@ -155,7 +155,10 @@ proc trial::draw {variant start continuous gridded p_sides} {
 # ----------------------------------------------------------------------
 
 proc trial::cell_width {cell} {
-    foreach line [split [exec cat [trial::find $cell]] \n] {
+    set handle [open [trial::find $cell] r]
+    set text [read $handle]
+    close $handle
+    foreach line [split $text \n] {
         if {[regexp {^string FIXED_BBOX 0 0 (\d+) \d+} $line -> units]} {
             return [expr {$units * $template::grid}]
         }

@@ -50,7 +50,7 @@ namespace eval sizing {
     variable extension     0.29
 
     variable models_path   sky130A/libs.tech/combined/sky130.lib.spice
-    variable config_path   signoff/central.toml
+    variable config_path   signoff/library.toml
 
     # Report columns: key, heading, format and width
     variable columns {

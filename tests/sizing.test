@@ -13,7 +13,7 @@ source [file join $root sizing sizing.tcl]
 set cell      caloxa__inv_1
 set report    [file join $root sizing reports $cell.txt]
 set schematic [file join $root cells $cell $cell.sch]
-set config    [file join $root signoff central.toml]
+set config    [file join $root signoff library.toml]
 set scratch   [file join $root build sizing test_[pid]]
 
 proc case {name} {
