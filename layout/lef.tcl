@@ -20,8 +20,10 @@ if {[catch {
     property LEFsite     $template::site_name
     property LEFsymmetry "X Y"
 
+    # Write the abstract without -hide. Magic 8.3.629 reads an
+    # uninitialised rectangle on that path and crashes at random.
     file mkdir $lefdir $gdsdir
-    lef write [file join $lefdir $cell.lef] -hide
+    lef write [file join $lefdir $cell.lef]
     gds write [file join $gdsdir $cell.gds]
 } message]} {
     puts stderr "lef.tcl: $cell: $message"

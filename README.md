@@ -34,8 +34,9 @@ block and fault of the specification that is not built yet.
 
 ## 3. Tools
 
-The flow needs the tools below. Each is taken where the machine image
-installs it, since no package registry serves these builds.
+The flow needs the tools below. The EDA tools are taken where the machine
+image installs them, since no package registry serves these builds.
+`.ci/run` installs the Debian packages.
 
 | Tool | Version named by the plan | Version used | Use |
 |---|---|---|---|
@@ -48,5 +49,6 @@ installs it, since no package registry serves these builds.
 | OpenROAD | any | 26Q2 | proving blocks |
 | signoff | any | 1.6c | sign-off |
 | tclsh and tcllib | 8.6 and 2.0 | Debian packages tcl8.6 and tcllib | scripts and tests |
+| valgrind | any | 3.24.0, Debian package valgrind | memcheck of the LEF step in the unit tests |
 
 The process kit is sky130A under `$PDK_ROOT` (default `/opt/pdk`).
