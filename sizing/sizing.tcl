@@ -38,13 +38,13 @@ namespace eval sizing {
     variable transition    0.3
     variable ramp          [expr {$transition / 0.8}]
 
-    # corner  model section, VDD in V, temperature in C
+    # The sweep reads each corner's process, VDD and temperature from the
+    # [[corner]] tables of its file and keeps no copy of them.
+    # use  corner name, file that holds it
     variable corners {
-        ss_100C_3v00 {section ss vdd 3.00 temp 100}
-        ff_125C_3v60 {section ff vdd 3.60 temp 125}
+        delay   {ss_100C_3v00  signoff/caloxa.limits.toml}
+        leakage {ff_125C_3v60  char/corners.toml}
     }
-    variable delay_corner   ss_100C_3v00
-    variable leakage_corner ff_125C_3v60
 
     # Drain and source extension that the kit's device symbols assume
     variable extension     0.29
@@ -97,37 +97,6 @@ proc sizing::target {cell} {
     return [expr {round($margin * $limit * 1e6) / 1e6}]
 }
 
-# Options string of the [spice] table of a sign-off configuration
-proc sizing::spice_options {path} {
-    if {![file readable $path]} {
-        error "cannot read sign-off configuration $path"
-    }
-    set lines [split [read_file $path] \n]
-
-    set table ""
-    set options ""
-    foreach line $lines {
-        set line [string trim $line]
-        if {[regexp {^\[+\s*([^\]]+?)\s*\]+} $line -> name]} {
-            set table $name
-            continue
-        }
-        if {$table ne "spice" || ![regexp {^options\s*=} $line]} {
-            continue
-        }
-        if {![regexp {^options\s*=\s*"([^"]*)"\s*(#.*)?$} $line -> options]} {
-            error "unparsed options line in $path: $line"
-        }
-    }
-    if {$options eq ""} {
-        error "no options string in the \[spice\] table of $path"
-    }
-    if {![regexp {(^|\s)gmin=\S+} $options]} {
-        error "no gmin in the \[spice\] options of $path: $options"
-    }
-    return $options
-}
-
 proc sizing::models {} {
     variable models_path
     if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
@@ -150,6 +119,169 @@ proc sizing::check_section {path section} {
     if {$section ni $sections} {
         error "model library $path has no section $section"
     }
+}
+
+# ----------------------------------------------------------------------
+# Settings files
+# ----------------------------------------------------------------------
+
+# Tables of a small TOML file in order, each a list of header, line and
+# fields, where a field maps a key to its kind, value and line. Keys
+# before the first header go to a table with an empty header.
+proc sizing::read_toml {path what} {
+    if {![file readable $path]} {
+        error "cannot read $what $path"
+    }
+    set lines [split [read_file $path] \n]
+
+    set tables {}
+    set header ""
+    set first 0
+    set fields [dict create]
+    set forms [dict create]
+    set number 0
+    foreach line $lines {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+
+        # Table header
+        if {[string index $line 0] eq "\["} {
+            if {![regexp {^(\[\[?)\s*([A-Za-z0-9_-]+)\s*(\]\]?)\s*(#.*)?$} $line -> open name close]
+                    || [string length $open] != [string length $close]} {
+                error "$path line $number: unparsed table header: $line"
+            }
+            if {[dict exists $forms $name] && ($open eq "\[" || [dict get $forms $name] ne $open)} {
+                error "$path line $number: table $name defined twice"
+            }
+            dict set forms $name $open
+            lappend tables [list $header $first $fields]
+            set header $open$name$close
+            set first $number
+            set fields [dict create]
+            continue
+        }
+
+        # Key and value
+        if {![regexp {^([A-Za-z0-9_-]+)\s*=\s*(.*)$} $line -> key text]} {
+            error "$path line $number: unparsed line: $line"
+        }
+        if {[dict exists $fields $key]} {
+            error "$path line $number: key $key given twice in one table"
+        }
+        if {[catch {toml_value $text} value]} {
+            error "$path line $number: $value of $key: $text"
+        }
+        dict set fields $key [list {*}$value $number]
+    }
+    lappend tables [list $header $first $fields]
+    return $tables
+}
+
+# Kind and value of one TOML value: a plain string, a decimal number, a
+# boolean, or an array or inline table kept as text
+proc sizing::toml_value {text} {
+    # Comment start outside any string
+    set quoted 0
+    set end [string length $text]
+    for {set index 0} {$index < [string length $text]} {incr index} {
+        set char [string index $text $index]
+        if {$char eq "\""} {
+            set quoted [expr {!$quoted}]
+        } elseif {$char eq "#" && !$quoted} {
+            set end $index
+            break
+        }
+    }
+    set text [string trim [string range $text 0 $end-1]]
+
+    if {[regexp {^"([^"\\]*)"$} $text -> value]} {
+        return [list string $value]
+    }
+    if {[regexp {^[-+]?[0-9]+(\.[0-9]+)?([eE][-+]?[0-9]+)?$} $text]} {
+        return [list number $text]
+    }
+    if {$text in {true false}} {
+        return [list boolean $text]
+    }
+    if {!$quoted && [regexp {^(\[.*\]|\{.*\})$} $text]} {
+        return [list text $text]
+    }
+    error "unparsed value"
+}
+
+# Value of one key of a table, which must be of the kind asked for
+proc sizing::toml_get {path table key kind} {
+    lassign $table header first fields
+    if {![dict exists $fields $key]} {
+        error "$path line $first: $header table without $key"
+    }
+    lassign [dict get $fields $key] have value number
+    if {$have ne $kind} {
+        error "$path line $number: $key is a $have, not a $kind"
+    }
+    return $value
+}
+
+# Options string of the [spice] table of a sign-off configuration
+proc sizing::spice_options {path} {
+    set options ""
+    foreach table [read_toml $path "sign-off configuration"] {
+        lassign $table header first fields
+        if {$header eq "\[spice\]" && [dict exists $fields options]} {
+            set options [toml_get $path $table options string]
+        }
+    }
+    if {$options eq ""} {
+        error "no options string in the \[spice\] table of $path"
+    }
+    if {![regexp {(^|\s)gmin=\S+} $options]} {
+        error "no gmin in the \[spice\] options of $path: $options"
+    }
+    return $options
+}
+
+# Name, process, VDD and temperature of one [[corner]] table of a file.
+# Every corner of the file is checked, not only the one asked for.
+proc sizing::read_corner {path name} {
+    set corners [dict create]
+    foreach table [read_toml $path "corner file"] {
+        lassign $table header first fields
+        if {$header ne "\[\[corner\]\]"} {
+            continue
+        }
+        foreach key [dict keys $fields] {
+            if {$key ni {name process vdd temp}} {
+                error "$path line [lindex [dict get $fields $key] 2]: unknown corner key $key"
+            }
+        }
+        set title [toml_get $path $table name string]
+        if {[dict exists $corners $title]} {
+            error "$path line $first: corner $title named twice"
+        }
+        dict set corners $title [dict create \
+            name    $title \
+            process [toml_get $path $table process string] \
+            vdd     [toml_get $path $table vdd number] \
+            temp    [toml_get $path $table temp number]]
+    }
+    if {![dict exists $corners $name]} {
+        error "$path has no corner $name"
+    }
+    return [dict get $corners $name]
+}
+
+# Conditions of the delay or the leakage corner, read from its file
+proc sizing::corner {use} {
+    variable root
+    variable corners
+    if {![dict exists $corners $use]} {
+        error "no $use corner in the sweep settings"
+    }
+    lassign [dict get $corners $use] name path
+    return [read_corner [file join $root $path] $name]
 }
 
 # ----------------------------------------------------------------------
@@ -227,12 +359,10 @@ proc sizing::subcircuit {cell index point} {
         ".ends"] \n]
 }
 
-proc sizing::deck_head {title models corner options} {
-    variable corners
-    set conditions [dict get $corners $corner]
+proc sizing::deck_head {title models conditions options} {
     return [join [list \
         "* $title" \
-        ".lib $models [dict get $conditions section]" \
+        ".lib $models [dict get $conditions process]" \
         ".option $options" \
         ".temp [dict get $conditions temp]"] \n]
 }
@@ -244,15 +374,14 @@ proc sizing::label {index point} {
 
 # Transient deck of every point driving its fanout at the delay corner
 proc sizing::delay_deck {cell points models options} {
-    variable corners
-    variable delay_corner
     variable ramp
-    set vdd [dict get $corners $delay_corner vdd]
+    set conditions [corner delay]
+    set vdd [dict get $conditions vdd]
     set half [expr {$vdd / 2.0}]
     set fanout [dict get [cell_settings $cell] fanout]
 
-    set lines [list [deck_head "$cell fanout-of-$fanout delay at $delay_corner" \
-        $models $delay_corner $options] ""]
+    set lines [list [deck_head "$cell fanout-of-$fanout delay at [dict get $conditions name]" \
+        $models $conditions $options] ""]
     set index 0
     foreach point $points {
         incr index
@@ -284,12 +413,11 @@ proc sizing::delay_deck {cell points models options} {
 
 # Operating-point deck of every point in both input states at the leakage corner
 proc sizing::leakage_deck {cell points models options} {
-    variable corners
-    variable leakage_corner
-    set vdd [dict get $corners $leakage_corner vdd]
+    set conditions [corner leakage]
+    set vdd [dict get $conditions vdd]
 
-    set lines [list [deck_head "$cell leakage at $leakage_corner" \
-        $models $leakage_corner $options] ""]
+    set lines [list [deck_head "$cell leakage at [dict get $conditions name]" \
+        $models $conditions $options] ""]
     set index 0
     foreach point $points {
         incr index
@@ -610,17 +738,14 @@ proc sizing::report_text {cell points front chosen options version} {
     variable fingers
     variable transition
     variable ramp
-    variable corners
-    variable delay_corner
-    variable leakage_corner
     variable margin
 
     set settings [cell_settings $cell]
     set budget [dict get $settings budget]
     set limit  [dict get $settings delay_limit]
     set fanout [dict get $settings fanout]
-    set ss [dict get $corners $delay_corner]
-    set ff [dict get $corners $leakage_corner]
+    set delay   [corner delay]
+    set leakage [corner leakage]
     set eligible 0
     foreach point $points {
         if {[dict get $point sites] <= $budget} {
@@ -653,14 +778,14 @@ The sweep runs [llength $points] points, of which $eligible fit the width budget
         "" \
         "  Item                Value" \
         "  simulator           $version, one thread, rndseed 1" \
-        "  models              combined sky130.lib.spice, sections [dict get $ss section] and [dict get $ff section]" \
+        "  models              combined sky130.lib.spice, sections [dict get $delay process] and [dict get $leakage process]" \
         "  options             $options" \
-        "  delay corner        $delay_corner, VDD [format %.2f [dict get $ss vdd]] V, [dict get $ss temp] C" \
+        "  delay corner        [dict get $delay name], VDD [format %.2f [dict get $delay vdd]] V, [dict get $delay temp] C" \
         "  input               ramp of [format %.3f $transition] ns from 10 to 90 percent, [format %.3f $ramp] ns full swing" \
         "  load                inputs of $fanout copies of the same point, their outputs open" \
         "  delay               input at 50 percent to output at 50 percent" \
         "  rise, fall          delay to the rising and to the falling output" \
-        "  leakage corner      $leakage_corner, VDD [format %.2f [dict get $ff vdd]] V, [dict get $ff temp] C" \
+        "  leakage corner      [dict get $leakage name], VDD [format %.2f [dict get $leakage vdd]] V, [dict get $leakage temp] C" \
         "  leakage             static current from VPWR and VPB together, worst of A=0 and A=1" \
         "" \
         "2. Points" \
@@ -910,15 +1035,14 @@ proc sizing::sweep {cell} {
     variable root
     variable columns
     variable config_path
-    variable corners
-    variable delay_corner
-    variable leakage_corner
 
     set settings [cell_settings $cell]
     set options [spice_options [file join $root $config_path]]
     set models [models]
-    foreach corner [list $delay_corner $leakage_corner] {
-        check_section $models [dict get $corners $corner section]
+    set delay   [corner delay]
+    set leakage [corner leakage]
+    foreach conditions [list $delay $leakage] {
+        check_section $models [dict get $conditions process]
     }
     set version [simulator_version]
 
@@ -929,7 +1053,7 @@ proc sizing::sweep {cell} {
     file delete -force $folder
     file mkdir $folder
     write_file [file join $folder .spiceinit] [spiceinit]\n
-    set decks [list delay_$delay_corner.spice leakage_$leakage_corner.spice]
+    set decks [list delay_[dict get $delay name].spice leakage_[dict get $leakage name].spice]
     write_file [file join $folder [lindex $decks 0]] [delay_deck $cell $points $models $options]
     write_file [file join $folder [lindex $decks 1]] [leakage_deck $cell $points $models $options]
 

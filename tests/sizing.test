@@ -71,21 +71,173 @@ test sizing-options-5 {options without gmin fail} -body {
 
 test sizing-options-6 {unquoted options fail} -body {
     sizing::spice_options [case sizing_config_unquoted.toml]
-} -returnCodes error -match glob -result {unparsed options line*}
+} -returnCodes error -match glob -result {*line 4: unparsed value of options: gmin=1e-18}
 
 test sizing-options-7 {missing configuration fails} -body {
     sizing::spice_options [case sizing_config_missing.toml]
 } -returnCodes error -match glob -result {cannot read sign-off configuration*}
 
-test sizing-section-1 {model library has both sweep sections} -body {
+test sizing-section-1 {model library has the sections of both sweep corners} -body {
     set models [sizing::models]
-    sizing::check_section $models ss
-    sizing::check_section $models ff
+    sizing::check_section $models [dict get [sizing::corner delay] process]
+    sizing::check_section $models [dict get [sizing::corner leakage] process]
 } -result {}
 
 test sizing-section-2 {a section the library lacks fails} -body {
     sizing::check_section [sizing::models] nokit
 } -returnCodes error -match glob -result {model library * has no section nokit}
+
+# ----------------------------------------------------------------------
+# Corners
+# ----------------------------------------------------------------------
+
+# Conditions of a corner as name, process, VDD and temperature
+proc conditions {corner} {
+    dict with corner {}
+    list $name $process $vdd $temp
+}
+
+# Copy of a corner file under the scratch folder with some text replaced,
+# which fails unless every replacement takes
+proc corner_copy {source name replacements} {
+    set text [sizing::read_file $source]
+    foreach {old new} $replacements {
+        if {[string first $old $text] < 0} {
+            error "$source lacks $old"
+        }
+        set text [string map [list $old $new] $text]
+    }
+    file mkdir $::scratch
+    set path [file join $::scratch $name]
+    sizing::write_file $path $text
+    return $path
+}
+
+# Head of the report on one point taken from the logs of the cases
+proc report_head {} {
+    set point [dict create length 0.80 wn 0.420 wp 1.260 fingers 1 sites 4]
+    set merged [sizing::merge [list $point] \
+        [sizing::read_file [case sizing_log_delay.txt]] \
+        [sizing::read_file [case sizing_log_leakage.txt]]]
+    set text [sizing::report_text $::cell $merged $merged [lindex $merged 0] \
+        gmin=1e-18 ngspice-45]
+    return [lrange [split $text \n] 0 [lsearch [split $text \n] "2. Points"]]
+}
+
+set sweep_corners $sizing::corners
+set corner_file   [file join $root char corners.toml]
+set limits_file   [file join $root signoff caloxa.limits.toml]
+
+test sizing-corner-1 {sweep corners come from the locked limits and the corner file} -body {
+    list [conditions [sizing::corner delay]] [conditions [sizing::corner leakage]]
+} -result {{ss_100C_3v00 ss 3.0 100} {ff_125C_3v60 ff 3.6 125}}
+
+test sizing-corner-2 {a corner is picked by name among unequal corners} -body {
+    list \
+        [conditions [sizing::read_corner $limits_file tt_025C_3v30]] \
+        [conditions [sizing::read_corner $limits_file ss_100C_3v00]]
+} -result {{tt_025C_3v30 tt 3.3 25} {ss_100C_3v00 ss 3.0 100}}
+
+test sizing-corner-3 {delay deck and report follow a changed delay corner} -setup {
+    set path [corner_copy $limits_file limits.toml {
+        "process = \"ss\"\nvdd     = 3.0\ntemp    = 100"
+        "process = \"sf\"\nvdd     = 2.7\ntemp    = 85"
+    }]
+    dict set sizing::corners delay [list ss_100C_3v00 $path]
+} -body {
+    set deck [sizing::delay_deck $cell [lrange [sizing::candidates] 0 0] models.spice gmin=1e-18]
+    set head [report_head]
+    list \
+        [regexp -all -line {^\.lib models\.spice sf$} $deck] \
+        [regexp -all -line {^\.temp 85$} $deck] \
+        [regexp -all -line {^VPWR vpwr 0 2\.7$} $deck] \
+        [regexp -all -line {^VIN a 0 PWL\(0 0 1n 0 1\.3750n 2\.7 6n 2\.7 6\.3750n 0\)$} $deck] \
+        [regexp -all -line {^meas tran \S+ trig v\(a\) val=1\.35 } $deck] \
+        [lsearch -inline -glob $head "  models *"] \
+        [lsearch -inline -glob $head "  delay corner *"]
+} -cleanup {
+    set sizing::corners $sweep_corners
+} -result {1 1 1 1 2 {  models              combined sky130.lib.spice, sections sf and ff} {  delay corner        ss_100C_3v00, VDD 2.70 V, 85 C}}
+
+test sizing-corner-4 {leakage deck and report follow a changed leakage corner} -setup {
+    set path [corner_copy $corner_file corners.toml {
+        "process = \"ff\"\nvdd     = 3.6\ntemp    = 125"
+        "process = \"fs\"\nvdd     = 3.3\ntemp    = 85"
+    }]
+    dict set sizing::corners leakage [list ff_125C_3v60 $path]
+} -body {
+    set deck [sizing::leakage_deck $cell [lrange [sizing::candidates] 0 0] models.spice gmin=1e-18]
+    set head [report_head]
+    list \
+        [regexp -all -line {^\.lib models\.spice fs$} $deck] \
+        [regexp -all -line {^\.temp 85$} $deck] \
+        [regexp -all -line {^VA1 a1 0 3\.3$} $deck] \
+        [regexp -all -line {^Vvp(wr|b)_1_\d vp(wr|b)_1_\d 0 3\.3$} $deck] \
+        [lsearch -inline -glob $head "  models *"] \
+        [lsearch -inline -glob $head "  leakage corner *"]
+} -cleanup {
+    set sizing::corners $sweep_corners
+} -result {1 1 1 4 {  models              combined sky130.lib.spice, sections ss and fs} {  leakage corner      ff_125C_3v60, VDD 3.30 V, 85 C}}
+
+test sizing-corner-5 {a corner the file lacks fails} -body {
+    sizing::read_corner $corner_file nokit
+} -returnCodes error -match glob -result {*corners.toml has no corner nokit}
+
+test sizing-corner-6 {the leakage corner is not in the locked limits} -body {
+    sizing::read_corner $limits_file ff_125C_3v60
+} -returnCodes error -match glob -result {*caloxa.limits.toml has no corner ff_125C_3v60}
+
+test sizing-corner-7 {a missing corner file fails} -body {
+    sizing::read_corner [case sizing_corners_missing.toml] ff_125C_3v60
+} -returnCodes error -match glob -result {cannot read corner file *sizing_corners_missing.toml}
+
+test sizing-corner-8 {a value with a unit fails} -body {
+    sizing::read_corner [case sizing_corners_garbled.toml] ff_125C_3v60
+} -returnCodes error -match glob -result {*line 6: unparsed value of vdd: 3.6V}
+
+test sizing-corner-9 {an unquoted process fails} -body {
+    sizing::read_corner [case sizing_corners_unquoted.toml] ff_125C_3v60
+} -returnCodes error -match glob -result {*line 5: unparsed value of process: ff}
+
+test sizing-corner-10 {a quoted vdd fails} -body {
+    sizing::read_corner [case sizing_corners_quoted_vdd.toml] ff_125C_3v60
+} -returnCodes error -match glob -result {*line 6: vdd is a string, not a number}
+
+test sizing-corner-11 {an unclosed string fails} -body {
+    sizing::read_corner [case sizing_corners_unterminated.toml] ff_125C_3v60
+} -returnCodes error -match glob -result {*line 5: unparsed value of process: "ff}
+
+test sizing-corner-12 {a corner without temp fails} -body {
+    sizing::read_corner [case sizing_corners_no_temp.toml] ff_125C_3v60
+} -returnCodes error -match glob -result {*line 3: \[\[corner\]\] table without temp}
+
+test sizing-corner-13 {a key given twice fails} -body {
+    sizing::read_corner [case sizing_corners_key_twice.toml] ff_125C_3v60
+} -returnCodes error -match glob -result {*line 8: key temp given twice in one table}
+
+test sizing-corner-14 {an unknown key fails} -body {
+    sizing::read_corner [case sizing_corners_unknown_key.toml] ff_125C_3v60
+} -returnCodes error -match glob -result {*line 8: unknown corner key tmep}
+
+test sizing-corner-15 {a corner named twice fails} -body {
+    sizing::read_corner [case sizing_corners_twice.toml] ff_125C_3v60
+} -returnCodes error -match glob -result {*line 9: corner ff_125C_3v60 named twice}
+
+test sizing-corner-16 {a half-closed table header fails} -body {
+    sizing::read_corner [case sizing_corners_header.toml] ff_125C_3v60
+} -returnCodes error -match glob -result {*line 3: unparsed table header: \[\[corner\]}
+
+test sizing-corner-17 {a line without a key fails} -body {
+    sizing::read_corner [case sizing_corners_stray.toml] ff_125C_3v60
+} -returnCodes error -match glob -result {*line 8: unparsed line: leakage corner}
+
+test sizing-corner-18 {a plain corner table is no corner} -body {
+    sizing::read_corner [case sizing_corners_single.toml] ff_125C_3v60
+} -returnCodes error -match glob -result {*has no corner ff_125C_3v60}
+
+test sizing-corner-19 {a use without a corner fails} -body {
+    sizing::corner hold
+} -returnCodes error -result {no hold corner in the sweep settings}
 
 # ----------------------------------------------------------------------
 # Candidates and decks
@@ -125,7 +277,7 @@ test sizing-deck-1 {delay deck drives four loads per point from a 0.375 ns ramp}
         [regexp -all -line {^X1_\d y1 } $deck] \
         [regexp -all -line {^X2_\d y2 } $deck] \
         [regexp -all -line {^meas tran } $deck] \
-        [regexp -all -line {^VIN a 0 PWL\(0 0 1n 0 1\.3750n 3\.00 6n 3\.00 6\.3750n 0\)$} $deck]
+        [regexp -all -line {^VIN a 0 PWL\(0 0 1n 0 1\.3750n 3\.0 6n 3\.0 6\.3750n 0\)$} $deck]
 } -result {1 1 4 4 4 1}
 
 test sizing-deck-2 {leakage deck gives each point and state its own supplies} -body {
@@ -134,8 +286,8 @@ test sizing-deck-2 {leakage deck gives each point and state its own supplies} -b
     list \
         [regexp -all -line {^\.option gmin=1e-18$} $deck] \
         [regexp -all -line {^\.lib models\.spice ff$} $deck] \
-        [regexp -all -line {^Vvpwr_\d_\d vpwr_\d_\d 0 3\.60$} $deck] \
-        [regexp -all -line {^Vvpb_\d_\d vpb_\d_\d 0 3\.60$} $deck] \
+        [regexp -all -line {^Vvpwr_\d_\d vpwr_\d_\d 0 3\.6$} $deck] \
+        [regexp -all -line {^Vvpb_\d_\d vpb_\d_\d 0 3\.6$} $deck] \
         [regexp -all -line {^X\d_0 a0 } $deck] \
         [regexp -all -line {^X\d_1 a1 } $deck]
 } -result {1 1 4 4 2 2}
@@ -368,6 +520,25 @@ test sizing-sweep-2 {a missing kit stops the sweep and keeps the report} -body {
 test sizing-sweep-3 {the sweep wants one cell} -body {
     lindex [sweep {}] 0
 } -result 2
+
+# The sweep reads both corners before it clears its folder or runs ngspice
+test sizing-sweep-4 {a missing corner file stops the sweep and keeps the report} -setup {
+    dict set sizing::corners leakage [list ff_125C_3v60 [case sizing_corners_missing.toml]]
+} -body {
+    set before [sizing::read_file $report]
+    list [catch {sizing::sweep $cell} message] $message \
+        [expr {[sizing::read_file $report] eq $before}]
+} -cleanup {
+    set sizing::corners $sweep_corners
+} -match glob -result {1 {cannot read corner file *sizing_corners_missing.toml} 1}
+
+test sizing-sweep-5 {a corner name the file lacks stops the sweep} -setup {
+    dict set sizing::corners delay [list nokit signoff/caloxa.limits.toml]
+} -body {
+    list [catch {sizing::sweep $cell} message] $message
+} -cleanup {
+    set sizing::corners $sweep_corners
+} -match glob -result {1 {*caloxa.limits.toml has no corner nokit}}
 
 # ----------------------------------------------------------------------
 # Hand-written decks
