@@ -65,6 +65,14 @@ Liberty files are written at these two. ``ff_125C_3v60`` has no Liberty file,
 stays outside the sign-off corners and is judged by ``make leakage``. The hold
 corner of section 7.2 also stays outside them.
 
+The process, VDD and temperature of each corner of the table above are kept
+as data in one ``[[corner]]`` table. The locked limits files hold those of
+``tt_025C_3v30`` and ``ss_100C_3v00``. The project file ``char/corners.toml``
+holds those of ``ff_125C_3v60``. It is no sign-off configuration and
+``signoff`` never reads it. The sizing sweep reads its delay corner from the
+locked limits of the whole library and its leakage corner from
+``char/corners.toml``, and keeps only their names.
+
 2.2 Models
 ----------
 
@@ -182,6 +190,11 @@ A well pin has no metal shape, so its LEF pin carries the use of the supply
 that feeds it. In a row, tap_1 ties VPB to VPWR and VNB to VGND. Signal pins
 lie on the vertical li1 tracks of section 4.2, between the rails and clear of
 them.
+
+The ties of tap_1 lie inside the cell, so its LEF has two pins. VPWR carries
+the nwell and VGND the pwell, while the CDL and the ``.mag`` of tap_1 keep
+all four supply ports in the order of the table. Section 4.8 gives the
+reason.
 
 4. Row template
 ===============
@@ -471,6 +484,26 @@ periphery rules.
 The deck also reports, as ``scope``, any diffusion or tap outside HVI or under
 no implant or both, so that a GDS that lost a mask hint cannot pass
 unjudged.
+
+4.8 LEF abstract
+----------------
+
+Magic writes each cell's LEF abstract with ``lef write`` and without its
+``-hide`` option. Each pin then holds every shape of its net on li1, met1 and
+the wells, and any li1 or met1 of no pin is an obstruction, as in the kit's
+own abstracts. Magic writes a port whose net an earlier port already holds
+inside that earlier pin, which is why the abstract of tap_1 has no VPB or VNB
+pin.
+
+With ``-hide``, Magic 8.3.629 reads an uninitialised rectangle in
+``GeoClip``, called from ``lefWriteMacro``, and the step crashed in some runs
+and passed in others. The test ``tests/lef_memcheck.test`` runs the LEF step
+of every committed cell under valgrind's memcheck. It fails on any memory
+error whose stack passes through Magic's program or its Tcl library, which
+lie in one folder. It also fails when valgrind is missing, when a log is
+incomplete or cannot be parsed, and on a planted patch that puts ``-hide``
+back. Leak records are read and not judged, because a leak neither stops the
+step nor changes what it writes.
 
 5. Limits
 =========
