@@ -19,7 +19,7 @@ SIGNOFF  := signoff
 RUNHOME  := $(abspath $(BUILD)/home)
 
 .PHONY: all cdl mag gds lef site views extract sizing enclosure-study ring-trial \
-        test unit rules signoff pending clean
+        kit-deck-comparison test unit rules signoff pending clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -113,6 +113,11 @@ ring-trial: mag
 	        > klayout_$$trial.log 2>&1 || { cat klayout_$$trial.log; exit 1; }; \
 	done
 	CALOXA_PHASE=report $(TCLSH) layout/ring_trial.tcl
+
+# The kit's other deck, its front-end rules switched on in a copy, beside
+# the own deck on the planted cases of the thick-oxide rule tests
+kit-deck-comparison:
+	$(TCLSH) layout/kit_deck_comparison.tcl
 
 # ----------------------------------------------------------------------
 # Tests and sign-off
