@@ -8,7 +8,9 @@ Caloxa design review
 This document carries one row for each finding of the Design review of the
 architecture, R1 to R13, and for each of four cases raised by a second review
 of the same plan, S1 to S4, and for each fault found in the changes that
-the project made to the plan, C1 to C10. Each row gives the finding, the case in which the plan failed, the
+the project made to the plan, C1 to C10. It also carries the findings of the
+repair of the LEF step, L1 to L4, and of the kit deck comparison, K0 to K4.
+Each row gives the finding, the case in which the plan failed, the
 severity, the fix, and the test or run that covers the fix. A row that no
 test or run covers yet says so, and names the part of Caloxa Architecture
 and the row of ``signoff/pending`` that will cover it.
@@ -47,6 +49,14 @@ The coverage column rests on the parts listed below.
        rows, and finds nothing. The fault that cuts the licon of tap_1 is
        caught by ``signoff``'s drc check (LU.2) and by this deck
        (licon.16).
+   * - LEF step
+     - Writes each abstract without ``-hide``. ``tests/lef_memcheck.test``
+       runs it for both cells under valgrind's memcheck and finds no memory
+       error in Magic.
+   * - Kit deck comparison
+     - ``make kit-deck-comparison`` writes the Kit deck comparison, which
+       sets the kit's sky130A.lydrc beside the own deck on the planted rule
+       cases.
    * - Characteriser, ``char/check_leakage.tcl`` and ``make leakage``
      - Not built.
    * - Every other cell, block A and block B
@@ -469,3 +479,160 @@ reasoning and the rule tables, and the others on those runs.
      - Written into the Caloxa specification, section 6. Judged by
        ``make leakage``, which is not built yet (pending row
        ``plan:block:block_b_leakage``).
+
+7. Repair of the LEF step
+=========================
+
+Four findings on the landed central cells are listed below with their
+repairs. The second finding, the wording of the pending row on the
+thick-oxide rules, and the comparison of the kit's other deck with the own
+deck that it led to, are the rows of section 8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 17 19 7 22 30
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Coverage
+   * - L1
+     - Magic crashed at random in the LEF step.
+     - ``lef write -hide`` ended in a segmentation fault right after
+       ``Scale value is 0.005000`` in some runs of both cells and not in
+       others. Under valgrind the step of each cell gave six memory errors
+       in Magic, the first an uninitialised read in ``GeoClip``
+       (geometry.c:819) called from ``lefWriteMacro`` (lefWrite.c:1892).
+       The same step without ``-hide`` gave none.
+     - high
+     - The abstract is written without ``-hide`` (Caloxa specification,
+       section 4.8). Each pin holds every shape of its net, and the
+       committed LEFs are rebuilt.
+     - ``tests/lef_memcheck.test`` runs the LEF step of every committed cell
+       under memcheck and finds no error in Magic. Its planted patch
+       ``tests/faults/lef_hide.patch`` puts ``-hide`` back and is caught on
+       tap_1. ``signoff run signoff/central.toml`` passes lef and rebuilt on
+       the new LEFs. One hundred runs in a row of ``make`` on the LEF of
+       each cell all passed, with every LEF equal to the committed one.
+   * - L2
+     - Without ``-hide`` the abstract of tap_1 has no VPB or VNB pin.
+     - Magic writes a port whose net an earlier port holds inside that
+       earlier pin. The wells of tap_1 are tied to its rails, so VPWR
+       carries the nwell and VGND the pwell, and the four ports of the
+       CDL and the ``.mag`` meet two LEF pins.
+     - medium
+     - Kept, because the two pins are true of the layout, as they are in the
+       kit's ``sky130_fd_sc_hd__tapvpwrvgnd_1``. The Caloxa specification,
+       section 3.2, states the exception.
+     - ``signoff``'s lef check passes tap_1 with two pins. Whether the
+       liberty check accepts a tap whose Liberty names four supply pins
+       against a LEF with two is not known until the characteriser exists
+       (pending row ``plan:tool:characteriser``).
+   * - L3
+     - The sizing sweep kept its own copies of the corners.
+     - ``sizing/sizing.tcl`` repeated the process, VDD and temperature of
+       ss_100C_3v00 from the locked limits, and ff_125C_3v60 stood nowhere
+       else as data.
+     - medium
+     - The sweep reads the delay corner from the locked limits of the whole
+       library and the leakage corner from ``char/corners.toml``, and keeps
+       only their names (Caloxa specification, section 2.1).
+     - ``tests/sizing.test`` points the sweep at edited copies of each file
+       and sees its decks and report head follow (``sizing-corner-3`` and
+       ``-4``). A missing file, a missing or twice-named corner and a
+       garbled value each stop it. ``make sizing`` wrote a report equal to
+       the committed one.
+   * - L4
+     - CI had never run on two cores.
+     - The specification budgets 60 minutes of CI on a two-core machine,
+       and every figure so far came from eight cores.
+     - medium
+     - ``taskset -c 0,1 .ci/run`` on a clean clone of main, with the time
+       given in the README's results.
+     - Measured once on this machine, as the README gives it.
+
+8. Kit deck beside the own deck
+===============================
+
+The rows below come from the rewording of the pending row on the
+thick-oxide rules and from ``make kit-deck-comparison``, which ran the kit's
+sky130A.lydrc with its front-end rules switched on beside the own deck on the
+34 planted rule cases and found no fault in the own deck.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 17 19 7 22 30
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Coverage
+   * - K0
+     - The pending row ``plan:drc:thick_oxide_rules`` named no deck and read
+       as if Magic had no licon.16.
+     - Magic's full rules hold licon.16, but the tap layer it grows from
+       includes the bare tap types, so every tap counts as contacted. A bare
+       MV P tap and a bare P tap checked in drc(full) gave no licon.16
+       marker. Magic spaces MV N diffusion and MV P tap from nwell at the
+       thin-oxide 0.34 and 0.13 um. Its 0.76 um rule spaces MV diffusion
+       inside a well from a P tap, not a tap from the well edge. The drc log
+       of ``signoff`` names sky130A_mr.drc, which has none of the eight
+       rules.
+     - medium
+     - The row names sky130A_mr.drc, states Magic's well spacings and its
+       licon.16 that never fires, and points to the Kit deck comparison,
+       section 4.
+     - Read against Magic's tech file, both kit decks and the log of
+       ``signoff run signoff/central.toml --only drc``. The Magic run of
+       the bare taps was made once on a scratch cell and is not kept as a
+       test.
+   * - K1
+     - The kit's hvntm.5 and hvntm.6a judge no thick oxide.
+     - The kit deck stays silent on rules_hvntm5_past, rules_hvntm5_overlap
+       and rules_unequal for hvntm.5, and on rules_hvntm6a_past,
+       rules_hvntm6a_overlap, rules_hvntm6b_overlap and
+       rules_hvntm6b_side_past for hvntm.6a, where the own deck fires. It
+       takes P diffusion as diffusion in nwell outside HVI and P tap as tap
+       outside nwell and HVI, and its separation checks do not flag overlap.
+     - high
+     - None in the own deck, which fires on each case as its tests expect.
+       The kit deck cannot stand in for these rules, as the pending row
+       says.
+     - ``make kit-deck-comparison`` records the reason and fails on any
+       disagreement without one, or on a reason whose decks agree.
+       ``tests/kit_deck_comparison.test`` covers its parts.
+   * - K2
+     - The kit's n/psdm.7 spaces active from active, not implant from
+       active.
+     - The kit deck stays silent on rules_nsd7_diff_past,
+       rules_nsd7_tap_past, rules_psd7_diff_past and rules_psd7_tap_past,
+       where an implant ends over field 0.125 um from active of the other
+       type and the own deck fires nsd.7 or psd.7.
+     - high
+     - None in the own deck. The kit deck cannot stand in for nsd.7 and
+       psd.7.
+     - As for K1.
+   * - K3
+     - The kit's licon.16 counts any licon that touches the tap.
+     - On rules_licon16_past, a licon 0.005 um past the tap edge, the kit
+       deck reports licon.4 and no licon.16, and licon.4 fires only because
+       the case draws no li. A copy of the case with li over the licon, run
+       once, gave no kit marker at all. Both decks report the bare taps.
+     - medium
+     - None in the own deck, which asks for a licon wholly inside the tap.
+     - As for K1.
+   * - K4
+     - The planted cases are not whole layouts.
+     - The kit deck reports nwell.1 on the nwell boxes 0.7 um high, n/psdm.8
+       on P diffusion drawn without nwell, hvdifftap.16 on the 0.5 um
+       butting edge of the hvntm.6b cases and hvntm.1 on a 0.5 um HVNTM box.
+     - medium
+     - Kept, because each case isolates its own rule, and no own rule
+       depends on nwell width, nwell round P diffusion, butting length or
+       HVNTM width.
+     - ``make kit-deck-comparison`` lists the kit rules outside the
+       comparison on every run (Kit deck comparison, section 5).
