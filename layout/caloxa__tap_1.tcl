@@ -4,7 +4,6 @@
 
 proc draw {sizes} {
     set width [dev::frame 1]
-    dev::well_ports $width
 
     # taps inset from both sides so that two tap_1 cells abut
     set x1 $template::tap_inset

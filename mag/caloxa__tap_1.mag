@@ -46,10 +46,6 @@ rlabel metal1 0 766 96 862 0 VPWR
 port 1 nsew power bidirectional
 rlabel metal1 0 -48 96 48 0 VGND
 port 2 nsew ground bidirectional
-rlabel nwell 28 554 68 594 0 VPB
-port 3 nsew power bidirectional
-rlabel pwell 28 120 68 160 0 VNB
-port 4 nsew ground bidirectional
 << properties >>
 string FIXED_BBOX 0 0 96 814
 string MASKHINTS_PSDM 0 -78 96 78 0 333 96 747 3 -66 93 66

@@ -6,5 +6,3 @@ S {}
 E {}
 C {devices/iopin.sym} 0 -100 0 1 {name=p1 lab=VPWR}
 C {devices/iopin.sym} 0 0 0 1 {name=p2 lab=VGND}
-C {devices/iopin.sym} 100 -100 0 0 {name=p3 lab=VPB}
-C {devices/iopin.sym} 100 0 0 0 {name=p4 lab=VNB}

@@ -13,12 +13,8 @@ L 4 20 20 -20 20 {}
 L 4 -20 20 -20 -20 {}
 L 4 0 -30 0 -20 {}
 L 4 0 20 0 30 {}
-L 4 -10 -30 -10 -20 {}
-L 4 -10 20 -10 30 {}
 B 5 -2.5 -32.5 2.5 -27.5 {name=VPWR dir=inout}
 B 5 -2.5 27.5 2.5 32.5 {name=VGND dir=inout}
-B 5 -12.5 -32.5 -7.5 -27.5 {name=VPB dir=inout}
-B 5 -12.5 27.5 -7.5 32.5 {name=VNB dir=inout}
 T {@symname} -25 35 0 0 0.2 0.2 {}
 T {@name} -25 -45 0 0 0.2 0.2 {}
 T {tap} -10 -5 0 0 0.2 0.2 {}

@@ -2,8 +2,8 @@
 * tap.spice   Supply current of tap_1 as placed in a row
 * ----------------------------------------------------------------------
 
-* wells tied to the rails as in a row
-Xtap VPWR VGND VPWR VGND caloxa__tap_1
+* tap_1 ties the wells to its rails itself
+Xtap VPWR VGND caloxa__tap_1
 Vpwr VPWR 0 {vdd}
 Vgnd VGND 0 0
 
