@@ -136,7 +136,10 @@ proc lef_memcheck::place {frame} {
 # valgrind ran. Leak records are read and not judged.
 proc lef_memcheck::judge {path} {
     set log     [read_log $path]
-    set folder  [file dirname [dict get $log program]]
+
+    # valgrind gives the program as started and each object with its links
+    # resolved, so both are normalised before they are compared
+    set folder  [file dirname [file normalize [dict get $log program]]]
     set problems {}
     set notes    {}
 
@@ -162,7 +165,7 @@ proc lef_memcheck::judge {path} {
             set object [dict get $frame object]
             if {$object eq ""} {
                 set unknown 1
-            } elseif {[file dirname $object] eq $folder && $magic < 0} {
+            } elseif {[file dirname [file normalize $object]] eq $folder && $magic < 0} {
                 set magic $index
             }
             incr index

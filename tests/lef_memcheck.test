@@ -28,21 +28,32 @@ proc judge_case {name} {
     return [list [dict get $result problems] [dict get $result notes]]
 }
 
-# Exit status and output of the driver on each cell, all started at once
+# Exit status and output of the driver on each cell, four runs at a time.
+# One run under memcheck takes about 16 s of processor and 220 MB.
 proc check_cells {driver magdir folder cells} {
-    set runs {}
-    foreach cell $cells {
-        set command [list $::tclsh $driver $cell $magdir [file join $folder $cell]]
-        set pipe [open "|$command 2>@1" r]
-        lappend runs $cell $pipe
-    }
     set results {}
-    foreach {cell pipe} $runs {
-        set output [string trim [read $pipe]]
-        set status [catch {close $pipe}]
-        dict set results $cell [list $status [string map [list $::scratch/ ""] $output]]
+    for {set first 0} {$first < [llength $cells]} {incr first 4} {
+        set runs {}
+        foreach cell [lrange $cells $first [expr {$first + 3}]] {
+            set command [list $::tclsh $driver $cell $magdir [file join $folder $cell]]
+            set pipe [open "|$command 2>@1" r]
+            lappend runs $cell $pipe
+        }
+        foreach {cell pipe} $runs {
+            set output [string trim [read $pipe]]
+            set status [catch {close $pipe}]
+            dict set results $cell [list $status [string map [list $::scratch/ ""] $output]]
+        }
     }
     return $results
+}
+
+# Text of a file
+proc read_text {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
 }
 
 # Cells of the committed layout views
@@ -180,7 +191,11 @@ test lef-memcheck-cells {the LEF step of every cell has no error in Magic} -body
     format "%s 0 %s: 0 memory errors in Magic" $cell $cell
 }] \n]
 
-test lef-memcheck-hide {the planted -hide is caught on tap_1} -setup {
+# The uninitialised rectangle comes from the well ports, so the patch is
+# judged on inv_1, whose VPB and VNB are pins of their own. The match
+# names Magic's functions and not its source lines, which move with each
+# release of Magic.
+test lef-memcheck-hide {the planted -hide is caught on inv_1} -setup {
     set copy [file join $scratch hide]
     file mkdir $copy
     file copy [file join $root layout] $copy
@@ -188,10 +203,38 @@ test lef-memcheck-hide {the planted -hide is caught on tap_1} -setup {
         --input [file join $root tests faults lef_hide.patch]
 } -body {
     set result [check_cells [file join $copy layout lef_memcheck.tcl] \
-        [file join $root build mag] [file join $scratch hide runs] caloxa__tap_1]
-    lassign [dict get $result caloxa__tap_1] status output
-    list $status [expr {[lsearch -exact [split $output \n] "caloxa__tap_1: $magic_line"] >= 0}]
+        [file join $root build mag] [file join $scratch hide runs] caloxa__inv_1]
+    lassign [dict get $result caloxa__inv_1] status output
+    set pattern {caloxa__inv_1: UninitCondition in Magic at GeoClip * from lefWriteMacro *}
+    list $status [expr {[lsearch -glob [split $output \n] $pattern] >= 0}]
 } -result {1 1}
+
+# A copy of the Magic case with its program and its objects in the given
+# folders, as a log written where a link leads to Magic
+proc moved_log {name program object} {
+    set text [read_text [file join $::cases memcheck_magic.xml]]
+    set text [string map [list \
+        <exe>/usr/local/lib/magic/tcl/magicdnull</exe> <exe>$program/magicdnull</exe> \
+        <obj>/usr/local/lib/magic/tcl/tclmagic.so</obj> <obj>$object/tclmagic.so</obj>] $text]
+    set path [file join $::scratch $name]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+set real [file join $scratch magic]
+set link [file join $scratch linked]
+file mkdir $real
+file link -symbolic $link $real
+
+test lef-memcheck-linked-program {Magic started through a link is still Magic} -body {
+    llength [dict get [lef_memcheck::judge [moved_log program.xml $link $real]] problems]
+} -result 1
+
+test lef-memcheck-linked-object {Magic's library seen through a link is still Magic} -body {
+    llength [dict get [lef_memcheck::judge [moved_log object.xml $real $link]] problems]
+} -result 1
 
 file delete -force $scratch
 cleanupTests
