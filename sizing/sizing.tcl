@@ -261,16 +261,42 @@ proc sizing::read_corner {path name} {
         if {[dict exists $corners $title]} {
             error "$path line $first: corner $title named twice"
         }
-        dict set corners $title [dict create \
+        set corner [dict create \
             name    $title \
             process [toml_get $path $table process string] \
             vdd     [toml_get $path $table vdd number] \
             temp    [toml_get $path $table temp number]]
+        check_corner_name $path $first $corner
+        dict set corners $title $corner
     }
     if {![dict exists $corners $name]} {
         error "$path has no corner $name"
     }
     return [dict get $corners $name]
+}
+
+# A corner's name spells its process, temperature and VDD, as in
+# ss_100C_3v00 or ff_n40C_3v60, and must agree with its fields
+proc sizing::check_corner_name {path line corner} {
+    set name [dict get $corner name]
+    if {![regexp {^([a-z]+)_(n?)([0-9]+)C_([0-9]+)v([0-9]+)$} $name -> process sign temp whole fraction]} {
+        error "$path line $line: corner name $name does not spell a process, temperature and VDD"
+    }
+    set temp [expr {($sign eq "n" ? -1 : 1) * [scan $temp %d]}]
+    set vdd  [expr {[scan $whole %d] + [scan $fraction %d] / pow(10, [string length $fraction])}]
+    set problems {}
+    if {$process ne [dict get $corner process]} {
+        lappend problems "process [dict get $corner process]"
+    }
+    if {$temp != [dict get $corner temp]} {
+        lappend problems "temp [dict get $corner temp]"
+    }
+    if {abs($vdd - [dict get $corner vdd]) > 1e-9} {
+        lappend problems "vdd [dict get $corner vdd]"
+    }
+    if {[llength $problems] > 0} {
+        error "$path line $line: corner $name holds [join $problems {, }]"
+    }
 }
 
 # Conditions of the delay or the leakage corner, read from its file

@@ -140,10 +140,10 @@ test sizing-corner-2 {a corner is picked by name among unequal corners} -body {
 
 test sizing-corner-3 {delay deck and report follow a changed delay corner} -setup {
     set path [corner_copy $limits_file limits.toml {
-        "process = \"ss\"\nvdd     = 3.0\ntemp    = 100"
-        "process = \"sf\"\nvdd     = 2.7\ntemp    = 85"
+        "\"ss_100C_3v00\"\nprocess = \"ss\"\nvdd     = 3.0\ntemp    = 100"
+        "\"sf_085C_2v70\"\nprocess = \"sf\"\nvdd     = 2.7\ntemp    = 85"
     }]
-    dict set sizing::corners delay [list ss_100C_3v00 $path]
+    dict set sizing::corners delay [list sf_085C_2v70 $path]
 } -body {
     set deck [sizing::delay_deck $cell [lrange [sizing::candidates] 0 0] models.spice gmin=1e-18]
     set head [report_head]
@@ -157,14 +157,14 @@ test sizing-corner-3 {delay deck and report follow a changed delay corner} -setu
         [lsearch -inline -glob $head "  delay corner *"]
 } -cleanup {
     set sizing::corners $sweep_corners
-} -result {1 1 1 1 2 {  models              combined sky130.lib.spice, sections sf and ff} {  delay corner        ss_100C_3v00, VDD 2.70 V, 85 C}}
+} -result {1 1 1 1 2 {  models              combined sky130.lib.spice, sections sf and ff} {  delay corner        sf_085C_2v70, VDD 2.70 V, 85 C}}
 
 test sizing-corner-4 {leakage deck and report follow a changed leakage corner} -setup {
     set path [corner_copy $corner_file corners.toml {
-        "process = \"ff\"\nvdd     = 3.6\ntemp    = 125"
-        "process = \"fs\"\nvdd     = 3.3\ntemp    = 85"
+        "\"ff_125C_3v60\"\nprocess = \"ff\"\nvdd     = 3.6\ntemp    = 125"
+        "\"fs_085C_3v30\"\nprocess = \"fs\"\nvdd     = 3.3\ntemp    = 85"
     }]
-    dict set sizing::corners leakage [list ff_125C_3v60 $path]
+    dict set sizing::corners leakage [list fs_085C_3v30 $path]
 } -body {
     set deck [sizing::leakage_deck $cell [lrange [sizing::candidates] 0 0] models.spice gmin=1e-18]
     set head [report_head]
@@ -177,7 +177,7 @@ test sizing-corner-4 {leakage deck and report follow a changed leakage corner} -
         [lsearch -inline -glob $head "  leakage corner *"]
 } -cleanup {
     set sizing::corners $sweep_corners
-} -result {1 1 1 4 {  models              combined sky130.lib.spice, sections ss and fs} {  leakage corner      ff_125C_3v60, VDD 3.30 V, 85 C}}
+} -result {1 1 1 4 {  models              combined sky130.lib.spice, sections ss and fs} {  leakage corner      fs_085C_3v30, VDD 3.30 V, 85 C}}
 
 test sizing-corner-5 {a corner the file lacks fails} -body {
     sizing::read_corner $corner_file nokit
@@ -238,6 +238,70 @@ test sizing-corner-18 {a plain corner table is no corner} -body {
 test sizing-corner-19 {a use without a corner fails} -body {
     sizing::corner hold
 } -returnCodes error -result {no hold corner in the sweep settings}
+
+# Corners of the table of the specification, section 2.1, each a list of
+# name, process, VDD and temperature as the table writes them
+proc specification_corners {path} {
+    set text [sizing::read_file $path]
+    if {![regexp {\n2\.1 Corners\n-+\n(.*?)\n2\.2 } $text -> section]} {
+        error "$path: no section 2.1 Corners"
+    }
+    set corners {}
+    foreach {all name process vdd temp} [regexp -all -inline \
+            {\* - ``([A-Za-z0-9_]+)``\n\s+- (\S+)\n\s+- (\S+) V\n\s+- (-?\S+) C\n} $section] {
+        lappend corners [list $name $process $vdd $temp]
+    }
+    if {[llength $corners] == 0} {
+        error "$path: no corner rows in section 2.1"
+    }
+    return $corners
+}
+
+test sizing-corner-spec {the specification's corners equal the corner files} -body {
+    set lines {}
+    foreach corner [specification_corners [file join $root doc specification.rst]] {
+        lassign $corner name process vdd temp
+        set found {}
+        foreach path [list $limits_file [file join $root signoff central.limits.toml] $corner_file] {
+            if {![catch {sizing::read_corner $path $name} conditions]} {
+                lappend found [format "%s %s %.2f %d" [file tail $path] \
+                    [dict get $conditions process] [dict get $conditions vdd] [dict get $conditions temp]]
+            }
+        }
+        lappend lines "$name $process $vdd $temp: [join $found {, }]"
+    }
+    join $lines \n
+} -result [join {
+    {tt_025C_3v30 tt 3.30 25: caloxa.limits.toml tt 3.30 25, central.limits.toml tt 3.30 25}
+    {ss_100C_3v00 ss 3.00 100: caloxa.limits.toml ss 3.00 100, central.limits.toml ss 3.00 100}
+    {ff_125C_3v60 ff 3.60 125: corners.toml ff 3.60 125}
+} \n]
+
+test sizing-corner-20 {a VDD just past the name fails} -body {
+    sizing::read_corner [corner_copy $corner_file vdd_past.toml {
+        "vdd     = 3.6" "vdd     = 3.61"
+    }] ff_125C_3v60
+} -returnCodes error -match glob -result {*vdd_past.toml line 9: corner ff_125C_3v60 holds vdd 3.61}
+
+test sizing-corner-21 {a temperature and process unlike the name fail} -body {
+    sizing::read_corner [corner_copy $corner_file unlike.toml {
+        "process = \"ff\"" "process = \"ss\""
+        "temp    = 125" "temp    = -40"
+    }] ff_125C_3v60
+} -returnCodes error -match glob -result {*unlike.toml line 9: corner ff_125C_3v60 holds process ss, temp -40}
+
+test sizing-corner-22 {a cold corner spells its sign} -body {
+    sizing::read_corner [corner_copy $corner_file cold.toml {
+        "\"ff_125C_3v60\"" "\"ff_n40C_3v60\""
+        "temp    = 125" "temp    = -40"
+    }] ff_n40C_3v60
+} -result {name ff_n40C_3v60 process ff vdd 3.6 temp -40}
+
+test sizing-corner-23 {a name that spells no corner fails} -body {
+    sizing::read_corner [corner_copy $corner_file nameless.toml {
+        "\"ff_125C_3v60\"" "\"fast\""
+    }] fast
+} -returnCodes error -match glob -result {*nameless.toml line 9: corner name fast does not spell a process, temperature and VDD}
 
 # ----------------------------------------------------------------------
 # Candidates and decks
