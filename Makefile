@@ -129,11 +129,14 @@ unit: all
 	$(TCLSH) tests/all.tcl
 
 # Rules that signoff's decks leave out, on every cell and on the rows
-# that signoff's abutment check places
+# that signoff's abutment check places. The kit deck comparison must come
+# out as committed, so that its reasons stay true of both decks.
 rules: all
 	$(SIGNOFF) run signoff/central.toml --only abutment
 	$(TCLSH) layout/thick_oxide_rules.tcl $(BUILD)/gds/*.gds \
 	    $(BUILD)/signoff/central/abutment/placed.gds
+	$(TCLSH) layout/kit_deck_comparison.tcl
+	git diff --exit-code -- doc/kit_deck_comparison.rst
 
 # The whole library is judged only once the central cells pass
 signoff: all
