@@ -9,7 +9,8 @@ This document carries one row for each finding of the Design review of the
 architecture, R1 to R13, and for each of four cases raised by a second review
 of the same plan, S1 to S4, and for each fault found in the changes that
 the project made to the plan, C1 to C10. It also carries the findings of the
-repair of the LEF step, L1 to L4, and of the kit deck comparison, K0 to K4.
+repair of the LEF step, L1 to L4, of the kit deck comparison, K0 to K4, and
+of the review of that repair, V1 to V9.
 Each row gives the finding, the case in which the plan failed, the
 severity, the fix, and the test or run that covers the fix. A row that no
 test or run covers yet says so, and names the part of Caloxa Architecture
@@ -521,15 +522,16 @@ deck that it led to, are the rows of section 8.
      - Magic writes a port whose net an earlier port holds inside that
        earlier pin. The wells of tap_1 are tied to its rails, so VPWR
        carries the nwell and VGND the pwell, and the four ports of the
-       CDL and the ``.mag`` meet two LEF pins.
-     - medium
-     - Kept, because the two pins are true of the layout, as they are in the
-       kit's ``sky130_fd_sc_hd__tapvpwrvgnd_1``. The Caloxa specification,
-       section 3.2, states the exception.
-     - ``signoff``'s lef check passes tap_1 with two pins. Whether the
-       liberty check accepts a tap whose Liberty names four supply pins
-       against a LEF with two is not known until the characteriser exists
-       (pending row ``plan:tool:characteriser``).
+       CDL and the ``.mag`` met two LEF pins.
+     - high
+     - tap_1 has the two ports VPWR and VGND in its schematic, symbol, CDL,
+       ``.mag``, LEF and bench, as the kit's
+       ``sky130_fd_sc_hd__tapvpwrvgnd_1`` has (Caloxa specification,
+       section 3.2). The first repair kept four ports, and V2 found it
+       wrong.
+     - ``signoff run signoff/central.toml`` passes lvs, lef, rebuilt, spec
+       and faults with tap_1 of two ports. Block A, not built yet, is the
+       first placed and routed use (pending row ``plan:block:block_a``).
    * - L3
      - The sizing sweep kept its own copies of the corners.
      - ``sizing/sizing.tcl`` repeated the process, VDD and temperature of
@@ -587,9 +589,8 @@ sky130A.lydrc with its front-end rules switched on beside the own deck on the
        licon.16 that never fires, and points to the Kit deck comparison,
        section 4.
      - Read against Magic's tech file, both kit decks and the log of
-       ``signoff run signoff/central.toml --only drc``. The Magic run of
-       the bare taps was made once on a scratch cell and is not kept as a
-       test.
+       ``signoff run signoff/central.toml --only drc``. The Magic cases
+       are kept in ``tests/magic_rules.test`` (row V7).
    * - K1
      - The kit's hvntm.5 and hvntm.6a judge no thick oxide.
      - The kit deck stays silent on rules_hvntm5_past, rules_hvntm5_overlap
@@ -636,3 +637,99 @@ sky130A.lydrc with its front-end rules switched on beside the own deck on the
        HVNTM width.
      - ``make kit-deck-comparison`` lists the kit rules outside the
        comparison on every run (Kit deck comparison, section 5).
+
+9. Review of the repair
+=======================
+
+One reviewer who had no part in sections 7 and 8 read the changes behind
+them and ran short checks of its own on copies, and found the faults below.
+V2, V3, V4, V6 and V9 rest on those runs, V5 and V7 on reading, and V8 on
+reasoning.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 17 19 7 22 30
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Coverage
+   * - V1
+     - Row L4 cited a two-core CI time that the README did not give.
+     - The README had no results section, while the reviewer's own
+       ``taskset -c 0,1 .ci/run`` took 253 s with 300 tests passed.
+     - high
+     - The README's results give the measured run.
+     - README, section 4.
+   * - V2
+     - A tap of four ports with a LEF of two drops its well ties in a block.
+     - OpenROAD on a netlist that tied VPB and VNB of tap_1 gave STA-0201,
+       and ``write_cdl`` wrote the two well ports of tap_1 unconnected
+       (ODB-0286), while the layout ties them.
+     - high
+     - tap_1 has two ports in every view (row L2).
+     - As for L2. The reviewer's OpenROAD case is not kept as a test.
+   * - V3
+     - A link in the path to Magic hid its errors from the memcheck judge.
+     - valgrind names the program as started and each object with its
+       links resolved. With the program started through a linked folder,
+       the six errors of the ``-hide`` path were all judged outside Magic.
+     - medium
+     - Both paths are normalised before they are compared.
+     - ``lef-memcheck-linked-program`` and ``lef-memcheck-linked-object``
+       in ``tests/lef_memcheck.test``.
+   * - V4
+     - The corner reader took values that contradict the corner's name.
+     - ``vdd = 360``, ``temp = 9999`` and a corner named ``tt_025C_3v30``
+       holding ff, 3.6 V and 125 C were all read without complaint.
+     - medium
+     - A corner's name must spell its process, temperature and VDD, and
+       the fields must equal them.
+     - ``sizing-corner-20`` to ``-23`` in ``tests/sizing.test``, with a VDD
+       0.01 V past its name. No range is set beyond what the name spells.
+   * - V5
+     - The leakage corner stood in the specification and in
+       ``char/corners.toml`` with nothing to compare them.
+     - An edit to either would have left the other stale.
+     - medium
+     - A test reads the corner table of the Caloxa specification, section
+       2.1, and compares each corner with the file that holds it.
+     - ``sizing-corner-spec`` in ``tests/sizing.test``.
+   * - V6
+     - The kit deck comparison ran outside CI.
+     - A change to the own deck, its cases or the kit could leave the
+       reasons and the Kit deck comparison stale, while its unit tests
+       never start KLayout.
+     - medium
+     - ``make rules`` writes the comparison again and fails when it
+       differs from the committed one.
+     - ``make test``, through ``make rules``.
+   * - V7
+     - The Magic part of the pending row rested on a run not kept.
+     - Row K0 said the bare-tap run in Magic was made once on a scratch
+       cell.
+     - medium
+     - Keep the cases as a test.
+     - ``tests/magic_rules.test`` draws a bare MV P tap, MV N diffusion
+       0.40 and 0.30 um from nwell, and MV P tap 0.20 and 0.10 um from
+       nwell, and holds Magic's full rules to no licon.16 and to markers
+       on the nearer case of each pair only.
+   * - V8
+     - The planted ``-hide`` case named Magic's source lines.
+     - Any rebuild of Magic would move geometry.c:819 and fail the test
+       with nothing wrong in the project.
+     - medium
+     - The case matches the functions ``GeoClip`` and ``lefWriteMacro``,
+       and the patch names Magic 8.3.629. The uninitialised read comes
+       from the well ports, so with tap_1 of two ports the case is judged
+       on inv_1.
+     - ``lef-memcheck-hide`` in ``tests/lef_memcheck.test``.
+   * - V9
+     - The memcheck test started every cell at once.
+     - One run under memcheck took 15.6 s of processor and 223 MB, so the
+       full library of 16 row cells would start 16 at once on two cores.
+     - medium
+     - Four runs at a time.
+     - The two-core CI run of README, section 4.

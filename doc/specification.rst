@@ -191,10 +191,10 @@ that feeds it. In a row, tap_1 ties VPB to VPWR and VNB to VGND. Signal pins
 lie on the vertical li1 tracks of section 4.2, between the rails and clear of
 them.
 
-The ties of tap_1 lie inside the cell, so its LEF has two pins. VPWR carries
-the nwell and VGND the pwell, while the CDL and the ``.mag`` of tap_1 keep
-all four supply ports in the order of the table. Section 4.8 gives the
-reason.
+tap_1 is the one exception to the table. It ties the nwell to VPWR and the
+substrate to VGND inside itself, so it has the two pins VPWR and VGND in
+every view, as the kit's ``sky130_fd_sc_hd__tapvpwrvgnd_1`` has. Its LEF pin
+VPWR carries the nwell and VGND the pwell.
 
 4. Row template
 ===============
@@ -446,12 +446,21 @@ layer 75/20.
 4.7 Rules the sign-off decks leave out
 --------------------------------------
 
-``signoff``'s drc check runs the kit's KLayout deck and Magic's full rules.
-Neither checks the thick-oxide rules below, so ``make rules`` runs the
-project's own KLayout deck, ``layout/thick_oxide_rules.drc``, on every cell
-and on the rows that the abutment check places. A run that cannot judge a
-file, or whose report lacks a rule, fails. The values are those of the SKY130
-periphery rules.
+``signoff``'s drc check runs the kit's KLayout deck ``sky130A_mr.drc`` and
+Magic's full rules. The KLayout deck has none of the thick-oxide rules below.
+Magic spaces thick-oxide N diffusion and P tap from nwell only at the
+thin-oxide 0.34 and 0.13, and its licon.16 never fires, because it counts a
+bare tap as contacted. ``tests/magic_rules.test`` holds these gaps as cases.
+``make rules`` therefore runs the project's own KLayout deck,
+``layout/thick_oxide_rules.drc``, on every cell and on the rows that the
+abutment check places. A run that cannot judge a file, or whose report lacks
+a rule, fails. The values are those of the SKY130 periphery rules.
+
+The kit's other deck, ``sky130A.lydrc``, names most of these rules but misses
+the planted cases of hvntm.5, hvntm.6a, nsd.7, psd.7 and licon.16 even with
+its front-end rules switched on, as the Kit deck comparison gives rule by
+rule. ``make rules`` writes that comparison again and fails when it differs
+from the committed one.
 
 .. list-table::
    :header-rows: 1
@@ -492,18 +501,19 @@ Magic writes each cell's LEF abstract with ``lef write`` and without its
 ``-hide`` option. Each pin then holds every shape of its net on li1, met1 and
 the wells, and any li1 or met1 of no pin is an obstruction, as in the kit's
 own abstracts. Magic writes a port whose net an earlier port already holds
-inside that earlier pin, which is why the abstract of tap_1 has no VPB or VNB
-pin.
+inside that earlier pin, so a cell whose wells were tied to its rails would
+lose its well pins. That is why tap_1 has no well ports at all.
 
 With ``-hide``, Magic 8.3.629 reads an uninitialised rectangle in
-``GeoClip``, called from ``lefWriteMacro``, and the step crashed in some runs
-and passed in others. The test ``tests/lef_memcheck.test`` runs the LEF step
-of every committed cell under valgrind's memcheck. It fails on any memory
-error whose stack passes through Magic's program or its Tcl library, which
-lie in one folder. It also fails when valgrind is missing, when a log is
-incomplete or cannot be parsed, and on a planted patch that puts ``-hide``
-back. Leak records are read and not judged, because a leak neither stops the
-step nor changes what it writes.
+``GeoClip``, called from ``lefWriteMacro``, when it cuts the well pins out of
+the cell-wide obstruction. The step then crashed in some runs and passed in
+others. The test ``tests/lef_memcheck.test`` runs the LEF step of every
+committed cell under valgrind's memcheck. It fails on any memory error whose
+stack passes through Magic's program or its Tcl library, which lie in one
+folder once links are resolved. It also fails when valgrind is missing, when
+a log is incomplete or cannot be parsed, and on a planted patch that puts
+``-hide`` back, which is judged on inv_1. Leak records are read and not
+judged, because a leak neither stops the step nor changes what it writes.
 
 5. Limits
 =========

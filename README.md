@@ -21,8 +21,10 @@ root.
 what they write. `make sizing` sweeps inv_1 into
 `sizing/reports/caloxa__inv_1.txt`, `make enclosure-study` writes
 `doc/enclosure_study.rst`, and `make ring-trial` writes
-`doc/ring_trial.rst`. `.ci/run` installs what it uses and runs `make`
-and `make test` with an empty HOME.
+`doc/ring_trial.rst`. `make kit-deck-comparison` writes
+`doc/kit_deck_comparison.rst`, and `make test` writes it again and fails
+when it differs. `.ci/run` installs what it uses and runs `make` and
+`make test` with an empty HOME.
 
 ## 2. Sign-off
 
