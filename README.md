@@ -54,3 +54,17 @@ image installs them, since no package registry serves these builds.
 | valgrind | any | 3.24.0, Debian package valgrind | memcheck of the LEF step in the unit tests |
 
 The process kit is sky130A under `$PDK_ROOT` (default `/opt/pdk`).
+
+## 4. Results
+
+The CI wall time below was measured with `taskset -c 0,1 .ci/run` on a
+clean clone of commit 9edb67b, on this project's eight-core machine held
+to two cores, with nothing else running. The specification's budget is
+60 minutes on two cores.
+
+| Step | Wall time |
+|---|---|
+| packages | 0 s |
+| `make` | 1 s |
+| `make test` (312 unit tests, `make rules`, both sign-off runs) | 291 s |
+| total | 292 s |
