@@ -516,7 +516,9 @@ deck that it led to, are the rows of section 8.
        ``tests/faults/lef_hide.patch`` puts ``-hide`` back and is caught on
        tap_1. ``signoff run signoff/central.toml`` passes lef and rebuilt on
        the new LEFs. One hundred runs in a row of ``make`` on the LEF of
-       each cell all passed, with every LEF equal to the committed one.
+       each cell, while tap_1 still had four ports, and fifty more on
+       commit d578222 all passed, with every LEF equal to the committed
+       one.
    * - L2
      - Without ``-hide`` the abstract of tap_1 has no VPB or VNB pin.
      - Magic writes a port whose net an earlier port holds inside that
