@@ -277,13 +277,6 @@ proc kit_deck::python {args} {
     }
 }
 
-# thick_oxide_rules::run_deck runs the deck its namespace names, so each
-# run names its own first
-proc kit_deck::run {deck gds report} {
-    set thick_oxide_rules::deck $deck
-    return [thick_oxide_rules::run_deck $gds $report]
-}
-
 # ----------------------------------------------------------------------
 # Document
 # ----------------------------------------------------------------------
@@ -524,8 +517,8 @@ proc kit_deck::main {} {
     python $placer $gds $square {*}$entries
 
     # both decks
-    set own_report [run $own_deck $gds [file join $output own.lyrdb]]
-    set kit_report [run $copy $gds [file join $output kit.lyrdb]]
+    set own_report [thick_oxide_rules::run_deck $gds [file join $output own.lyrdb] $own_deck]
+    set kit_report [thick_oxide_rules::run_deck $gds [file join $output kit.lyrdb] $copy]
     thick_oxide_rules::judge_report $own_report
     set own [tally [thick_oxide_rules::read_report $own_report] $places]
     set report [thick_oxide_rules::read_report $kit_report]

@@ -166,10 +166,13 @@ proc thick_oxide_rules::log_tail {path} {
     return [join [lrange $lines end-5 end] "\n    "]
 }
 
-# The deck on one GDS, writing report and its log beside it
-proc thick_oxide_rules::run_deck {gds report} {
-    variable deck
+# The own deck, or the deck given, on one GDS, writing report and its
+# log beside it
+proc thick_oxide_rules::run_deck {gds report {deck ""}} {
     variable timeout
+    if {$deck eq ""} {
+        set deck $thick_oxide_rules::deck
+    }
     if {![file isfile $gds]} {
         error "$gds: no such file"
     }
