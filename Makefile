@@ -15,7 +15,9 @@ CELLS    := caloxa__tap_1 caloxa__inv_1
 BUILD    := build
 SIGNOFF  := signoff
 
-# xschem and Magic keep state in HOME, so each run gets a folder here
+# xschem and Magic keep state in HOME, so each run gets a folder here.
+# The kit's xschemrc opens a listening port for a waveform viewer, which
+# the netlist runs close again.
 RUNHOME  := $(abspath $(BUILD)/home)
 
 .PHONY: all cdl mag gds lef site views extract sizing enclosure-study ring-trial \
@@ -34,7 +36,7 @@ cdl: $(CELLS:%=$(BUILD)/cdl/%.cdl)
 $(BUILD)/cdl/%.cdl: cells/$$*/$$*.sch
 	@mkdir -p $(@D) $(RUNHOME)/$*/.xschem
 	cd $(@D) && HOME=$(RUNHOME)/$* xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-	    --tcl 'set undo_type memory; set lvs_netlist 1; set top_subckt 1' \
+	    --tcl 'set bespice_listen_port 0; set undo_type memory; set lvs_netlist 1; set top_subckt 1' \
 	    -o $(abspath $(@D)) -N $*.cdl $(abspath $<) > $(abspath $(BUILD))/cdl/$*.log 2>&1
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "$@ has no subcircuit $*"; exit 1; }
@@ -89,8 +91,11 @@ views: all
 extract: all
 	$(SIGNOFF) extract signoff/central.toml
 
-sizing:
-	$(TCLSH) sizing/sweep.tcl caloxa__inv_1
+# The sweep compares its chosen point with the drawn cell's extracted
+# netlist, so the views are built and extracted first
+sizing: all
+	$(SIGNOFF) extract signoff/central.toml caloxa__inv_1
+	$(TCLSH) sizing/sweep.tcl caloxa__inv_1 $(BUILD)/extracted/caloxa__inv_1.spice
 
 enclosure-study:
 	@mkdir -p $(RUNHOME)/study

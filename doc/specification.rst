@@ -354,7 +354,9 @@ and flipped rows form one well.
      - 1.77
      - The poly pad of each gate contact, 0.27 by 0.27, is centred in this
        band with its licon. The signal pins also lie in the gap between the N
-       and P bands.
+       and P bands. A gate whose N and P lengths differ changes width at
+       1.635, the centre of the band, and its contact is centred on the
+       shorter part.
    * - nwell, pin VPB
      - 1.665
      - 4.605
@@ -666,6 +668,51 @@ wiring. It therefore aims at 85 percent of each delay limit, so that the
 wiring that extraction adds still fits under the limit. Among the points that
 meet that target within the width limit, it takes the one with the lowest
 leakage.
+
+5.4 Sizing
+----------
+
+``make sizing`` chooses the device sizes of a cell. The worst input state
+of an inverter is set by one device, the NMOS at A=0, so the N and P gate
+lengths are swept apart. The sweep of inv_1 covers the values below, and
+runs only the points within the cell's width limit whose P finger fits the
+P band.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Item
+     - Values
+   * - Ln and Lp, each
+     - 0.5 to 1.0 um in steps of 0.1 um
+   * - N finger width
+     - 0.42, 0.54 and 0.66 um, from the models' least width to the N band
+   * - P finger width
+     - the N finger width times 1.00 to 3.00 in steps of 0.25
+   * - fingers
+     - 1 and 2
+   * - width in sites
+     - set by the longer of Ln and Lp
+
+Each point is netlisted by xschem from a copy of the cell's schematic that
+differs only in W, L and nf. The schematic gives every device the drain and
+source areas and perimeters that the layout draws, as expressions of W and
+nf. A contact column at a diffusion end holds 0.265 um of diffusion from the
+end to the gate, and one between two gates holds 0.28 um. A column's
+perimeter counts all four sides, as Magic's extraction does. The schematic
+gives nrd and nrs of 0.14/W, the default of both models, which the extracted
+netlist also gets, since Magic writes neither.
+
+Delay is the worse of rise and fall at ``ss_100C_3v00`` into four copies of
+the same netlist, with the input ramp of section 5.1. Leakage is that of
+section 5.1. Two points whose worst-state leakage agrees to 0.001 pA count as
+equal, and the faster one is taken. Once the cell is drawn at the chosen
+point, the sweep runs the same benches on the netlist that ``signoff
+extract`` writes and reports both.
+
+A gate whose N and P lengths differ changes width in the gap between the
+bands, at the centre of the gate contact row of section 4.4.
 
 6. Block budget
 ===============

@@ -208,14 +208,25 @@ proc dev::stack {kind x0 bottom width length fingers} {
     return [list $columns $gates]
 }
 
-# Vertical gate poly through both rows, with a contact in the gap
-# unless contact_y is empty
-proc dev::gate {x1 x2 contact_y} {
+# Vertical gate poly through both rows, as wide as the N gate span
+# below the gate contact row's centre and as the P gate span above it,
+# with a contact in the gap unless contact_y is empty. Returns the x of
+# the contact.
+proc dev::gate {nspan pspan contact_y} {
+    lassign $nspan n1 n2
+    lassign $pspan p1 p2
     set overhang $template::gate_overhang
-    dev::rect poly $x1 [expr {$template::ndiff_bottom - $overhang}] \
-        $x2 [expr {$template::pdiff_top + $overhang}]
+    set step     $template::gate_contact_y
+    dev::rect poly $n1 [expr {$template::ndiff_bottom - $overhang}] $n2 $step
+    dev::rect poly $p1 $step $p2 [expr {$template::pdiff_top + $overhang}]
 
-    set middle [expr {($x1 + $x2) / 2.0}]
+    # Centre the contact on the narrower part. Spans that share an edge
+    # then hold the pad inside both.
+    if {$n2 - $n1 <= $p2 - $p1} {
+        set middle [expr {($n1 + $n2) / 2.0}]
+    } else {
+        set middle [expr {($p1 + $p2) / 2.0}]
+    }
     if {$contact_y eq ""} {
         return $middle
     }

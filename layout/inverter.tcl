@@ -39,10 +39,11 @@ proc inverter::pin_track {x others width} {
 proc inverter::draw {sizes nname pname} {
     set n [dict get $sizes $nname]
     set p [dict get $sizes $pname]
-    set length  [dict get $n l]
+    set nlength [dict get $n l]
+    set plength [dict get $p l]
     set fingers [dict get $n nf]
-    if {[dict get $p l] != $length || [dict get $p nf] != $fingers} {
-        error "N and P of one stage need one length and finger count"
+    if {[dict get $p nf] != $fingers} {
+        error "N and P of one stage need one finger count"
     }
     set wn [expr {[dict get $n w] / $fingers}]
     set wp [expr {[dict get $p w] / $fingers}]
@@ -50,7 +51,7 @@ proc inverter::draw {sizes nname pname} {
         error "finger width $wn or $wp exceeds the row template"
     }
 
-    set sites [template::sites_for $length $fingers]
+    set sites [template::sites_for [expr {max($nlength, $plength)}] $fingers]
     set width [dev::frame $sites]
     dev::well_ports $width
 
@@ -58,31 +59,34 @@ proc inverter::draw {sizes nname pname} {
     set x0 $template::diff_margin
     set nbottom $template::ndiff_bottom
     set pbottom [expr {$template::pdiff_top - $wp}]
-    lassign [dev::stack n $x0 $nbottom $wn $length $fingers] ncolumns gates
-    lassign [dev::stack p $x0 $pbottom $wp $length $fingers] pcolumns -
+    lassign [dev::stack n $x0 $nbottom $wn $nlength $fingers] ncolumns ngates
+    lassign [dev::stack p $x0 $pbottom $wp $plength $fingers] pcolumns pgates
 
     # gates and input contact
     set contact_y $template::gate_contact_y
     set middles {}
-    foreach gate $gates {
-        lappend middles [dev::gate {*}$gate [expr {[llength $middles] ? "" : $contact_y}]]
+    foreach ngate $ngates pgate $pgates {
+        lappend middles [dev::gate $ngate $pgate [expr {[llength $middles] ? "" : $contact_y}]]
     }
     if {$fingers > 1} {
         set pad [expr {$template::pc_pad / 2.0}]
-        dev::rect poly [lindex $gates 0 0] [expr {$contact_y - $pad}] \
-            [lindex $gates end 1] [expr {$contact_y + $pad}]
+        set right [expr {max([lindex $ngates end 1], [lindex $pgates end 1])}]
+        dev::rect poly [lindex $ngates 0 0] [expr {$contact_y - $pad}] \
+            $right [expr {$contact_y + $pad}]
     }
 
-    # sources to the rails, drains joined through the gap
-    set half [expr {$template::licon / 2.0}]
-    set pfoot [expr {$pbottom + $template::diff_licon_end - $template::li_licon}]
+    # sources to the rails, drains into the pad band
+    set half     [expr {$template::licon / 2.0}]
+    set pad_low  [expr {$contact_y - $half - $template::li_licon}]
+    set pad_high [expr {$contact_y + $half + $template::li_licon}]
+    set pfoot    [expr {$pbottom + $template::diff_licon_end - $template::li_licon}]
     set drains {}
     set index 0
     foreach x $ncolumns {
         if {$index % 2 == 0} {
             dev::rect locali [expr {$x - $half}] 0 [expr {$x + $half}] $nbottom
         } else {
-            dev::rect locali [expr {$x - $half}] $nbottom [expr {$x + $half}] $pfoot
+            dev::rect locali [expr {$x - $half}] $nbottom [expr {$x + $half}] $pad_high
             lappend drains [list [expr {$x - $half}] [expr {$x + $half}]]
         }
         incr index
@@ -92,24 +96,27 @@ proc inverter::draw {sizes nname pname} {
         if {$index % 2 == 0} {
             dev::rect locali [expr {$x - $half}] $template::pdiff_top \
                 [expr {$x + $half}] $template::site_height
+        } else {
+            dev::rect locali [expr {$x - $half}] $pad_low [expr {$x + $half}] $pfoot
+            lappend drains [list [expr {$x - $half}] [expr {$x + $half}]]
         }
         incr index
     }
 
+    # output bar joining every drain in the pad band
+    set bar_left  [tcl::mathfunc::min {*}[lmap drain $drains {lindex $drain 0}]]
+    set bar_right [tcl::mathfunc::max {*}[lmap drain $drains {lindex $drain 1}]]
+    dev::rect locali $bar_left $pad_low $bar_right $pad_high
+    set spans [linsert $drains end [list $bar_left $bar_right]]
+
     # input pad on the first gate contact
-    set pad_low  [expr {$contact_y - $half - $template::li_licon}]
-    set pad_high [expr {$contact_y + $half + $template::li_licon}]
-    lassign [inverter::pin_track [lindex $middles 0] $drains $width] ax1 ax2
+    lassign [inverter::pin_track [lindex $middles 0] $spans $width] ax1 ax2
     dev::rect locali $ax1 $pad_low $ax2 $pad_high
 
-    # output bar through the gap
-    set last [lindex $drains end]
-    set drain_x [expr {([lindex $last 0] + [lindex $last 1]) / 2.0}]
+    # output pad on the rightmost drain
+    set drain_x [expr {$bar_right - $half}]
     lassign [inverter::pin_track $drain_x [list [list $ax1 $ax2]] $width] yx1 yx2
     dev::rect locali $yx1 $pad_low $yx2 $pad_high
-    if {[llength $drains] > 1} {
-        dev::rect locali [lindex $drains 0 0] $pad_low [lindex $drains end 1] $pad_high
-    }
 
     dev::port A locali 5 $ax1 $pad_low $ax2 $pad_high signal input
     dev::port Y locali 6 $yx1 $pad_low $yx2 $pad_high signal output

@@ -110,7 +110,8 @@ proc trial::draw {variant start continuous gridded p_sides} {
     lassign [dev::stack n $start $template::ndiff_bottom [template::max_ndiff] \
         $length 1] - gates
     dev::stack p $start $template::pdiff_bottom [template::max_pdiff] $length 1
-    set middle [dev::gate {*}[lindex $gates 0] $template::gate_contact_y]
+    set gate [lindex $gates 0]
+    set middle [dev::gate $gate $gate $template::gate_contact_y]
     set pad [expr {$template::licon / 2.0}]
     set y $template::gate_contact_y
     dev::rect locali [expr {$middle - $pad}] [expr {$y - $pad - 0.08}] \

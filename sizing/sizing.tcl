@@ -17,19 +17,20 @@ namespace eval sizing {
     # Sweep settings
     # ------------------------------------------------------------------
 
-    # cell  width budget in sites, delay limit in ns, fanout of the load
+    # cell  width budget in sites, delay limit in ns, fanout of the load,
+    # and the schematic's N and P instances
     variable cells {
-        caloxa__inv_1 {budget 4 delay_limit 0.60 fanout 4}
+        caloxa__inv_1 {budget 4 delay_limit 0.60 fanout 4 n MN p MP}
     }
 
     variable margin        0.85
 
-    # Rise and fall delays come within a few percent of each other at a
-    # P to N ratio of 3, so neither edge alone sets the delay.
-    variable ratio         3
+    # Ln and Lp each take every length of the list, and the P finger is
+    # the N finger times each ratio
     variable lengths       {0.5 0.6 0.7 0.8 0.9 1.0}
+    variable ratios        {1.00 1.25 1.50 1.75 2.00 2.25 2.50 2.75 3.00}
     variable fingers       {1 2}
-    variable width_steps   7
+    variable width_steps   2
 
     # Smallest W of the kit models for these devices
     variable min_width     0.42
@@ -46,15 +47,18 @@ namespace eval sizing {
         leakage {ff_125C_3v60  char/corners.toml}
     }
 
-    # Drain and source extension that the kit's device symbols assume
-    variable extension     0.29
+    # Points in one deck, and decks that run at a time
+    variable deck_points   100
+    variable jobs          4
 
     variable models_path   sky130A/libs.tech/combined/sky130.lib.spice
+    variable xschemrc_path sky130A/libs.tech/xschem/xschemrc
     variable config_path   signoff/library.toml
 
     # Report columns: key, heading, format and width
     variable columns {
-        length   L      %.2f   5
+        nlength  Ln     %.2f   5
+        plength  Lp     %.2f   5
         wn       Wn     %.3f   6
         wp       Wp     %.3f   6
         fingers  nf     %d     3
@@ -65,13 +69,22 @@ namespace eval sizing {
         state    A      %d     2
         vpwr     VPWR   %.3f   9
         vpb      VPB    %.3f   7
-        total    total  %.3f   0
+        total    total  %.3f   9
+        mean     mean   %.3f   0
     }
     variable state_columns {
         state    A      %d     2
         vpwr     VPWR   %.3f   9
         vpb      VPB    %.3f   7
         total    total  %.3f   0
+    }
+    variable drawn_columns {
+        netlist  netlist  %s     10
+        rise     rise     %.4f   7
+        fall     fall     %.4f   7
+        delay    delay    %.4f   7
+        leakage0 A=0      %.3f   9
+        leakage1 A=1      %.3f   0
     }
 
     variable banner \
@@ -318,13 +331,11 @@ proc sizing::snap {value} {
     return [format %.3f [expr {round($value / $template::grid) * $template::grid}]]
 }
 
-# Widths of one N finger, from the kit minimum to the row limit
+# Widths of one N finger, from the kit minimum to the N band
 proc sizing::finger_widths {} {
     variable min_width
     variable width_steps
-    variable ratio
-    set limit [expr {min([template::max_ndiff], [template::max_pdiff] / $ratio)}]
-    set widest [expr {floor($limit / $template::grid + 1e-6) * $template::grid}]
+    set widest [expr {floor([template::max_ndiff] / $template::grid + 1e-6) * $template::grid}]
     set step [expr {($widest - $min_width) / $width_steps}]
     set widths {}
     for {set index 0} {$index <= $width_steps} {incr index} {
@@ -333,57 +344,314 @@ proc sizing::finger_widths {} {
     return $widths
 }
 
-proc sizing::candidates {} {
+# Points of the grid that fit the width budget and the P band, and the
+# counts of those refused for each reason
+proc sizing::candidates {budget} {
     variable lengths
+    variable ratios
     variable fingers
-    variable ratio
     set points {}
+    set refused [dict create budget 0 band 0]
     foreach count $fingers {
-        foreach length $lengths {
-            foreach width [finger_widths] {
-                set wn [snap [expr {$width * $count}]]
-                set wp [snap [expr {$wn * $ratio}]]
-                lappend points [dict create \
-                    length  [format %.2f $length] \
-                    wn      $wn \
-                    wp      $wp \
-                    fingers $count \
-                    sites   [template::sites_for $length $count]]
+        foreach nlength $lengths {
+            foreach plength $lengths {
+                set sites [template::sites_for [expr {max($nlength, $plength)}] $count]
+                foreach width [finger_widths] {
+                    foreach ratio $ratios {
+                        set pfinger [snap [expr {$width * $ratio}]]
+                        if {$sites > $budget} {
+                            dict incr refused budget
+                            continue
+                        }
+                        if {$pfinger > [template::max_pdiff] + 1e-9} {
+                            dict incr refused band
+                            continue
+                        }
+                        lappend points [dict create \
+                            nlength [format %.2f $nlength] \
+                            plength [format %.2f $plength] \
+                            wn      [snap [expr {$width * $count}]] \
+                            wp      [snap [expr {$pfinger * $count}]] \
+                            ratio   [format %.2f $ratio] \
+                            fingers $count \
+                            sites   $sites]
+                    }
+                }
             }
         }
     }
-    return $points
+    return [list $points $refused]
+}
+
+# ----------------------------------------------------------------------
+# Netlists
+# ----------------------------------------------------------------------
+#
+# Each point is netlisted by xschem from a copy of the cell's schematic
+# that differs only in the W, L and nf of its two devices. The schematic
+# states the diffusion geometry as expressions of W and nf.
+
+# Schematic text with new attribute values on named instances
+# changes  instance name, then a dict of attribute and value
+proc sizing::resize_schematic {text changes path} {
+    set lines [split $text \n]
+    set output {}
+    set record ""
+    set done {}
+    foreach line $lines {
+        if {$record eq ""} {
+            if {![string match "C *" $line]} {
+                lappend output $line
+                continue
+            }
+            set record $line
+        } else {
+            append record \n $line
+        }
+        if {![info complete $record]} {
+            continue
+        }
+        if {[catch {llength $record} length] || $length != 7} {
+            error "$path: unparsed instance: [lindex [split $record \n] 0]"
+        }
+        set attributes [lindex $record 6]
+        set name ""
+        regexp {(?:^|\s)name=([^\s"]+)} $attributes -> name
+        if {[dict exists $changes $name]} {
+            if {$name in $done} {
+                error "$path has two instances named $name"
+            }
+            dict for {key value} [dict get $changes $name] {
+                set count [regsub -all "(^|\\s)$key=(\"\[^\"\]*\"|\[^\\s\"\]*)" \
+                    $attributes "\\1$key=$value" attributes]
+                if {$count != 1} {
+                    error "$path: $name has $count $key attributes instead of one"
+                }
+            }
+            lappend done $name
+            set record [format "C {%s} %s %s %s %s {%s}" {*}[lrange $record 1 5] $attributes]
+        }
+        lappend output {*}[split $record \n]
+        set record ""
+    }
+    if {$record ne ""} {
+        error "$path: instance with unbalanced braces"
+    }
+    foreach name [dict keys $changes] {
+        if {$name ni $done} {
+            error "$path has no instance named $name"
+        }
+    }
+    return [join $output \n]
+}
+
+# Attribute changes that give a point's sizes to the cell's devices
+proc sizing::point_changes {cell point} {
+    set settings [cell_settings $cell]
+    dict with point {}
+    return [dict create \
+        [dict get $settings n] [dict create W $wn L $nlength nf $fingers] \
+        [dict get $settings p] [dict create W $wp L $plength nf $fingers]]
+}
+
+proc sizing::xschemrc {} {
+    variable xschemrc_path
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        error "PDK_ROOT is not set"
+    }
+    set path [file join $::env(PDK_ROOT) $xschemrc_path]
+    if {![file readable $path]} {
+        error "cannot read xschem settings $path"
+    }
+    return $path
+}
+
+# Netlist every schematic of a list into the folder with one xschem
+# process. xschem keeps state in HOME, so it gets a folder of its own.
+# The kit's xschemrc opens a listening port for a waveform viewer, and
+# the sweep closes it again, since it shows no waveforms.
+proc sizing::netlist_schematics {folder schematics} {
+    set program [auto_execok xschem]
+    if {$program eq ""} {
+        error "xschem not found on PATH"
+    }
+    foreach schematic $schematics {
+        if {![file readable $schematic]} {
+            error "cannot read schematic $schematic"
+        }
+    }
+    set home [file join $folder home]
+    file mkdir [file join $home .xschem]
+    set script [file join $folder netlist.tcl]
+    set lines {}
+    foreach schematic $schematics {
+        set name [file rootname [file tail $schematic]]
+        lappend lines \
+            [list xschem load [file normalize $schematic]] \
+            [list xschem set netlist_name $name.spice] \
+            "xschem netlist"
+    }
+    write_file $script [join $lines \n]\n
+
+    set log [file join $folder netlist.log]
+    set command [list env HOME=$home {*}$program -x -q --rcfile [xschemrc] \
+        --tcl {set bespice_listen_port 0; set undo_type memory; set top_is_subckt 1} \
+        -o [file normalize $folder] --script [file normalize $script]]
+    if {[catch {exec {*}$command > $log 2>@1} message]} {
+        error "xschem failed ($message), see $log"
+    }
+
+    set netlists {}
+    foreach schematic $schematics {
+        set name [file rootname [file tail $schematic]]
+        set netlist [file join $folder $name.spice]
+        if {![file exists $netlist] || [file size $netlist] == 0} {
+            error "xschem wrote no netlist for $schematic, see $log"
+        }
+        lappend netlists $netlist
+    }
+    return $netlists
+}
+
+# Ports and device lines of one subcircuit of a netlist
+proc sizing::read_subcircuit {path name} {
+    if {![file readable $path]} {
+        error "cannot read netlist $path"
+    }
+    set text [read_file $path]
+    regsub -all {\n\+} $text { } text
+    set ports {}
+    set devices {}
+    set inside 0
+    set found 0
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt" && [lindex $words 1] eq $name} {
+            if {$found} {
+                error "$path: subcircuit $name defined twice"
+            }
+            set ports [lrange $words 2 end]
+            set inside 1
+            set found 1
+        } elseif {$first eq ".ends"} {
+            set inside 0
+        } elseif {$inside && [string index $first 0] eq "x"} {
+            lappend devices $words
+        }
+    }
+    if {!$found} {
+        error "$path: no subcircuit $name"
+    }
+    return [list $ports $devices]
+}
+
+# Kind, total W and lengths of the MOS devices of a subcircuit.
+# Parameters keep their case as written, so both W= and w= are read.
+proc sizing::device_sizes {path name} {
+    lassign [read_subcircuit $path $name] ports devices
+    set sizes [dict create]
+    foreach words $devices {
+        set model ""
+        foreach word [lrange $words 1 end] {
+            if {[regexp {^sky130_fd_pr__([np])fet_g5v0d10v5$} $word -> kind]} {
+                set model $kind
+            }
+        }
+        if {$model eq ""} {
+            error "$path: [lindex $words 0] is not a thick-oxide MOS device"
+        }
+        set values [dict create nf 1 m 1]
+        foreach word $words {
+            if {[regexp {^(\w+)=(\S+)$} $word -> key value]} {
+                dict set values [string tolower $key] $value
+            }
+        }
+        foreach key {w l nf m} {
+            if {![string is double -strict [dict get $values $key]]} {
+                error "$path: [lindex $words 0] has no numeric [string toupper $key]"
+            }
+        }
+        if {[dict get $values m] != 1} {
+            error "$path: [lindex $words 0] has m=[dict get $values m]"
+        }
+        dict update sizes $model entry {
+            if {![info exists entry]} {
+                set entry [dict create width 0 lengths {} fingers 0]
+            }
+            dict set entry width [expr {[dict get $entry width] + [dict get $values w]}]
+            dict set entry fingers [expr {[dict get $entry fingers] + [dict get $values nf]}]
+            set lengths [dict get $entry lengths]
+            lappend lengths [format %.3f [dict get $values l]]
+            dict set entry lengths [lsort -unique $lengths]
+        }
+    }
+    return [list $ports $sizes]
+}
+
+# Differences between the devices of a netlist and the sizes of a point
+proc sizing::size_misses {sizes point} {
+    dict with point {}
+    set misses {}
+    foreach {kind width length} [list n $wn $nlength p $wp $plength] {
+        if {![dict exists $sizes $kind]} {
+            lappend misses "no [string toupper $kind] device"
+            continue
+        }
+        set entry [dict get $sizes $kind]
+        if {abs([dict get $entry width] - $width) > 1e-6} {
+            lappend misses "[string toupper $kind] width [dict get $entry width], not $width"
+        }
+        if {[llength [dict get $entry lengths]] != 1
+                || abs([lindex [dict get $entry lengths] 0] - $length) > 1e-6} {
+            lappend misses "[string toupper $kind] length [join [dict get $entry lengths] {, }], not $length"
+        }
+        if {[dict get $entry fingers] != $fingers} {
+            lappend misses "[string toupper $kind] [dict get $entry fingers] fingers, not $fingers"
+        }
+    }
+    return $misses
+}
+
+# Netlist each point from the cell's schematic and record where it lies
+proc sizing::netlist_points {cell points folder} {
+    variable root
+    set schematic [file join $root cells $cell $cell.sch]
+    if {![file readable $schematic]} {
+        error "cannot read schematic $schematic"
+    }
+    set text [read_file $schematic]
+    file mkdir $folder
+
+    set copies {}
+    set index 0
+    foreach point $points {
+        incr index
+        set copy [file join $folder ${cell}_$index.sch]
+        write_file $copy [resize_schematic $text [point_changes $cell $point] $schematic]
+        lappend copies $copy
+    }
+    set netlists [netlist_schematics $folder $copies]
+
+    set result {}
+    set index 0
+    foreach point $points netlist $netlists {
+        incr index
+        set name ${cell}_$index
+        lassign [device_sizes $netlist $name] ports sizes
+        set misses [size_misses $sizes $point]
+        if {[llength $misses]} {
+            error "$netlist differs from point $index: [join $misses {; }]"
+        }
+        lappend result [dict merge $point [dict create \
+            netlist $netlist subcircuit $name ports $ports]]
+    }
+    return $result
 }
 
 # ----------------------------------------------------------------------
 # Decks
 # ----------------------------------------------------------------------
-
-# One device line with the diffusion geometry of the kit symbol
-proc sizing::device {name drain gate source bulk model length width count} {
-    variable extension
-    set finger [expr {double($width) / $count}]
-    set drains  [expr {($count + 1) / 2}]
-    set sources [expr {($count + 2) / 2}]
-    set ad [expr {$drains * $finger * $extension}]
-    set as [expr {$sources * $finger * $extension}]
-    set pd [expr {2 * $drains * ($finger + $extension)}]
-    set ps [expr {2 * $sources * ($finger + $extension)}]
-    set nr [expr {$extension / $width}]
-    return [format "%s %s %s %s %s sky130_fd_pr__%s L=%s W=%s nf=%d\
-        ad=%.6g as=%.6g pd=%.6g ps=%.6g nrd=%.6g nrs=%.6g sa=0 sb=0 sd=0 mult=1 m=1" \
-        $name $drain $gate $source $bulk $model $length $width $count \
-        $ad $as $pd $ps $nr $nr]
-}
-
-proc sizing::subcircuit {cell index point} {
-    dict with point {}
-    return [join [list \
-        ".subckt ${cell}_$index A Y VPWR VGND VPB VNB" \
-        [device XMN Y A VGND VNB nfet_g5v0d10v5 $length $wn $fingers] \
-        [device XMP Y A VPWR VPB pfet_g5v0d10v5 $length $wp $fingers] \
-        ".ends"] \n]
-}
 
 proc sizing::deck_head {title models conditions options} {
     return [join [list \
@@ -395,24 +663,44 @@ proc sizing::deck_head {title models conditions options} {
 
 proc sizing::label {index point} {
     dict with point {}
-    return "* point $index  L $length  Wn $wn  Wp $wp  nf $fingers  sites $sites"
+    return "* point $index  Ln $nlength  Lp $plength  Wn $wn  Wp $wp  nf $fingers  sites $sites"
 }
 
-# Transient deck of every point driving its fanout at the delay corner
-proc sizing::delay_deck {cell points models options} {
+# Instance line of a subcircuit with its ports tied by name
+proc sizing::instance {name point connections} {
+    set nodes {}
+    foreach port [dict get $point ports] {
+        if {![dict exists $connections $port]} {
+            error "[dict get $point subcircuit] has port $port, which the bench does not drive"
+        }
+        lappend nodes [dict get $connections $port]
+    }
+    if {[llength $nodes] != [dict size $connections]} {
+        error "[dict get $point subcircuit] has ports [dict get $point ports], not [dict keys $connections]"
+    }
+    return "$name [join $nodes] [dict get $point subcircuit]"
+}
+
+proc sizing::includes {points} {
+    set lines {}
+    foreach point $points {
+        lappend lines ".include [dict get $point netlist]"
+    }
+    return [lsort -unique $lines]
+}
+
+# Transient deck of points, each numbered, driving its fanout at the
+# delay corner
+proc sizing::delay_deck {cell indexed models options} {
     variable ramp
     set conditions [corner delay]
     set vdd [dict get $conditions vdd]
     set half [expr {$vdd / 2.0}]
     set fanout [dict get [cell_settings $cell] fanout]
+    set points [dict values $indexed]
 
     set lines [list [deck_head "$cell fanout-of-$fanout delay at [dict get $conditions name]" \
-        $models $conditions $options] ""]
-    set index 0
-    foreach point $points {
-        incr index
-        lappend lines [subcircuit $cell $index $point] ""
-    }
+        $models $conditions $options] "" {*}[includes $points] ""]
 
     # Input rises at 1 ns and falls at 6 ns
     set risen  [format %.4fn [expr {1 + $ramp}]]
@@ -421,12 +709,12 @@ proc sizing::delay_deck {cell points models options} {
         "VIN a 0 PWL(0 0 1n 0 $risen $vdd 6n $vdd $fallen 0)" ""
 
     set measures {}
-    set index 0
-    foreach point $points {
-        incr index
-        lappend lines [label $index $point] "X$index a y$index vpwr 0 vpwr 0 ${cell}_$index"
+    dict for {index point} $indexed {
+        lappend lines [label $index $point] \
+            [instance X$index $point [dict create A a Y y$index VPWR vpwr VGND 0 VPB vpwr VNB 0]]
         for {set load 1} {$load <= $fanout} {incr load} {
-            lappend lines "X${index}_$load y$index z${index}_$load vpwr 0 vpwr 0 ${cell}_$index"
+            lappend lines [instance X${index}_$load $point \
+                [dict create A y$index Y z${index}_$load VPWR vpwr VGND 0 VPB vpwr VNB 0]]
         }
         lappend measures \
             "meas tran rise_$index trig v(a) val=$half fall=1 targ v(y$index) val=$half rise=1" \
@@ -437,38 +725,52 @@ proc sizing::delay_deck {cell points models options} {
     return [join $lines \n]
 }
 
-# Operating-point deck of every point in both input states at the leakage corner
-proc sizing::leakage_deck {cell points models options} {
+# Operating-point deck of points, each numbered, in both input states at
+# the leakage corner
+proc sizing::leakage_deck {cell indexed models options} {
     set conditions [corner leakage]
     set vdd [dict get $conditions vdd]
+    set points [dict values $indexed]
 
     set lines [list [deck_head "$cell leakage at [dict get $conditions name]" \
-        $models $conditions $options] ""]
-    set index 0
-    foreach point $points {
-        incr index
-        lappend lines [subcircuit $cell $index $point] ""
-    }
-
+        $models $conditions $options] "" {*}[includes $points] ""]
     lappend lines "VA0 a0 0 0" "VA1 a1 0 $vdd" ""
 
     set prints {}
-    set index 0
-    foreach point $points {
-        incr index
+    dict for {index point} $indexed {
         lappend lines [label $index $point]
         foreach state {0 1} {
             set tag ${index}_$state
             lappend lines \
                 "Vvpwr_$tag vpwr_$tag 0 $vdd" \
                 "Vvpb_$tag vpb_$tag 0 $vdd" \
-                "X$tag a$state y$tag vpwr_$tag 0 vpb_$tag 0 ${cell}_$index"
+                [instance X$tag $point [dict create \
+                    A a$state Y y$tag VPWR vpwr_$tag VGND 0 VPB vpb_$tag VNB 0]]
             lappend prints "print i(vvpwr_$tag)" "print i(vvpb_$tag)"
         }
     }
 
     lappend lines "" ".control" "op" {*}$prints ".endc" ".end" ""
     return [join $lines \n]
+}
+
+# Numbered points in groups of at most size
+proc sizing::groups {points size} {
+    set groups {}
+    set group [dict create]
+    set index 0
+    foreach point $points {
+        incr index
+        dict set group $index $point
+        if {[dict size $group] == $size} {
+            lappend groups $group
+            set group [dict create]
+        }
+    }
+    if {[dict size $group]} {
+        lappend groups $group
+    }
+    return $groups
 }
 
 # ----------------------------------------------------------------------
@@ -514,35 +816,39 @@ proc sizing::simulator_version {} {
     return ngspice-$version
 }
 
-# Run decks side by side in one folder and return their logs in order
+# Run decks in one folder, jobs at a time, and return their logs in order
 proc sizing::run_decks {folder decks} {
+    variable jobs
     set program [simulator]
-    set channels {}
-    set start [pwd]
-    cd $folder
-    try {
-        foreach deck $decks {
-            lappend channels [open |[list {*}$program -b $deck 2>@1] r]
-        }
-    } finally {
-        cd $start
-    }
-
     set logs {}
     set failures {}
-    foreach deck $decks channel $channels {
-        set text [read $channel]
-        set log [file join $folder [file rootname $deck].log]
-        write_file $log $text
-        if {[catch {close $channel} message]} {
-            lappend failures "ngspice failed on $deck ($message), see $log"
-            continue
+    for {set first 0} {$first < [llength $decks]} {incr first $jobs} {
+        set batch [lrange $decks $first [expr {$first + $jobs - 1}]]
+        set channels {}
+        set start [pwd]
+        cd $folder
+        try {
+            foreach deck $batch {
+                lappend channels [open |[list {*}$program -b $deck 2>@1] r]
+            }
+        } finally {
+            cd $start
         }
-        if {[catch {check_log $text} message]} {
-            lappend failures "$message in $log"
-            continue
+
+        foreach deck $batch channel $channels {
+            set text [read $channel]
+            set log [file join $folder [file rootname $deck].log]
+            write_file $log $text
+            if {[catch {close $channel} message]} {
+                lappend failures "ngspice failed on $deck ($message), see $log"
+                continue
+            }
+            if {[catch {check_log $text} message]} {
+                lappend failures "$message in $log"
+                continue
+            }
+            lappend logs $text
         }
-        lappend logs $text
     }
     if {[llength $failures]} {
         error [join $failures \n]
@@ -647,9 +953,12 @@ proc sizing::merge {points delay_log leakage_log} {
                 vpb  [expr {-1e12 * [dict get $currents i(vvpb_${index}_$state)]}]]
         }
         set worst [worst_state $states]
+        set mean [expr {[tcl::mathop::+ {*}[lmap {state parts} $states {
+            expr {[dict get $parts vpwr] + [dict get $parts vpb]}
+        }]] / [dict size $states]}]
         lappend merged [dict merge $point [dict create \
             rise $rise fall $fall delay [expr {max($rise, $fall)}]] $worst \
-            [dict create states $states]]
+            [dict create mean $mean states $states]]
     }
     return $merged
 }
@@ -666,7 +975,9 @@ proc sizing::require {point keys} {
     }
 }
 
-# Lowest worst-state leakage among points that meet the target within the budget
+# Lowest worst-state leakage among points that meet the target within the
+# budget. Leakage is compared at the 0.001 pA of the report, so that two
+# points the report shows as equal go to the lower delay.
 proc sizing::choose {points target budget} {
     if {![llength $points]} {
         error "no candidate points"
@@ -681,8 +992,8 @@ proc sizing::choose {points target budget} {
             set best $point
             continue
         }
-        set total [dict get $point total]
-        set least [dict get $best total]
+        set total [expr {round([dict get $point total] * 1000)}]
+        set least [expr {round([dict get $best total] * 1000)}]
         if {$total < $least || ($total == $least && [dict get $point delay] < [dict get $best delay])} {
             set best $point
         }
@@ -693,13 +1004,14 @@ proc sizing::choose {points target budget} {
     return $best
 }
 
-# Points that no other point beats on both delay and leakage
+# Points that no other point beats on both delay and leakage, with
+# leakage compared as in the choice
 proc sizing::pareto {points} {
     foreach point $points {
         require $point {delay total}
     }
     set entries [lmap point $points {
-        list $point [dict get $point delay] [dict get $point total]
+        list $point [dict get $point delay] [expr {round([dict get $point total] * 1000)}]
     }]
     set ordered [lsort -real -index 1 [lsort -real -index 2 $entries]]
     set front {}
@@ -755,12 +1067,38 @@ proc sizing::state_rows {point} {
     return $rows
 }
 
-proc sizing::report_text {cell points front chosen options version} {
+# Figures of the chosen point on its schematic and on its extracted
+# netlist, or an empty list when the sweep ran without the drawn cell
+proc sizing::drawn_rows {drawn} {
+    set rows {}
+    foreach name {schematic extracted} {
+        set figures [dict get $drawn $name]
+        set row [dict create netlist $name]
+        foreach key {rise fall delay} {
+            dict set row $key [dict get $figures $key]
+        }
+        foreach state {0 1} {
+            set parts [dict get $figures states $state]
+            dict set row leakage$state [expr {[dict get $parts vpwr] + [dict get $parts vpb]}]
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+proc sizing::change {drawn key} {
+    set schematic [dict get [lindex [drawn_rows $drawn] 0] $key]
+    set extracted [dict get [lindex [drawn_rows $drawn] 1] $key]
+    return [format %+.1f [expr {100.0 * ($extracted - $schematic) / $schematic}]]
+}
+
+proc sizing::report_text {cell points refused front chosen drawn options version} {
     variable banner
     variable columns
     variable state_columns
-    variable ratio
+    variable drawn_columns
     variable lengths
+    variable ratios
     variable fingers
     variable transition
     variable ramp
@@ -772,33 +1110,35 @@ proc sizing::report_text {cell points front chosen options version} {
     set fanout [dict get $settings fanout]
     set delay   [corner delay]
     set leakage [corner leakage]
-    set eligible 0
-    foreach point $points {
-        if {[dict get $point sites] <= $budget} {
-            incr eligible
-        }
-    }
+    set grid [expr {[llength $points] + [dict get $refused budget] + [dict get $refused band]}]
+    set area [expr {[dict get $chosen sites] * $template::site_width * $template::site_height}]
 
-    return [join [list \
+    set text [list \
         $banner \
         "" \
         "$cell sizing sweep" \
         "" \
         "1. Sweep" \
         "" \
-        "Each point is one inverter on a plain transistor netlist without parasitics.\
-The devices carry the diffusion areas and perimeters that the kit symbols give by default.\
-The sweep runs [llength $points] points, of which $eligible fit the width budget of $budget sites." \
+        "Each point is netlisted by xschem from cells/$cell/$cell.sch with its own\
+W, L and nf. The schematic gives every device the diffusion areas and perimeters\
+that the layout procedures draw for its size, so a point's netlist differs from\
+the drawn cell only in wiring. Of the $grid points of the grid,\
+[dict get $refused budget] exceed the width budget of $budget sites and\
+[dict get $refused band] more put a P finger past the\
+[format %.2f [template::max_pdiff]] um of the P band. The sweep runs the other\
+[llength $points]." \
         "" \
         "The table below gives the swept values. Lengths and widths are in um." \
         "" \
         "  Item                Value" \
-        "  L                   [join [lmap length $lengths {format %.2f $length}] {, }]" \
+        "  Ln, Lp              [join [lmap length $lengths {format %.2f $length}] {, }], each" \
         "  N finger width      [join [finger_widths] {, }]" \
+        "  P to N ratio        [join $ratios {, }]" \
         "  Wn                  nf times the N finger width" \
-        "  Wp                  $ratio times Wn" \
+        "  Wp                  nf times the ratio times the N finger width" \
         "  nf                  [join $fingers {, }]" \
-        "  sites               template::sites_for L nf" \
+        "  sites               template::sites_for, at the longer of Ln and Lp" \
         "" \
         "The measurements use the conditions below." \
         "" \
@@ -808,23 +1148,23 @@ The sweep runs [llength $points] points, of which $eligible fit the width budget
         "  options             $options" \
         "  delay corner        [dict get $delay name], VDD [format %.2f [dict get $delay vdd]] V, [dict get $delay temp] C" \
         "  input               ramp of [format %.3f $transition] ns from 10 to 90 percent, [format %.3f $ramp] ns full swing" \
-        "  load                inputs of $fanout copies of the same point, their outputs open" \
-        "  delay               input at 50 percent to output at 50 percent" \
-        "  rise, fall          delay to the rising and to the falling output" \
+        "  load                inputs of $fanout copies of the same netlist, their outputs open" \
+        "  rise, fall          input at 50 percent to the rising and to the falling output at 50 percent" \
+        "  delay               the worse of rise and fall" \
         "  leakage corner      [dict get $leakage name], VDD [format %.2f [dict get $leakage vdd]] V, [dict get $leakage temp] C" \
         "  leakage             static current from VPWR and VPB together, worst of A=0 and A=1" \
         "" \
         "2. Points" \
         "" \
-        "The table below lists every point. Delays are in ns. Leakage is in pA\
-and belongs to the worst input state A." \
+        "The table below lists every point. Delays are in ns. Leakage is in pA.\
+VPWR, VPB and total belong to the worst input state A, and mean is the\
+mean total of both input states." \
         "" \
         [table $columns $points] \
         "" \
         "3. Pareto front" \
         "" \
-        "No other point within $budget sites is both faster and less leaky\
-than any of the points below." \
+        "No other point is both faster and less leaky than any of the points below." \
         "" \
         [table $columns $front] \
         "" \
@@ -833,14 +1173,35 @@ than any of the points below." \
         "The delay target is [format %.0f [expr {$margin * 100}]] percent of the\
 [format %.2f $limit] ns limit, which is [format %.2f [target $cell]] ns.\
 The chosen point has the lowest worst-state leakage among the points that meet\
-the target within $budget sites. Equal leakage goes to the lower delay." \
+the target. Equal leakage goes to the lower delay. It is\
+[dict get $chosen sites] sites wide, [format %.2f $area] um2." \
         "" \
         [table $columns [list $chosen]] \
         "" \
         "The chosen point draws the static currents below, in pA, in each input state." \
         "" \
         [table $state_columns [state_rows $chosen]] \
-        ""] \n]
+        ""]
+
+    if {$drawn ne ""} {
+        lappend text \
+            "5. Drawn cell" \
+            "" \
+            "$cell is drawn at the chosen point, and signoff extract wrote its\
+netlist with the wiring capacitance. The table below gives the figures of the\
+chosen point's schematic netlist and of the extracted netlist under the\
+conditions of section 1, each driving $fanout copies of itself. Delays are in ns.\
+Leakage is in pA, from VPWR and VPB together, in each input state." \
+            "" \
+            [table $drawn_columns [drawn_rows $drawn]] \
+            "" \
+            "Extraction changes rise by [change $drawn rise] percent, fall by\
+[change $drawn fall] percent and delay by [change $drawn delay] percent. It changes\
+leakage by [change $drawn leakage0] percent at A=0 and by\
+[change $drawn leakage1] percent at A=1." \
+            ""
+    }
+    return [join $text \n]
 }
 
 # Write a report through a temporary file so that a failure keeps the old one
@@ -855,6 +1216,7 @@ proc sizing::read_report {path} {
     variable banner
     variable columns
     variable state_columns
+    variable drawn_columns
     if {![file readable $path]} {
         error "cannot read sizing report $path"
     }
@@ -864,7 +1226,7 @@ proc sizing::read_report {path} {
         error "$path does not start with the sizing banner"
     }
 
-    set layouts [dict create points $columns states $state_columns]
+    set layouts [dict create points $columns states $state_columns drawn $drawn_columns]
     set tables [dict create]
     set section ""
     set kind ""
@@ -898,17 +1260,15 @@ proc sizing::read_report {path} {
         if {$kind eq ""} {
             continue
         }
-        set keys [lmap {key title form width} [dict get $layouts $kind] {set key}]
-        if {[llength $fields] != [llength $keys]} {
+        set layout [dict get $layouts $kind]
+        if {[llength $fields] != [llength $layout] / 4} {
             error "$path line $number: garbled row: $line"
         }
-        foreach field $fields {
-            if {![string is double -strict $field]} {
+        set values [dict create]
+        foreach {key title form width} $layout field $fields {
+            if {$form eq "%s" ? ![regexp {^[a-z]+$} $field] : ![string is double -strict $field]} {
                 error "$path line $number: garbled row: $line"
             }
-        }
-        set values [dict create]
-        foreach key $keys field $fields {
             dict set values $key $field
         }
         set rows [dict get $tables $section $kind]
@@ -948,6 +1308,26 @@ proc sizing::chosen_point {path} {
         error "$path has [dict size $states] input states instead of two"
     }
     return [dict merge $chosen [dict create states $states]]
+}
+
+# Figures of the drawn cell by netlist, schematic and extracted
+proc sizing::drawn_figures {path} {
+    set tables [read_report $path]
+    if {![dict exists $tables {Drawn cell} drawn]} {
+        error "$path has no figures of the drawn cell"
+    }
+    set figures [dict create]
+    foreach row [dict get $tables {Drawn cell} drawn] {
+        set name [dict get $row netlist]
+        if {$name ni {schematic extracted} || [dict exists $figures $name]} {
+            error "$path: unexpected drawn cell row $name"
+        }
+        dict set figures $name $row
+    }
+    if {[dict size $figures] != 2} {
+        error "$path has [dict size $figures] drawn cell rows instead of two"
+    }
+    return $figures
 }
 
 # ----------------------------------------------------------------------
@@ -1029,17 +1409,19 @@ proc sizing::device_size {instances name symbol path} {
     return $size
 }
 
-# Compare the MN and MP sizes of a schematic with the chosen point of a report
-proc sizing::check_schematic {report schematic} {
+# Compare the N and P sizes of a cell's schematic with the chosen point
+# of its report
+proc sizing::check_schematic {cell report schematic} {
+    set settings [cell_settings $cell]
     set chosen [chosen_point $report]
     set instances [read_schematic $schematic]
     set devices [list \
-        MN nfet_g5v0d10v5 [dict get $chosen wn] \
-        MP pfet_g5v0d10v5 [dict get $chosen wp]]
+        [dict get $settings n] nfet_g5v0d10v5 [dict get $chosen wn] [dict get $chosen nlength] \
+        [dict get $settings p] pfet_g5v0d10v5 [dict get $chosen wp] [dict get $chosen plength]]
     set misses {}
-    foreach {name symbol width} $devices {
+    foreach {name symbol width length} $devices {
         set size [device_size $instances $name $symbol $schematic]
-        foreach {field wanted} [list width $width length [dict get $chosen length] \
+        foreach {field wanted} [list width $width length $length \
                 fingers [dict get $chosen fingers]] {
             set have [dict get $size $field]
             if {abs($have - $wanted) > 1e-6} {
@@ -1057,10 +1439,56 @@ proc sizing::check_schematic {report schematic} {
 # Sweep
 # ----------------------------------------------------------------------
 
-proc sizing::sweep {cell} {
+# Write, run and read the delay and leakage decks of numbered groups of
+# points in one folder
+proc sizing::simulate {cell groups folder models options} {
+    set delay   [corner delay]
+    set leakage [corner leakage]
+    file mkdir $folder
+    write_file [file join $folder .spiceinit] [spiceinit]\n
+
+    set delay_decks {}
+    set leakage_decks {}
+    set number 0
+    foreach group $groups {
+        incr number
+        set deck delay_[dict get $delay name]_$number.spice
+        write_file [file join $folder $deck] [delay_deck $cell $group $models $options]
+        lappend delay_decks $deck
+        set deck leakage_[dict get $leakage name]_$number.spice
+        write_file [file join $folder $deck] [leakage_deck $cell $group $models $options]
+        lappend leakage_decks $deck
+    }
+
+    set logs [run_decks $folder [concat $delay_decks $leakage_decks]]
+    set count [llength $delay_decks]
+    set points {}
+    foreach group $groups {
+        lappend points {*}[dict values $group]
+    }
+    return [merge $points [join [lrange $logs 0 $count-1] \n] [join [lrange $logs $count end] \n]]
+}
+
+# Figures of the chosen point's schematic netlist and of the drawn cell's
+# extracted netlist, which must carry the chosen sizes
+proc sizing::drawn {cell chosen extracted folder models options} {
+    lassign [device_sizes $extracted $cell] ports sizes
+    set misses [size_misses $sizes $chosen]
+    if {[llength $misses]} {
+        error "the drawn $cell is not the chosen point ([join $misses {; }]);\
+            set its schematic to the chosen point, rebuild it and sweep again"
+    }
+    set netlist [dict create netlist [file normalize $extracted] subcircuit $cell ports $ports]
+    set group [dict create 1 $chosen 2 [dict merge $chosen $netlist]]
+    lassign [simulate $cell [list $group] $folder $models $options] schematic layout
+    return [dict create schematic $schematic extracted $layout]
+}
+
+proc sizing::sweep {cell {extracted ""}} {
     variable root
     variable columns
     variable config_path
+    variable deck_points
 
     set settings [cell_settings $cell]
     set options [spice_options [file join $root $config_path]]
@@ -1070,35 +1498,36 @@ proc sizing::sweep {cell} {
     foreach conditions [list $delay $leakage] {
         check_section $models [dict get $conditions process]
     }
+    if {$extracted ne "" && ![file readable $extracted]} {
+        error "cannot read extracted netlist $extracted"
+    }
     set version [simulator_version]
 
-    set points [candidates]
+    set budget [dict get $settings budget]
+    lassign [candidates $budget] points refused
     puts "sizing: $cell, [llength $points] points"
 
     set folder [file join $root build sizing $cell]
     file delete -force $folder
-    file mkdir $folder
-    write_file [file join $folder .spiceinit] [spiceinit]\n
-    set decks [list delay_[dict get $delay name].spice leakage_[dict get $leakage name].spice]
-    write_file [file join $folder [lindex $decks 0]] [delay_deck $cell $points $models $options]
-    write_file [file join $folder [lindex $decks 1]] [leakage_deck $cell $points $models $options]
+    set points [netlist_points $cell $points [file join $folder points]]
+    puts "sizing: netlisted [llength $points] points in [file join $folder points]"
 
-    puts "sizing: running [join $decks { and }] in $folder"
-    lassign [run_decks $folder $decks] delay_log leakage_log
-    set results [merge $points $delay_log $leakage_log]
+    set groups [groups $points $deck_points]
+    puts "sizing: running [expr {2 * [llength $groups]}] decks in $folder"
+    set results [simulate $cell $groups $folder $models $options]
 
-    set budget [dict get $settings budget]
-    set target [target $cell]
-    set eligible [lmap point $results {
-        if {[dict get $point sites] > $budget} continue
-        set point
-    }]
-    set chosen [choose $results $target $budget]
-    set front [pareto $eligible]
+    set chosen [choose $results [target $cell] $budget]
+    set front [pareto $results]
+    puts "sizing: chosen point\n[table $columns [list $chosen]]"
+
+    set drawn ""
+    if {$extracted ne ""} {
+        puts "sizing: comparing the chosen point with $extracted"
+        set drawn [drawn $cell $chosen $extracted [file join $folder drawn] $models $options]
+    }
 
     set report [file join $root sizing reports $cell.txt]
-    write_report $report [report_text $cell $results $front $chosen $options $version]
-    puts "sizing: chosen point\n[table $columns [list $chosen]]"
+    write_report $report [report_text $cell $results $refused $front $chosen $drawn $options $version]
     puts "sizing: wrote $report"
     return $chosen
 }

@@ -4,13 +4,13 @@
 
 source [file join [file dirname [file normalize [info script]]] sizing.tcl]
 
-if {[llength $argv] != 1} {
-    puts stderr "usage: tclsh sizing/sweep.tcl CELL"
+if {[llength $argv] < 1 || [llength $argv] > 2} {
+    puts stderr "usage: tclsh sizing/sweep.tcl CELL ?EXTRACTED_NETLIST?"
     exit 2
 }
 
 set start [clock milliseconds]
-if {[catch {sizing::sweep [lindex $argv 0]} message]} {
+if {[catch {sizing::sweep {*}$argv} message]} {
     puts stderr "sizing: $message"
     exit 1
 }

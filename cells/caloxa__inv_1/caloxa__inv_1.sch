@@ -15,29 +15,29 @@ N 100 -100 160 -100 {lab=Y}
 N 100 -150 140 -150 {lab=VPB}
 N 100 -50 140 -50 {lab=VNB}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 80 -50 0 0 {name=MN
-L=0.8
+L=0.9
 W=0.42
 nf=1
 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
+ad="'W/nf * ((nf - 2*int(nf/2))*0.265 + int(nf/2)*0.28)'"
+pd="'2 * ((nf - 2*int(nf/2))*(W/nf + 0.265) + int(nf/2)*(W/nf + 0.28))'"
+as="'W/nf * ((2 - nf + 2*int(nf/2))*0.265 + (nf - 1 - int(nf/2))*0.28)'"
+ps="'2 * ((2 - nf + 2*int(nf/2))*(W/nf + 0.265) + (nf - 1 - int(nf/2))*(W/nf + 0.28))'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 80 -150 0 0 {name=MP
-L=0.8
-W=1.26
+L=0.5
+W=0.63
 nf=1
 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
+ad="'W/nf * ((nf - 2*int(nf/2))*0.265 + int(nf/2)*0.28)'"
+pd="'2 * ((nf - 2*int(nf/2))*(W/nf + 0.265) + int(nf/2)*(W/nf + 0.28))'"
+as="'W/nf * ((2 - nf + 2*int(nf/2))*0.265 + (nf - 1 - int(nf/2))*0.28)'"
+ps="'2 * ((2 - nf + 2*int(nf/2))*(W/nf + 0.265) + (nf - 1 - int(nf/2))*(W/nf + 0.28))'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X

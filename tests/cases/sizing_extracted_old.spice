@@ -1,0 +1,6 @@
+* caloxa__inv_1, extracted by Magic
+.subckt caloxa__inv_1 VPWR VGND VPB VNB A Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_g5v0d10v5 ad=0.1113 pd=1.37 as=0.1113 ps=1.37 w=0.42 l=0.8
+X1 Y A VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 ad=0.3339 pd=3.05 as=0.3339 ps=3.05 w=1.26 l=0.8
+Cw0 A VGND 8.146e-17
+.ends caloxa__inv_1

@@ -1,0 +1,298 @@
+# ----------------------------------------------------------------------
+# stepped_gate_check.tcl   Draw and judge one inverter size variant
+# ----------------------------------------------------------------------
+
+package require Tcl 8.6
+
+namespace eval stepped {
+    variable root    [file normalize [file join [file dirname [info script]] .. ..]]
+    variable cell    caloxa__inv_1
+    variable tap     caloxa__tap_1
+    variable driver  [file join $root tests cases stepped_gate_driver.tcl]
+
+    # Seconds for one KLayout run of the kit deck, which takes about 6 s
+    # on one cell
+    variable timeout 300
+}
+
+source [file join $stepped::root layout devices.tcl]
+source [file join $stepped::root layout thick_oxide_rules.tcl]
+
+# ----------------------------------------------------------------------
+# Tools
+# ----------------------------------------------------------------------
+
+# A file of the kit's tech folder, named by the kit and a suffix
+proc stepped::kit_file {folder suffix} {
+    foreach name {PDK_ROOT PDK} {
+        if {![info exists ::env($name)]} {
+            error "$name is not set"
+        }
+    }
+    set path [file join $::env(PDK_ROOT) $::env(PDK) libs.tech $folder $::env(PDK)$suffix]
+    if {![file isfile $path]} {
+        error "no kit file $path"
+    }
+    return $path
+}
+
+# Magic in batch on a script, with HOME in the run folder
+proc stepped::magic {folder script log settings} {
+    set rc [kit_file magic .magicrc]
+    set home [file join $folder home]
+    file mkdir $home
+    set command [list env HOME=$home]
+    dict for {name value} $settings {
+        lappend command $name=$value
+    }
+    lappend command magic -dnull -noconsole -rcfile $rc $script
+    if {[catch {exec {*}$command < /dev/null > $log 2>@1} message]} {
+        error "Magic failed on [file tail $script] ($message):\n    [thick_oxide_rules::log_tail $log]"
+    }
+}
+
+# ----------------------------------------------------------------------
+# Drawing
+# ----------------------------------------------------------------------
+
+# Draw the inverter of a CDL file into a run folder, with the tap cell
+# of the build beside it
+proc stepped::draw {cdl folder} {
+    variable root
+    variable cell
+    variable tap
+    set built [file join $root build mag $tap.mag]
+    if {![file isfile $built]} {
+        error "no $built, run make mag first"
+    }
+    file delete -force $folder
+    file mkdir $folder
+    file copy $built $folder
+
+    # a refused drawing fails with the reason that build.tcl logged
+    set log [file join $folder build.log]
+    if {[catch {magic $folder [file join $root layout build.tcl] $log \
+                    [dict create CALOXA_CELL $cell CALOXA_CDL $cdl CALOXA_OUT $folder]} message]} {
+        set reason ""
+        if {[file isfile $log]} {
+            set handle [open $log r]
+            set reason [lsearch -inline -glob [split [read $handle] \n] "build.tcl: *"]
+            close $handle
+        }
+        if {$reason eq ""} {
+            error $message
+        }
+        error "no layout drawn from [file tail $cdl]: $reason"
+    }
+    set mag [file join $folder $cell.mag]
+    if {![file isfile $mag] || [file size $mag] == 0} {
+        error "no layout drawn from [file tail $cdl]:\n    [thick_oxide_rules::log_tail $log]"
+    }
+    return $mag
+}
+
+# Rule counts, netlist and streams of a drawn folder, from the driver
+proc stepped::inspect {folder} {
+    variable cell
+    variable tap
+    variable driver
+    set results [file join $folder results.tcl]
+    file delete -force $results
+    magic $folder $driver [file join $folder driver.log] \
+        [dict create STEPPED_CELL $cell STEPPED_TAP $tap STEPPED_FOLDER $folder]
+    foreach name [list results.tcl $cell.spice $cell.gds row.gds] {
+        set path [file join $folder $name]
+        if {![file isfile $path] || [file size $path] == 0} {
+            error "the driver wrote no $name:\n    [thick_oxide_rules::log_tail [file join $folder driver.log]]"
+        }
+    }
+    set handle [open $results r]
+    set values [read $handle]
+    close $handle
+    foreach key {bbox alone row} {
+        if {[catch {dict exists $values $key} found] || !$found} {
+            error "$results: no $key"
+        }
+    }
+    return $values
+}
+
+# ----------------------------------------------------------------------
+# Layout figures
+# ----------------------------------------------------------------------
+
+# Rectangles of each type in a .mag, in um
+proc stepped::rects {mag} {
+    set handle [open $mag r]
+    set text [read $handle]
+    close $handle
+    if {![regexp -line {^magscale 1 2$} $text]} {
+        error "$mag: not in Magic units of 0.005 um"
+    }
+    set rects [dict create]
+    set type ""
+    foreach line [split $text \n] {
+        if {[regexp {^<< (\S+) >>$} $line -> type]} {
+            continue
+        }
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x1 y1 x2 y2]} {
+            dict lappend rects $type [lmap value [list $x1 $y1 $x2 $y2] {
+                format %.3f [expr {$value * $template::grid}]
+            }]
+        }
+    }
+    return $rects
+}
+
+# Gate spans of both bands, left to right, and the centre of the gate
+# contact
+proc stepped::gates {mag} {
+    set rects [rects $mag]
+    set result {}
+    foreach {band type} {n mvnmos p mvpmos} {
+        if {![dict exists $rects $type]} {
+            error "$mag: no $type"
+        }
+        set spans [lmap rect [dict get $rects $type] {list [lindex $rect 0] [lindex $rect 2]}]
+        dict set result $band [lsort -real -index 0 $spans]
+    }
+    if {![dict exists $rects polycont] || [llength [dict get $rects polycont]] != 1} {
+        error "$mag: not one gate contact"
+    }
+    lassign [lindex [dict get $rects polycont] 0] x1 y1 x2 y2
+    dict set result contact [list [format %.3f [expr {($x1 + $x2) / 2.0}]] \
+                                  [format %.3f [expr {($y1 + $y2) / 2.0}]]]
+    return $result
+}
+
+# ----------------------------------------------------------------------
+# Netlist
+# ----------------------------------------------------------------------
+
+# Ports of the subcircuit and one entry per transistor, which gives its
+# kind, gate, both diffusion nodes in name order, bulk, W and L
+proc stepped::devices {spice} {
+    variable cell
+    set handle [open $spice r]
+    set text [read $handle]
+    close $handle
+    regsub -all {\n\+} $text { } text
+
+    set ports ""
+    set devices {}
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $words 0]] eq ".subckt" && [lindex $words 1] eq $cell} {
+            set ports [lrange $words 2 end]
+        } elseif {[string match {[Xx]*} [lindex $words 0]]} {
+            lassign $words - drain gate source bulk model
+            if {![regexp {^sky130_fd_pr__([np]fet)_g5v0d10v5$} $model -> kind]} {
+                error "$spice: [lindex $words 0] is a $model"
+            }
+            set values [dict create]
+            foreach word [lrange $words 6 end] {
+                if {[regexp {^(\w+)=(\S+)$} $word -> key value]} {
+                    dict set values [string tolower $key] $value
+                }
+            }
+            foreach key {w l} {
+                if {![dict exists $values $key] || ![string is double -strict [dict get $values $key]]} {
+                    error "$spice: [lindex $words 0] has no numeric $key"
+                }
+            }
+            lappend devices [list $kind $gate [lsort [list $drain $source]] $bulk \
+                [format %.3f [dict get $values w]] [format %.3f [dict get $values l]]]
+        }
+    }
+    if {$ports eq ""} {
+        error "$spice: no subcircuit $cell"
+    }
+    return [list $ports [lsort $devices]]
+}
+
+# The ports and transistors that the sizes of a CDL file call for
+proc stepped::expected {cdl} {
+    variable cell
+    set devices {}
+    dict for {name size} [dev::read_cdl $cdl $cell] {
+        lassign [dict get $size nodes] drain gate source bulk
+        if {![regexp {^sky130_fd_pr__([np]fet)_g5v0d10v5$} [dict get $size model] -> kind]} {
+            error "$cdl: $name is a [dict get $size model]"
+        }
+        set fingers [dict get $size nf]
+        set width [format %.3f [expr {[dict get $size w] / $fingers}]]
+        for {set finger 0} {$finger < $fingers} {incr finger} {
+            lappend devices [list $kind $gate [lsort [list $drain $source]] $bulk \
+                $width [format %.3f [dict get $size l]]]
+        }
+    }
+    return [list {VPWR VGND VPB VNB A Y} [lsort $devices]]
+}
+
+# ----------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------
+
+# Rules of the own thick-oxide deck that report a violation, with counts
+proc stepped::own_deck {gds} {
+    set report [file rootname $gds]_own.lyrdb
+    set result [thick_oxide_rules::check_file $gds $report]
+    set broken {}
+    dict for {rule count} [dict get $result counts] {
+        if {$count > 0} {
+            lappend broken $rule $count
+        }
+    }
+    return $broken
+}
+
+# Categories of the kit deck that hold items, with counts
+proc stepped::kit_deck {gds top} {
+    variable timeout
+    set deck [kit_file klayout/drc _mr.drc]
+    set gds    [file normalize $gds]
+    set report [file rootname $gds]_kit.xml
+    set log    [file rootname $gds]_kit.log
+    file delete -force $report $log
+    set command [list timeout $timeout klayout -b -r $deck -rd input=$gds \
+        -rd top_cell=$top -rd report=$report -rd feol=true -rd beol=true -rd offgrid=true]
+    if {[catch {exec {*}$command > $log 2>@1} message]} {
+        error "$gds: the kit deck failed ($message):\n    [thick_oxide_rules::log_tail $log]"
+    }
+    set parsed [thick_oxide_rules::read_report $report]
+    if {[dict get $parsed top] ne $top} {
+        error "$report: top cell [dict get $parsed top], expected $top"
+    }
+    if {[llength [dict get $parsed categories]] == 0} {
+        error "$report: no categories, the kit deck ran no rule"
+    }
+    set counts [dict create]
+    foreach item [dict get $parsed items] {
+        dict incr counts [dict get $item category] [dict get $item count]
+    }
+    return $counts
+}
+
+# ----------------------------------------------------------------------
+# Judgement
+# ----------------------------------------------------------------------
+
+# Every figure of one variant, as a dictionary of sites, gates, netlist,
+# expected, magic_alone, magic_row, own and kit
+proc stepped::judge {cdl folder} {
+    variable cell
+    set mag    [draw $cdl $folder]
+    set values [inspect $folder]
+    set gds    [file join $folder $cell.gds]
+
+    set width [expr {[lindex [dict get $values bbox] 2] * $template::grid}]
+    return [dict create \
+        sites       [expr {round($width / $template::site_width)}] \
+        gates       [gates $mag] \
+        netlist     [devices [file join $folder $cell.spice]] \
+        expected    [expected $cdl] \
+        magic_alone [dict get $values alone] \
+        magic_row   [dict get $values row] \
+        own         [own_deck $gds] \
+        kit         [kit_deck $gds $cell]]
+}

@@ -19,7 +19,8 @@ root.
 `make views` copies the built views into the committed folders `cdl/`,
 `mag/`, `lef/` and `block/`. Three studies run outside CI and commit
 what they write. `make sizing` sweeps inv_1 into
-`sizing/reports/caloxa__inv_1.txt`, `make enclosure-study` writes
+`sizing/reports/caloxa__inv_1.txt` and compares the chosen point with the
+extracted netlist of the drawn cell, `make enclosure-study` writes
 `doc/enclosure_study.rst`, and `make ring-trial` writes
 `doc/ring_trial.rst`. `make kit-deck-comparison` writes
 `doc/kit_deck_comparison.rst`, and `make test` writes it again and fails
@@ -45,7 +46,7 @@ image installs them, since no package registry serves these builds.
 | Magic | 8.3 with the sky130A tech file | 8.3.629 | layout, GDS, LEF, extraction |
 | Netgen | any | 1.5.321 | LVS, inside `signoff` |
 | ngspice | 45 | 45 | sizing, benches, characterisation |
-| xschem | 3.4 | 3.4.7 | schematics and CDL netlists |
+| xschem | 3.4 | 3.4.7 | schematics, CDL netlists and the netlists of the sizing sweep |
 | Yosys | any | 0.69 | proving blocks |
 | OpenSTA | any | 3.1.0 | block timing |
 | OpenROAD | any | 26Q2 | proving blocks |
