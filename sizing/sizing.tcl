@@ -1089,7 +1089,11 @@ proc sizing::drawn_rows {drawn} {
 proc sizing::change {drawn key} {
     set schematic [dict get [lindex [drawn_rows $drawn] 0] $key]
     set extracted [dict get [lindex [drawn_rows $drawn] 1] $key]
-    return [format %+.1f [expr {100.0 * ($extracted - $schematic) / $schematic}]]
+    set text [format %+.1f [expr {100.0 * ($extracted - $schematic) / $schematic}]]
+    if {$text in {+0.0 -0.0}} {
+        return 0.0
+    }
+    return $text
 }
 
 proc sizing::report_text {cell points refused front chosen drawn options version} {
@@ -1198,7 +1202,9 @@ Leakage is in pA, from VPWR and VPB together, in each input state." \
             "Extraction changes rise by [change $drawn rise] percent, fall by\
 [change $drawn fall] percent and delay by [change $drawn delay] percent. It changes\
 leakage by [change $drawn leakage0] percent at A=0 and by\
-[change $drawn leakage1] percent at A=1." \
+[change $drawn leakage1] percent at A=1. The extracted delay is\
+[format %.1f [expr {100.0 * [dict get $drawn extracted delay] / $limit}]] percent\
+of the [format %.2f $limit] ns limit." \
             ""
     }
     return [join $text \n]
@@ -1328,6 +1334,16 @@ proc sizing::drawn_figures {path} {
         error "$path has [dict size $figures] drawn cell rows instead of two"
     }
     return $figures
+}
+
+# The drawn cell's extracted delay in a report must meet the cell's limit
+proc sizing::check_drawn_delay {cell report} {
+    set limit [dict get [cell_settings $cell] delay_limit]
+    set delay [dict get [drawn_figures $report] extracted delay]
+    if {$delay > $limit} {
+        error "$report: extracted delay $delay ns exceeds the $limit ns limit of $cell"
+    }
+    return ok
 }
 
 # ----------------------------------------------------------------------
