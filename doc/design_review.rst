@@ -9,8 +9,9 @@ This document carries one row for each finding of the Design review of the
 architecture, R1 to R13, and for each of four cases raised by a second review
 of the same plan, S1 to S4, and for each fault found in the changes that
 the project made to the plan, C1 to C10. It also carries the findings of the
-repair of the LEF step, L1 to L4, of the kit deck comparison, K0 to K4, and
-of the review of that repair, V1 to V9.
+repair of the LEF step, L1 to L4, of the kit deck comparison, K0 to K4,
+of the review of that repair, V1 to V9, and of the sizing study with
+separate gate lengths, G1 to G8.
 Each row gives the finding, the case in which the plan failed, the
 severity, the fix, and the test or run that covers the fix. A row that no
 test or run covers yet says so, and names the part of Caloxa Architecture
@@ -37,8 +38,10 @@ The coverage column rests on the parts listed below.
      - Lists tap_1 and inv_1, the same two cells as the central
        configuration.
    * - Sizing sweep
-     - ``make sizing`` has swept inv_1 and written
-       ``sizing/reports/caloxa__inv_1.txt``.
+     - ``make sizing`` has swept inv_1 with its N and P lengths apart,
+       compared the chosen point with the drawn cell's extracted netlist and
+       written ``sizing/reports/caloxa__inv_1.txt``. inv_1 is drawn at the
+       chosen point, Ln 0.9 um and Lp 0.5 um.
    * - Enclosure study
      - ``make enclosure-study`` writes the Enclosure study of the ring
        procedure.
@@ -193,10 +196,11 @@ The findings on limits, errors and the order of work are listed below.
        of each limit.
      - Partly covered. ``make sizing`` aims the inv_1 sweep at 0.51 ns,
        85 percent of the 0.60 ns limit, and writes
-       ``sizing/reports/caloxa__inv_1.txt``. It chose L 0.8 um with
-       0.42 um and 1.26 um, at 0.462 ns on the schematic, and refused
-       L 0.9 um at 0.554 ns. ``tests/sizing.test`` holds the schematic to
-       the report. The ``[[spec]]`` rows on
+       ``sizing/reports/caloxa__inv_1.txt``. It chose Ln 0.9 um and
+       Lp 0.5 um at 0.329 ns on the schematic, and the drawn cell's
+       extracted netlist gives 0.435 ns. ``tests/sizing.test`` holds the
+       schematic to the report and the report's extracted delay to the
+       limit (row G5). The ``[[spec]]`` rows on
        extracted netlists come with the characteriser and its benches
        (pending rows ``plan:spec:inv_1_delay`` and
        ``plan:spec:delay_limits``).
@@ -287,10 +291,12 @@ The findings on run time, check caps and cell size are listed below.
        and the finger count, with sequential cells swept stage by stage. The
        sweep runs outside CI, through ``make sizing``, and its reports are
        committed. CI holds each schematic to its report.
-     - Covered for inv_1. ``make sizing`` runs 96 points, 6 lengths by
-       8 widths by 2 finger counts, in one ngspice deck for each corner. The
-       stage-by-stage sweep of sequential cells comes with dfrtp_1 and is
-       not covered yet (pending row ``plan:cell:caloxa__dfrtp_1``).
+     - Covered for inv_1. The sweep now takes Ln and Lp apart and a range
+       of P to N ratios instead of one length and one ratio (rows C8 and
+       G1). Its grid of 1944 points keeps 575 within the width budget and
+       the P band, run in groups of 100 points a deck, 12 decks in all.
+       The stage-by-stage sweep of sequential cells comes with dfrtp_1 and
+       is not covered yet (pending row ``plan:cell:caloxa__dfrtp_1``).
 
 5. Second review
 ================
@@ -458,8 +464,10 @@ reasoning and the rule tables, and the others on those runs.
      - medium
      - Sweep the N and P lengths apart and widen the P range, with a gate
        that steps its length in the gap between the bands.
-     - Open. The plan's sweep takes one length a cell (pending row
-       ``plan:case:split_length``).
+     - Covered by rows G1 and G2. ``make sizing`` on commit 0799814 chose
+       Ln 0.9 um and Lp 0.5 um with 0.42 and 0.63 um, at 0.329 ns and
+       69.7 pA on the schematic and 0.435 ns and 69.7 pA on the extracted
+       netlist. The pending row is removed.
    * - C9
      - The CI budget has no room for a third Liberty corner.
      - Two corners cost 32 processes and about 10 minutes; three take the
@@ -735,3 +743,121 @@ reasoning.
      - medium
      - Four runs at a time.
      - The two-core CI run of README, section 4.
+
+10. Separate gate lengths
+=========================
+
+The sizing study of row C8 found the faults below. G1, G2, G4, G5 and G7
+rest on runs of ``make sizing`` and of the tests named, G3 on the tests named
+and one run not kept, G6 on the committed report, and G8 on a probe kept as a
+test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 17 19 7 22 30
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Coverage
+   * - G1
+     - The sweep took one length a cell and one P to N ratio.
+     - As row C8.
+     - medium
+     - Ln and Lp each take 0.5 to 1.0 um, the P finger is the N finger
+       times 1.00 to 3.00 in steps of 0.25, and the longer length sets the
+       width. The inverter's gate steps its width in the gap between the
+       bands (row G3).
+     - ``sizing-candidates-1`` to ``-6`` in ``tests/sizing.test``. The
+       committed report lists Ln and Lp for every point. The chosen ratio,
+       1.50, lies inside the range. Lp 0.5 um is the models' least length,
+       and Ln 0.9 um the longest that fits 4 sites.
+   * - G2
+     - The sweep's netlists carried the kit symbol's diffusion, not the
+       drawn one.
+     - Its own netlist gave ad and as of 0.29 W and nrd and nrs of 0.29/W.
+       The layout draws 0.265 um from the gate to the diffusion end, and
+       Magic's netlist carries no nrd, so the models' 0.14/W applies. At
+       the old point, L 0.8 um, 0.42 and 1.26 um, the delay moved from
+       0.462 to 0.455 ns and the leakage from 98.9 to 98.7 pA.
+     - high
+     - The schematic states the drawn diffusion as expressions of W and nf,
+       and nrd and nrs of 0.14/W. The sweep writes a copy of the schematic
+       for each point with its W, L and nf, and xschem netlists every copy.
+       The sweep writes no device line of its own.
+     - ``sizing-geometry-1`` to ``-4``, ``sizing-resize-1`` to ``-4`` and
+       ``sizing-netlist-1`` to ``-10``. Magic's extraction of the drawn
+       inv_1 gives the schematic's ad, as, pd and ps.
+   * - G3
+     - The inverter could not be drawn with two lengths.
+     - ``inverter::draw`` refused them, and ``dev::gate`` drew one width
+       through both bands.
+     - high
+     - The N part of the gate ends and the P part starts at 1.635 um, the
+       centre of the gate contact row, with both parts starting at the same
+       x. The contact is centred on the narrower part. The drain columns
+       reach into the pad band, where one li1 bar joins them.
+     - ``tests/stepped_gate.test`` draws four variants, Ln above and below
+       Lp with one and two fingers, and judges each with Magic's full rules
+       between two tap_1, the own deck, the kit deck and an extraction
+       against its CDL. A run of all 144 variants of Ln and Lp from 0.5 to
+       1.0 um, one and two fingers and P fingers of 0.90 and 1.60 um found
+       no marker in any deck and a correct extraction in each. That run is
+       not kept. Equal lengths draw a ``.mag`` equal to the one before.
+   * - G4
+     - Ties in leakage were decided by noise.
+     - Every point with Ln 0.9 um and Wn 0.42 um draws the same current at
+       A=0, and the choice and the Pareto front picked among them by
+       differences below 0.001 pA.
+     - medium
+     - Leakage is compared at the 0.001 pA of the report, and equal
+       leakage goes to the lower delay.
+     - ``sizing-choose-9``, ``-10`` and ``sizing-pareto-2``, each in both
+       orders.
+   * - G5
+     - Extraction adds more delay than the 85 percent target leaves.
+     - At the chosen point the extracted delay is 32 percent above the
+       schematic's, 0.435 against 0.329 ns. At the old point it was
+       16 percent above, 0.527 against 0.455 ns, in one run of the sweep
+       held to that point against the old cell's extraction, not kept. The
+       gate wiring adds about 0.8 fF to each input whatever the
+       device size, so a small cell chosen at 0.51 ns would extract near
+       0.67 ns, over its 0.60 ns limit.
+     - high
+     - The report gives the extracted figures beside the schematic's, and
+       a test holds the committed report's extracted delay to the cell's
+       limit. The sweep still aims at 85 percent.
+     - ``sizing-report-15`` to ``-17``. ``sizing-hand-5`` and ``-6`` run
+       hand-written decks on the extracted netlist and agree with the report
+       within 2 percent. buf_2 and clkbuf_4 meet the same test when drawn.
+   * - G6
+     - The worst-state rule takes no account of the other state.
+     - With Lp 0.5 um inv_1 draws 50.5 pA at A=1 against 2.8 pA before.
+       The mean of both states rises from 50.7 to 60.1 pA while the worst
+       state falls from 98.7 to 69.7 pA.
+     - medium
+     - None yet. The Caloxa specification, sections 5.3 and 6, judges and
+       sums the worst state. The report gives the mean of both states for
+       every point.
+     - Open (pending row ``plan:case:leakage_tie_break``).
+   * - G7
+     - xschem opened a listening port on every netlist run.
+     - The kit's xschemrc sets ``bespice_listen_port`` to 2022, so each
+       netlist run listened on it, and two runs at once asked for the same
+       port.
+     - medium
+     - The sweep and the CDL rule set the port to 0 after the settings
+       file.
+     - ``sizing-netlist-1`` fails if the netlist log reports a listening
+       port.
+   * - G8
+     - Magic drops a device from an extraction that follows a GDS write.
+     - Loading inv_1, writing GDS and extracting in one Magic session gives
+       the PMOS alone.
+     - medium
+     - The project's drivers extract before they write GDS.
+       ``signoff`` extracts in a session of its own.
+     - ``tests/magic_extract.test`` holds Magic to the dropped NMOS, so a
+       Magic that keeps it fails the case.

@@ -714,6 +714,41 @@ extract`` writes and reports both.
 A gate whose N and P lengths differ changes width in the gap between the
 bands, at the centre of the gate contact row of section 4.4.
 
+inv_1 is drawn at the point below, which ``make sizing`` chose on commit
+0799814 and wrote into ``sizing/reports/caloxa__inv_1.txt``. Its worst state
+is A=0 on both netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Schematic netlist
+     - Extracted netlist
+   * - Ln, Lp (um)
+     - 0.9, 0.5
+     - 0.9, 0.5
+   * - Wn, Wp (um), fingers
+     - 0.42, 0.63, 1
+     - 0.42, 0.63, 1
+   * - Width
+     - 4 sites, 7.81 um2
+     - 4 sites, 7.81 um2
+   * - Delay, rise and fall (ns)
+     - 0.307, 0.329
+     - 0.403, 0.435
+   * - Leakage at A=0 and A=1 (pA)
+     - 69.7, 50.5
+     - 69.7, 50.5
+
+The extracted delay is 72.5 percent of the 0.60 ns limit of section 5.2, and
+the worst-state leakage is 23 percent of the 0.30 nA limit. Extraction adds
+32 percent to the delay, more than the 15 percent that the target of
+section 5.3 leaves, because the wiring of the gate adds about 0.8 fF to each
+input whatever the device size. The chosen point meets the limit with room,
+but a point chosen at the target would not. A test holds the committed
+report's extracted delay to the cell's limit.
+
 6. Block budget
 ===============
 

@@ -24,8 +24,8 @@ if {[catch {
     snap internal
     drc off
 
-    # Extract before the DRC check and the GDS write. Magic 8.3.629 drops
-    # a thick-oxide transistor from an extraction that follows either.
+    # Extract before the GDS write. Magic 8.3.629 drops the NMOS of inv_1
+    # from an extraction that follows a GDS write in the same session.
     load $cell
     select top cell
     extract all
