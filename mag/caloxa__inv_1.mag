@@ -7,43 +7,43 @@ rect 0 333 384 921
 << pwell >>
 rect 0 0 384 333
 << mvnmos >>
-rect 99 115 279 199
+rect 99 115 285 199
 << mvpmos >>
-rect 99 593 199 719
+rect 99 593 219 719
 << mvndiff >>
 rect 46 187 99 199
 rect 46 127 54 187
 rect 88 127 99 187
 rect 46 115 99 127
-rect 279 187 332 199
-rect 279 127 290 187
-rect 324 127 332 187
-rect 279 115 332 127
+rect 285 187 338 199
+rect 285 127 296 187
+rect 330 127 338 187
+rect 285 115 338 127
 << mvpdiff >>
 rect 46 707 99 719
 rect 46 605 54 707
 rect 88 605 99 707
 rect 46 593 99 605
-rect 199 707 252 719
-rect 199 605 210 707
-rect 244 605 252 707
-rect 199 593 252 605
+rect 219 707 272 719
+rect 219 605 230 707
+rect 264 605 272 707
+rect 219 593 272 605
 << mvndiffc >>
 rect 54 127 88 187
-rect 290 127 324 187
+rect 296 127 330 187
 << mvpdiffc >>
 rect 54 605 88 707
-rect 210 605 244 707
+rect 230 605 264 707
 << poly >>
-rect 99 719 199 745
-rect 99 344 199 593
-rect 99 310 132 344
-rect 166 327 199 344
-rect 166 310 279 327
-rect 99 199 279 310
-rect 99 89 279 115
+rect 99 719 219 745
+rect 99 344 219 593
+rect 99 310 142 344
+rect 176 327 219 344
+rect 176 310 285 327
+rect 99 199 285 310
+rect 99 89 285 115
 << polycont >>
-rect 132 310 166 344
+rect 142 310 176 344
 << locali >>
 rect 0 831 384 862
 rect 0 797 31 831
@@ -54,16 +54,16 @@ rect 353 797 384 831
 rect 0 766 384 797
 rect 54 707 88 766
 rect 54 589 88 605
-rect 210 707 244 723
-rect 210 360 244 605
-rect 127 344 166 360
-rect 127 310 132 344
-rect 127 294 166 310
-rect 210 294 353 360
+rect 230 707 264 723
+rect 230 360 264 605
+rect 127 344 176 360
+rect 127 310 142 344
+rect 127 294 176 310
+rect 230 294 353 360
 rect 54 187 88 203
 rect 54 48 88 127
-rect 290 187 324 294
-rect 290 111 324 127
+rect 296 187 330 294
+rect 296 111 330 127
 rect 0 17 384 48
 rect 0 -17 31 17
 rect 65 -17 127 17
@@ -104,9 +104,9 @@ rlabel nwell 172 554 212 594 0 VPB
 port 3 nsew power bidirectional
 rlabel pwell 172 120 212 160 0 VNB
 port 4 nsew ground bidirectional
-rlabel locali 127 294 166 360 0 A
+rlabel locali 127 294 176 360 0 A
 port 5 nsew signal input
-rlabel locali 290 294 353 360 0 Y
+rlabel locali 296 294 353 360 0 Y
 port 6 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 384 814

@@ -25,15 +25,21 @@ namespace eval sizing {
 
     variable margin        0.85
 
-    # Ln and Lp each take every length of the list, and the P finger is
-    # the N finger times each ratio
+    # Ln and Lp each take every length of the list, and the longest length
+    # that fits the width budget where it falls between two of them. The P
+    # finger is the N finger times each ratio.
     variable lengths       {0.5 0.6 0.7 0.8 0.9 1.0}
+    variable length_step   0.01
     variable ratios        {1.00 1.25 1.50 1.75 2.00 2.25 2.50 2.75 3.00}
     variable fingers       {1 2}
     variable width_steps   2
 
     # Smallest W of the kit models for these devices
     variable min_width     0.42
+
+    # Wiring in fF on each input and output of a schematic netlist, for
+    # each finger, as Magic extracts it from the drawn inv_1
+    variable wiring        {input 0.80 output 0.30}
 
     # Input ramp in ns, 10 to 90 percent and the full swing it implies
     variable transition    0.3
@@ -344,15 +350,42 @@ proc sizing::finger_widths {} {
     return $widths
 }
 
+# Longest gate length on the length step whose stack of fingers fits the
+# budget, or an empty string when even the shortest length does not
+proc sizing::longest_length {budget fingers} {
+    variable lengths
+    variable length_step
+    set shortest [tcl::mathfunc::min {*}$lengths]
+    set room [expr {$budget * $template::site_width - 2 * $template::diff_margin
+        - 2 * $template::end_contact - ($fingers - 1) * $template::inner_contact}]
+    set longest [expr {floor($room / $fingers / $length_step + 1e-6) * $length_step}]
+    if {$longest < $shortest - 1e-9} {
+        return ""
+    }
+    return [format %.2f $longest]
+}
+
+# Swept lengths for one finger count, those of the list and the budget's
+# longest where it falls inside the list's range
+proc sizing::swept_lengths {budget fingers} {
+    variable lengths
+    set swept [lmap length $lengths {format %.2f $length}]
+    set longest [longest_length $budget $fingers]
+    if {$longest ne "" && $longest < [tcl::mathfunc::max {*}$lengths]} {
+        lappend swept $longest
+    }
+    return [lsort -real -unique $swept]
+}
+
 # Points of the grid that fit the width budget and the P band, and the
 # counts of those refused for each reason
 proc sizing::candidates {budget} {
-    variable lengths
     variable ratios
     variable fingers
     set points {}
     set refused [dict create budget 0 band 0]
     foreach count $fingers {
+        set lengths [swept_lengths $budget $count]
         foreach nlength $lengths {
             foreach plength $lengths {
                 set sites [template::sites_for [expr {max($nlength, $plength)}] $count]
@@ -616,6 +649,7 @@ proc sizing::size_misses {sizes point} {
 # Netlist each point from the cell's schematic and record where it lies
 proc sizing::netlist_points {cell points folder} {
     variable root
+    variable wiring
     set schematic [file join $root cells $cell $cell.sch]
     if {![file readable $schematic]} {
         error "cannot read schematic $schematic"
@@ -644,7 +678,7 @@ proc sizing::netlist_points {cell points folder} {
             error "$netlist differs from point $index: [join $misses {; }]"
         }
         lappend result [dict merge $point [dict create \
-            netlist $netlist subcircuit $name ports $ports]]
+            netlist $netlist subcircuit $name ports $ports wiring $wiring]]
     }
     return $result
 }
@@ -716,6 +750,7 @@ proc sizing::delay_deck {cell indexed models options} {
             lappend lines [instance X${index}_$load $point \
                 [dict create A y$index Y z${index}_$load VPWR vpwr VGND 0 VPB vpwr VNB 0]]
         }
+        lappend lines {*}[wiring_lines $index $point $fanout]
         lappend measures \
             "meas tran rise_$index trig v(a) val=$half fall=1 targ v(y$index) val=$half rise=1" \
             "meas tran fall_$index trig v(a) val=$half rise=1 targ v(y$index) val=$half fall=1"
@@ -752,6 +787,24 @@ proc sizing::leakage_deck {cell indexed models options} {
 
     lappend lines "" ".control" "op" {*}$prints ".endc" ".end" ""
     return [join $lines \n]
+}
+
+# Wiring capacitors of a schematic point, on the driver's output and on
+# the input of each load, none for an extracted netlist
+proc sizing::wiring_lines {index point fanout} {
+    set fingers [dict get $point fingers]
+    set input  [expr {[dict get $point wiring input] * $fingers}]
+    set output [expr {[dict get $point wiring output] * $fingers}]
+    set lines {}
+    if {$output > 0} {
+        lappend lines [format "Coutput_%s y%s 0 %.4gf" $index $index $output]
+    }
+    if {$input > 0} {
+        for {set load 1} {$load <= $fanout} {incr load} {
+            lappend lines [format "Cinput_%s_%s y%s 0 %.4gf" $index $load $index $input]
+        }
+    }
+    return $lines
 }
 
 # Numbered points in groups of at most size
@@ -976,15 +1029,16 @@ proc sizing::require {point keys} {
 }
 
 # Lowest worst-state leakage among points that meet the target within the
-# budget. Leakage is compared at the 0.001 pA of the report, so that two
-# points the report shows as equal go to the lower delay.
+# budget, then the lowest mean leakage of both states, then the lower
+# delay. Leakage is compared at the 0.001 pA of the report, so that two
+# points the report shows as equal go on to the next figure.
 proc sizing::choose {points target budget} {
     if {![llength $points]} {
         error "no candidate points"
     }
     set best {}
     foreach point $points {
-        require $point {delay total sites}
+        require $point {delay total mean sites}
         if {[dict get $point sites] > $budget || [dict get $point delay] > $target} {
             continue
         }
@@ -992,9 +1046,7 @@ proc sizing::choose {points target budget} {
             set best $point
             continue
         }
-        set total [expr {round([dict get $point total] * 1000)}]
-        set least [expr {round([dict get $best total] * 1000)}]
-        if {$total < $least || ($total == $least && [dict get $point delay] < [dict get $best delay])} {
+        if {[better $point $best]} {
             set best $point
         }
     }
@@ -1002,6 +1054,19 @@ proc sizing::choose {points target budget} {
         error "no point meets $target ns within $budget sites"
     }
     return $best
+}
+
+# True when one point ranks before another on worst-state leakage, then
+# mean leakage, each in whole fA, then delay
+proc sizing::better {point other} {
+    foreach key {total mean} {
+        set mine   [expr {round([dict get $point $key] * 1000)}]
+        set theirs [expr {round([dict get $other $key] * 1000)}]
+        if {$mine != $theirs} {
+            return [expr {$mine < $theirs}]
+        }
+    }
+    return [expr {[dict get $point delay] < [dict get $other delay]}]
 }
 
 # Points that no other point beats on both delay and leakage, with
@@ -1096,6 +1161,24 @@ proc sizing::change {drawn key} {
     return $text
 }
 
+# The budget's longest lengths that the sweep adds, by finger count
+proc sizing::longest_text {budget} {
+    variable lengths
+    variable fingers
+    set base [lmap length $lengths {format %.2f $length}]
+    set added {}
+    foreach count $fingers {
+        set longest [longest_length $budget $count]
+        if {$longest ne "" && $longest ni $base && $longest in [swept_lengths $budget $count]} {
+            lappend added "$longest at nf $count"
+        }
+    }
+    if {![llength $added]} {
+        return "none added"
+    }
+    return "[join $added {, }], the longest that fits $budget sites, added to Ln and Lp"
+}
+
 proc sizing::report_text {cell points refused front chosen drawn options version} {
     variable banner
     variable columns
@@ -1107,6 +1190,7 @@ proc sizing::report_text {cell points refused front chosen drawn options version
     variable transition
     variable ramp
     variable margin
+    variable wiring
 
     set settings [cell_settings $cell]
     set budget [dict get $settings budget]
@@ -1127,7 +1211,8 @@ proc sizing::report_text {cell points refused front chosen drawn options version
         "Each point is netlisted by xschem from cells/$cell/$cell.sch with its own\
 W, L and nf. The schematic gives every device the diffusion areas and perimeters\
 that the layout procedures draw for its size, so a point's netlist differs from\
-the drawn cell only in wiring. Of the $grid points of the grid,\
+the drawn cell only in wiring, which the delay bench stands in for with the\
+capacitors given below. Of the $grid points of the grid,\
 [dict get $refused budget] exceed the width budget of $budget sites and\
 [dict get $refused band] more put a P finger past the\
 [format %.2f [template::max_pdiff]] um of the P band. The sweep runs the other\
@@ -1137,6 +1222,7 @@ the drawn cell only in wiring. Of the $grid points of the grid,\
         "" \
         "  Item                Value" \
         "  Ln, Lp              [join [lmap length $lengths {format %.2f $length}] {, }], each" \
+        "  longest L           [longest_text $budget]" \
         "  N finger width      [join [finger_widths] {, }]" \
         "  P to N ratio        [join $ratios {, }]" \
         "  Wn                  nf times the N finger width" \
@@ -1153,6 +1239,7 @@ the drawn cell only in wiring. Of the $grid points of the grid,\
         "  delay corner        [dict get $delay name], VDD [format %.2f [dict get $delay vdd]] V, [dict get $delay temp] C" \
         "  input               ramp of [format %.3f $transition] ns from 10 to 90 percent, [format %.3f $ramp] ns full swing" \
         "  load                inputs of $fanout copies of the same netlist, their outputs open" \
+        "  wiring              [format %.2f [dict get $wiring input]] fF on each load input and [format %.2f [dict get $wiring output]] fF on the output, times nf" \
         "  rise, fall          input at 50 percent to the rising and to the falling output at 50 percent" \
         "  delay               the worse of rise and fall" \
         "  leakage corner      [dict get $leakage name], VDD [format %.2f [dict get $leakage vdd]] V, [dict get $leakage temp] C" \
@@ -1177,7 +1264,8 @@ mean total of both input states." \
         "The delay target is [format %.0f [expr {$margin * 100}]] percent of the\
 [format %.2f $limit] ns limit, which is [format %.2f [target $cell]] ns.\
 The chosen point has the lowest worst-state leakage among the points that meet\
-the target. Equal leakage goes to the lower delay. It is\
+the target. Equal worst-state leakage goes to the lower mean leakage of both\
+states, and equal mean leakage to the lower delay. It is\
 [dict get $chosen sites] sites wide, [format %.2f $area] um2." \
         "" \
         [table $columns [list $chosen]] \
@@ -1187,19 +1275,29 @@ the target. Equal leakage goes to the lower delay. It is\
         [table $state_columns [state_rows $chosen]] \
         ""]
 
-    if {$drawn ne ""} {
+    if {$drawn ne "" && [dict exists $drawn misses]} {
+        lappend text \
+            "5. Drawn cell" \
+            "" \
+            "The drawn $cell is not at the chosen point\
+([join [dict get $drawn misses] {, }]), so its extracted netlist is not compared." \
+            ""
+    } elseif {$drawn ne ""} {
         lappend text \
             "5. Drawn cell" \
             "" \
             "$cell is drawn at the chosen point, and signoff extract wrote its\
 netlist with the wiring capacitance. The table below gives the figures of the\
-chosen point's schematic netlist and of the extracted netlist under the\
-conditions of section 1, each driving $fanout copies of itself. Delays are in ns.\
-Leakage is in pA, from VPWR and VPB together, in each input state." \
+chosen point's schematic netlist, with the wiring estimate of section 1, and\
+of the extracted netlist, without it, under the conditions of section 1, each\
+driving $fanout copies of itself. Delays are in ns. Leakage is in pA, from\
+VPWR and VPB together, in each input state." \
             "" \
             [table $drawn_columns [drawn_rows $drawn]] \
             "" \
-            "Extraction changes rise by [change $drawn rise] percent, fall by\
+            "The extracted netlist holds [format %.3f [dict get $drawn wiring input]] fF\
+on A and [format %.3f [dict get $drawn wiring output]] fF on Y besides what Y\
+shares with A. Extraction changes rise by [change $drawn rise] percent, fall by\
 [change $drawn fall] percent and delay by [change $drawn delay] percent. It changes\
 leakage by [change $drawn leakage0] percent at A=0 and by\
 [change $drawn leakage1] percent at A=1. The extracted delay is\
@@ -1485,19 +1583,58 @@ proc sizing::simulate {cell groups folder models options} {
     return [merge $points [join [lrange $logs 0 $count-1] \n] [join [lrange $logs $count end] \n]]
 }
 
+# Capacitance in fF of an extracted netlist on the input A, and on the
+# output Y apart from what it shares with A
+proc sizing::extracted_wiring {path cell} {
+    if {![file readable $path]} {
+        error "cannot read netlist $path"
+    }
+    set wiring [dict create input 0.0 output 0.0]
+    set inside 0
+    foreach line [split [read_file $path] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt" && [lindex $words 1] eq $cell} {
+            set inside 1
+        } elseif {$first eq ".ends"} {
+            set inside 0
+        } elseif {$inside && [string index $first 0] eq "c"} {
+            lassign $words name plus minus value
+            if {[llength $words] != 4 || ![string is double -strict $value]} {
+                error "$path: unparsed capacitor: $line"
+            }
+            set nodes [list $plus $minus]
+            if {"A" in $nodes} {
+                dict set wiring input [expr {[dict get $wiring input] + $value * 1e15}]
+            } elseif {"Y" in $nodes} {
+                dict set wiring output [expr {[dict get $wiring output] + $value * 1e15}]
+            }
+        }
+    }
+    return $wiring
+}
+
+# Misses between the drawn cell's extracted netlist and the chosen point
+proc sizing::drawn_misses {cell chosen extracted} {
+    lassign [device_sizes $extracted $cell] ports sizes
+    return [size_misses $sizes $chosen]
+}
+
 # Figures of the chosen point's schematic netlist and of the drawn cell's
 # extracted netlist, which must carry the chosen sizes
 proc sizing::drawn {cell chosen extracted folder models options} {
-    lassign [device_sizes $extracted $cell] ports sizes
-    set misses [size_misses $sizes $chosen]
+    set misses [drawn_misses $cell $chosen $extracted]
     if {[llength $misses]} {
         error "the drawn $cell is not the chosen point ([join $misses {; }]);\
             set its schematic to the chosen point, rebuild it and sweep again"
     }
-    set netlist [dict create netlist [file normalize $extracted] subcircuit $cell ports $ports]
+    lassign [device_sizes $extracted $cell] ports sizes
+    set netlist [dict create netlist [file normalize $extracted] subcircuit $cell \
+        ports $ports wiring {input 0 output 0}]
     set group [dict create 1 $chosen 2 [dict merge $chosen $netlist]]
     lassign [simulate $cell [list $group] $folder $models $options] schematic layout
-    return [dict create schematic $schematic extracted $layout]
+    return [dict create schematic $schematic extracted $layout \
+        wiring [extracted_wiring $extracted $cell]]
 }
 
 proc sizing::sweep {cell {extracted ""}} {
@@ -1536,14 +1673,32 @@ proc sizing::sweep {cell {extracted ""}} {
     set front [pareto $results]
     puts "sizing: chosen point\n[table $columns [list $chosen]]"
 
+    # The report is written before the drawn cell is judged, so that a
+    # new choice or a miss costs no second sweep
     set drawn ""
+    set problem ""
     if {$extracted ne ""} {
-        puts "sizing: comparing the chosen point with $extracted"
-        set drawn [drawn $cell $chosen $extracted [file join $folder drawn] $models $options]
+        set misses [drawn_misses $cell $chosen $extracted]
+        if {[llength $misses]} {
+            set drawn [dict create misses $misses]
+            set problem "the drawn $cell is not the chosen point ([join $misses {; }]);\
+                set its schematic to the chosen point, rebuild it and sweep again"
+        } else {
+            puts "sizing: comparing the chosen point with $extracted"
+            set drawn [drawn $cell $chosen $extracted [file join $folder drawn] $models $options]
+            set limit [dict get $settings delay_limit]
+            if {[dict get $drawn extracted delay] > $limit} {
+                set problem "the extracted delay of $cell,\
+                    [format %.4f [dict get $drawn extracted delay]] ns, exceeds its $limit ns limit"
+            }
+        }
     }
 
     set report [file join $root sizing reports $cell.txt]
     write_report $report [report_text $cell $results $refused $front $chosen $drawn $options $version]
     puts "sizing: wrote $report"
+    if {$problem ne ""} {
+        error $problem
+    }
     return $chosen
 }

@@ -15,7 +15,7 @@ N 100 -100 160 -100 {lab=Y}
 N 100 -150 140 -150 {lab=VPB}
 N 100 -50 140 -50 {lab=VNB}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 80 -50 0 0 {name=MN
-L=0.9
+L=0.93
 W=0.42
 nf=1
 mult=1
@@ -29,7 +29,7 @@ model=nfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 80 -150 0 0 {name=MP
-L=0.5
+L=0.6
 W=0.63
 nf=1
 mult=1
