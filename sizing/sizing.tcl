@@ -1255,7 +1255,8 @@ mean total of both input states." \
         "" \
         "3. Pareto front" \
         "" \
-        "No other point is both faster and less leaky than any of the points below." \
+        "No other point is both faster and less leaky in its worst state than any\
+of the points below." \
         "" \
         [table $columns $front] \
         "" \
