@@ -10,8 +10,8 @@ architecture, R1 to R13, and for each of four cases raised by a second review
 of the same plan, S1 to S4, and for each fault found in the changes that
 the project made to the plan, C1 to C10. It also carries the findings of the
 repair of the LEF step, L1 to L4, of the kit deck comparison, K0 to K4,
-of the review of that repair, V1 to V9, and of the sizing study with
-separate gate lengths, G1 to G8.
+of the review of that repair, V1 to V9, of the sizing study with separate
+gate lengths, G1 to G8, and of the review of that study, H1 to H7.
 Each row gives the finding, the case in which the plan failed, the
 severity, the fix, and the test or run that covers the fix. A row that no
 test or run covers yet says so, and names the part of Caloxa Architecture
@@ -41,7 +41,7 @@ The coverage column rests on the parts listed below.
      - ``make sizing`` has swept inv_1 with its N and P lengths apart,
        compared the chosen point with the drawn cell's extracted netlist and
        written ``sizing/reports/caloxa__inv_1.txt``. inv_1 is drawn at the
-       chosen point, Ln 0.9 um and Lp 0.5 um.
+       chosen point, Ln 0.93 um and Lp 0.6 um.
    * - Enclosure study
      - ``make enclosure-study`` writes the Enclosure study of the ring
        procedure.
@@ -196,11 +196,11 @@ The findings on limits, errors and the order of work are listed below.
        of each limit.
      - Partly covered. ``make sizing`` aims the inv_1 sweep at 0.51 ns,
        85 percent of the 0.60 ns limit, and writes
-       ``sizing/reports/caloxa__inv_1.txt``. It chose Ln 0.9 um and
-       Lp 0.5 um at 0.329 ns on the schematic, and the drawn cell's
-       extracted netlist gives 0.435 ns. ``tests/sizing.test`` holds the
-       schematic to the report and the report's extracted delay to the
-       limit (row G5). The ``[[spec]]`` rows on
+       ``sizing/reports/caloxa__inv_1.txt``. Its delay bench adds a wiring
+       estimate (row G5). It chose Ln 0.93 um and Lp 0.6 um at 0.490 ns
+       with the estimate, and the drawn cell's extracted netlist gives
+       0.501 ns. ``tests/sizing.test`` holds the schematic to the report
+       and the report's extracted delay to the limit. The ``[[spec]]`` rows on
        extracted netlists come with the characteriser and its benches
        (pending rows ``plan:spec:inv_1_delay`` and
        ``plan:spec:delay_limits``).
@@ -464,10 +464,10 @@ reasoning and the rule tables, and the others on those runs.
      - medium
      - Sweep the N and P lengths apart and widen the P range, with a gate
        that steps its length in the gap between the bands.
-     - Covered by rows G1 and G2. ``make sizing`` on commit 0799814 chose
-       Ln 0.9 um and Lp 0.5 um with 0.42 and 0.63 um, at 0.329 ns and
-       69.7 pA on the schematic and 0.435 ns and 69.7 pA on the extracted
-       netlist. The pending row is removed.
+     - Covered by rows G1, G2 and H4. ``make sizing`` on commit fcf955b
+       chose Ln 0.93 um and Lp 0.6 um with 0.42 and 0.63 um, at 0.490 ns
+       and 64.0 pA on the schematic with the wiring estimate and 0.501 ns
+       and 64.0 pA on the extracted netlist. The pending row is removed.
    * - C9
      - The CI budget has no room for a third Liberty corner.
      - Two corners cost 32 processes and about 10 minutes; three take the
@@ -772,8 +772,8 @@ test.
        bands (row G3).
      - ``sizing-candidates-1`` to ``-6`` in ``tests/sizing.test``. The
        committed report lists Ln and Lp for every point. The chosen ratio,
-       1.50, lies inside the range. Lp 0.5 um is the models' least length,
-       and Ln 0.9 um the longest that fits 4 sites.
+       1.50, lies inside the range. Ln 0.93 um is the longest that fits
+       4 sites (row H4).
    * - G2
      - The sweep's netlists carried the kit symbol's diffusion, not the
        drawn one.
@@ -826,22 +826,32 @@ test.
        device size, so a small cell chosen at 0.51 ns would extract near
        0.67 ns, over its 0.60 ns limit.
      - high
-     - The report gives the extracted figures beside the schematic's, and
-       a test holds the committed report's extracted delay to the cell's
-       limit. The sweep still aims at 85 percent.
-     - ``sizing-report-15`` to ``-17``. ``sizing-hand-5`` and ``-6`` run
-       hand-written decks on the extracted netlist and agree with the report
-       within 2 percent. buf_2 and clkbuf_4 meet the same test when drawn.
+     - The delay bench adds 0.80 fF on each load input and 0.30 fF on the
+       driver's output for each finger, the wiring of the drawn inv_1, and
+       the sweep still aims at 85 percent. The report gives the extracted
+       figures beside the schematic's, and the sweep fails when the
+       extracted delay passes the limit.
+     - At the chosen point extraction now adds 2.2 percent to the delay
+       with the estimate in place. ``sizing-deck-8`` and ``-9`` hold the
+       bench's capacitors, ``sizing-wiring-1`` to ``-4`` the measured
+       wiring and the estimate within 10 percent of it, and
+       ``sizing-report-15`` to ``-17`` the committed extracted delay to the
+       limit. ``sizing-hand-5`` and ``-6`` run hand-written decks on the
+       extracted netlist and agree with the report within 2 percent. The
+       estimate rests on one cell, and the two-finger wiring is 1.44 fF
+       against the 1.60 fF it assumes (row H3).
    * - G6
      - The worst-state rule takes no account of the other state.
      - With Lp 0.5 um inv_1 draws 50.5 pA at A=1 against 2.8 pA before.
        The mean of both states rises from 50.7 to 60.1 pA while the worst
        state falls from 98.7 to 69.7 pA.
      - medium
-     - None yet. The Caloxa specification, sections 5.3 and 6, judges and
-       sums the worst state. The report gives the mean of both states for
-       every point.
-     - Open (pending row ``plan:case:leakage_tie_break``).
+     - Equal worst-state leakage goes to the lower mean leakage of both
+       states before the lower delay. The report gives the mean for every
+       point. The worst state, which the Caloxa specification, section 6,
+       sums, is untouched.
+     - ``sizing-choose-11`` and ``-12`` in both orders. The chosen inv_1
+       draws 12.3 pA at A=1 and a mean of 38.1 pA.
    * - G7
      - xschem opened a listening port on every netlist run.
      - The kit's xschemrc sets ``bespice_listen_port`` to 2022, so each
@@ -861,3 +871,92 @@ test.
        ``signoff`` extracts in a session of its own.
      - ``tests/magic_extract.test`` holds Magic to the dropped NMOS, so a
        Magic that keeps it fails the case.
+
+11. Review of the sizing study
+==============================
+
+One reviewer who had no part in section 10 read the work at commit a256b8c,
+ran the sweep again, and drew and extracted five other inv_1 points and
+seven other stepped gates in copies. It found the faults below. H1 to H5
+rest on those runs and H6 and H7 on reading. The fixes of H2 to H7 came
+after the review and were not reviewed again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 17 19 7 22 30
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Coverage
+   * - H1
+     - A device of two fingers leaks more when drawn than its schematic
+       says.
+     - The kit's model shifts the threshold of a device by its total W,
+       while Magic extracts one device a finger. At Ln 0.9 um and Lp 0.5 um
+       with 0.84 and 1.26 um on two fingers, the schematic gave 120.4 pA at
+       A=0 and the extracted netlist 135.5 pA, 12.5 percent more. The
+       diffusion totals agree with Magic's.
+     - medium
+     - None yet. A point of several fingers could be netlisted as that many
+       single fingers in parallel, with mult and each finger's share of the
+       diffusion.
+     - Open (pending row ``plan:case:finger_leakage``). No inv_1 point of
+       two fingers fits 4 sites, so the choice stands. ``sizing-geometry-4``
+       compares one finger only.
+   * - H2
+     - The tie among equal worst states went to the leakiest other state.
+     - As row G6. Lp 0.6 um with 0.63 um meets the target after extraction
+       at a mean of 41.0 pA against 60.1 pA.
+     - medium
+     - As row G6.
+     - As row G6.
+   * - H3
+     - The 85 percent target did not cover extraction, and section 5.3 of
+       the Caloxa specification said it did.
+     - Extraction added 31 to 32 percent at a small P and 20.5 percent at
+       1.26 um, and the sweep wrote its report with no judgement of the
+       limit.
+     - medium
+     - As row G5. The specification's section 5.3 names the wiring
+       estimate.
+     - As row G5.
+   * - H4
+     - The length grid missed the longest Ln that fits the budget.
+     - ``template::sites_for`` keeps 4 sites up to 0.93 um. There the worst
+       state falls to 64.0 pA from 69.7 pA in the same area.
+     - medium
+     - Each finger count adds the longest length on a 0.01 um step that
+       fits the budget, where it lies inside the list's range.
+     - ``sizing-longest-1`` to ``-3`` and ``sizing-candidates-2`` and
+       ``-3``. The chosen Ln is 0.93 um.
+   * - H5
+     - No test caught a fault in the sweep's own code.
+     - With rise and fall swapped in ``sizing.tcl`` every test passed, since
+       the hand-written decks are compared with the committed report.
+     - medium
+     - Pin each measurement's edges, and run the sweep's own netlisting
+       and decks on the chosen point against the hand-written decks.
+     - ``sizing-deck-7`` and ``sizing-path-1``, which agree with the
+       hand-written decks within 0.2 percent. With rise and fall swapped in
+       a copy, both fail.
+   * - H6
+     - Leakage ties are set by rounding, not by a tolerance.
+     - Two values 0.0001 pA apart across a rounding boundary count as
+       unequal, while the specification said agreement to 0.001 pA.
+     - medium
+     - Kept, because rounding gives the same choice in any order. The
+       specification says that leakage is compared after rounding to
+       0.001 pA.
+     - ``sizing-choose-13`` in both orders.
+   * - H7
+     - A new choice threw away the sweep's run.
+     - With the drawn cell at another point the sweep stopped after two to
+       three minutes and wrote nothing.
+     - medium
+     - The sweep writes the report first, with section 5 saying that the
+       drawn cell is not at the chosen point, and then fails.
+     - ``sizing-drawn-2``. A report without the drawn cell's figures fails
+       ``sizing-report-14``.

@@ -664,10 +664,10 @@ the well junction, whose model has no process corner, so this judges the
 limit of ``ff_125C_3v60``.
 
 The sizing sweep chooses device sizes on schematic netlists, which carry no
-wiring. It therefore aims at 85 percent of each delay limit, so that the
-wiring that extraction adds still fits under the limit. Among the points that
-meet that target within the width limit, it takes the one with the lowest
-leakage.
+wiring. Its delay bench adds an estimate of the wiring, and it aims at
+85 percent of each delay limit, so that what the estimate misses still fits
+under the limit. Among the points that meet that target within the width
+limit, it takes the one with the lowest leakage.
 
 5.4 Sizing
 ----------
@@ -685,7 +685,9 @@ P band.
    * - Item
      - Values
    * - Ln and Lp, each
-     - 0.5 to 1.0 um in steps of 0.1 um
+     - 0.5 to 1.0 um in steps of 0.1 um, and the longest length on a
+       0.01 um step that fits the width limit, where it lies between two of
+       these (0.93 um for inv_1)
    * - N finger width
      - 0.42, 0.54 and 0.66 um, from the models' least width to the N band
    * - P finger width
@@ -705,17 +707,22 @@ gives nrd and nrs of 0.14/W, the default of both models, which the extracted
 netlist also gets, since Magic writes neither.
 
 Delay is the worse of rise and fall at ``ss_100C_3v00`` into four copies of
-the same netlist, with the input ramp of section 5.1. Leakage is that of
-section 5.1. Two points whose worst-state leakage agrees to 0.001 pA count as
-equal, and the faster one is taken. Once the cell is drawn at the chosen
-point, the sweep runs the same benches on the netlist that ``signoff
-extract`` writes and reports both.
+the same netlist, with the input ramp of section 5.1. The bench adds 0.80 fF
+on each load's input and 0.30 fF on the driver's output, each times the
+finger count, which is the wiring that Magic extracts from the drawn inv_1.
+Leakage is that of section 5.1. Among the points that meet the target, the
+sweep takes the lowest worst-state leakage, then the lowest mean leakage of
+the input states, then the lower delay. It compares leakage after rounding
+to 0.001 pA. Once the cell is drawn at the chosen point, the sweep runs the
+same benches on the netlist that ``signoff extract`` writes, without the
+wiring estimate, reports both, and fails when the extracted delay passes the
+limit.
 
 A gate whose N and P lengths differ changes width in the gap between the
 bands, at the centre of the gate contact row of section 4.4.
 
 inv_1 is drawn at the point below, which ``make sizing`` chose on commit
-0799814 and wrote into ``sizing/reports/caloxa__inv_1.txt``. Its worst state
+fcf955b and wrote into ``sizing/reports/caloxa__inv_1.txt``. Its worst state
 is A=0 on both netlists.
 
 .. list-table::
@@ -723,11 +730,11 @@ is A=0 on both netlists.
    :widths: 40 30 30
 
    * - Figure
-     - Schematic netlist
+     - Schematic netlist with the wiring estimate
      - Extracted netlist
    * - Ln, Lp (um)
-     - 0.9, 0.5
-     - 0.9, 0.5
+     - 0.93, 0.6
+     - 0.93, 0.6
    * - Wn, Wp (um), fingers
      - 0.42, 0.63, 1
      - 0.42, 0.63, 1
@@ -735,19 +742,16 @@ is A=0 on both netlists.
      - 4 sites, 7.81 um2
      - 4 sites, 7.81 um2
    * - Delay, rise and fall (ns)
-     - 0.307, 0.329
-     - 0.403, 0.435
+     - 0.490, 0.454
+     - 0.501, 0.465
    * - Leakage at A=0 and A=1 (pA)
-     - 69.7, 50.5
-     - 69.7, 50.5
+     - 64.0, 12.3
+     - 64.0, 12.3
 
-The extracted delay is 72.5 percent of the 0.60 ns limit of section 5.2, and
-the worst-state leakage is 23 percent of the 0.30 nA limit. Extraction adds
-32 percent to the delay, more than the 15 percent that the target of
-section 5.3 leaves, because the wiring of the gate adds about 0.8 fF to each
-input whatever the device size. The chosen point meets the limit with room,
-but a point chosen at the target would not. A test holds the committed
-report's extracted delay to the cell's limit.
+The extracted delay is 83.5 percent of the 0.60 ns limit of section 5.2, and
+the worst-state leakage is 21 percent of the 0.30 nA limit. A test holds the
+committed report's extracted delay to the cell's limit, and another holds
+the wiring estimate within 10 percent of the wiring of the drawn cell.
 
 6. Block budget
 ===============
