@@ -116,16 +116,21 @@ proc sizing::target {cell} {
     return [expr {round($margin * $limit * 1e6) / 1e6}]
 }
 
-proc sizing::models {} {
-    variable models_path
+# Path of a file of the kit under PDK_ROOT, which must be readable
+proc sizing::kit_file {relative what} {
     if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
         error "PDK_ROOT is not set"
     }
-    set path [file join $::env(PDK_ROOT) $models_path]
+    set path [file join $::env(PDK_ROOT) $relative]
     if {![file readable $path]} {
-        error "cannot read model library $path"
+        error "cannot read $what $path"
     }
     return $path
+}
+
+proc sizing::models {} {
+    variable models_path
+    return [kit_file $models_path "model library"]
 }
 
 # Fail unless the model library defines a section
@@ -489,14 +494,7 @@ proc sizing::point_changes {cell point} {
 
 proc sizing::xschemrc {} {
     variable xschemrc_path
-    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
-        error "PDK_ROOT is not set"
-    }
-    set path [file join $::env(PDK_ROOT) $xschemrc_path]
-    if {![file readable $path]} {
-        error "cannot read xschem settings $path"
-    }
-    return $path
+    return [kit_file $xschemrc_path "xschem settings"]
 }
 
 # Netlist every schematic of a list into the folder with one xschem
