@@ -59,13 +59,17 @@ The process kit is sky130A under `$PDK_ROOT` (default `/opt/pdk`).
 ## 4. Results
 
 The CI wall time below was measured with `taskset -c 0,1 .ci/run` on a
-clean clone of commit 9edb67b, on this project's eight-core machine held
+clean clone of commit 94953de, on this project's eight-core machine held
 to two cores, with nothing else running. The specification's budget is
 60 minutes on two cores.
 
 | Step | Wall time |
 |---|---|
 | packages | 0 s |
-| `make` | 1 s |
-| `make test` (312 unit tests, `make rules`, both sign-off runs) | 291 s |
-| total | 292 s |
+| `make` | 2 s |
+| `make test` (402 unit tests, `make rules`, both sign-off runs) | 382 s |
+| total | 384 s |
+
+`make sizing` on a clean clone of commit fcf955b, with all eight cores,
+took 153 s for the sweep of 828 points and 158 s in all. It wrote the
+committed `sizing/reports/caloxa__inv_1.txt`.
