@@ -71,5 +71,5 @@ to two cores, with nothing else running. The specification's budget is
 | total | 384 s |
 
 `make sizing` on a clean clone of commit fcf955b, with all eight cores,
-took 153 s for the sweep of 828 points and 158 s in all. It wrote the
+took 153 s for the sweep of 828 points and 157 s in all. It wrote the
 committed `sizing/reports/caloxa__inv_1.txt`.
