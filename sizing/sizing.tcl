@@ -432,27 +432,14 @@ proc sizing::candidates {budget} {
 # Schematic text with new attribute values on named instances
 # changes  instance name, then a dict of attribute and value
 proc sizing::resize_schematic {text changes path} {
-    set lines [split $text \n]
     set output {}
-    set record ""
     set done {}
-    foreach line $lines {
-        if {$record eq ""} {
-            if {![string match "C *" $line]} {
-                lappend output $line
-                continue
-            }
-            set record $line
-        } else {
-            append record \n $line
-        }
-        if {![info complete $record]} {
+    foreach {kind part} [schematic_parts $text $path] {
+        if {$kind eq "line"} {
+            lappend output $part
             continue
         }
-        if {[catch {llength $record} length] || $length != 7} {
-            error "$path: unparsed instance: [lindex [split $record \n] 0]"
-        }
-        set attributes [lindex $record 6]
+        set attributes [lindex $part 6]
         set name ""
         regexp {(?:^|\s)name=([^\s"]+)} $attributes -> name
         if {[dict exists $changes $name]} {
@@ -467,13 +454,9 @@ proc sizing::resize_schematic {text changes path} {
                 }
             }
             lappend done $name
-            set record [format "C {%s} %s %s %s %s {%s}" {*}[lrange $record 1 5] $attributes]
+            set part [format "C {%s} %s %s %s %s {%s}" {*}[lrange $part 1 5] $attributes]
         }
-        lappend output {*}[split $record \n]
-        set record ""
-    }
-    if {$record ne ""} {
-        error "$path: instance with unbalanced braces"
+        lappend output {*}[split $part \n]
     }
     foreach name [dict keys $changes] {
         if {$name ni $done} {
@@ -1452,15 +1435,32 @@ proc sizing::read_schematic {path} {
     if {![file readable $path]} {
         error "cannot read schematic $path"
     }
-    set lines [split [read_file $path] \n]
-
     set instances {}
+    foreach {kind part} [schematic_parts [read_file $path] $path] {
+        if {$kind ne "instance"} {
+            continue
+        }
+        set attributes [dict create]
+        foreach {all key value} [regexp -all -inline \
+                {([A-Za-z_][A-Za-z0-9_]*)=("(?:[^"\\]|\\.)*"|[^\s"]*)} [lindex $part 6]] {
+            dict set attributes $key $value
+        }
+        lappend instances [dict create symbol [lindex $part 1] attributes $attributes]
+    }
+    return $instances
+}
+
+# Parts of an xschem schematic in order, each a kind and its text: line
+# for a line outside any instance, instance for a whole instance record
+proc sizing::schematic_parts {text path} {
+    set parts {}
     set record ""
     set number 0
-    foreach line $lines {
+    foreach line [split $text \n] {
         incr number
         if {$record eq ""} {
             if {![string match "C *" $line]} {
+                lappend parts line $line
                 continue
             }
             set first $number
@@ -1474,18 +1474,13 @@ proc sizing::read_schematic {path} {
         if {[catch {llength $record} length] || $length != 7} {
             error "$path line $first: unparsed instance: [lindex [split $record \n] 0]"
         }
-        set attributes [dict create]
-        foreach {all key value} [regexp -all -inline \
-                {([A-Za-z_][A-Za-z0-9_]*)=("(?:[^"\\]|\\.)*"|[^\s"]*)} [lindex $record 6]] {
-            dict set attributes $key $value
-        }
-        lappend instances [dict create symbol [lindex $record 1] attributes $attributes]
+        lappend parts instance $record
         set record ""
     }
     if {$record ne ""} {
         error "$path line $first: instance with unbalanced braces"
     }
-    return $instances
+    return $parts
 }
 
 # W, L and nf of the one instance of a name, checked against its symbol
