@@ -93,9 +93,13 @@ extract: all
 
 # The sweep compares its chosen point with the drawn cell's extracted
 # netlist, so the views are built and extracted first
-sizing: all
-	$(SIGNOFF) extract signoff/central.toml caloxa__inv_1
-	$(TCLSH) sizing/sweep.tcl caloxa__inv_1 $(BUILD)/extracted/caloxa__inv_1.spice
+SIZED := caloxa__inv_1 caloxa__buf_2 caloxa__clkbuf_4
+
+sizing: $(SIZED:%=sizing-%)
+
+sizing-%: all
+	$(SIGNOFF) extract signoff/central.toml $*
+	$(TCLSH) sizing/sweep.tcl $* $(BUILD)/extracted/$*.spice
 
 enclosure-study:
 	@mkdir -p $(RUNHOME)/study

@@ -560,12 +560,13 @@ proc sizing::read_subcircuit {path name} {
     return [list $ports $devices]
 }
 
-# Kind, total W and lengths of the MOS devices of a subcircuit.
-# Parameters keep their case as written, so both W= and w= are read.
-proc sizing::device_sizes {path name} {
-    lassign [read_subcircuit $path $name] ports devices
-    set sizes [dict create]
-    foreach words $devices {
+# MOS devices of a subcircuit, each a dict of name, kind, nodes and the
+# numeric w, l, nf and m. Parameters keep their case as written, so both
+# W= and w= are read.
+proc sizing::devices {path name} {
+    lassign [read_subcircuit $path $name] ports lines
+    set devices {}
+    foreach words $lines {
         set model ""
         foreach word [lrange $words 1 end] {
             if {[regexp {^sky130_fd_pr__([np])fet_g5v0d10v5$} $word -> kind]} {
@@ -582,21 +583,34 @@ proc sizing::device_sizes {path name} {
             }
         }
         foreach key {w l nf m} {
-            if {![string is double -strict [dict get $values $key]]} {
+            if {![dict exists $values $key] || ![string is double -strict [dict get $values $key]]} {
                 error "$path: [lindex $words 0] has no numeric [string toupper $key]"
             }
         }
-        if {[dict get $values m] != 1} {
-            error "$path: [lindex $words 0] has m=[dict get $values m]"
+        lappend devices [dict create name [lindex $words 0] kind $model \
+            nodes [lrange $words 1 4] \
+            w [dict get $values w] l [dict get $values l] \
+            nf [dict get $values nf] m [dict get $values m]]
+    }
+    return [list $ports $devices]
+}
+
+# Kind, total W and lengths of the MOS devices of a subcircuit
+proc sizing::device_sizes {path name} {
+    lassign [devices $path $name] ports devices
+    set sizes [dict create]
+    foreach device $devices {
+        if {[dict get $device m] != 1} {
+            error "$path: [dict get $device name] has m=[dict get $device m]"
         }
-        dict update sizes $model entry {
+        dict update sizes [dict get $device kind] entry {
             if {![info exists entry]} {
                 set entry [dict create width 0 lengths {} fingers 0]
             }
-            dict set entry width [expr {[dict get $entry width] + [dict get $values w]}]
-            dict set entry fingers [expr {[dict get $entry fingers] + [dict get $values nf]}]
+            dict set entry width [expr {[dict get $entry width] + [dict get $device w]}]
+            dict set entry fingers [expr {[dict get $entry fingers] + [dict get $device nf]}]
             set lengths [dict get $entry lengths]
-            lappend lengths [format %.3f [dict get $values l]]
+            lappend lengths [format %.3f [dict get $device l]]
             dict set entry lengths [lsort -unique $lengths]
         }
     }
@@ -1143,12 +1157,15 @@ proc sizing::change {drawn key} {
 }
 
 # The budget's longest lengths that the sweep adds, by finger count
-proc sizing::longest_text {budget} {
+proc sizing::longest_text {budget {counts ""}} {
     variable lengths
     variable fingers
+    if {$counts eq ""} {
+        set counts $fingers
+    }
     set base [lmap length $lengths {format %.2f $length}]
     set added {}
-    foreach count $fingers {
+    foreach count $counts {
         set longest [longest_length $budget $count]
         if {$longest ne "" && $longest ni $base && $longest in [swept_lengths $budget $count]} {
             lappend added "$longest at nf $count"
@@ -1297,8 +1314,9 @@ proc sizing::write_report {path text} {
     file rename -force $temporary $path
 }
 
-# Tables of a report as a dict of section title, table kind and rows
-proc sizing::read_report {path} {
+# Tables of a report as a dict of section title, table kind and rows. A
+# buffer's report gives its own table layouts.
+proc sizing::read_report {path {layouts ""}} {
     variable banner
     variable columns
     variable state_columns
@@ -1312,7 +1330,9 @@ proc sizing::read_report {path} {
         error "$path does not start with the sizing banner"
     }
 
-    set layouts [dict create points $columns states $state_columns drawn $drawn_columns]
+    if {$layouts eq ""} {
+        set layouts [dict create points $columns states $state_columns drawn $drawn_columns]
+    }
     set tables [dict create]
     set section ""
     set kind ""
@@ -1365,8 +1385,8 @@ proc sizing::read_report {path} {
 }
 
 # Chosen point of a report, with its currents in each input state
-proc sizing::chosen_point {path} {
-    set tables [read_report $path]
+proc sizing::chosen_point {path {layouts ""}} {
+    set tables [read_report $path $layouts]
     if {![dict exists $tables Points points] || ![llength [dict get $tables Points points]]} {
         error "$path has no table of points"
     }
@@ -1397,8 +1417,8 @@ proc sizing::chosen_point {path} {
 }
 
 # Figures of the drawn cell by netlist, schematic and extracted
-proc sizing::drawn_figures {path} {
-    set tables [read_report $path]
+proc sizing::drawn_figures {path {layouts ""}} {
+    set tables [read_report $path $layouts]
     if {![dict exists $tables {Drawn cell} drawn]} {
         error "$path has no figures of the drawn cell"
     }
@@ -1511,9 +1531,6 @@ proc sizing::device_size {instances name symbol path} {
         }
         dict set size $field $value
     }
-    if {[dict get $size mult] != 1} {
-        error "$path: $name has mult=[dict get $size mult], the sweep sizes mult=1"
-    }
     return $size
 }
 
@@ -1529,6 +1546,9 @@ proc sizing::check_schematic {cell report schematic} {
     set misses {}
     foreach {name symbol width length} $devices {
         set size [device_size $instances $name $symbol $schematic]
+        if {[dict get $size mult] != 1} {
+            error "$schematic: $name has mult=[dict get $size mult], the sweep sizes mult=1"
+        }
         foreach {field wanted} [list width $width length $length \
                 fingers [dict get $chosen fingers]] {
             set have [dict get $size $field]

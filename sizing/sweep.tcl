@@ -3,14 +3,21 @@
 # ----------------------------------------------------------------------
 
 source [file join [file dirname [file normalize [info script]]] sizing.tcl]
+source [file join [file dirname [file normalize [info script]]] buffer.tcl]
 
 if {[llength $argv] < 1 || [llength $argv] > 2} {
     puts stderr "usage: tclsh sizing/sweep.tcl CELL ?EXTRACTED_NETLIST?"
     exit 2
 }
 
+# Buffers have their own sweep, inverters the original one
+set sweep sizing::sweep
+if {[dict exists $sizing::buffer::cells [lindex $argv 0]]} {
+    set sweep sizing::buffer::sweep
+}
+
 set start [clock milliseconds]
-if {[catch {sizing::sweep {*}$argv} message]} {
+if {[catch {$sweep {*}$argv} message]} {
     puts stderr "sizing: $message"
     exit 1
 }

@@ -1,0 +1,760 @@
+# ----------------------------------------------------------------------
+# buffer.tcl   Sizing sweep of the two-stage buffers
+# ----------------------------------------------------------------------
+
+if {![namespace exists ::sizing]} {
+    source [file join [file dirname [file normalize [info script]]] sizing.tcl]
+}
+
+namespace eval sizing::buffer {
+
+    # ------------------------------------------------------------------
+    # Sweep settings
+    # ------------------------------------------------------------------
+
+    # cell  width budget in sites, delay and output transition limits in
+    # ns, load in fF, the schematic's devices of each stage and the
+    # finger counts swept in each. clkbuf_4 keeps one finger in its first
+    # stage and two or more in its second, which holds its grid to a few
+    # thousand points.
+    variable cells {
+        caloxa__buf_2 {
+            budget 6 delay_limit 0.90 transition_limit "" load 20
+            first {MN1 MP1} second {MN2 MP2}
+            first_fingers {1 2} second_fingers {1 2 3 4}
+        }
+        caloxa__clkbuf_4 {
+            budget 12 delay_limit 1.00 transition_limit 0.60 load 50
+            first {MN1 MP1} second {MN2 MP2}
+            first_fingers {1} second_fingers {2 3 4}
+        }
+    }
+
+    # Both stages share Ln, Lp and the P to N ratio. Each stage has its
+    # own N finger width from sizing::finger_widths and its finger count.
+    variable ratios          {1.00 1.50 2.00 2.50 3.00}
+
+    # Net between the stages, as the schematic labels it
+    variable middle          middle
+
+    # Wiring in fF on the output for each finger of the second stage, as
+    # sizing::wiring gives it for inv_1. The net between the stages gets
+    # none, since the bench cannot reach inside the subcircuit.
+    variable output_wiring   0.30
+
+    # Input edges in ns, far enough apart for the slowest point to settle
+    variable rise_at         1
+    variable fall_at         11
+    variable stop_at         21
+
+    # Report columns: key, heading, format and width
+    variable columns {
+        nlength  Ln     %.2f   5
+        plength  Lp     %.2f   5
+        wn1      Wn1    %.3f   6
+        wp1      Wp1    %.3f   6
+        m1       m1     %d     3
+        wn2      Wn2    %.3f   6
+        wp2      Wp2    %.3f   6
+        m2       m2     %d     3
+        sites    sites  %d     6
+        rise     rise   %.4f   7
+        fall     fall   %.4f   7
+        delay    delay  %.4f   7
+        slew     slew   %.4f   7
+        state    A      %d     2
+        vpwr     VPWR   %.3f   9
+        vpb      VPB    %.3f   7
+        total    total  %.3f   9
+        mean     mean   %.3f   0
+    }
+    variable drawn_columns {
+        netlist  netlist  %s     10
+        rise     rise     %.4f   7
+        fall     fall     %.4f   7
+        delay    delay    %.4f   7
+        slew     slew     %.4f   7
+        leakage0 A=0      %.3f   9
+        leakage1 A=1      %.3f   0
+    }
+}
+
+# ----------------------------------------------------------------------
+# Inputs
+# ----------------------------------------------------------------------
+
+proc sizing::buffer::settings {cell} {
+    variable cells
+    if {![dict exists $cells $cell]} {
+        error "no buffer sizing settings for cell $cell"
+    }
+    return [dict get $cells $cell]
+}
+
+# Delay and transition targets in ns, the transition target empty where
+# the cell has no transition limit
+proc sizing::buffer::targets {cell} {
+    set settings [settings $cell]
+    set targets [dict create]
+    foreach {key limit} [list delay [dict get $settings delay_limit] \
+            slew [dict get $settings transition_limit]] {
+        if {$limit eq ""} {
+            dict set targets $key ""
+        } else {
+            dict set targets $key [expr {round($sizing::margin * $limit * 1e6) / 1e6}]
+        }
+    }
+    return $targets
+}
+
+# ----------------------------------------------------------------------
+# Candidates
+# ----------------------------------------------------------------------
+
+# Points of the grid that fit the width budget and the P band, and the
+# counts of those refused for each reason. One strip of diffusion holds
+# both stages, so the width is that of a stack of all their fingers.
+proc sizing::buffer::candidates {cell} {
+    variable ratios
+    set settings [settings $cell]
+    set budget [dict get $settings budget]
+    set points {}
+    set refused [dict create budget 0 band 0]
+    set widths [sizing::finger_widths]
+    foreach m1 [dict get $settings first_fingers] {
+        foreach m2 [dict get $settings second_fingers] {
+            set count [expr {$m1 + $m2}]
+            set lengths [sizing::swept_lengths $budget $count]
+            foreach nlength $lengths {
+                foreach plength $lengths {
+                    set sites [template::sites_for [expr {max($nlength, $plength)}] $count]
+                    foreach ratio $ratios {
+                        foreach wn1 $widths {
+                            foreach wn2 $widths {
+                                set wp1 [sizing::snap [expr {$wn1 * $ratio}]]
+                                set wp2 [sizing::snap [expr {$wn2 * $ratio}]]
+                                if {$sites > $budget} {
+                                    dict incr refused budget
+                                    continue
+                                }
+                                if {max($wp1, $wp2) > [template::max_pdiff] + 1e-9} {
+                                    dict incr refused band
+                                    continue
+                                }
+                                lappend points [dict create \
+                                    nlength [format %.2f $nlength] \
+                                    plength [format %.2f $plength] \
+                                    wn1 $wn1 wp1 $wp1 m1 $m1 \
+                                    wn2 $wn2 wp2 $wp2 m2 $m2 \
+                                    ratio [format %.2f $ratio] sites $sites]
+                            }
+                        }
+                    }
+                }
+            }
+        }
+    }
+    return [list $points $refused]
+}
+
+# Finger counts of both stages together that the sweep takes
+proc sizing::buffer::finger_totals {settings} {
+    set totals {}
+    foreach m1 [dict get $settings first_fingers] {
+        foreach m2 [dict get $settings second_fingers] {
+            lappend totals [expr {$m1 + $m2}]
+        }
+    }
+    return [lsort -integer -unique $totals]
+}
+
+# ----------------------------------------------------------------------
+# Netlists
+# ----------------------------------------------------------------------
+
+# Attribute changes that give a point's sizes to the cell's devices. A
+# finger is one device of the netlist, so W is the finger width and mult
+# the finger count, as Magic extracts the drawn cell.
+proc sizing::buffer::point_changes {cell point} {
+    set settings [settings $cell]
+    dict with point {}
+    lassign [dict get $settings first] n1 p1
+    lassign [dict get $settings second] n2 p2
+    return [dict create \
+        $n1 [dict create W $wn1 L $nlength nf 1 mult $m1] \
+        $p1 [dict create W $wp1 L $plength nf 1 mult $m1] \
+        $n2 [dict create W $wn2 L $nlength nf 1 mult $m2] \
+        $p2 [dict create W $wp2 L $plength nf 1 mult $m2]]
+}
+
+# Devices of a netlist summed by kind and gate net, each with its total
+# width, finger count and lengths. A device of nf fingers and m copies
+# counts nf times m fingers.
+proc sizing::buffer::stages {path name} {
+    lassign [sizing::devices $path $name] ports devices
+    set stages [dict create]
+    foreach device $devices {
+        set key "[dict get $device kind] [lindex [dict get $device nodes] 1]"
+        set copies [dict get $device m]
+        dict update stages $key entry {
+            if {![info exists entry]} {
+                set entry [dict create width 0 fingers 0 lengths {}]
+            }
+            dict set entry width [expr {[dict get $entry width] + [dict get $device w] * $copies}]
+            dict set entry fingers [expr {[dict get $entry fingers] + [dict get $device nf] * $copies}]
+            set lengths [dict get $entry lengths]
+            lappend lengths [format %.3f [dict get $device l]]
+            dict set entry lengths [lsort -unique $lengths]
+        }
+    }
+    return [list $ports $stages]
+}
+
+# Differences between the stages of a netlist and the sizes of a point
+proc sizing::buffer::size_misses {stages point} {
+    variable middle
+    dict with point {}
+    set wanted [list \
+        "n A"       [expr {$wn1 * $m1}] $nlength $m1 \
+        "p A"       [expr {$wp1 * $m1}] $plength $m1 \
+        "n $middle" [expr {$wn2 * $m2}] $nlength $m2 \
+        "p $middle" [expr {$wp2 * $m2}] $plength $m2]
+    set misses {}
+    foreach {key width length fingers} $wanted {
+        set label "[string toupper [lindex $key 0]] gated by [lindex $key 1]"
+        if {![dict exists $stages $key]} {
+            lappend misses "no [string toupper [lindex $key 0]] device gated by [lindex $key 1]"
+            continue
+        }
+        set entry [dict get $stages $key]
+        if {abs([dict get $entry width] - $width) > 1e-6} {
+            lappend misses "$label width [dict get $entry width], not [format %.3f $width]"
+        }
+        if {[llength [dict get $entry lengths]] != 1
+                || abs([lindex [dict get $entry lengths] 0] - $length) > 1e-6} {
+            lappend misses "$label length [join [dict get $entry lengths] {, }], not $length"
+        }
+        if {[dict get $entry fingers] != $fingers} {
+            lappend misses "$label [dict get $entry fingers] fingers, not $fingers"
+        }
+    }
+    foreach key [dict keys $stages] {
+        if {$key ni [dict keys [dict create {*}$wanted]]} {
+            lappend misses "unexpected [string toupper [lindex $key 0]] device gated by [lindex $key 1]"
+        }
+    }
+    return $misses
+}
+
+# Netlist each point from the cell's schematic and record where it lies
+proc sizing::buffer::netlist_points {cell points folder} {
+    set schematic [file join $sizing::root cells $cell $cell.sch]
+    if {![file readable $schematic]} {
+        error "cannot read schematic $schematic"
+    }
+    set text [sizing::read_file $schematic]
+    file mkdir $folder
+
+    set copies {}
+    set index 0
+    foreach point $points {
+        incr index
+        set copy [file join $folder ${cell}_$index.sch]
+        sizing::write_file $copy [sizing::resize_schematic $text [point_changes $cell $point] $schematic]
+        lappend copies $copy
+    }
+    set netlists [sizing::netlist_schematics $folder $copies]
+
+    set result {}
+    set index 0
+    foreach point $points netlist $netlists {
+        incr index
+        set name ${cell}_$index
+        lassign [stages $netlist $name] ports stages
+        set misses [size_misses $stages $point]
+        if {[llength $misses]} {
+            error "$netlist differs from point $index: [join $misses {; }]"
+        }
+        lappend result [dict merge $point [dict create \
+            netlist $netlist subcircuit $name ports $ports wiring yes]]
+    }
+    return $result
+}
+
+# ----------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------
+
+proc sizing::buffer::label {index point} {
+    dict with point {}
+    return "* point $index  Ln $nlength  Lp $plength  Wn1 $wn1  Wp1 $wp1  m1 $m1\
+        Wn2 $wn2  Wp2 $wp2  m2 $m2  sites $sites"
+}
+
+# Transient deck of points, each numbered, driving the cell's load at the
+# delay corner
+proc sizing::buffer::delay_deck {cell indexed models options} {
+    variable rise_at
+    variable fall_at
+    variable stop_at
+    variable output_wiring
+    set conditions [sizing::corner delay]
+    set vdd [dict get $conditions vdd]
+    set load [dict get [settings $cell] load]
+    set points [dict values $indexed]
+
+    set lines [list [sizing::deck_head "$cell delay into $load fF at [dict get $conditions name]" \
+        $models $conditions $options] "" {*}[sizing::includes $points] ""]
+
+    set risen  [format %.4fn [expr {$rise_at + $sizing::ramp}]]
+    set fallen [format %.4fn [expr {$fall_at + $sizing::ramp}]]
+    lappend lines "VPWR vpwr 0 $vdd" \
+        "VIN a 0 PWL(0 0 ${rise_at}n 0 $risen $vdd ${fall_at}n $vdd $fallen 0)" ""
+
+    set half [format %g [expr {$vdd / 2.0}]]
+    set low  [format %g [expr {0.1 * $vdd}]]
+    set high [format %g [expr {0.9 * $vdd}]]
+    set measures {}
+    dict for {index point} $indexed {
+        set output x$index
+        lappend lines [label $index $point] \
+            [sizing::instance X$index $point [dict create \
+                A a X $output VPWR vpwr VGND 0 VPB vpwr VNB 0]] \
+            [format "Cload_%s %s 0 %gf" $index $output $load]
+        if {[dict get $point wiring] eq "yes"} {
+            lappend lines [format "Cwiring_%s %s 0 %.4gf" $index $output \
+                [expr {$output_wiring * [dict get $point m2]}]]
+        }
+        lappend measures \
+            "meas tran rise_$index trig v(a) val=$half rise=1 targ v($output) val=$half rise=1" \
+            "meas tran fall_$index trig v(a) val=$half fall=1 targ v($output) val=$half fall=1" \
+            "meas tran slewrise_$index trig v($output) val=$low rise=1 targ v($output) val=$high rise=1" \
+            "meas tran slewfall_$index trig v($output) val=$high fall=1 targ v($output) val=$low fall=1"
+    }
+
+    lappend lines "" ".control" "tran 2p ${stop_at}n 0 5p" {*}$measures ".endc" ".end" ""
+    return [join $lines \n]
+}
+
+# Operating-point deck of points, each numbered, in both input states at
+# the leakage corner
+proc sizing::buffer::leakage_deck {cell indexed models options} {
+    set conditions [sizing::corner leakage]
+    set vdd [dict get $conditions vdd]
+    set points [dict values $indexed]
+
+    set lines [list [sizing::deck_head "$cell leakage at [dict get $conditions name]" \
+        $models $conditions $options] "" {*}[sizing::includes $points] ""]
+    lappend lines "VA0 a0 0 0" "VA1 a1 0 $vdd" ""
+
+    set prints {}
+    dict for {index point} $indexed {
+        lappend lines [label $index $point]
+        foreach state {0 1} {
+            set tag ${index}_$state
+            lappend lines \
+                "Vvpwr_$tag vpwr_$tag 0 $vdd" \
+                "Vvpb_$tag vpb_$tag 0 $vdd" \
+                [sizing::instance X$tag $point [dict create \
+                    A a$state X x$tag VPWR vpwr_$tag VGND 0 VPB vpb_$tag VNB 0]]
+            lappend prints "print i(vvpwr_$tag)" "print i(vvpb_$tag)"
+        }
+    }
+
+    lappend lines "" ".control" "op" {*}$prints ".endc" ".end" ""
+    return [join $lines \n]
+}
+
+# ----------------------------------------------------------------------
+# Results
+# ----------------------------------------------------------------------
+
+# Join the points with their delays and output transitions in ns and
+# their leakage in pA
+proc sizing::buffer::merge {points delay_log leakage_log} {
+    set merged [sizing::merge $points $delay_log $leakage_log]
+    set names {}
+    for {set index 1} {$index <= [llength $points]} {incr index} {
+        lappend names slewrise_$index slewfall_$index
+    }
+    set slews [sizing::read_values $delay_log $names]
+    set result {}
+    set index 0
+    foreach point $merged {
+        incr index
+        set rising  [expr {[dict get $slews slewrise_$index] * 1e9}]
+        set falling [expr {[dict get $slews slewfall_$index] * 1e9}]
+        if {$rising <= 0 || $falling <= 0} {
+            error "non-positive transition at point $index: rise $rising ns, fall $falling ns"
+        }
+        lappend result [dict merge $point [dict create \
+            slewrise $rising slewfall $falling slew [expr {max($rising, $falling)}]]]
+    }
+    return $result
+}
+
+# Write, run and read the decks of numbered groups of points in one folder
+proc sizing::buffer::simulate {cell groups folder models options} {
+    set delay   [sizing::corner delay]
+    set leakage [sizing::corner leakage]
+    file mkdir $folder
+    sizing::write_file [file join $folder .spiceinit] [sizing::spiceinit]\n
+
+    set delay_decks {}
+    set leakage_decks {}
+    set number 0
+    foreach group $groups {
+        incr number
+        set deck delay_[dict get $delay name]_$number.spice
+        sizing::write_file [file join $folder $deck] [delay_deck $cell $group $models $options]
+        lappend delay_decks $deck
+        set deck leakage_[dict get $leakage name]_$number.spice
+        sizing::write_file [file join $folder $deck] [leakage_deck $cell $group $models $options]
+        lappend leakage_decks $deck
+    }
+
+    set logs [sizing::run_decks $folder [concat $delay_decks $leakage_decks]]
+    set count [llength $delay_decks]
+    set points {}
+    foreach group $groups {
+        lappend points {*}[dict values $group]
+    }
+    return [merge $points [join [lrange $logs 0 $count-1] \n] [join [lrange $logs $count end] \n]]
+}
+
+# ----------------------------------------------------------------------
+# Choice
+# ----------------------------------------------------------------------
+
+# Points that meet the transition target, or all where there is none
+proc sizing::buffer::within_transition {points target} {
+    if {$target eq ""} {
+        return $points
+    }
+    set kept {}
+    foreach point $points {
+        sizing::require $point slew
+        if {[dict get $point slew] <= $target} {
+            lappend kept $point
+        }
+    }
+    return $kept
+}
+
+# Lowest worst-state leakage among the points that meet both targets
+# within the budget, ranked as sizing::better ranks inverters
+proc sizing::buffer::choose {points targets budget} {
+    set kept [within_transition $points [dict get $targets slew]]
+    if {![llength $kept] && [llength $points]} {
+        error "no point meets the [dict get $targets slew] ns transition target"
+    }
+    return [sizing::choose $kept [dict get $targets delay] $budget]
+}
+
+# ----------------------------------------------------------------------
+# Report
+# ----------------------------------------------------------------------
+
+proc sizing::buffer::drawn_rows {drawn} {
+    set rows {}
+    foreach name {schematic extracted} {
+        set figures [dict get $drawn $name]
+        set row [dict create netlist $name]
+        foreach key {rise fall delay slew} {
+            dict set row $key [dict get $figures $key]
+        }
+        foreach state {0 1} {
+            set parts [dict get $figures states $state]
+            dict set row leakage$state [expr {[dict get $parts vpwr] + [dict get $parts vpb]}]
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+proc sizing::buffer::change {drawn key} {
+    lassign [drawn_rows $drawn] schematic extracted
+    set before [dict get $schematic $key]
+    set text [format %+.1f [expr {100.0 * ([dict get $extracted $key] - $before) / $before}]]
+    if {$text in {+0.0 -0.0}} {
+        return 0.0
+    }
+    return $text
+}
+
+proc sizing::buffer::report_text {cell points refused front chosen drawn options version} {
+    variable columns
+    variable drawn_columns
+    variable ratios
+    variable output_wiring
+    variable middle
+
+    set settings [settings $cell]
+    set budget  [dict get $settings budget]
+    set limit   [dict get $settings delay_limit]
+    set slew_limit [dict get $settings transition_limit]
+    set load    [dict get $settings load]
+    set targets [targets $cell]
+    set delay   [sizing::corner delay]
+    set leakage [sizing::corner leakage]
+    set grid [expr {[llength $points] + [dict get $refused budget] + [dict get $refused band]}]
+    set area [expr {[dict get $chosen sites] * $template::site_width * $template::site_height}]
+    set lengths [lmap length $sizing::lengths {format %.2f $length}]
+
+    if {$slew_limit eq ""} {
+        set slew_text "$cell has no transition limit, so slew is reported and not judged."
+        set target_text "The delay target is [format %.0f [expr {$sizing::margin * 100}]] percent of\
+the [format %.2f $limit] ns limit, which is [format %.3f [dict get $targets delay]] ns."
+    } else {
+        set slew_text "The transition limit is [format %.2f $slew_limit] ns."
+        set target_text "The targets are [format %.0f [expr {$sizing::margin * 100}]] percent of\
+the [format %.2f $limit] ns delay limit and of the [format %.2f $slew_limit] ns transition\
+limit, which are [format %.3f [dict get $targets delay]] ns and\
+[format %.3f [dict get $targets slew]] ns."
+    }
+
+    set text [list \
+        $sizing::banner \
+        "" \
+        "$cell sizing sweep" \
+        "" \
+        "1. Sweep" \
+        "" \
+        "Each point is netlisted by xschem from cells/$cell/$cell.sch with its own\
+W, L and mult. Every finger is one device of the netlist, W is the finger\
+width and mult the finger count, as Magic extracts the drawn cell. The\
+schematic gives every device the diffusion areas and perimeters that the\
+layout procedures draw for its size. Both stages lie in one strip of\
+diffusion and share Ln, Lp and the P to N ratio. Of the $grid points of the\
+grid, [dict get $refused budget] exceed the width budget of $budget sites and\
+[dict get $refused band] more put a P finger past the\
+[format %.2f [template::max_pdiff]] um of the P band. The sweep runs the other\
+[llength $points]." \
+        "" \
+        "The table below gives the swept values. Lengths and widths are in um." \
+        "" \
+        "  Item                Value" \
+        "  Ln, Lp              [join $lengths {, }], each" \
+        "  longest L           [sizing::longest_text $budget [finger_totals $settings]]" \
+        "  Wn1, Wn2            [join [sizing::finger_widths] {, }], each" \
+        "  P to N ratio        [join $ratios {, }], both stages" \
+        "  Wp1, Wp2            the ratio times Wn1 and Wn2" \
+        "  m1                  [join [dict get $settings first_fingers] {, }]" \
+        "  m2                  [join [dict get $settings second_fingers] {, }]" \
+        "  sites               template::sites_for, at the longer of Ln and Lp and m1 + m2 fingers" \
+        "" \
+        "The measurements use the conditions below." \
+        "" \
+        "  Item                Value" \
+        "  simulator           $version, one thread, rndseed 1" \
+        "  models              combined sky130.lib.spice, sections [dict get $delay process] and [dict get $leakage process]" \
+        "  options             $options" \
+        "  delay corner        [dict get $delay name], VDD [format %.2f [dict get $delay vdd]] V, [dict get $delay temp] C" \
+        "  input               ramp of [format %.3f $sizing::transition] ns from 10 to 90 percent, [format %.3f $sizing::ramp] ns full swing" \
+        "  load                $load fF on X" \
+        "  wiring              [format %.2f $output_wiring] fF on X times m2, none on $middle" \
+        "  rise, fall          input at 50 percent to the rising and to the falling output at 50 percent" \
+        "  delay               the worse of rise and fall" \
+        "  slew                the worse of the output's rise and fall from 10 to 90 percent" \
+        "  leakage corner      [dict get $leakage name], VDD [format %.2f [dict get $leakage vdd]] V, [dict get $leakage temp] C" \
+        "  leakage             static current from VPWR and VPB together, worst of A=0 and A=1" \
+        "" \
+        "2. Points" \
+        "" \
+        "The table below lists every point. Delays and slews are in ns. Leakage\
+is in pA. VPWR, VPB and total belong to the worst input state A, and mean is\
+the mean total of both input states." \
+        "" \
+        [sizing::table $columns $points] \
+        "" \
+        "3. Pareto front" \
+        "" \
+        "No other point is both faster and less leaky in its worst state than any\
+of the points below." \
+        "" \
+        [sizing::table $columns $front] \
+        "" \
+        "4. Choice" \
+        "" \
+        "$target_text $slew_text The chosen point has the lowest worst-state\
+leakage among the points that meet the targets. Equal worst-state leakage\
+goes to the lower mean leakage of both states, and equal mean leakage to the\
+lower delay. It is [dict get $chosen sites] sites wide, [format %.2f $area] um2." \
+        "" \
+        [sizing::table $columns [list $chosen]] \
+        "" \
+        "The chosen point draws the static currents below, in pA, in each input state." \
+        "" \
+        [sizing::table $sizing::state_columns [sizing::state_rows $chosen]] \
+        ""]
+
+    if {$drawn ne "" && [dict exists $drawn misses]} {
+        lappend text \
+            "5. Drawn cell" \
+            "" \
+            "The drawn $cell is not at the chosen point\
+([join [dict get $drawn misses] {, }]), so its extracted netlist is not compared." \
+            ""
+    } elseif {$drawn ne ""} {
+        set percent [expr {100.0 * [dict get $drawn extracted delay] / $limit}]
+        set closing "The extracted delay is [format %.1f $percent] percent of the\
+[format %.2f $limit] ns limit."
+        if {$slew_limit ne ""} {
+            append closing " The extracted slew is [format %.1f [expr {100.0 \
+* [dict get $drawn extracted slew] / $slew_limit}]] percent of the\
+[format %.2f $slew_limit] ns limit."
+        }
+        lappend text \
+            "5. Drawn cell" \
+            "" \
+            "$cell is drawn at the chosen point, and signoff extract wrote its\
+netlist with the wiring capacitance. The table below gives the figures of the\
+chosen point's schematic netlist, with the wiring estimate of section 1, and\
+of the extracted netlist, without it, under the conditions of section 1.\
+Delays and slews are in ns. Leakage is in pA, from VPWR and VPB together, in\
+each input state." \
+            "" \
+            [sizing::table $drawn_columns [drawn_rows $drawn]] \
+            "" \
+            "Extraction changes delay by [change $drawn delay] percent and slew by\
+[change $drawn slew] percent. It changes leakage by [change $drawn leakage0]\
+percent at A=0 and by [change $drawn leakage1] percent at A=1. $closing" \
+            ""
+    }
+    return [join $text \n]
+}
+
+# ----------------------------------------------------------------------
+# Report reading
+# ----------------------------------------------------------------------
+
+proc sizing::buffer::layouts {} {
+    variable columns
+    variable drawn_columns
+    return [dict create points $columns states $sizing::state_columns drawn $drawn_columns]
+}
+
+# Chosen point of a buffer report, with its currents in each input state
+proc sizing::buffer::chosen_point {path} {
+    return [sizing::chosen_point $path [layouts]]
+}
+
+# Figures of the drawn cell by netlist, schematic and extracted
+proc sizing::buffer::drawn_figures {path} {
+    return [sizing::drawn_figures $path [layouts]]
+}
+
+# The drawn cell's extracted delay and slew in a report must meet the
+# cell's limits
+proc sizing::buffer::check_drawn {cell report} {
+    set settings [settings $cell]
+    set figures [dict get [drawn_figures $report] extracted]
+    set limit [dict get $settings delay_limit]
+    if {[dict get $figures delay] > $limit} {
+        error "$report: extracted delay [dict get $figures delay] ns exceeds the $limit ns limit of $cell"
+    }
+    set limit [dict get $settings transition_limit]
+    if {$limit ne "" && [dict get $figures slew] > $limit} {
+        error "$report: extracted slew [dict get $figures slew] ns exceeds the $limit ns limit of $cell"
+    }
+    return ok
+}
+
+# Compare the sizes of a buffer's schematic with the chosen point of its
+# report
+proc sizing::buffer::check_schematic {cell report schematic} {
+    set chosen [chosen_point $report]
+    set changes [point_changes $cell $chosen]
+    set instances [sizing::read_schematic $schematic]
+    set misses {}
+    dict for {name wanted} $changes {
+        set symbol [expr {[string index $name 1] eq "N" ? "nfet_g5v0d10v5" : "pfet_g5v0d10v5"}]
+        set size [sizing::device_size $instances $name $symbol $schematic]
+        foreach {field key} {width W length L fingers nf mult mult} {
+            set have [dict get $size $field]
+            if {abs($have - [dict get $wanted $key]) > 1e-6} {
+                lappend misses "$name $key $have, report [dict get $wanted $key]"
+            }
+        }
+    }
+    if {[llength $misses]} {
+        error "$schematic differs from $report: [join $misses {; }]"
+    }
+    return ok
+}
+
+# ----------------------------------------------------------------------
+# Sweep
+# ----------------------------------------------------------------------
+
+# Figures of the chosen point's schematic netlist and of the drawn cell's
+# extracted netlist, which must carry the chosen sizes
+proc sizing::buffer::drawn {cell chosen extracted folder models options} {
+    lassign [stages $extracted $cell] ports stages
+    set netlist [dict create netlist [file normalize $extracted] subcircuit $cell \
+        ports $ports wiring no]
+    set group [dict create 1 $chosen 2 [dict merge $chosen $netlist]]
+    lassign [simulate $cell [list $group] $folder $models $options] schematic layout
+    return [dict create schematic $schematic extracted $layout]
+}
+
+proc sizing::buffer::sweep {cell {extracted ""}} {
+    variable columns
+
+    set settings [settings $cell]
+    set options [sizing::spice_options [file join $sizing::root $sizing::config_path]]
+    set models [sizing::models]
+    foreach use {delay leakage} {
+        sizing::check_section $models [dict get [sizing::corner $use] process]
+    }
+    if {$extracted ne "" && ![file readable $extracted]} {
+        error "cannot read extracted netlist $extracted"
+    }
+    set version [sizing::simulator_version]
+
+    set budget [dict get $settings budget]
+    lassign [candidates $cell] points refused
+    puts "sizing: $cell, [llength $points] points"
+
+    set folder [file join $sizing::root build sizing $cell]
+    file delete -force $folder
+    set points [netlist_points $cell $points [file join $folder points]]
+    puts "sizing: netlisted [llength $points] points in [file join $folder points]"
+
+    set groups [sizing::groups $points $sizing::deck_points]
+    puts "sizing: running [expr {2 * [llength $groups]}] decks in $folder"
+    set results [simulate $cell $groups $folder $models $options]
+
+    set chosen [choose $results [targets $cell] $budget]
+    set front [sizing::pareto $results]
+    puts "sizing: chosen point\n[sizing::table $columns [list $chosen]]"
+
+    # The report is written before the drawn cell is judged, so that a
+    # new choice or a miss costs no second sweep
+    set drawn ""
+    set problem ""
+    if {$extracted ne ""} {
+        lassign [stages $extracted $cell] ports stages
+        set misses [size_misses $stages $chosen]
+        if {[llength $misses]} {
+            set drawn [dict create misses $misses]
+            set problem "the drawn $cell is not the chosen point ([join $misses {; }]);\
+                set its schematic to the chosen point, rebuild it and sweep again"
+        } else {
+            puts "sizing: comparing the chosen point with $extracted"
+            set drawn [drawn $cell $chosen $extracted [file join $folder drawn] $models $options]
+        }
+    }
+
+    set report [file join $sizing::root sizing reports $cell.txt]
+    sizing::write_report $report \
+        [report_text $cell $results $refused $front $chosen $drawn $options $version]
+    puts "sizing: wrote $report"
+    if {$problem ne ""} {
+        error $problem
+    }
+    if {$drawn ne ""} {
+        check_drawn $cell $report
+    }
+    return $chosen
+}
