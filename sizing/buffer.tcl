@@ -663,24 +663,15 @@ proc sizing::buffer::check_drawn {cell report} {
 # Compare the sizes of a buffer's schematic with the chosen point of its
 # report
 proc sizing::buffer::check_schematic {cell report schematic} {
-    set chosen [chosen_point $report]
-    set changes [point_changes $cell $chosen]
-    set instances [sizing::read_schematic $schematic]
-    set misses {}
-    dict for {name wanted} $changes {
-        set symbol [expr {[string index $name 1] eq "N" ? "nfet_g5v0d10v5" : "pfet_g5v0d10v5"}]
-        set size [sizing::device_size $instances $name $symbol $schematic]
-        foreach {field key} {width W length L fingers nf mult mult} {
-            set have [dict get $size $field]
-            if {abs($have - [dict get $wanted $key]) > 1e-6} {
-                lappend misses "$name $key $have, report [dict get $wanted $key]"
-            }
-        }
+    set settings [settings $cell]
+    set symbols [dict create]
+    foreach stage {first second} {
+        lassign [dict get $settings $stage] n p
+        dict set symbols $n nfet_g5v0d10v5
+        dict set symbols $p pfet_g5v0d10v5
     }
-    if {[llength $misses]} {
-        error "$schematic differs from $report: [join $misses {; }]"
-    }
-    return ok
+    return [sizing::check_changes $schematic $report \
+        [point_changes $cell [chosen_point $report]] $symbols]
 }
 
 # ----------------------------------------------------------------------
