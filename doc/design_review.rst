@@ -900,12 +900,18 @@ after the review and were not reviewed again.
        A=0 and the extracted netlist 135.5 pA, 12.5 percent more. The
        diffusion totals agree with Magic's.
      - medium
-     - None yet. A point of several fingers could be netlisted as that many
-       single fingers in parallel, with mult and each finger's share of the
-       diffusion.
-     - Open (pending row ``plan:case:finger_leakage``). No inv_1 point of
-       two fingers fits 4 sites, so the choice stands. ``sizing-geometry-4``
-       compares one finger only.
+     - Every finger is one device of the netlist, with W the finger width,
+       mult the finger count and each copy an equal share of the stack's
+       diffusion, in the schematics of inv_1, buf_2 and clkbuf_4 and in
+       every point of the sweeps.
+     - Covered. ``sizing-path-2`` runs a two-finger point through the
+       sweep's own path and holds its leakage within 0.2 percent of a
+       hand-written deck of separate fingers. With the point netlisted
+       with nf in a copy, it reads 123.2 pA against 135.5 pA at A=0 and
+       fails. ``sizing-geometry-1`` holds the diffusion of one to four
+       copies in all three schematics to the drawn stack. The rerun of the
+       inv_1 sweep held its choice, since no point of two fingers fits
+       4 sites.
    * - H2
      - The tie among equal worst states went to the leakiest other state.
      - As row G6. Lp 0.6 um with 0.63 um meets the target after extraction

@@ -698,11 +698,16 @@ P band.
      - set by the longer of Ln and Lp
 
 Each point is netlisted by xschem from a copy of the cell's schematic that
-differs only in W, L and nf. The schematic gives every device the drain and
-source areas and perimeters that the layout draws, as expressions of W and
-nf. A contact column at a diffusion end holds 0.265 um of diffusion from the
-end to the gate, and one between two gates holds 0.28 um. A column's
-perimeter counts all four sides, as Magic's extraction does. The schematic
+differs only in W, L and mult. Every finger is one device of the netlist,
+with W the finger width and mult the finger count, as Magic extracts the
+drawn cell. The kit's models shift the threshold of a device of several nf
+by its whole W, so a point netlisted with nf would leak about 12 percent
+less than the cell drawn at it. The schematic gives every device the drain
+and source areas and perimeters that the layout draws, as expressions of W
+and mult, each copy carrying an equal share of the stack. A contact column
+at a diffusion end holds 0.265 um of diffusion from the end to the gate,
+and one between two gates holds 0.28 um. A column's perimeter counts all
+four sides, as Magic's extraction does. The schematic
 gives nrd and nrs of 0.14/W, the default of both models, which the extracted
 netlist also gets, since Magic writes neither.
 

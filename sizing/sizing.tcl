@@ -426,8 +426,12 @@ proc sizing::candidates {budget} {
 # ----------------------------------------------------------------------
 #
 # Each point is netlisted by xschem from a copy of the cell's schematic
-# that differs only in the W, L and nf of its two devices. The schematic
-# states the diffusion geometry as expressions of W and nf.
+# that differs only in the W, L and mult of its devices. Every finger is
+# one device of the netlist, W the finger width and mult the finger count,
+# as Magic extracts the drawn cell. The kit's models shift the threshold
+# by the whole W of a device of several nf, so a point netlisted with nf
+# would leak less than the cell drawn at it. The schematic states the
+# diffusion geometry of one finger as expressions of W and mult.
 
 # Schematic text with new attribute values on named instances
 # changes  instance name, then a dict of attribute and value
@@ -471,8 +475,10 @@ proc sizing::point_changes {cell point} {
     set settings [cell_settings $cell]
     dict with point {}
     return [dict create \
-        [dict get $settings n] [dict create W $wn L $nlength nf $fingers] \
-        [dict get $settings p] [dict create W $wp L $plength nf $fingers]]
+        [dict get $settings n] [dict create W [snap [expr {$wn / $fingers}]] \
+            L $nlength nf 1 mult $fingers] \
+        [dict get $settings p] [dict create W [snap [expr {$wp / $fingers}]] \
+            L $plength nf 1 mult $fingers]]
 }
 
 proc sizing::xschemrc {} {
@@ -595,20 +601,19 @@ proc sizing::devices {path name} {
     return [list $ports $devices]
 }
 
-# Kind, total W and lengths of the MOS devices of a subcircuit
+# Kind, total W and lengths of the MOS devices of a subcircuit. A device
+# of nf fingers and m copies counts nf times m fingers and m times its W.
 proc sizing::device_sizes {path name} {
     lassign [devices $path $name] ports devices
     set sizes [dict create]
     foreach device $devices {
-        if {[dict get $device m] != 1} {
-            error "$path: [dict get $device name] has m=[dict get $device m]"
-        }
+        set copies [dict get $device m]
         dict update sizes [dict get $device kind] entry {
             if {![info exists entry]} {
                 set entry [dict create width 0 lengths {} fingers 0]
             }
-            dict set entry width [expr {[dict get $entry width] + [dict get $device w]}]
-            dict set entry fingers [expr {[dict get $entry fingers] + [dict get $device nf]}]
+            dict set entry width [expr {[dict get $entry width] + [dict get $device w] * $copies}]
+            dict set entry fingers [expr {[dict get $entry fingers] + [dict get $device nf] * $copies}]
             set lengths [dict get $entry lengths]
             lappend lengths [format %.3f [dict get $device l]]
             dict set entry lengths [lsort -unique $lengths]
@@ -1207,7 +1212,8 @@ proc sizing::report_text {cell points refused front chosen drawn options version
         "1. Sweep" \
         "" \
         "Each point is netlisted by xschem from cells/$cell/$cell.sch with its own\
-W, L and nf. The schematic gives every device the diffusion areas and perimeters\
+W, L and mult. Every finger is one device of the netlist, as Magic extracts\
+the drawn cell. The schematic gives every device the diffusion areas and perimeters\
 that the layout procedures draw for its size, so a point's netlist differs from\
 the drawn cell only in wiring, which the delay bench stands in for with the\
 capacitors given below. Of the $grid points of the grid,\
@@ -1225,7 +1231,7 @@ capacitors given below. Of the $grid points of the grid,\
         "  P to N ratio        [join $ratios {, }]" \
         "  Wn                  nf times the N finger width" \
         "  Wp                  nf times the ratio times the N finger width" \
-        "  nf                  [join $fingers {, }]" \
+        "  nf                  [join $fingers {, }], the finger count, netlisted as mult" \
         "  sites               template::sites_for, at the longer of Ln and Lp" \
         "" \
         "The measurements use the conditions below." \
@@ -1538,22 +1544,24 @@ proc sizing::device_size {instances name symbol path} {
 # of its report
 proc sizing::check_schematic {cell report schematic} {
     set settings [cell_settings $cell]
-    set chosen [chosen_point $report]
+    set symbols [dict create \
+        [dict get $settings n] nfet_g5v0d10v5 [dict get $settings p] pfet_g5v0d10v5]
+    return [check_changes $schematic $report \
+        [point_changes $cell [chosen_point $report]] $symbols]
+}
+
+# Compare the W, L, nf and mult of a schematic's devices with the values
+# that the report's chosen point gives them
+proc sizing::check_changes {schematic report changes symbols} {
     set instances [read_schematic $schematic]
-    set devices [list \
-        [dict get $settings n] nfet_g5v0d10v5 [dict get $chosen wn] [dict get $chosen nlength] \
-        [dict get $settings p] pfet_g5v0d10v5 [dict get $chosen wp] [dict get $chosen plength]]
     set misses {}
-    foreach {name symbol width length} $devices {
+    dict for {name wanted} $changes {
+        set symbol [dict get $symbols $name]
         set size [device_size $instances $name $symbol $schematic]
-        if {[dict get $size mult] != 1} {
-            error "$schematic: $name has mult=[dict get $size mult], the sweep sizes mult=1"
-        }
-        foreach {field wanted} [list width $width length $length \
-                fingers [dict get $chosen fingers]] {
+        foreach {field key} {width W length L fingers nf mult mult} {
             set have [dict get $size $field]
-            if {abs($have - $wanted) > 1e-6} {
-                lappend misses "$name $field $have, report $wanted"
+            if {abs($have - [dict get $wanted $key]) > 1e-6} {
+                lappend misses "$name $key $have, report [dict get $wanted $key]"
             }
         }
     }

@@ -19,10 +19,10 @@ L=0.93
 W=0.42
 nf=1
 mult=1
-ad="'W/nf * ((nf - 2*int(nf/2))*0.265 + int(nf/2)*0.28)'"
-pd="'2 * ((nf - 2*int(nf/2))*(W/nf + 0.265) + int(nf/2)*(W/nf + 0.28))'"
-as="'W/nf * ((2 - nf + 2*int(nf/2))*0.265 + (nf - 1 - int(nf/2))*0.28)'"
-ps="'2 * ((2 - nf + 2*int(nf/2))*(W/nf + 0.265) + (nf - 1 - int(nf/2))*(W/nf + 0.28))'"
+ad="'W * ((mult - 2*int(mult/2))*0.265 + int(mult/2)*0.28) / mult'"
+pd="'2 * ((mult - 2*int(mult/2))*(W + 0.265) + int(mult/2)*(W + 0.28)) / mult'"
+as="'W * ((2 - mult + 2*int(mult/2))*0.265 + (mult - 1 - int(mult/2))*0.28) / mult'"
+ps="'2 * ((2 - mult + 2*int(mult/2))*(W + 0.265) + (mult - 1 - int(mult/2))*(W + 0.28)) / mult'"
 nrd="'0.14 / W'" nrs="'0.14 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -33,10 +33,10 @@ L=0.6
 W=0.63
 nf=1
 mult=1
-ad="'W/nf * ((nf - 2*int(nf/2))*0.265 + int(nf/2)*0.28)'"
-pd="'2 * ((nf - 2*int(nf/2))*(W/nf + 0.265) + int(nf/2)*(W/nf + 0.28))'"
-as="'W/nf * ((2 - nf + 2*int(nf/2))*0.265 + (nf - 1 - int(nf/2))*0.28)'"
-ps="'2 * ((2 - nf + 2*int(nf/2))*(W/nf + 0.265) + (nf - 1 - int(nf/2))*(W/nf + 0.28))'"
+ad="'W * ((mult - 2*int(mult/2))*0.265 + int(mult/2)*0.28) / mult'"
+pd="'2 * ((mult - 2*int(mult/2))*(W + 0.265) + int(mult/2)*(W + 0.28)) / mult'"
+as="'W * ((2 - mult + 2*int(mult/2))*0.265 + (mult - 1 - int(mult/2))*0.28) / mult'"
+ps="'2 * ((2 - mult + 2*int(mult/2))*(W + 0.265) + (mult - 1 - int(mult/2))*(W + 0.28)) / mult'"
 nrd="'0.14 / W'" nrs="'0.14 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
