@@ -707,9 +707,9 @@ and source areas and perimeters that the layout draws, as expressions of W
 and mult, each copy carrying an equal share of the stack. A contact column
 at a diffusion end holds 0.265 um of diffusion from the end to the gate,
 and one between two gates holds 0.28 um. A column's perimeter counts all
-four sides, as Magic's extraction does. The schematic
-gives nrd and nrs of 0.14/W, the default of both models, which the extracted
-netlist also gets, since Magic writes neither.
+four sides, as Magic's extraction does. The schematic gives nrd and nrs of
+0.14/W, the default of both models, which the extracted netlist also gets,
+since Magic writes neither.
 
 Delay is the worse of rise and fall at ``ss_100C_3v00`` into four copies of
 the same netlist, with the input ramp of section 5.1. The bench adds 0.80 fF
@@ -757,6 +757,82 @@ The extracted delay is 83.5 percent of the 0.60 ns limit of section 5.2, and
 the worst-state leakage is 21 percent of the 0.30 nA limit. A test holds the
 committed report's extracted delay to the cell's limit, and another holds
 the wiring estimate within 10 percent of the wiring of the drawn cell.
+
+5.5 Sizing of the buffers
+-------------------------
+
+buf_2 and clkbuf_4 are two inverting stages. Each band holds one strip of
+diffusion for both stages. The first stage ends with a source column that
+the second stage starts with, so a buffer of m1 and m2 fingers is as wide as
+an inverter of m1 + m2 fingers at the longer of Ln and Lp. Both stages share
+Ln, Lp and the P to N ratio, and each stage has its own N finger width and
+finger count. The sweep covers the values below, and runs only the points
+within the cell's width limit whose P fingers fit the P band.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Item
+     - Values
+   * - Ln and Lp, each
+     - as for inv_1, with the longest length that fits the width limit for
+       each total finger count
+   * - N finger width of each stage
+     - 0.42, 0.54 and 0.66 um
+   * - P finger width of each stage
+     - the stage's N finger width times 1.0 to 3.0 in steps of 0.5
+   * - fingers of buf_2
+     - 1 or 2 in the first stage and 1 to 4 in the second, of which only
+       one and one fit 6 sites
+   * - fingers of clkbuf_4
+     - 1 in the first stage and 2 to 4 in the second
+
+Delay is the worse of rise and fall at ``ss_100C_3v00`` into the load of
+section 5.2, a capacitor on X, with the input ramp of section 5.1. The bench
+adds 0.30 fF on X for each finger of the second stage and none on the net
+between the stages, which the bench cannot reach. Slew is the worse of the
+output's rise and fall from 10 to 90 percent. A point meets its targets at
+85 percent of the delay limit and, for clkbuf_4, of the transition limit.
+The choice among those points and the comparison with the drawn cell follow
+section 5.4.
+
+The two buffers are drawn at the points below, which ``sizing/sweep.tcl``
+of commit e27af1c chose before either cell was drawn. The figures come from
+the schematic netlists with the wiring estimate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - buf_2
+     - clkbuf_4
+   * - Ln, Lp (um)
+     - 0.8, 0.8
+     - 0.73, 0.5
+   * - First stage, Wn and Wp (um), fingers
+     - 0.54, 1.35, 1
+     - 0.66, 1.32, 1
+   * - Second stage, Wn and Wp (um), fingers
+     - 0.54, 1.35, 1
+     - 0.54, 1.08, 4
+   * - Width
+     - 6 sites, 11.72 um2
+     - 12 sites, 23.44 um2
+   * - Delay, rise and fall (ns)
+     - 0.722, 0.751
+     - 0.570, 0.587
+   * - Slew (ns)
+     - 0.906
+     - 0.503
+   * - Leakage at A=0 and A=1 (pA)
+     - 106.7, 106.7
+     - 343.9, 586.5
+
+buf_2 meets its delay target at 83 percent of the 0.90 ns limit and leaks
+18 percent of its 0.60 nA limit. clkbuf_4 is held by its transition target
+of 0.51 ns, and leaks 49 percent of its 1.20 nA limit in its worst state.
 
 6. Block budget
 ===============
