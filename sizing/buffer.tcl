@@ -40,7 +40,11 @@ namespace eval sizing::buffer {
     # Wiring in fF on the output for each finger of the second stage, as
     # sizing::wiring gives it for inv_1. The net between the stages gets
     # none, since the bench cannot reach inside the subcircuit.
-    variable output_wiring   0.30
+    variable wiring          {output 0.30}
+
+    # Output port, and the devices of a netlist summed by kind and gate
+    variable output          X
+    variable group_by        gate
 
     # Input edges in ns, far enough apart for the slowest point to settle
     variable rise_at         1
@@ -114,7 +118,7 @@ proc sizing::buffer::targets {cell} {
 # Points of the grid that fit the width budget and the P band, and the
 # counts of those refused for each reason. One strip of diffusion holds
 # both stages, so the width is that of a stack of all their fingers.
-proc sizing::buffer::candidates {cell} {
+proc sizing::buffer::candidates_for {cell} {
     variable ratios
     set settings [settings $cell]
     set budget [dict get $settings budget]
@@ -187,98 +191,21 @@ proc sizing::buffer::point_changes {cell point} {
         $p2 [dict create W $wp2 L $plength nf 1 mult $m2]]
 }
 
-# Devices of a netlist summed by kind and gate net, each with its total
-# width, finger count and lengths. A device of nf fingers and m copies
-# counts nf times m fingers.
-proc sizing::buffer::stages {path name} {
-    lassign [sizing::devices $path $name] ports devices
-    set stages [dict create]
-    foreach device $devices {
-        set key "[dict get $device kind] [lindex [dict get $device nodes] 1]"
-        set copies [dict get $device m]
-        dict update stages $key entry {
-            if {![info exists entry]} {
-                set entry [dict create width 0 fingers 0 lengths {}]
-            }
-            dict set entry width [expr {[dict get $entry width] + [dict get $device w] * $copies}]
-            dict set entry fingers [expr {[dict get $entry fingers] + [dict get $device nf] * $copies}]
-            set lengths [dict get $entry lengths]
-            lappend lengths [format %.3f [dict get $device l]]
-            dict set entry lengths [lsort -unique $lengths]
-        }
-    }
-    return [list $ports $stages]
-}
-
-# Differences between the stages of a netlist and the sizes of a point
-proc sizing::buffer::size_misses {stages point} {
+# Differences between the devices of a netlist, summed by kind and gate
+# net, and the sizes of a point
+proc sizing::buffer::size_misses {sizes point} {
     variable middle
     dict with point {}
-    set wanted [list \
-        "n A"       [expr {$wn1 * $m1}] $nlength $m1 \
-        "p A"       [expr {$wp1 * $m1}] $plength $m1 \
-        "n $middle" [expr {$wn2 * $m2}] $nlength $m2 \
-        "p $middle" [expr {$wp2 * $m2}] $plength $m2]
-    set misses {}
-    foreach {key width length fingers} $wanted {
-        set label "[string toupper [lindex $key 0]] gated by [lindex $key 1]"
-        if {![dict exists $stages $key]} {
-            lappend misses "no [string toupper [lindex $key 0]] device gated by [lindex $key 1]"
-            continue
-        }
-        set entry [dict get $stages $key]
-        if {abs([dict get $entry width] - $width) > 1e-6} {
-            lappend misses "$label width [dict get $entry width], not [format %.3f $width]"
-        }
-        if {[llength [dict get $entry lengths]] != 1
-                || abs([lindex [dict get $entry lengths] 0] - $length) > 1e-6} {
-            lappend misses "$label length [join [dict get $entry lengths] {, }], not $length"
-        }
-        if {[dict get $entry fingers] != $fingers} {
-            lappend misses "$label [dict get $entry fingers] fingers, not $fingers"
-        }
+    set wanted {}
+    foreach {kind gate width length fingers} [list \
+            n A $wn1 $nlength $m1   p A $wp1 $plength $m1 \
+            n $middle $wn2 $nlength $m2   p $middle $wp2 $plength $m2] {
+        set label "[string toupper $kind] gated by $gate"
+        lappend wanted [list $kind $gate] $label \
+            "[string toupper $kind] device gated by $gate" \
+            [expr {$width * $fingers}] $length $fingers
     }
-    foreach key [dict keys $stages] {
-        if {$key ni [dict keys [dict create {*}$wanted]]} {
-            lappend misses "unexpected [string toupper [lindex $key 0]] device gated by [lindex $key 1]"
-        }
-    }
-    return $misses
-}
-
-# Netlist each point from the cell's schematic and record where it lies
-proc sizing::buffer::netlist_points {cell points folder} {
-    set schematic [file join $sizing::root cells $cell $cell.sch]
-    if {![file readable $schematic]} {
-        error "cannot read schematic $schematic"
-    }
-    set text [sizing::read_file $schematic]
-    file mkdir $folder
-
-    set copies {}
-    set index 0
-    foreach point $points {
-        incr index
-        set copy [file join $folder ${cell}_$index.sch]
-        sizing::write_file $copy [sizing::resize_schematic $text [point_changes $cell $point] $schematic]
-        lappend copies $copy
-    }
-    set netlists [sizing::netlist_schematics $folder $copies]
-
-    set result {}
-    set index 0
-    foreach point $points netlist $netlists {
-        incr index
-        set name ${cell}_$index
-        lassign [stages $netlist $name] ports stages
-        set misses [size_misses $stages $point]
-        if {[llength $misses]} {
-            error "$netlist differs from point $index: [join $misses {; }]"
-        }
-        lappend result [dict merge $point [dict create \
-            netlist $netlist subcircuit $name ports $ports wiring yes]]
-    }
-    return $result
+    return [sizing::sum_misses $sizes $wanted]
 }
 
 # ----------------------------------------------------------------------
@@ -297,7 +224,6 @@ proc sizing::buffer::delay_deck {cell indexed models options} {
     variable rise_at
     variable fall_at
     variable stop_at
-    variable output_wiring
     set conditions [sizing::corner delay]
     set vdd [dict get $conditions vdd]
     set load [dict get [settings $cell] load]
@@ -321,9 +247,9 @@ proc sizing::buffer::delay_deck {cell indexed models options} {
             [sizing::instance X$index $point [dict create \
                 A a X $output VPWR vpwr VGND 0 VPB vpwr VNB 0]] \
             [format "Cload_%s %s 0 %gf" $index $output $load]
-        if {[dict get $point wiring] eq "yes"} {
-            lappend lines [format "Cwiring_%s %s 0 %.4gf" $index $output \
-                [expr {$output_wiring * [dict get $point m2]}]]
+        set wiring [expr {[dict get $point wiring output] * [dict get $point m2]}]
+        if {$wiring > 0} {
+            lappend lines [format "Cwiring_%s %s 0 %.4gf" $index $output $wiring]
         }
         lappend measures \
             "meas tran rise_$index trig v(a) val=$half rise=1 targ v($output) val=$half rise=1" \
@@ -336,35 +262,6 @@ proc sizing::buffer::delay_deck {cell indexed models options} {
     return [join $lines \n]
 }
 
-# Operating-point deck of points, each numbered, in both input states at
-# the leakage corner
-proc sizing::buffer::leakage_deck {cell indexed models options} {
-    set conditions [sizing::corner leakage]
-    set vdd [dict get $conditions vdd]
-    set points [dict values $indexed]
-
-    set lines [list [sizing::deck_head "$cell leakage at [dict get $conditions name]" \
-        $models $conditions $options] "" {*}[sizing::includes $points] ""]
-    lappend lines "VA0 a0 0 0" "VA1 a1 0 $vdd" ""
-
-    set prints {}
-    dict for {index point} $indexed {
-        lappend lines [label $index $point]
-        foreach state {0 1} {
-            set tag ${index}_$state
-            lappend lines \
-                "Vvpwr_$tag vpwr_$tag 0 $vdd" \
-                "Vvpb_$tag vpb_$tag 0 $vdd" \
-                [sizing::instance X$tag $point [dict create \
-                    A a$state X x$tag VPWR vpwr_$tag VGND 0 VPB vpb_$tag VNB 0]]
-            lappend prints "print i(vvpwr_$tag)" "print i(vvpb_$tag)"
-        }
-    }
-
-    lappend lines "" ".control" "op" {*}$prints ".endc" ".end" ""
-    return [join $lines \n]
-}
-
 # ----------------------------------------------------------------------
 # Results
 # ----------------------------------------------------------------------
@@ -373,53 +270,14 @@ proc sizing::buffer::leakage_deck {cell indexed models options} {
 # their leakage in pA
 proc sizing::buffer::merge {points delay_log leakage_log} {
     set merged [sizing::merge $points $delay_log $leakage_log]
-    set names {}
-    for {set index 1} {$index <= [llength $points]} {incr index} {
-        lappend names slewrise_$index slewfall_$index
-    }
-    set slews [sizing::read_values $delay_log $names]
+    set edges [sizing::edges $delay_log [llength $points] slew transition]
     set result {}
-    set index 0
-    foreach point $merged {
-        incr index
-        set rising  [expr {[dict get $slews slewrise_$index] * 1e9}]
-        set falling [expr {[dict get $slews slewfall_$index] * 1e9}]
-        if {$rising <= 0 || $falling <= 0} {
-            error "non-positive transition at point $index: rise $rising ns, fall $falling ns"
-        }
+    foreach point $merged edge $edges {
+        lassign $edge rising falling
         lappend result [dict merge $point [dict create \
             slewrise $rising slewfall $falling slew [expr {max($rising, $falling)}]]]
     }
     return $result
-}
-
-# Write, run and read the decks of numbered groups of points in one folder
-proc sizing::buffer::simulate {cell groups folder models options} {
-    set delay   [sizing::corner delay]
-    set leakage [sizing::corner leakage]
-    file mkdir $folder
-    sizing::write_file [file join $folder .spiceinit] [sizing::spiceinit]\n
-
-    set delay_decks {}
-    set leakage_decks {}
-    set number 0
-    foreach group $groups {
-        incr number
-        set deck delay_[dict get $delay name]_$number.spice
-        sizing::write_file [file join $folder $deck] [delay_deck $cell $group $models $options]
-        lappend delay_decks $deck
-        set deck leakage_[dict get $leakage name]_$number.spice
-        sizing::write_file [file join $folder $deck] [leakage_deck $cell $group $models $options]
-        lappend leakage_decks $deck
-    }
-
-    set logs [sizing::run_decks $folder [concat $delay_decks $leakage_decks]]
-    set count [llength $delay_decks]
-    set points {}
-    foreach group $groups {
-        lappend points {*}[dict values $group]
-    }
-    return [merge $points [join [lrange $logs 0 $count-1] \n] [join [lrange $logs $count end] \n]]
 }
 
 # ----------------------------------------------------------------------
@@ -451,42 +309,19 @@ proc sizing::buffer::choose {points targets budget} {
     return [sizing::choose $kept [dict get $targets delay] $budget]
 }
 
+proc sizing::buffer::choose_for {cell points} {
+    return [choose $points [targets $cell] [dict get [settings $cell] budget]]
+}
+
 # ----------------------------------------------------------------------
 # Report
 # ----------------------------------------------------------------------
-
-proc sizing::buffer::drawn_rows {drawn} {
-    set rows {}
-    foreach name {schematic extracted} {
-        set figures [dict get $drawn $name]
-        set row [dict create netlist $name]
-        foreach key {rise fall delay slew} {
-            dict set row $key [dict get $figures $key]
-        }
-        foreach state {0 1} {
-            set parts [dict get $figures states $state]
-            dict set row leakage$state [expr {[dict get $parts vpwr] + [dict get $parts vpb]}]
-        }
-        lappend rows $row
-    }
-    return $rows
-}
-
-proc sizing::buffer::change {drawn key} {
-    lassign [drawn_rows $drawn] schematic extracted
-    set before [dict get $schematic $key]
-    set text [format %+.1f [expr {100.0 * ([dict get $extracted $key] - $before) / $before}]]
-    if {$text in {+0.0 -0.0}} {
-        return 0.0
-    }
-    return $text
-}
 
 proc sizing::buffer::report_text {cell points refused front chosen drawn options version} {
     variable columns
     variable drawn_columns
     variable ratios
-    variable output_wiring
+    variable wiring
     variable middle
 
     set settings [settings $cell]
@@ -495,8 +330,6 @@ proc sizing::buffer::report_text {cell points refused front chosen drawn options
     set slew_limit [dict get $settings transition_limit]
     set load    [dict get $settings load]
     set targets [targets $cell]
-    set delay   [sizing::corner delay]
-    set leakage [sizing::corner leakage]
     set grid [expr {[llength $points] + [dict get $refused budget] + [dict get $refused band]}]
     set area [expr {[dict get $chosen sites] * $template::site_width * $template::site_height}]
     set lengths [lmap length $sizing::lengths {format %.2f $length}]
@@ -543,58 +376,19 @@ grid, [dict get $refused budget] exceed the width budget of $budget sites and\
         "  m2                  [join [dict get $settings second_fingers] {, }]" \
         "  sites               template::sites_for, at the longer of Ln and Lp and m1 + m2 fingers" \
         "" \
-        "The measurements use the conditions below." \
-        "" \
-        "  Item                Value" \
-        "  simulator           $version, one thread, rndseed 1" \
-        "  models              combined sky130.lib.spice, sections [dict get $delay process] and [dict get $leakage process]" \
-        "  options             $options" \
-        "  delay corner        [dict get $delay name], VDD [format %.2f [dict get $delay vdd]] V, [dict get $delay temp] C" \
-        "  input               ramp of [format %.3f $sizing::transition] ns from 10 to 90 percent, [format %.3f $sizing::ramp] ns full swing" \
-        "  load                $load fF on X" \
-        "  wiring              [format %.2f $output_wiring] fF on X times m2, none on $middle" \
-        "  rise, fall          input at 50 percent to the rising and to the falling output at 50 percent" \
-        "  delay               the worse of rise and fall" \
-        "  slew                the worse of the output's rise and fall from 10 to 90 percent" \
-        "  leakage corner      [dict get $leakage name], VDD [format %.2f [dict get $leakage vdd]] V, [dict get $leakage temp] C" \
-        "  leakage             static current from VPWR and VPB together, worst of A=0 and A=1" \
-        "" \
-        "2. Points" \
-        "" \
-        "The table below lists every point. Delays and slews are in ns. Leakage\
-is in pA. VPWR, VPB and total belong to the worst input state A, and mean is\
-the mean total of both input states." \
-        "" \
-        [sizing::table $columns $points] \
-        "" \
-        "3. Pareto front" \
-        "" \
-        "No other point is both faster and less leaky in its worst state than any\
-of the points below." \
-        "" \
-        [sizing::table $columns $front] \
-        "" \
-        "4. Choice" \
-        "" \
-        "$target_text $slew_text The chosen point has the lowest worst-state\
+        {*}[sizing::conditions_text $version $options [list \
+            load   "$load fF on X" \
+            wiring "[format %.2f [dict get $wiring output]] fF on X times m2, none on $middle"] \
+            [list slew "the worse of the output's rise and fall from 10 to 90 percent"]] \
+        {*}[sizing::results_text $columns $points $front $chosen \
+            "Delays and slews are in ns." \
+            "$target_text $slew_text The chosen point has the lowest worst-state\
 leakage among the points that meet the targets. Equal worst-state leakage\
 goes to the lower mean leakage of both states, and equal mean leakage to the\
-lower delay. It is [dict get $chosen sites] sites wide, [format %.2f $area] um2." \
-        "" \
-        [sizing::table $columns [list $chosen]] \
-        "" \
-        "The chosen point draws the static currents below, in pA, in each input state." \
-        "" \
-        [sizing::table $sizing::state_columns [sizing::state_rows $chosen]] \
-        ""]
+lower delay. It is [dict get $chosen sites] sites wide, [format %.2f $area] um2."]]
 
     if {$drawn ne "" && [dict exists $drawn misses]} {
-        lappend text \
-            "5. Drawn cell" \
-            "" \
-            "The drawn $cell is not at the chosen point\
-([join [dict get $drawn misses] {, }]), so its extracted netlist is not compared." \
-            ""
+        lappend text {*}[sizing::undrawn_text $cell $drawn]
     } elseif {$drawn ne ""} {
         set percent [expr {100.0 * [dict get $drawn extracted delay] / $limit}]
         set closing "The extracted delay is [format %.1f $percent] percent of the\
@@ -614,11 +408,12 @@ of the extracted netlist, without it, under the conditions of section 1.\
 Delays and slews are in ns. Leakage is in pA, from VPWR and VPB together, in\
 each input state." \
             "" \
-            [sizing::table $drawn_columns [drawn_rows $drawn]] \
+            [sizing::table $drawn_columns [sizing::drawn_rows $drawn $drawn_columns]] \
             "" \
-            "Extraction changes delay by [change $drawn delay] percent and slew by\
-[change $drawn slew] percent. It changes leakage by [change $drawn leakage0]\
-percent at A=0 and by [change $drawn leakage1] percent at A=1. $closing" \
+            "Extraction changes delay by [sizing::change $drawn delay $drawn_columns] percent\
+and slew by [sizing::change $drawn slew $drawn_columns] percent. It changes leakage\
+by [sizing::change $drawn leakage0 $drawn_columns] percent at A=0 and by\
+[sizing::change $drawn leakage1 $drawn_columns] percent at A=1. $closing" \
             ""
     }
     return [join $text \n]
@@ -646,7 +441,7 @@ proc sizing::buffer::drawn_figures {path} {
 
 # The drawn cell's extracted delay and slew in a report must meet the
 # cell's limits
-proc sizing::buffer::check_drawn {cell report} {
+proc sizing::buffer::check_drawn_delay {cell report} {
     set settings [settings $cell]
     set figures [dict get [drawn_figures $report] extracted]
     set limit [dict get $settings delay_limit]
@@ -674,78 +469,7 @@ proc sizing::buffer::check_schematic {cell report schematic} {
         [point_changes $cell [chosen_point $report]] $symbols]
 }
 
-# ----------------------------------------------------------------------
-# Sweep
-# ----------------------------------------------------------------------
-
-# Figures of the chosen point's schematic netlist and of the drawn cell's
-# extracted netlist, which must carry the chosen sizes
-proc sizing::buffer::drawn {cell chosen extracted folder models options} {
-    lassign [stages $extracted $cell] ports stages
-    set netlist [dict create netlist [file normalize $extracted] subcircuit $cell \
-        ports $ports wiring no]
-    set group [dict create 1 $chosen 2 [dict merge $chosen $netlist]]
-    lassign [simulate $cell [list $group] $folder $models $options] schematic layout
-    return [dict create schematic $schematic extracted $layout]
-}
-
-proc sizing::buffer::sweep {cell {extracted ""}} {
-    variable columns
-
-    set settings [settings $cell]
-    set options [sizing::spice_options [file join $sizing::root $sizing::config_path]]
-    set models [sizing::models]
-    foreach use {delay leakage} {
-        sizing::check_section $models [dict get [sizing::corner $use] process]
-    }
-    if {$extracted ne "" && ![file readable $extracted]} {
-        error "cannot read extracted netlist $extracted"
-    }
-    set version [sizing::simulator_version]
-
-    set budget [dict get $settings budget]
-    lassign [candidates $cell] points refused
-    puts "sizing: $cell, [llength $points] points"
-
-    set folder [file join $sizing::root build sizing $cell]
-    file delete -force $folder
-    set points [netlist_points $cell $points [file join $folder points]]
-    puts "sizing: netlisted [llength $points] points in [file join $folder points]"
-
-    set groups [sizing::groups $points $sizing::deck_points]
-    puts "sizing: running [expr {2 * [llength $groups]}] decks in $folder"
-    set results [simulate $cell $groups $folder $models $options]
-
-    set chosen [choose $results [targets $cell] $budget]
-    set front [sizing::pareto $results]
-    puts "sizing: chosen point\n[sizing::table $columns [list $chosen]]"
-
-    # The report is written before the drawn cell is judged, so that a
-    # new choice or a miss costs no second sweep
-    set drawn ""
-    set problem ""
-    if {$extracted ne ""} {
-        lassign [stages $extracted $cell] ports stages
-        set misses [size_misses $stages $chosen]
-        if {[llength $misses]} {
-            set drawn [dict create misses $misses]
-            set problem "the drawn $cell is not the chosen point ([join $misses {; }]);\
-                set its schematic to the chosen point, rebuild it and sweep again"
-        } else {
-            puts "sizing: comparing the chosen point with $extracted"
-            set drawn [drawn $cell $chosen $extracted [file join $folder drawn] $models $options]
-        }
-    }
-
-    set report [file join $sizing::root sizing reports $cell.txt]
-    sizing::write_report $report \
-        [report_text $cell $results $refused $front $chosen $drawn $options $version]
-    puts "sizing: wrote $report"
-    if {$problem ne ""} {
-        error $problem
-    }
-    if {$drawn ne ""} {
-        check_drawn $cell $report
-    }
-    return $chosen
+# The report of a buffer gives no more of the extracted netlist
+proc sizing::buffer::drawn_extra {cell extracted} {
+    return {}
 }

@@ -41,6 +41,11 @@ namespace eval sizing {
     # each finger, as Magic extracts it from the drawn inv_1
     variable wiring        {input 0.80 output 0.30}
 
+    # Output port, and how the devices of a netlist are summed to be held
+    # to a point: by kind alone, or by kind and gate net
+    variable output        Y
+    variable group_by      kind
+
     # Input ramp in ns, 10 to 90 percent and the full swing it implies
     variable transition    0.3
     variable ramp          [expr {$transition / 0.8}]
@@ -107,6 +112,15 @@ proc sizing::cell_settings {cell} {
         error "no sizing settings for cell $cell"
     }
     return [dict get $cells $cell]
+}
+
+# Namespace of the procedures that differ between inverters and buffers
+proc sizing::flavour {cell} {
+    if {[namespace exists ::sizing::buffer] && [dict exists $::sizing::buffer::cells $cell]} {
+        return ::sizing::buffer
+    }
+    cell_settings $cell
+    return ::sizing
 }
 
 # Delay target in ns, rounded to the femtosecond
@@ -421,6 +435,10 @@ proc sizing::candidates {budget} {
     return [list $points $refused]
 }
 
+proc sizing::candidates_for {cell} {
+    return [candidates [dict get [cell_settings $cell] budget]]
+}
+
 # ----------------------------------------------------------------------
 # Netlists
 # ----------------------------------------------------------------------
@@ -601,14 +619,19 @@ proc sizing::devices {path name} {
     return [list $ports $devices]
 }
 
-# Kind, total W and lengths of the MOS devices of a subcircuit. A device
-# of nf fingers and m copies counts nf times m fingers and m times its W.
-proc sizing::device_sizes {path name} {
+# Total W, finger count and lengths of the MOS devices of a subcircuit,
+# summed by kind, or by kind and gate net. A device of nf fingers and m
+# copies counts nf times m fingers and m times its W.
+proc sizing::device_sizes {path name {by kind}} {
     lassign [devices $path $name] ports devices
     set sizes [dict create]
     foreach device $devices {
         set copies [dict get $device m]
-        dict update sizes [dict get $device kind] entry {
+        set key [dict get $device kind]
+        if {$by eq "gate"} {
+            lappend key [lindex [dict get $device nodes] 1]
+        }
+        dict update sizes $key entry {
             if {![info exists entry]} {
                 set entry [dict create width 0 lengths {} fingers 0]
             }
@@ -625,31 +648,54 @@ proc sizing::device_sizes {path name} {
 # Differences between the devices of a netlist and the sizes of a point
 proc sizing::size_misses {sizes point} {
     dict with point {}
+    return [sum_misses $sizes [list \
+        n N "N device" $wn $nlength $fingers \
+        p P "P device" $wp $plength $fingers]]
+}
+
+# Differences between summed device sizes and the wanted ones, each given
+# as key, label, noun, total width, length and finger count
+proc sizing::sum_misses {sizes wanted} {
     set misses {}
-    foreach {kind width length} [list n $wn $nlength p $wp $plength] {
-        if {![dict exists $sizes $kind]} {
-            lappend misses "no [string toupper $kind] device"
+    set keys {}
+    foreach {key label noun width length fingers} $wanted {
+        lappend keys $key
+        if {![dict exists $sizes $key]} {
+            lappend misses "no $noun"
             continue
         }
-        set entry [dict get $sizes $kind]
+        set entry [dict get $sizes $key]
         if {abs([dict get $entry width] - $width) > 1e-6} {
-            lappend misses "[string toupper $kind] width [dict get $entry width], not $width"
+            lappend misses "$label width [dict get $entry width], not [format %.3f $width]"
         }
         if {[llength [dict get $entry lengths]] != 1
                 || abs([lindex [dict get $entry lengths] 0] - $length) > 1e-6} {
-            lappend misses "[string toupper $kind] length [join [dict get $entry lengths] {, }], not $length"
+            lappend misses "$label length [join [dict get $entry lengths] {, }], not $length"
         }
         if {[dict get $entry fingers] != $fingers} {
-            lappend misses "[string toupper $kind] [dict get $entry fingers] fingers, not $fingers"
+            lappend misses "$label [dict get $entry fingers] fingers, not $fingers"
+        }
+    }
+    foreach key [dict keys $sizes] {
+        if {$key ni $keys} {
+            lappend misses "unexpected [string toupper [lindex $key 0]] device[expr {
+                [llength $key] > 1 ? " gated by [lindex $key 1]" : ""}]"
         }
     }
     return $misses
 }
 
+# Differences between the devices of a cell's netlist and a point
+proc sizing::netlist_misses {cell path name point} {
+    set flavour [flavour $cell]
+    return [${flavour}::size_misses \
+        [lindex [device_sizes $path $name [set ${flavour}::group_by]] 1] $point]
+}
+
 # Netlist each point from the cell's schematic and record where it lies
 proc sizing::netlist_points {cell points folder} {
     variable root
-    variable wiring
+    set flavour [flavour $cell]
     set schematic [file join $root cells $cell $cell.sch]
     if {![file readable $schematic]} {
         error "cannot read schematic $schematic"
@@ -662,7 +708,7 @@ proc sizing::netlist_points {cell points folder} {
     foreach point $points {
         incr index
         set copy [file join $folder ${cell}_$index.sch]
-        write_file $copy [resize_schematic $text [point_changes $cell $point] $schematic]
+        write_file $copy [resize_schematic $text [${flavour}::point_changes $cell $point] $schematic]
         lappend copies $copy
     }
     set netlists [netlist_schematics $folder $copies]
@@ -672,13 +718,13 @@ proc sizing::netlist_points {cell points folder} {
     foreach point $points netlist $netlists {
         incr index
         set name ${cell}_$index
-        lassign [device_sizes $netlist $name] ports sizes
-        set misses [size_misses $sizes $point]
+        set misses [netlist_misses $cell $netlist $name $point]
         if {[llength $misses]} {
             error "$netlist differs from point $index: [join $misses {; }]"
         }
+        set ports [lindex [read_subcircuit $netlist $name] 0]
         lappend result [dict merge $point [dict create \
-            netlist $netlist subcircuit $name ports $ports wiring $wiring]]
+            netlist $netlist subcircuit $name ports $ports wiring [set ${flavour}::wiring]]]
     }
     return $result
 }
@@ -771,16 +817,18 @@ proc sizing::leakage_deck {cell indexed models options} {
         $models $conditions $options] "" {*}[includes $points] ""]
     lappend lines "VA0 a0 0 0" "VA1 a1 0 $vdd" ""
 
+    set flavour [flavour $cell]
+    set output [set ${flavour}::output]
     set prints {}
     dict for {index point} $indexed {
-        lappend lines [label $index $point]
+        lappend lines [${flavour}::label $index $point]
         foreach state {0 1} {
             set tag ${index}_$state
             lappend lines \
                 "Vvpwr_$tag vpwr_$tag 0 $vdd" \
                 "Vvpb_$tag vpb_$tag 0 $vdd" \
-                [instance X$tag $point [dict create \
-                    A a$state Y y$tag VPWR vpwr_$tag VGND 0 VPB vpb_$tag VNB 0]]
+                [instance X$tag $point [dict create A a$state $output \
+                    [string tolower $output]$tag VPWR vpwr_$tag VGND 0 VPB vpb_$tag VNB 0]]
             lappend prints "print i(vvpwr_$tag)" "print i(vvpb_$tag)"
         }
     }
@@ -965,14 +1013,6 @@ proc sizing::worst_state {states} {
     return $worst
 }
 
-proc sizing::delay_names {count} {
-    set names {}
-    for {set index 1} {$index <= $count} {incr index} {
-        lappend names rise_$index fall_$index
-    }
-    return $names
-}
-
 proc sizing::leakage_names {count} {
     set names {}
     for {set index 1} {$index <= $count} {incr index} {
@@ -983,21 +1023,37 @@ proc sizing::leakage_names {count} {
     return $names
 }
 
+# Rising and falling times in ns of each numbered point of a log, from
+# the measures named rise_N and fall_N after a prefix, all positive
+proc sizing::edges {log count prefix what} {
+    set names {}
+    for {set index 1} {$index <= $count} {incr index} {
+        lappend names ${prefix}rise_$index ${prefix}fall_$index
+    }
+    set values [read_values $log $names]
+    set edges {}
+    for {set index 1} {$index <= $count} {incr index} {
+        set rise [expr {[dict get $values ${prefix}rise_$index] * 1e9}]
+        set fall [expr {[dict get $values ${prefix}fall_$index] * 1e9}]
+        if {$rise <= 0 || $fall <= 0} {
+            error "non-positive $what at point $index: rise $rise ns, fall $fall ns"
+        }
+        lappend edges [list $rise $fall]
+    }
+    return $edges
+}
+
 # Join the points with their delays in ns and worst-state leakage in pA
 proc sizing::merge {points delay_log leakage_log} {
     set count [llength $points]
-    set delays [read_values $delay_log [delay_names $count]]
+    set edges [edges $delay_log $count "" delay]
     set currents [read_values $leakage_log [leakage_names $count]]
 
     set merged {}
     set index 0
     foreach point $points {
         incr index
-        set rise [expr {[dict get $delays rise_$index] * 1e9}]
-        set fall [expr {[dict get $delays fall_$index] * 1e9}]
-        if {$rise <= 0 || $fall <= 0} {
-            error "non-positive delay at point $index: rise $rise ns, fall $fall ns"
-        }
+        lassign [lindex $edges $index-1] rise fall
         # Source currents flow into the positive node, so negate them
         set states [dict create]
         foreach state {0 1} {
@@ -1134,13 +1190,19 @@ proc sizing::state_rows {point} {
 
 # Figures of the chosen point on its schematic and on its extracted
 # netlist, or an empty list when the sweep ran without the drawn cell
-proc sizing::drawn_rows {drawn} {
+proc sizing::drawn_rows {drawn {columns ""}} {
+    variable drawn_columns
+    if {$columns eq ""} {
+        set columns $drawn_columns
+    }
     set rows {}
     foreach name {schematic extracted} {
         set figures [dict get $drawn $name]
         set row [dict create netlist $name]
-        foreach key {rise fall delay} {
-            dict set row $key [dict get $figures $key]
+        foreach {key heading form width} $columns {
+            if {$key ni {netlist leakage0 leakage1}} {
+                dict set row $key [dict get $figures $key]
+            }
         }
         foreach state {0 1} {
             set parts [dict get $figures states $state]
@@ -1151,9 +1213,10 @@ proc sizing::drawn_rows {drawn} {
     return $rows
 }
 
-proc sizing::change {drawn key} {
-    set schematic [dict get [lindex [drawn_rows $drawn] 0] $key]
-    set extracted [dict get [lindex [drawn_rows $drawn] 1] $key]
+proc sizing::change {drawn key {columns ""}} {
+    lassign [drawn_rows $drawn $columns] before after
+    set schematic [dict get $before $key]
+    set extracted [dict get $after $key]
     set text [format %+.1f [expr {100.0 * ($extracted - $schematic) / $schematic}]]
     if {$text in {+0.0 -0.0}} {
         return 0.0
@@ -1185,13 +1248,10 @@ proc sizing::longest_text {budget {counts ""}} {
 proc sizing::report_text {cell points refused front chosen drawn options version} {
     variable banner
     variable columns
-    variable state_columns
     variable drawn_columns
     variable lengths
     variable ratios
     variable fingers
-    variable transition
-    variable ramp
     variable margin
     variable wiring
 
@@ -1199,8 +1259,6 @@ proc sizing::report_text {cell points refused front chosen drawn options version
     set budget [dict get $settings budget]
     set limit  [dict get $settings delay_limit]
     set fanout [dict get $settings fanout]
-    set delay   [corner delay]
-    set leakage [corner leakage]
     set grid [expr {[llength $points] + [dict get $refused budget] + [dict get $refused band]}]
     set area [expr {[dict get $chosen sites] * $template::site_width * $template::site_height}]
 
@@ -1234,59 +1292,19 @@ capacitors given below. Of the $grid points of the grid,\
         "  nf                  [join $fingers {, }], the finger count, netlisted as mult" \
         "  sites               template::sites_for, at the longer of Ln and Lp" \
         "" \
-        "The measurements use the conditions below." \
-        "" \
-        "  Item                Value" \
-        "  simulator           $version, one thread, rndseed 1" \
-        "  models              combined sky130.lib.spice, sections [dict get $delay process] and [dict get $leakage process]" \
-        "  options             $options" \
-        "  delay corner        [dict get $delay name], VDD [format %.2f [dict get $delay vdd]] V, [dict get $delay temp] C" \
-        "  input               ramp of [format %.3f $transition] ns from 10 to 90 percent, [format %.3f $ramp] ns full swing" \
-        "  load                inputs of $fanout copies of the same netlist, their outputs open" \
-        "  wiring              [format %.2f [dict get $wiring input]] fF on each load input and [format %.2f [dict get $wiring output]] fF on the output, times nf" \
-        "  rise, fall          input at 50 percent to the rising and to the falling output at 50 percent" \
-        "  delay               the worse of rise and fall" \
-        "  leakage corner      [dict get $leakage name], VDD [format %.2f [dict get $leakage vdd]] V, [dict get $leakage temp] C" \
-        "  leakage             static current from VPWR and VPB together, worst of A=0 and A=1" \
-        "" \
-        "2. Points" \
-        "" \
-        "The table below lists every point. Delays are in ns. Leakage is in pA.\
-VPWR, VPB and total belong to the worst input state A, and mean is the\
-mean total of both input states." \
-        "" \
-        [table $columns $points] \
-        "" \
-        "3. Pareto front" \
-        "" \
-        "No other point is both faster and less leaky in its worst state than any\
-of the points below." \
-        "" \
-        [table $columns $front] \
-        "" \
-        "4. Choice" \
-        "" \
-        "The delay target is [format %.0f [expr {$margin * 100}]] percent of the\
+        {*}[conditions_text $version $options [list \
+            load   "inputs of $fanout copies of the same netlist, their outputs open" \
+            wiring "[format %.2f [dict get $wiring input]] fF on each load input and [format %.2f [dict get $wiring output]] fF on the output, times nf"]] \
+        {*}[results_text $columns $points $front $chosen "Delays are in ns." \
+            "The delay target is [format %.0f [expr {$margin * 100}]] percent of the\
 [format %.2f $limit] ns limit, which is [format %.2f [target $cell]] ns.\
 The chosen point has the lowest worst-state leakage among the points that meet\
 the target. Equal worst-state leakage goes to the lower mean leakage of both\
 states, and equal mean leakage to the lower delay. It is\
-[dict get $chosen sites] sites wide, [format %.2f $area] um2." \
-        "" \
-        [table $columns [list $chosen]] \
-        "" \
-        "The chosen point draws the static currents below, in pA, in each input state." \
-        "" \
-        [table $state_columns [state_rows $chosen]] \
-        ""]
+[dict get $chosen sites] sites wide, [format %.2f $area] um2."]]
 
     if {$drawn ne "" && [dict exists $drawn misses]} {
-        lappend text \
-            "5. Drawn cell" \
-            "" \
-            "The drawn $cell is not at the chosen point\
-([join [dict get $drawn misses] {, }]), so its extracted netlist is not compared." \
-            ""
+        lappend text {*}[undrawn_text $cell $drawn]
     } elseif {$drawn ne ""} {
         lappend text \
             "5. Drawn cell" \
@@ -1311,6 +1329,75 @@ of the [format %.2f $limit] ns limit." \
             ""
     }
     return [join $text \n]
+}
+
+# Table of the measurement conditions of a report, with the cell's own
+# rows of load and wiring and any more after delay
+proc sizing::conditions_text {version options own {more {}}} {
+    variable transition
+    variable ramp
+    set delay   [corner delay]
+    set leakage [corner leakage]
+    set rows [list \
+        simulator        "$version, one thread, rndseed 1" \
+        models           "combined sky130.lib.spice, sections [dict get $delay process] and [dict get $leakage process]" \
+        options          $options \
+        "delay corner"   "[dict get $delay name], VDD [format %.2f [dict get $delay vdd]] V, [dict get $delay temp] C" \
+        input            "ramp of [format %.3f $transition] ns from 10 to 90 percent, [format %.3f $ramp] ns full swing" \
+        {*}$own \
+        "rise, fall"     "input at 50 percent to the rising and to the falling output at 50 percent" \
+        delay            "the worse of rise and fall" \
+        {*}$more \
+        "leakage corner" "[dict get $leakage name], VDD [format %.2f [dict get $leakage vdd]] V, [dict get $leakage temp] C" \
+        leakage          "static current from VPWR and VPB together, worst of A=0 and A=1"]
+    set lines [list "The measurements use the conditions below." "" "  Item                Value"]
+    foreach {item value} $rows {
+        lappend lines [format "  %-19s %s" $item $value]
+    }
+    lappend lines ""
+    return $lines
+}
+
+# Sections 2 to 4 of a report: every point, the Pareto front and the
+# choice, whose first paragraph is given
+proc sizing::results_text {columns points front chosen units choice} {
+    variable state_columns
+    return [list \
+        "2. Points" \
+        "" \
+        "The table below lists every point. $units Leakage is in pA.\
+VPWR, VPB and total belong to the worst input state A, and mean is the\
+mean total of both input states." \
+        "" \
+        [table $columns $points] \
+        "" \
+        "3. Pareto front" \
+        "" \
+        "No other point is both faster and less leaky in its worst state than any\
+of the points below." \
+        "" \
+        [table $columns $front] \
+        "" \
+        "4. Choice" \
+        "" \
+        $choice \
+        "" \
+        [table $columns [list $chosen]] \
+        "" \
+        "The chosen point draws the static currents below, in pA, in each input state." \
+        "" \
+        [table $state_columns [state_rows $chosen]] \
+        ""]
+}
+
+# Section 5 of a report whose drawn cell is not at the chosen point
+proc sizing::undrawn_text {cell drawn} {
+    return [list \
+        "5. Drawn cell" \
+        "" \
+        "The drawn $cell is not at the chosen point\
+([join [dict get $drawn misses] {, }]), so its extracted netlist is not compared." \
+        ""]
 }
 
 # Write a report through a temporary file so that a failure keeps the old one
@@ -1578,6 +1665,7 @@ proc sizing::check_changes {schematic report changes symbols} {
 # Write, run and read the delay and leakage decks of numbered groups of
 # points in one folder
 proc sizing::simulate {cell groups folder models options} {
+    set flavour [flavour $cell]
     set delay   [corner delay]
     set leakage [corner leakage]
     file mkdir $folder
@@ -1589,7 +1677,7 @@ proc sizing::simulate {cell groups folder models options} {
     foreach group $groups {
         incr number
         set deck delay_[dict get $delay name]_$number.spice
-        write_file [file join $folder $deck] [delay_deck $cell $group $models $options]
+        write_file [file join $folder $deck] [${flavour}::delay_deck $cell $group $models $options]
         lappend delay_decks $deck
         set deck leakage_[dict get $leakage name]_$number.spice
         write_file [file join $folder $deck] [leakage_deck $cell $group $models $options]
@@ -1602,7 +1690,8 @@ proc sizing::simulate {cell groups folder models options} {
     foreach group $groups {
         lappend points {*}[dict values $group]
     }
-    return [merge $points [join [lrange $logs 0 $count-1] \n] [join [lrange $logs $count end] \n]]
+    return [${flavour}::merge $points [join [lrange $logs 0 $count-1] \n] \
+        [join [lrange $logs $count end] \n]]
 }
 
 # Capacitance in fF of an extracted netlist on the input A, and on the
@@ -1638,34 +1727,43 @@ proc sizing::extracted_wiring {path cell} {
 
 # Misses between the drawn cell's extracted netlist and the chosen point
 proc sizing::drawn_misses {cell chosen extracted} {
-    lassign [device_sizes $extracted $cell] ports sizes
-    return [size_misses $sizes $chosen]
+    return [netlist_misses $cell $extracted $cell $chosen]
 }
 
 # Figures of the chosen point's schematic netlist and of the drawn cell's
-# extracted netlist, which must carry the chosen sizes
+# extracted netlist, which must carry the chosen sizes. The extracted
+# netlist gets no wiring estimate, since it holds its own wiring.
 proc sizing::drawn {cell chosen extracted folder models options} {
     set misses [drawn_misses $cell $chosen $extracted]
     if {[llength $misses]} {
         error "the drawn $cell is not the chosen point ([join $misses {; }]);\
             set its schematic to the chosen point, rebuild it and sweep again"
     }
-    lassign [device_sizes $extracted $cell] ports sizes
+    set ports [lindex [read_subcircuit $extracted $cell] 0]
+    set none [dict map {key value} [dict get $chosen wiring] {expr {0}}]
     set netlist [dict create netlist [file normalize $extracted] subcircuit $cell \
-        ports $ports wiring {input 0 output 0}]
+        ports $ports wiring $none]
     set group [dict create 1 $chosen 2 [dict merge $chosen $netlist]]
     lassign [simulate $cell [list $group] $folder $models $options] schematic layout
-    return [dict create schematic $schematic extracted $layout \
-        wiring [extracted_wiring $extracted $cell]]
+    return [dict merge [dict create schematic $schematic extracted $layout] \
+        [[flavour $cell]::drawn_extra $cell $extracted]]
+}
+
+# Wiring that the inverter report gives for the extracted netlist
+proc sizing::drawn_extra {cell extracted} {
+    return [dict create wiring [extracted_wiring $extracted $cell]]
+}
+
+proc sizing::choose_for {cell points} {
+    return [choose $points [target $cell] [dict get [cell_settings $cell] budget]]
 }
 
 proc sizing::sweep {cell {extracted ""}} {
     variable root
-    variable columns
     variable config_path
     variable deck_points
 
-    set settings [cell_settings $cell]
+    set flavour [flavour $cell]
     set options [spice_options [file join $root $config_path]]
     set models [models]
     set delay   [corner delay]
@@ -1678,8 +1776,7 @@ proc sizing::sweep {cell {extracted ""}} {
     }
     set version [simulator_version]
 
-    set budget [dict get $settings budget]
-    lassign [candidates $budget] points refused
+    lassign [${flavour}::candidates_for $cell] points refused
     puts "sizing: $cell, [llength $points] points"
 
     set folder [file join $root build sizing $cell]
@@ -1691,9 +1788,9 @@ proc sizing::sweep {cell {extracted ""}} {
     puts "sizing: running [expr {2 * [llength $groups]}] decks in $folder"
     set results [simulate $cell $groups $folder $models $options]
 
-    set chosen [choose $results [target $cell] $budget]
+    set chosen [${flavour}::choose_for $cell $results]
     set front [pareto $results]
-    puts "sizing: chosen point\n[table $columns [list $chosen]]"
+    puts "sizing: chosen point\n[table [set ${flavour}::columns] [list $chosen]]"
 
     # The report is written before the drawn cell is judged, so that a
     # new choice or a miss costs no second sweep
@@ -1708,19 +1805,18 @@ proc sizing::sweep {cell {extracted ""}} {
         } else {
             puts "sizing: comparing the chosen point with $extracted"
             set drawn [drawn $cell $chosen $extracted [file join $folder drawn] $models $options]
-            set limit [dict get $settings delay_limit]
-            if {[dict get $drawn extracted delay] > $limit} {
-                set problem "the extracted delay of $cell,\
-                    [format %.4f [dict get $drawn extracted delay]] ns, exceeds its $limit ns limit"
-            }
         }
     }
 
     set report [file join $root sizing reports $cell.txt]
-    write_report $report [report_text $cell $results $refused $front $chosen $drawn $options $version]
+    write_report $report [${flavour}::report_text $cell $results $refused $front $chosen \
+        $drawn $options $version]
     puts "sizing: wrote $report"
     if {$problem ne ""} {
         error $problem
+    }
+    if {$drawn ne ""} {
+        ${flavour}::check_drawn_delay $cell $report
     }
     return $chosen
 }

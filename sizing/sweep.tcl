@@ -10,14 +10,8 @@ if {[llength $argv] < 1 || [llength $argv] > 2} {
     exit 2
 }
 
-# Buffers have their own sweep, inverters the original one
-set sweep sizing::sweep
-if {[dict exists $sizing::buffer::cells [lindex $argv 0]]} {
-    set sweep sizing::buffer::sweep
-}
-
 set start [clock milliseconds]
-if {[catch {$sweep {*}$argv} message]} {
+if {[catch {sizing::sweep {*}$argv} message]} {
     puts stderr "sizing: $message"
     exit 1
 }

@@ -36,7 +36,7 @@ proc swept {index {ports {VPWR VGND VPB VNB A X}}} {
     return [dict create nlength 0.80 plength 0.60 wn1 0.420 wp1 0.630 m1 1 \
         wn2 0.660 wp2 0.990 m2 1 ratio 1.50 sites 6 \
         netlist points/caloxa__buf_2_$index.spice \
-        subcircuit caloxa__buf_2_$index ports $ports wiring yes]
+        subcircuit caloxa__buf_2_$index ports $ports wiring {output 0.30}]
 }
 
 # Sizes of the point that the netlist cases hold
@@ -69,6 +69,15 @@ test buffer-targets-3 {a cell without buffer settings fails} -body {
     sizing::buffer::targets caloxa__inv_1
 } -returnCodes error -result {no buffer sizing settings for cell caloxa__inv_1}
 
+test buffer-flavour-1 {buffers and inverters take their own procedures} -body {
+    list [sizing::flavour caloxa__buf_2] [sizing::flavour caloxa__clkbuf_4] \
+        [sizing::flavour caloxa__inv_1]
+} -result {::sizing::buffer ::sizing::buffer ::sizing}
+
+test buffer-flavour-2 {a cell of neither kind fails} -body {
+    sizing::flavour caloxa__conb_1
+} -returnCodes error -result {no sizing settings for cell caloxa__conb_1}
+
 # ----------------------------------------------------------------------
 # Candidates
 # ----------------------------------------------------------------------
@@ -77,7 +86,7 @@ test buffer-candidates-1 {every point fits its budget, the bands and the grid} -
     set misses {}
     foreach cell $buffers {
         set budget [dict get [sizing::buffer::settings $cell] budget]
-        foreach point [lindex [sizing::buffer::candidates $cell] 0] {
+        foreach point [lindex [sizing::buffer::candidates_for $cell] 0] {
             dict with point {}
             set width [template::sites_for [expr {max($nlength, $plength)}] [expr {$m1 + $m2}]]
             if {$sites != $width || $sites > $budget} {
@@ -101,14 +110,14 @@ test buffer-candidates-1 {every point fits its budget, the bands and the grid} -
 } -result {}
 
 test buffer-candidates-2 {buf_2 fits one finger a stage up to L 0.80 in 6 sites} -body {
-    set points [lindex [sizing::buffer::candidates caloxa__buf_2] 0]
+    set points [lindex [sizing::buffer::candidates_for caloxa__buf_2] 0]
     list [lsort -unique [lmap point $points {list [dict get $point m1] [dict get $point m2]}]] \
         [lsort -unique -real [lmap point $points {dict get $point nlength}]] \
         [llength $points]
 } -result {{{1 1}} {0.50 0.60 0.70 0.80} 512}
 
 test buffer-candidates-3 {clkbuf_4 adds the longest lengths that fit four and five fingers} -body {
-    set points [lindex [sizing::buffer::candidates caloxa__clkbuf_4] 0]
+    set points [lindex [sizing::buffer::candidates_for caloxa__clkbuf_4] 0]
     set lengths {}
     foreach point $points {
         dict lappend lengths [expr {[dict get $point m1] + [dict get $point m2]}] \
@@ -121,7 +130,7 @@ test buffer-candidates-4 {a P finger one grid step past the band is refused} -se
     set saved $sizing::buffer::ratios
     set sizing::buffer::ratios [list [expr {([template::max_pdiff] + 0.005) / 0.66}]]
 } -body {
-    set points [lindex [sizing::buffer::candidates caloxa__buf_2] 0]
+    set points [lindex [sizing::buffer::candidates_for caloxa__buf_2] 0]
     list [llength $points] [lsort -unique [lmap point $points {dict get $point wn2}]]
 } -cleanup {
     set sizing::buffer::ratios $saved
@@ -129,7 +138,7 @@ test buffer-candidates-4 {a P finger one grid step past the band is refused} -se
 
 test buffer-candidates-5 {both stages of a point take one ratio} -body {
     set misses {}
-    foreach point [lindex [sizing::buffer::candidates caloxa__clkbuf_4] 0] {
+    foreach point [lindex [sizing::buffer::candidates_for caloxa__clkbuf_4] 0] {
         dict with point {}
         if {abs($wp1 / $wn1 - $wp2 / $wn2) > 0.02} {
             lappend misses $point
@@ -147,46 +156,46 @@ test buffer-changes-1 {a point sets W, L and mult of each stage and keeps nf at 
 } -result {MN1 {W 0.420 L 0.80 nf 1 mult 1} MP1 {W 0.630 L 0.60 nf 1 mult 1} MN2 {W 0.660 L 0.80 nf 1 mult 3} MP2 {W 0.990 L 0.60 nf 1 mult 3}}
 
 test buffer-stages-1 {fingers as mult and as extracted devices sum alike} -body {
-    set mult [lindex [sizing::buffer::stages [case buffer_netlist_mult.spice] caloxa__buf_2_3] 1]
-    set fingers [lindex [sizing::buffer::stages [case buffer_extracted_fingers.spice] caloxa__buf_2] 1]
+    set mult [lindex [sizing::device_sizes [case buffer_netlist_mult.spice] caloxa__buf_2_3 gate] 1]
+    set fingers [lindex [sizing::device_sizes [case buffer_extracted_fingers.spice] caloxa__buf_2 gate] 1]
     list [expr {$mult eq $fingers}] [dict get $fingers {n middle}]
-} -result {1 {width 1.98 fingers 3 lengths 0.800}}
+} -result {1 {width 1.98 lengths 0.800 fingers 3}}
 
 test buffer-stages-2 {both netlist cases match the point} -body {
     list \
-        [sizing::buffer::size_misses [lindex [sizing::buffer::stages \
-            [case buffer_netlist_mult.spice] caloxa__buf_2_3] 1] $case_point] \
-        [sizing::buffer::size_misses [lindex [sizing::buffer::stages \
-            [case buffer_extracted_fingers.spice] caloxa__buf_2] 1] $case_point]
+        [sizing::buffer::size_misses [lindex [sizing::device_sizes \
+            [case buffer_netlist_mult.spice] caloxa__buf_2_3 gate] 1] $case_point] \
+        [sizing::buffer::size_misses [lindex [sizing::device_sizes \
+            [case buffer_extracted_fingers.spice] caloxa__buf_2 gate] 1] $case_point]
 } -result {{} {}}
 
 test buffer-stages-3 {nf fingers count like mult fingers} -body {
-    sizing::buffer::size_misses [lindex [sizing::buffer::stages \
-        [case buffer_extracted_nf.spice] caloxa__buf_2] 1] \
+    sizing::buffer::size_misses [lindex [sizing::device_sizes \
+        [case buffer_extracted_nf.spice] caloxa__buf_2 gate] 1] \
         [dict merge $case_point {wn2 0.220 wp2 0.330}]
 } -result {}
 
 test buffer-stages-4 {a finger one grid step wider is a miss in that stage only} -body {
-    sizing::buffer::size_misses [lindex [sizing::buffer::stages \
-        [case buffer_netlist_mult.spice] caloxa__buf_2_3] 1] [dict merge $case_point {wp1 0.635}]
+    sizing::buffer::size_misses [lindex [sizing::device_sizes \
+        [case buffer_netlist_mult.spice] caloxa__buf_2_3 gate] 1] [dict merge $case_point {wp1 0.635}]
 } -result {{P gated by A width 0.63, not 0.635}}
 
 test buffer-stages-5 {one finger fewer is a miss} -body {
-    sizing::buffer::size_misses [lindex [sizing::buffer::stages \
-        [case buffer_netlist_mult.spice] caloxa__buf_2_3] 1] [dict merge $case_point {m2 4}]
+    sizing::buffer::size_misses [lindex [sizing::device_sizes \
+        [case buffer_netlist_mult.spice] caloxa__buf_2_3 gate] 1] [dict merge $case_point {m2 4}]
 } -result {{N gated by middle width 1.98, not 2.640} {N gated by middle 3 fingers, not 4} {P gated by middle width 2.9699999999999998, not 3.960} {P gated by middle 3 fingers, not 4}}
 
 test buffer-stages-6 {second-stage gates on another net are missing and unexpected} -body {
-    sizing::buffer::size_misses [lindex [sizing::buffer::stages \
-        [case buffer_extracted_stage_cut.spice] caloxa__buf_2] 1] $case_point
+    sizing::buffer::size_misses [lindex [sizing::device_sizes \
+        [case buffer_extracted_stage_cut.spice] caloxa__buf_2 gate] 1] $case_point
 } -result {{no N device gated by middle} {no P device gated by middle} {unexpected N device gated by a_120_310#} {unexpected P device gated by a_120_310#}}
 
 test buffer-stages-7 {a device without a width fails} -body {
-    sizing::buffer::stages [case buffer_extracted_garbled.spice] caloxa__buf_2
+    sizing::device_sizes [case buffer_extracted_garbled.spice] caloxa__buf_2 gate
 } -returnCodes error -match glob -result {*buffer_extracted_garbled.spice: X0 has no numeric W}
 
 test buffer-stages-8 {a missing netlist fails} -body {
-    sizing::buffer::stages [case buffer_extracted_absent.spice] caloxa__buf_2
+    sizing::device_sizes [case buffer_extracted_absent.spice] caloxa__buf_2 gate
 } -returnCodes error -match glob -result {cannot read netlist *buffer_extracted_absent.spice}
 
 # ----------------------------------------------------------------------
@@ -213,7 +222,7 @@ test buffer-deck-2 {the wiring estimate grows with the second stage's fingers} -
 
 test buffer-deck-3 {an extracted netlist gets no wiring estimate} -body {
     set deck [sizing::buffer::delay_deck caloxa__buf_2 \
-        [dict create 1 [dict merge [swept 1] {wiring no}]] models.spice gmin=1e-18]
+        [dict create 1 [dict merge [swept 1] {wiring {output 0}}]] models.spice gmin=1e-18]
     regexp -line {^Cwiring} $deck
 } -result 0
 
@@ -229,7 +238,7 @@ test buffer-deck-5 {a subcircuit with a port the bench lacks fails} -body {
 } -returnCodes error -result {caloxa__buf_2_1 has port Y, which the bench does not drive}
 
 test buffer-deck-6 {the leakage deck holds both input states with VPWR and VPB apart} -body {
-    set deck [sizing::buffer::leakage_deck caloxa__buf_2 [dict create 1 [swept 1]] models.spice gmin=1e-18]
+    set deck [sizing::leakage_deck caloxa__buf_2 [dict create 1 [swept 1]] models.spice gmin=1e-18]
     list \
         [regexp -line {^X1_0 vpwr_1_0 0 vpb_1_0 0 a0 x1_0 caloxa__buf_2_1$} $deck] \
         [regexp -line {^X1_1 vpwr_1_1 0 vpb_1_1 0 a1 x1_1 caloxa__buf_2_1$} $deck] \
@@ -454,8 +463,8 @@ test buffer-path-1 {the sweep's netlist and decks at the chosen buf_2 match the 
 } -body {
     set chosen [sizing::buffer::chosen_point [report caloxa__buf_2]]
     set point [dict filter $chosen key nlength plength wn1 wp1 m1 wn2 wp2 m2 sites]
-    set netlisted [sizing::buffer::netlist_points caloxa__buf_2 [list $point] [file join $folder points]]
-    set figures [lindex [sizing::buffer::simulate caloxa__buf_2 \
+    set netlisted [sizing::netlist_points caloxa__buf_2 [list $point] [file join $folder points]]
+    set figures [lindex [sizing::simulate caloxa__buf_2 \
         [list [dict create 1 [lindex $netlisted 0]]] $folder [sizing::models] \
         [sizing::spice_options $config]] 0]
     set delays [deck_values buf_hand_ss.spice]
