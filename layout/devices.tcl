@@ -227,16 +227,18 @@ proc dev::gate {nspan pspan contact_y} {
     } else {
         set middle [expr {($p1 + $p2) / 2.0}]
     }
-    if {$contact_y eq ""} {
-        return $middle
+    if {$contact_y ne ""} {
+        dev::poly_contact $middle $contact_y
     }
-    set half   [expr {$template::licon / 2.0}]
-    set pad    [expr {$template::pc_pad / 2.0}]
-    dev::rect poly [expr {$middle - $pad}] [expr {$contact_y - $pad}] \
-        [expr {$middle + $pad}] [expr {$contact_y + $pad}]
-    dev::rect pc [expr {$middle - $half}] [expr {$contact_y - $half}] \
-        [expr {$middle + $half}] [expr {$contact_y + $half}]
     return $middle
+}
+
+# Poly contact centred on x y, with its poly pad
+proc dev::poly_contact {x y} {
+    set half [expr {$template::licon / 2.0}]
+    set pad  [expr {$template::pc_pad / 2.0}]
+    dev::rect poly [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+    dev::rect pc [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
 # ----------------------------------------------------------------------
