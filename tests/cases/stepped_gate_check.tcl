@@ -1,12 +1,11 @@
 # ----------------------------------------------------------------------
-# stepped_gate_check.tcl   Draw and judge one inverter size variant
+# stepped_gate_check.tcl   Draw and judge one size variant of a cell
 # ----------------------------------------------------------------------
 
 package require Tcl 8.6
 
 namespace eval stepped {
     variable root    [file normalize [file join [file dirname [info script]] .. ..]]
-    variable cell    caloxa__inv_1
     variable tap     caloxa__tap_1
     variable driver  [file join $root tests cases stepped_gate_driver.tcl]
 
@@ -55,12 +54,27 @@ proc stepped::magic {folder script log settings} {
 # Drawing
 # ----------------------------------------------------------------------
 
-# Draw the inverter of a CDL file into a run folder, with the tap cell
-# of the build beside it
+# Name and ports of the first subcircuit of a CDL file
+proc stepped::subckt {cdl} {
+    set handle [open $cdl r]
+    set text [read $handle]
+    close $handle
+    regsub -all {\n\+} $text { } text
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $words 0]] eq ".subckt"} {
+            return [lrange $words 1 end]
+        }
+    }
+    error "$cdl: no subcircuit"
+}
+
+# Draw the cell of a CDL file into a run folder, with the tap cell of
+# the build beside it
 proc stepped::draw {cdl folder} {
     variable root
-    variable cell
     variable tap
+    set cell [lindex [subckt $cdl] 0]
     set built [file join $root build mag $tap.mag]
     if {![file isfile $built]} {
         error "no $built, run make mag first"
@@ -92,8 +106,7 @@ proc stepped::draw {cdl folder} {
 }
 
 # Rule counts, netlist and streams of a drawn folder, from the driver
-proc stepped::inspect {folder} {
-    variable cell
+proc stepped::inspect {folder cell} {
     variable tap
     variable driver
     set results [file join $folder results.tcl]
@@ -171,8 +184,7 @@ proc stepped::gates {mag} {
 
 # Ports of the subcircuit and one entry per transistor, which gives its
 # kind, gate, both diffusion nodes in name order, bulk, W and L
-proc stepped::devices {spice} {
-    variable cell
+proc stepped::devices {spice cell} {
     set handle [open $spice r]
     set text [read $handle]
     close $handle
@@ -210,23 +222,24 @@ proc stepped::devices {spice} {
     return [list $ports [lsort $devices]]
 }
 
-# The ports and transistors that the sizes of a CDL file call for
+# The ports and transistors that the sizes of a CDL file call for, one
+# transistor a finger. W is given per finger with nf, and m counts fingers.
 proc stepped::expected {cdl} {
-    variable cell
+    set ports [lassign [subckt $cdl] cell]
     set devices {}
     dict for {name size} [dev::read_cdl $cdl $cell] {
         lassign [dict get $size nodes] drain gate source bulk
         if {![regexp {^sky130_fd_pr__([np]fet)_g5v0d10v5$} [dict get $size model] -> kind]} {
             error "$cdl: $name is a [dict get $size model]"
         }
-        set fingers [dict get $size nf]
-        set width [format %.3f [expr {[dict get $size w] / $fingers}]]
+        set fingers [expr {[dict get $size nf] * [dict get $size m]}]
+        set width [format %.3f [expr {[dict get $size w] / [dict get $size nf]}]]
         for {set finger 0} {$finger < $fingers} {incr finger} {
             lappend devices [list $kind $gate [lsort [list $drain $source]] $bulk \
                 $width [format %.3f [dict get $size l]]]
         }
     }
-    return [list {VPWR VGND VPB VNB A Y} [lsort $devices]]
+    return [list $ports [lsort $devices]]
 }
 
 # ----------------------------------------------------------------------
@@ -277,22 +290,29 @@ proc stepped::kit_deck {gds top} {
 # Judgement
 # ----------------------------------------------------------------------
 
-# Every figure of one variant, as a dictionary of sites, gates, netlist,
-# expected, magic_alone, magic_row, own and kit
-proc stepped::judge {cdl folder} {
-    variable cell
+# Every figure of one variant, as a dictionary of sites, netlist,
+# expected, magic_alone and magic_row, and of those of gates, own and kit
+# that extras names
+proc stepped::judge {cdl folder {extras {gates own kit}}} {
+    set cell   [lindex [subckt $cdl] 0]
     set mag    [draw $cdl $folder]
-    set values [inspect $folder]
+    set values [inspect $folder $cell]
     set gds    [file join $folder $cell.gds]
 
     set width [expr {[lindex [dict get $values bbox] 2] * $template::grid}]
-    return [dict create \
+    set result [dict create \
         sites       [expr {round($width / $template::site_width)}] \
-        gates       [gates $mag] \
-        netlist     [devices [file join $folder $cell.spice]] \
+        netlist     [devices [file join $folder $cell.spice] $cell] \
         expected    [expected $cdl] \
         magic_alone [dict get $values alone] \
-        magic_row   [dict get $values row] \
-        own         [own_deck $gds] \
-        kit         [kit_deck $gds $cell]]
+        magic_row   [dict get $values row]]
+    foreach extra $extras {
+        switch -- $extra {
+            gates   {dict set result gates [gates $mag]}
+            own     {dict set result own [own_deck $gds]}
+            kit     {dict set result kit [kit_deck $gds $cell]}
+            default {error "unknown figure $extra"}
+        }
+    }
+    return $result
 }
