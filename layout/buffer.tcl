@@ -12,6 +12,13 @@ namespace eval buffer {
     variable diff_overhang    0.25
     variable poly_diff_space  0.075
 
+    # The stepped column is 0.33 um rather than the 0.325 um those two
+    # rules need. Magic checks hvntm.2 on HVNTM grown from N diffusion
+    # alone, and flags two N strips of different heights that stand
+    # 1.065 um apart in a row. Every other length along a strip is a
+    # multiple of 0.01 um, so this keeps such gaps off that value.
+    variable stepped_column   0.33
+
     # Poly contact to N diffusion (rule licon.14) and to P diffusion.
     # Magic holds a poly contact 0.235 um from P diffusion (licon.9 with
     # psdm.5a), so the input contact sits lower than licon.14 alone allows.
@@ -217,8 +224,7 @@ proc buffer::device {sizes name} {
 }
 
 proc buffer::draw {sizes names} {
-    variable diff_overhang
-    variable poly_diff_space
+    variable stepped_column
     variable pc_enclosure
     lassign $names n1 p1 n2 p2
 
@@ -253,11 +259,10 @@ proc buffer::draw {sizes names} {
 
     # Shared column of each band. A strip that steps in height needs
     # diffusion past one gate and clearance from the other there.
-    set stepped [expr {$diff_overhang + $poly_diff_space}]
     set inner   $template::inner_contact
     set shared [dict create]
     foreach band {n p} one [list $wn1 $wp1] two [list $wn2 $wp2] {
-        dict set shared $band [expr {abs($one - $two) < 1e-9 ? $inner : $stepped}]
+        dict set shared $band [expr {abs($one - $two) < 1e-9 ? $inner : $stepped_column}]
     }
 
     # Both bands start their shared column at one x, so that no gate of

@@ -215,14 +215,14 @@ test buffer-netlist-sizes {every netlist holds the transistors of its case file}
 # Refusals
 # ----------------------------------------------------------------------
 #
-# A strip that steps in height needs 0.325 um at the shared column, 0.25
-# of diffusion past one gate and 0.075 clear of the other, where an inner
-# contact takes 0.28. The first sizes of buf_2 leave 0.01 um to spare in
-# 6 sites, so the drawing refuses them rather than widen the cell.
+# A strip that steps in height takes 0.33 um at the shared column, where
+# an inner contact takes 0.28. The first sizes of buf_2 leave 0.01 um to
+# spare in 6 sites, so the drawing refuses them rather than widen the
+# cell.
 
 test buffer-no-room {a stepped strip that the width leaves no room for is refused} -body {
     stepped::draw [file join $cases buffer_no_room.cdl] [file join $scratch no_room]
-} -returnCodes error -match glob -result {*the N strip ends at 2.685 um, past the 2.650 um that 6 sites allow*}
+} -returnCodes error -match glob -result {*the N strip ends at 2.690 um, past the 2.650 um that 6 sites allow*}
 
 test buffer-fingers {N and P with different finger counts in a stage are refused} -body {
     stepped::draw [file join $cases buffer_fingers.cdl] [file join $scratch fingers]
