@@ -11,7 +11,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 TCLSH    ?= tclsh
 
-CELLS    := caloxa__tap_1 caloxa__inv_1
+CELLS    := caloxa__tap_1 caloxa__inv_1 caloxa__clkbuf_4
 BUILD    := build
 SIGNOFF  := signoff
 
@@ -47,7 +47,7 @@ $(BUILD)/cdl/%.cdl: cells/$$*/$$*.sch
 # ----------------------------------------------------------------------
 
 LAYOUT_SOURCES := layout/template.tcl layout/devices.tcl layout/build.tcl \
-                  layout/inverter.tcl
+                  layout/inverter.tcl layout/buffer.tcl
 
 mag: $(CELLS:%=$(BUILD)/mag/%.mag)
 gds: $(CELLS:%=$(BUILD)/gds/%.gds)
