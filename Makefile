@@ -11,7 +11,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 TCLSH    ?= tclsh
 
-CELLS    := caloxa__tap_1 caloxa__inv_1 caloxa__clkbuf_4
+CELLS    := caloxa__tap_1 caloxa__inv_1 caloxa__buf_2 caloxa__clkbuf_4
 BUILD    := build
 SIGNOFF  := signoff
 

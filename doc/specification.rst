@@ -352,11 +352,12 @@ and flipped rows form one well.
    * - Gate contact row
      - 1.50
      - 1.77
-     - The poly pad of each gate contact, 0.27 by 0.27, is centred in this
-       band with its licon. The signal pins also lie in the gap between the N
-       and P bands. A gate whose N and P lengths differ changes width at
-       1.635, the centre of the band, and its contact is centred on the
-       shorter part.
+     - The poly pad of each gate contact of an inverter, 0.27 by 0.27, is
+       centred in this band with its licon. The signal pins also lie in the
+       gap between the N and P bands. A gate whose N and P lengths differ
+       changes width at 1.635, the centre of the band, and its contact is
+       centred on the shorter part. A buffer draws its rows in the same gap
+       otherwise, as section 5.5 gives them.
    * - nwell, pin VPB
      - 1.665
      - 4.605
@@ -405,10 +406,11 @@ either flip.
      - Value
      - Bound by
    * - Diffusion to the left and right edges, in every cell but tap_1
-     - 0.23
+     - 0.23 or more
      - Together with the tap inset it keeps the spacing of diff/tap.15b
        given in section 4.4 to the P tap of tap_1. Two abutted cells get
-       0.46 between diffusions, against the 0.30 of diff/tap.15a.
+       0.46 between diffusions, against the 0.30 of diff/tap.15a. The
+       shorter strip of a buffer ends further in.
    * - P and N taps of tap_1 to both of its sides
      - 0.14
      - Two abutted tap_1 cells get 0.28 between taps, against the 0.27 of
@@ -763,11 +765,42 @@ the wiring estimate within 10 percent of the wiring of the drawn cell.
 
 buf_2 and clkbuf_4 are two inverting stages. Each band holds one strip of
 diffusion for both stages. The first stage ends with a source column that
-the second stage starts with, so a buffer of m1 and m2 fingers is as wide as
-an inverter of m1 + m2 fingers at the longer of Ln and Lp. Both stages share
-Ln, Lp and the P to N ratio, and each stage has its own N finger width and
-finger count. The sweep covers the values below, and runs only the points
-within the cell's width limit whose P fingers fit the P band.
+the second stage starts with, and both bands start that column at one x. A
+buffer of m1 and m2 fingers is then as wide as an inverter of m1 + m2
+fingers at the longer of Ln and Lp. Where the two stages of a band differ in
+finger width, the strip steps in height at the shared column, which then
+takes 0.33 um instead of 0.28 um. It holds 0.25 um of diffusion past one gate
+(poly.7) and 0.075 um from the other gate to the taller diffusion (poly.4),
+rounded up to 0.01 um because Magic flags two N strips of a row 1.065 um
+apart under hvntm.2. Both stages share Ln, Lp and the P to N ratio, and each
+stage has its own N finger width and finger count. The sweep covers the
+values below, and runs only the points within the cell's width limit whose
+P fingers fit the P band.
+
+The rows of the gap between the bands differ from those of an inverter,
+because the route of the node between the stages crosses the first stage's
+gates. The table below gives them, bottom to top.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 30
+
+   * - Row
+     - From
+     - To
+     - Bound by
+   * - li1 route of the node between the stages
+     - 1.25
+     - 1.42
+     - li.3 to the N source contacts below it, which stop at 1.00
+   * - licon of the second stage's gate contact
+     - 1.425
+     - 1.595
+     - licon.14, 0.19 from the N band
+   * - licon of the input contact, and the li1 of both pins
+     - 1.59
+     - 1.76
+     - licon.9 with psdm.5a, 0.235 from the P band
 
 .. list-table::
    :header-rows: 1

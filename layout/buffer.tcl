@@ -8,16 +8,9 @@ namespace eval buffer {
 
     # Diffusion past a gate (rule poly.7) and gate poly to diffusion
     # (rule poly.4). A strip that steps in height needs both across its
-    # shared column, which is then wider than an inner contact.
+    # shared column, template::stepped_column.
     variable diff_overhang    0.25
     variable poly_diff_space  0.075
-
-    # The stepped column is 0.33 um rather than the 0.325 um those two
-    # rules need. Magic checks hvntm.2 on HVNTM grown from N diffusion
-    # alone, and flags two N strips of different heights that stand
-    # 1.065 um apart in a row. Every other length along a strip is a
-    # multiple of 0.01 um, so this keeps such gaps off that value.
-    variable stepped_column   0.33
 
     # Poly contact to N diffusion (rule licon.14) and to P diffusion.
     # Magic holds a poly contact 0.235 um from P diffusion (licon.9 with
@@ -224,7 +217,6 @@ proc buffer::device {sizes name} {
 }
 
 proc buffer::draw {sizes names} {
-    variable stepped_column
     variable pc_enclosure
     lassign $names n1 p1 n2 p2
 
@@ -252,39 +244,18 @@ proc buffer::draw {sizes names} {
     set nlength $ln1
     set plength $lp1
 
-    set sites [template::sites_for [expr {max($nlength, $plength)}] \
-                   [expr {$fingers1 + $fingers2}]]
+    set nstepped [expr {abs($wn1 - $wn2) > 1e-9}]
+    set pstepped [expr {abs($wp1 - $wp2) > 1e-9}]
+    set sites [template::buffer_sites $nlength $plength $fingers1 $fingers2 $nstepped $pstepped]
     set width [dev::frame $sites]
     dev::well_ports $width
 
-    # Shared column of each band. A strip that steps in height needs
-    # diffusion past one gate and clearance from the other there.
-    set inner   $template::inner_contact
-    set shared [dict create]
-    foreach band {n p} one [list $wn1 $wp1] two [list $wn2 $wp2] {
-        dict set shared $band [expr {abs($one - $two) < 1e-9 ? $inner : $stepped_column}]
-    }
-
-    # Both bands start their shared column at one x, so that no gate of
-    # the first stage faces a gate of the second across the pad band.
-    set end $template::end_contact
-    set x 0
-    foreach length [list $nlength $plength] {
-        set left [expr {$template::diff_margin + $fingers1 * $length \
-                        + ($fingers1 - 1) * $inner + $end}]
-        set x [expr {max($x, $left)}]
-    }
-    set x [dev::snap $x]
-    foreach band {n p} length [list $nlength $plength] {
-        set right [expr {$x + [dict get $shared $band] + $fingers2 * $length \
-                         + ($fingers2 - 1) * $inner + $end}]
-        set limit [expr {$width - $template::diff_margin}]
-        if {$right > $limit + 1e-9} {
-            error [format "the %s strip ends at %.3f um, past the %.3f um that %d sites\
-                allow; its shared column is %.3f um wide" \
-                [string toupper $band] $right $limit $sites [dict get $shared $band]]
-        }
-    }
+    # Shared column of each band, which steps where the stages differ
+    set inner $template::inner_contact
+    set shared [dict create \
+        n [expr {$nstepped ? $template::stepped_column : $inner}] \
+        p [expr {$pstepped ? $template::stepped_column : $inner}]]
+    set x [template::shared_column_x $nlength $plength $fingers1]
     set nband [buffer::band $x [dict get $shared n] $nlength \
                    [list $wn1 $fingers1] [list $wn2 $fingers2]]
     set pband [buffer::band $x [dict get $shared p] $plength \

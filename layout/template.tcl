@@ -104,6 +104,15 @@ namespace eval template {
 
     # Diffusion between two gates that share a contact
     variable inner_contact  [expr {2 * $licon_gate + $licon}]
+
+    # A strip whose two stages differ in finger width steps in height at
+    # their shared column, which then holds 0.25 um of diffusion past one
+    # gate (rule poly.7) and 0.075 um from the other gate to the taller
+    # diffusion (rule poly.4). It is 0.33 um rather than 0.325 um because
+    # Magic checks hvntm.2 on HVNTM grown from N diffusion alone and flags
+    # two N strips 1.065 um apart in a row. Every other length along a
+    # strip is a multiple of 0.01 um, which keeps such gaps off that value.
+    variable stepped_column 0.33
 }
 
 # ----------------------------------------------------------------------
@@ -119,6 +128,47 @@ proc template::sites_for {length fingers} {
     set width [expr {2 * $diff_margin + 2 * $end_contact \
                      + ($fingers - 1) * $inner_contact + $fingers * $length}]
     return [expr {int(ceil($width / $site_width - 1e-9))}]
+}
+
+# Left edge of the column that the two stages of a buffer share. Both
+# bands start it at one x, so that no gate of the first stage faces a
+# gate of the second across the pad band.
+proc template::shared_column_x {nlength plength fingers1} {
+    variable diff_margin
+    variable end_contact
+    variable inner_contact
+    variable grid
+    set x 0
+    foreach length [list $nlength $plength] {
+        set x [expr {max($x, $diff_margin + $fingers1 * $length
+                         + ($fingers1 - 1) * $inner_contact + $end_contact)}]
+    }
+    return [expr {round($x / $grid) * $grid}]
+}
+
+# Right ends of the N and P strips of a buffer, each band stepped or not
+proc template::buffer_ends {nlength plength fingers1 fingers2 nstepped pstepped} {
+    variable end_contact
+    variable inner_contact
+    variable stepped_column
+    set x [shared_column_x $nlength $plength $fingers1]
+    set ends {}
+    foreach length [list $nlength $plength] stepped [list $nstepped $pstepped] {
+        set shared [expr {$stepped ? $stepped_column : $inner_contact}]
+        lappend ends [expr {$x + $shared + $fingers2 * $length
+                            + ($fingers2 - 1) * $inner_contact + $end_contact}]
+    }
+    return $ends
+}
+
+# Width in sites of a buffer of two stages on one strip a band. Without
+# a step it equals an inverter of all the fingers at the longer length.
+proc template::buffer_sites {nlength plength fingers1 fingers2 nstepped pstepped} {
+    variable diff_margin
+    variable site_width
+    set right [tcl::mathfunc::max {*}[buffer_ends $nlength $plength \
+        $fingers1 $fingers2 $nstepped $pstepped]]
+    return [expr {int(ceil(($right + $diff_margin) / $site_width - 1e-9))}]
 }
 
 # Largest N and P widths of one finger

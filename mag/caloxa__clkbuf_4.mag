@@ -3,103 +3,118 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << nwell >>
-rect 0 333 960 921
+rect 0 333 1152 921
 << pwell >>
-rect 0 0 960 333
+rect 0 0 1152 333
 << mvnmos >>
-rect 99 115 239 199
-rect 305 115 445 247
-rect 501 115 641 247
-rect 697 115 837 247
+rect 99 115 245 247
+rect 301 115 447 247
+rect 503 115 649 247
+rect 705 115 851 247
+rect 907 115 1053 247
 << mvpmos >>
-rect 99 551 239 719
-rect 305 455 445 719
-rect 501 455 641 719
-rect 697 455 837 719
+rect 145 455 245 719
+rect 301 455 401 719
+rect 457 455 557 719
+rect 613 455 713 719
+rect 769 455 869 719
 << mvndiff >>
-rect 254 199 305 247
-rect 46 187 99 199
-rect 46 127 54 187
-rect 88 127 99 187
+rect 46 235 99 247
+rect 46 127 54 235
+rect 88 127 99 235
 rect 46 115 99 127
-rect 239 187 305 199
-rect 239 127 255 187
-rect 289 127 305 187
-rect 239 115 305 127
-rect 445 235 501 247
-rect 445 127 456 235
-rect 490 127 501 235
-rect 445 115 501 127
-rect 641 235 697 247
-rect 641 127 652 235
-rect 686 127 697 235
-rect 641 115 697 127
-rect 837 235 890 247
-rect 837 127 848 235
-rect 882 127 890 235
-rect 837 115 890 127
+rect 245 200 301 247
+rect 245 127 256 200
+rect 290 127 301 200
+rect 245 115 301 127
+rect 447 235 503 247
+rect 447 127 458 235
+rect 492 127 503 235
+rect 447 115 503 127
+rect 649 235 705 247
+rect 649 127 660 235
+rect 694 127 705 235
+rect 649 115 705 127
+rect 851 235 907 247
+rect 851 127 862 235
+rect 896 127 907 235
+rect 851 115 907 127
+rect 1053 235 1106 247
+rect 1053 127 1064 235
+rect 1098 127 1106 235
+rect 1053 115 1106 127
 << mvpdiff >>
-rect 46 707 99 719
-rect 46 563 54 707
-rect 88 563 99 707
-rect 46 551 99 563
-rect 239 707 305 719
-rect 239 563 255 707
-rect 289 563 305 707
-rect 239 551 305 563
-rect 254 455 305 551
-rect 445 707 501 719
-rect 445 467 456 707
-rect 490 467 501 707
-rect 445 455 501 467
-rect 641 707 697 719
-rect 641 467 652 707
-rect 686 467 697 707
-rect 641 455 697 467
-rect 837 707 890 719
-rect 837 467 848 707
-rect 882 467 890 707
-rect 837 455 890 467
+rect 92 707 145 719
+rect 92 467 100 707
+rect 134 467 145 707
+rect 92 455 145 467
+rect 245 707 301 719
+rect 245 467 256 707
+rect 290 467 301 707
+rect 245 455 301 467
+rect 401 707 457 719
+rect 401 467 412 707
+rect 446 467 457 707
+rect 401 455 457 467
+rect 557 707 613 719
+rect 557 467 568 707
+rect 602 467 613 707
+rect 557 455 613 467
+rect 713 707 769 719
+rect 713 467 724 707
+rect 758 467 769 707
+rect 713 455 769 467
+rect 869 707 922 719
+rect 869 467 880 707
+rect 914 467 922 707
+rect 869 455 922 467
 << mvndiffc >>
-rect 54 127 88 187
-rect 255 127 289 187
-rect 456 127 490 235
-rect 652 127 686 235
-rect 848 127 882 235
+rect 54 127 88 235
+rect 256 127 290 200
+rect 458 127 492 235
+rect 660 127 694 235
+rect 862 127 896 235
+rect 1064 127 1098 235
 << mvpdiffc >>
-rect 54 563 88 707
-rect 255 563 289 707
-rect 456 467 490 707
-rect 652 467 686 707
-rect 848 467 882 707
+rect 100 467 134 707
+rect 256 467 290 707
+rect 412 467 446 707
+rect 568 467 602 707
+rect 724 467 758 707
+rect 880 467 914 707
 << poly >>
-rect 99 719 239 745
-rect 305 719 445 745
-rect 501 719 641 745
-rect 697 719 837 745
-rect 99 352 239 551
-rect 99 318 152 352
-rect 186 318 239 352
-rect 99 199 239 318
-rect 305 329 445 455
-rect 501 329 641 455
-rect 697 329 837 455
-rect 305 319 837 329
-rect 305 285 358 319
-rect 392 285 837 319
-rect 305 275 837 285
-rect 305 247 445 275
-rect 501 247 641 275
-rect 697 247 837 275
-rect 99 89 239 115
-rect 305 89 445 115
-rect 501 89 641 115
-rect 697 89 837 115
+rect 145 719 245 745
+rect 301 719 401 745
+rect 457 719 557 745
+rect 613 719 713 745
+rect 769 719 869 745
+rect 145 352 245 455
+rect 145 327 184 352
+rect 99 318 184 327
+rect 218 318 245 352
+rect 99 247 245 318
+rect 301 329 401 455
+rect 457 329 557 455
+rect 613 329 713 455
+rect 769 329 869 455
+rect 301 319 1053 329
+rect 301 285 334 319
+rect 368 285 1053 319
+rect 301 275 1053 285
+rect 301 247 447 275
+rect 503 247 649 275
+rect 705 247 851 275
+rect 907 247 1053 275
+rect 99 89 245 115
+rect 301 89 447 115
+rect 503 89 649 115
+rect 705 89 851 115
+rect 907 89 1053 115
 << polycont >>
-rect 152 318 186 352
-rect 358 285 392 319
+rect 184 318 218 352
+rect 334 285 368 319
 << locali >>
-rect 0 831 960 862
+rect 0 831 1152 862
 rect 0 797 31 831
 rect 65 797 127 831
 rect 161 797 223 831
@@ -110,35 +125,41 @@ rect 545 797 607 831
 rect 641 797 703 831
 rect 737 797 799 831
 rect 833 797 895 831
-rect 929 797 960 831
-rect 0 766 960 797
-rect 54 707 88 723
-rect 54 284 88 563
-rect 255 707 289 766
-rect 255 547 289 563
-rect 456 707 490 723
-rect 456 352 490 467
-rect 652 707 686 766
-rect 652 451 686 467
-rect 848 707 882 723
-rect 848 352 882 467
-rect 127 318 152 352
-rect 186 318 202 352
-rect 358 319 392 335
-rect 358 284 392 285
-rect 54 250 392 284
-rect 456 318 929 352
-rect 54 187 88 250
-rect 456 235 490 318
+rect 929 797 991 831
+rect 1025 797 1087 831
+rect 1121 797 1152 831
+rect 0 766 1152 797
+rect 100 707 134 723
+rect 100 284 134 467
+rect 256 707 290 766
+rect 256 451 290 467
+rect 412 707 446 723
+rect 412 352 446 467
+rect 568 707 602 766
+rect 568 451 602 467
+rect 724 707 758 723
+rect 724 352 758 467
+rect 880 707 914 766
+rect 880 451 914 467
+rect 168 318 184 352
+rect 218 318 257 352
+rect 334 319 368 335
+rect 412 318 929 352
+rect 334 284 368 285
+rect 54 250 368 284
+rect 54 235 88 250
+rect 458 235 492 318
 rect 54 111 88 127
-rect 255 187 289 203
-rect 255 48 289 127
-rect 456 111 490 127
-rect 652 235 686 251
-rect 652 48 686 127
-rect 848 235 882 318
-rect 848 111 882 127
-rect 0 17 960 48
+rect 256 200 290 216
+rect 256 48 290 127
+rect 458 111 492 127
+rect 660 235 694 251
+rect 660 48 694 127
+rect 862 235 896 318
+rect 862 111 896 127
+rect 1064 235 1098 251
+rect 1064 48 1098 127
+rect 0 17 1152 48
 rect 0 -17 31 17
 rect 65 -17 127 17
 rect 161 -17 223 17
@@ -149,8 +170,10 @@ rect 545 -17 607 17
 rect 641 -17 703 17
 rect 737 -17 799 17
 rect 833 -17 895 17
-rect 929 -17 960 17
-rect 0 -48 960 -17
+rect 929 -17 991 17
+rect 1025 -17 1087 17
+rect 1121 -17 1152 17
+rect 0 -48 1152 -17
 << viali >>
 rect 31 797 65 831
 rect 127 797 161 831
@@ -162,6 +185,8 @@ rect 607 797 641 831
 rect 703 797 737 831
 rect 799 797 833 831
 rect 895 797 929 831
+rect 991 797 1025 831
+rect 1087 797 1121 831
 rect 31 -17 65 17
 rect 127 -17 161 17
 rect 223 -17 257 17
@@ -172,8 +197,10 @@ rect 607 -17 641 17
 rect 703 -17 737 17
 rect 799 -17 833 17
 rect 895 -17 929 17
+rect 991 -17 1025 17
+rect 1087 -17 1121 17
 << metal1 >>
-rect 0 831 960 862
+rect 0 831 1152 862
 rect 0 797 31 831
 rect 65 797 127 831
 rect 161 797 223 831
@@ -184,9 +211,11 @@ rect 545 797 607 831
 rect 641 797 703 831
 rect 737 797 799 831
 rect 833 797 895 831
-rect 929 797 960 831
-rect 0 766 960 797
-rect 0 17 960 48
+rect 929 797 991 831
+rect 1025 797 1087 831
+rect 1121 797 1152 831
+rect 0 766 1152 797
+rect 0 17 1152 48
 rect 0 -17 31 17
 rect 65 -17 127 17
 rect 161 -17 223 17
@@ -197,26 +226,28 @@ rect 545 -17 607 17
 rect 641 -17 703 17
 rect 737 -17 799 17
 rect 833 -17 895 17
-rect 929 -17 960 17
-rect 0 -48 960 -17
+rect 929 -17 991 17
+rect 1025 -17 1087 17
+rect 1121 -17 1152 17
+rect 0 -48 1152 -17
 << labels >>
-rlabel metal1 0 766 960 862 0 VPWR
+rlabel metal1 0 766 1152 862 0 VPWR
 port 1 nsew power bidirectional
-rlabel metal1 0 -48 960 48 0 VGND
+rlabel metal1 0 -48 1152 48 0 VGND
 port 2 nsew ground bidirectional
-rlabel nwell 460 554 500 594 0 VPB
+rlabel nwell 556 554 596 594 0 VPB
 port 3 nsew power bidirectional
-rlabel pwell 460 120 500 160 0 VNB
+rlabel pwell 556 120 596 160 0 VNB
 port 4 nsew ground bidirectional
 rlabel locali 54 250 88 284 0 middle
-rlabel locali 127 318 186 352 0 A
+rlabel locali 184 318 257 352 0 A
 port 5 nsew signal input
-rlabel locali 848 318 929 352 0 X
+rlabel locali 862 318 929 352 0 X
 port 6 nsew signal output
 << properties >>
-string FIXED_BBOX 0 0 960 814
-string MASKHINTS_PSDM 0 -78 960 78 0 333 960 747
-string MASKHINTS_NSDM 0 78 960 333 0 747 960 881
-string MASKHINTS_HVNTM 0 78 960 284
-string MASKHINTS_HVI 0 0 960 814
+string FIXED_BBOX 0 0 1152 814
+string MASKHINTS_PSDM 0 -78 1152 78 0 333 1152 747
+string MASKHINTS_NSDM 0 78 1152 333 0 747 1152 881
+string MASKHINTS_HVNTM 0 78 1152 284
+string MASKHINTS_HVI 0 0 1152 814
 << end >>

@@ -116,8 +116,9 @@ proc sizing::buffer::targets {cell} {
 # ----------------------------------------------------------------------
 
 # Points of the grid that fit the width budget and the P band, and the
-# counts of those refused for each reason. One strip of diffusion holds
-# both stages, so the width is that of a stack of all their fingers.
+# counts of those refused for each reason. One strip of diffusion a band
+# holds both stages, and the width is that which the layout draws,
+# template::buffer_sites, with the stepped column where the stages differ.
 proc sizing::buffer::candidates_for {cell} {
     variable ratios
     set settings [settings $cell]
@@ -131,12 +132,13 @@ proc sizing::buffer::candidates_for {cell} {
             set lengths [sizing::swept_lengths $budget $count]
             foreach nlength $lengths {
                 foreach plength $lengths {
-                    set sites [template::sites_for [expr {max($nlength, $plength)}] $count]
                     foreach ratio $ratios {
                         foreach wn1 $widths {
                             foreach wn2 $widths {
                                 set wp1 [sizing::snap [expr {$wn1 * $ratio}]]
                                 set wp2 [sizing::snap [expr {$wn2 * $ratio}]]
+                                set sites [template::buffer_sites $nlength $plength $m1 $m2 \
+                                    [expr {$wn1 != $wn2}] [expr {$wp1 != $wp2}]]
                                 if {$sites > $budget} {
                                     dict incr refused budget
                                     continue
@@ -374,7 +376,7 @@ grid, [dict get $refused budget] exceed the width budget of $budget sites and\
         "  Wp1, Wp2            the ratio times Wn1 and Wn2" \
         "  m1                  [join [dict get $settings first_fingers] {, }]" \
         "  m2                  [join [dict get $settings second_fingers] {, }]" \
-        "  sites               template::sites_for, at the longer of Ln and Lp and m1 + m2 fingers" \
+        "  sites               template::buffer_sites, as template::sites_for at the longer of Ln and Lp and m1 + m2 fingers, with 0.05 um more where a band steps" \
         "" \
         {*}[sizing::conditions_text $version $options [list \
             load   "$load fF on X" \

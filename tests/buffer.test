@@ -160,12 +160,13 @@ test buffer-pins {A and X lie on li1 in the pin row, each over a track} -body {
     set misses
 } -result {}
 
-test buffer-width {the width in sites follows the longer length and all fingers} -body {
+test buffer-width {the width in sites follows the lengths, all fingers and the steps} -body {
     set misses {}
     dict for {name size} $variants {
-        lassign $size - nlength plength fingers - - sites
-        set want [template::sites_for [expr {max($nlength, $plength)}] \
-                      [tcl::mathop::+ {*}$fingers]]
+        lassign $size - nlength plength fingers nwidths pwidths sites
+        set want [template::buffer_sites $nlength $plength {*}$fingers \
+                      [expr {[lindex $nwidths 0] != [lindex $nwidths 1]}] \
+                      [expr {[lindex $pwidths 0] != [lindex $pwidths 1]}]]
         if {[result $name sites] != $want || $sites != $want} {
             lappend misses "$name is [result $name sites] sites, not $want"
         }
@@ -212,17 +213,23 @@ test buffer-netlist-sizes {every netlist holds the transistors of its case file}
 } -result {}
 
 # ----------------------------------------------------------------------
-# Refusals
+# Stepped width and refusals
 # ----------------------------------------------------------------------
 #
 # A strip that steps in height takes 0.33 um at the shared column, where
 # an inner contact takes 0.28. The first sizes of buf_2 leave 0.01 um to
-# spare in 6 sites, so the drawing refuses them rather than widen the
-# cell.
+# spare in 6 sites without a step, so with it the cell takes 7 sites.
 
-test buffer-no-room {a stepped strip that the width leaves no room for is refused} -body {
-    stepped::draw [file join $cases buffer_no_room.cdl] [file join $scratch no_room]
-} -returnCodes error -match glob -result {*the N strip ends at 2.690 um, past the 2.650 um that 6 sites allow*}
+test buffer-stepped-width {a step that 6 sites leave no room for takes one site more} -body {
+    set mag [stepped::draw [file join $cases buffer_stepped.cdl] [file join $scratch stepped]]
+    set handle [open $mag r]
+    set text [read $handle]
+    close $handle
+    regexp -line {^string FIXED_BBOX 0 0 (\d+) (\d+)$} $text -> width height
+    list [expr {$width * $template::grid / $template::site_width}] \
+        [template::sites_for 0.8 2] [template::buffer_sites 0.8 0.6 1 1 1 1] \
+        [template::buffer_ends 0.8 0.6 1 1 1 1]
+} -result {7.0 6 7 {2.69 2.49}}
 
 test buffer-fingers {N and P with different finger counts in a stage are refused} -body {
     stepped::draw [file join $cases buffer_fingers.cdl] [file join $scratch fingers]

@@ -88,7 +88,8 @@ test buffer-candidates-1 {every point fits its budget, the bands and the grid} -
         set budget [dict get [sizing::buffer::settings $cell] budget]
         foreach point [lindex [sizing::buffer::candidates_for $cell] 0] {
             dict with point {}
-            set width [template::sites_for [expr {max($nlength, $plength)}] [expr {$m1 + $m2}]]
+            set width [template::buffer_sites $nlength $plength $m1 $m2 \
+                [expr {$wn1 != $wn2}] [expr {$wp1 != $wp2}]]
             if {$sites != $width || $sites > $budget} {
                 lappend misses "$cell: $sites sites, drawn width $width"
             }
@@ -114,7 +115,7 @@ test buffer-candidates-2 {buf_2 fits one finger a stage up to L 0.80 in 6 sites}
     list [lsort -unique [lmap point $points {list [dict get $point m1] [dict get $point m2]}]] \
         [lsort -unique -real [lmap point $points {dict get $point nlength}]] \
         [llength $points]
-} -result {{{1 1}} {0.50 0.60 0.70 0.80} 512}
+} -result {{{1 1}} {0.50 0.60 0.70 0.80} 372}
 
 test buffer-candidates-3 {clkbuf_4 adds the longest lengths that fit four and five fingers} -body {
     set points [lindex [sizing::buffer::candidates_for caloxa__clkbuf_4] 0]
@@ -134,7 +135,18 @@ test buffer-candidates-4 {a P finger one grid step past the band is refused} -se
     list [llength $points] [lsort -unique [lmap point $points {dict get $point wn2}]]
 } -cleanup {
     set sizing::buffer::ratios $saved
-} -result {64 {0.420 0.540}}
+} -result {50 {0.420 0.540}}
+
+test buffer-candidates-6 {buf_2 at L 0.8 keeps both stages at one finger width} -body {
+    set widths {}
+    foreach point [lindex [sizing::buffer::candidates_for caloxa__buf_2] 0] {
+        dict with point {}
+        if {max($nlength, $plength) == 0.8} {
+            lappend widths [expr {$wn1 == $wn2}]
+        }
+    }
+    lsort -unique $widths
+} -result 1
 
 test buffer-candidates-5 {both stages of a point take one ratio} -body {
     set misses {}

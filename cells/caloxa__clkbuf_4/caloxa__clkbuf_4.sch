@@ -53,7 +53,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 280 -50 0 0 {name=MN2
 L=0.73
-W=0.540
+W=0.660
 nf=1
 mult=4
 ad="'W * ((mult - 2*int(mult/2))*0.265 + int(mult/2)*0.28) / mult'"
@@ -67,7 +67,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 280 -150 0 0 {name=MP2
 L=0.50
-W=1.080
+W=1.320
 nf=1
 mult=4
 ad="'W * ((mult - 2*int(mult/2))*0.265 + int(mult/2)*0.28) / mult'"
