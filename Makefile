@@ -11,7 +11,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 TCLSH    ?= tclsh
 
-CELLS    := caloxa__tap_1 caloxa__inv_1
+CELLS    := caloxa__tap_1 caloxa__inv_1 caloxa__conb_1
 BUILD    := build
 SIGNOFF  := signoff
 
