@@ -101,6 +101,14 @@ sizing-%: all
 	$(SIGNOFF) extract signoff/central.toml $*
 	$(TCLSH) sizing/sweep.tcl $* $(BUILD)/extracted/$*.spice
 
+# The tie cell has no delay, so its own sweep holds its outputs to their
+# rails under load, and it runs with make sizing too
+sizing: sizing-conb
+
+sizing-conb: all
+	$(SIGNOFF) extract signoff/central.toml caloxa__conb_1
+	$(TCLSH) sizing/tie.tcl caloxa__conb_1 $(BUILD)/extracted/caloxa__conb_1.spice
+
 enclosure-study:
 	@mkdir -p $(RUNHOME)/study
 	HOME=$(RUNHOME)/study $(MAGIC) layout/enclosure_study.tcl < /dev/null
