@@ -1,0 +1,31 @@
+* ----------------------------------------------------------------------
+* conb_hand_tt.spice   Output levels of the chosen conb_1 at tt
+* ----------------------------------------------------------------------
+*
+* Hand-written deck at tt_025C_3v30 for the chosen point, Ln 0.5 um,
+* Wn 0.42 um, Lp 0.5 um, Wp 1.26 um, one finger each. HI sources 10 uA
+* in the first copy and LO sinks 10 uA in the second.
+
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.option gmin=1e-18
+.temp 25
+
+VPWR vpwr 0 3.3
+
+* HI loaded, LO open
+XMP1 hi1 lo1 vpwr vpwr sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1.26 nf=1 ad=0.3339 as=0.3339 pd=3.05 ps=3.05 nrd=0.111111 nrs=0.111111 sa=0 sb=0 sd=0 mult=1 m=1
+XMN1 lo1 hi1 0    0    sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=0.42 nf=1 ad=0.1113 as=0.1113 pd=1.37 ps=1.37 nrd=0.333333 nrs=0.333333 sa=0 sb=0 sd=0 mult=1 m=1
+I1 hi1 0 10u
+
+* LO loaded, HI open
+XMP2 hi2 lo2 vpwr vpwr sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1.26 nf=1 ad=0.3339 as=0.3339 pd=3.05 ps=3.05 nrd=0.111111 nrs=0.111111 sa=0 sb=0 sd=0 mult=1 m=1
+XMN2 lo2 hi2 0    0    sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=0.42 nf=1 ad=0.1113 as=0.1113 pd=1.37 ps=1.37 nrd=0.333333 nrs=0.333333 sa=0 sb=0 sd=0 mult=1 m=1
+I2 vpwr lo2 10u
+
+.control
+op
+let hi_drop_mv = (3.3 - v(hi1)) * 1e3
+let lo_rise_mv = v(lo2) * 1e3
+print hi_drop_mv lo_rise_mv
+.endc
+.end
