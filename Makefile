@@ -11,7 +11,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 TCLSH    ?= tclsh
 
-CELLS    := caloxa__tap_1 caloxa__inv_1 caloxa__buf_2 caloxa__clkbuf_4
+CELLS    := caloxa__tap_1 caloxa__inv_1 caloxa__buf_2 caloxa__clkbuf_4 caloxa__conb_1
 BUILD    := build
 SIGNOFF  := signoff
 
@@ -100,6 +100,14 @@ sizing: $(SIZED:%=sizing-%)
 sizing-%: all
 	$(SIGNOFF) extract signoff/central.toml $*
 	$(TCLSH) sizing/sweep.tcl $* $(BUILD)/extracted/$*.spice
+
+# The tie cell has no delay, so its own sweep holds its outputs to their
+# rails under load, and it runs with make sizing too
+sizing: sizing-conb
+
+sizing-conb: all
+	$(SIGNOFF) extract signoff/central.toml caloxa__conb_1
+	$(TCLSH) sizing/tie.tcl caloxa__conb_1 $(BUILD)/extracted/caloxa__conb_1.spice
 
 enclosure-study:
 	@mkdir -p $(RUNHOME)/study
