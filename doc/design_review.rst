@@ -11,7 +11,8 @@ of the same plan, S1 to S4, and for each fault found in the changes that
 the project made to the plan, C1 to C10. It also carries the findings of the
 repair of the LEF step, L1 to L4, of the kit deck comparison, K0 to K4,
 of the review of that repair, V1 to V9, of the sizing study with separate
-gate lengths, G1 to G8, and of the review of that study, H1 to H7.
+gate lengths, G1 to G8, of the review of that study, H1 to H7, and of the
+buffers and the tie cell, J1 to J9.
 Each row gives the finding, the case in which the plan failed, the
 severity, the fix, and the test or run that covers the fix. A row that no
 test or run covers yet says so, and names the part of Caloxa Architecture
@@ -28,20 +29,20 @@ The coverage column rests on the parts listed below.
 
    * - Part
      - State
-   * - tap_1 and inv_1
+   * - The central cells tap_1, inv_1, buf_2, clkbuf_4 and conb_1
      - Drawn on the row template and judged by
        ``signoff run signoff/central.toml``. The checks drc, abutment, lvs,
        pex, lef, original, rebuilt, spec, faults and lock pass. The checks
        logic, liberty, arcs and routed are open in ``signoff/pending``,
        because no characteriser and no proving block exist yet.
    * - ``signoff/caloxa.toml``
-     - Lists tap_1 and inv_1, the same two cells as the central
-       configuration.
+     - Lists the five central cells, as the central configuration does.
    * - Sizing sweep
-     - ``make sizing`` has swept inv_1 with its N and P lengths apart,
-       compared the chosen point with the drawn cell's extracted netlist and
-       written ``sizing/reports/caloxa__inv_1.txt``. inv_1 is drawn at the
-       chosen point, Ln 0.93 um and Lp 0.6 um.
+     - ``make sizing`` sweeps inv_1 with its N and P lengths apart and the
+       two buffers stage by stage, compares each chosen point with the
+       drawn cell's extracted netlist and writes its report to
+       ``sizing/reports/``. ``make sizing-conb`` writes the record of
+       conb_1. Each cell is drawn at its chosen point.
    * - Enclosure study
      - ``make enclosure-study`` writes the Enclosure study of the ring
        procedure.
@@ -52,10 +53,11 @@ The coverage column rests on the parts listed below.
        sign-off decks leave out, on both cells and on the central abutment
        rows, and finds nothing. The fault that cuts the licon of tap_1 is
        caught by ``signoff``'s drc check (LU.2) and by this deck
-       (licon.16).
+       (licon.16). The fault that cuts the node between the stages of
+       buf_2 is caught by ``signoff``'s lvs check.
    * - LEF step
      - Writes each abstract without ``-hide``. ``tests/lef_memcheck.test``
-       runs it for both cells under valgrind's memcheck and finds no memory
+       runs it for every cell under valgrind's memcheck and finds no memory
        error in Magic.
    * - Kit deck comparison
      - ``make kit-deck-comparison`` writes the Kit deck comparison, which
@@ -63,7 +65,7 @@ The coverage column rests on the parts listed below.
        cases.
    * - Characteriser, ``char/check_leakage.tcl`` and ``make leakage``
      - Not built.
-   * - Every other cell, block A and block B
+   * - The drive, physical and sequential cells, block A and block B
      - Not built.
 
 1.2 Severity
@@ -966,3 +968,118 @@ after the review and were not reviewed again.
        drawn cell is not at the chosen point, and then fails.
      - ``sizing-drawn-2``. A report without the drawn cell's figures fails
        ``sizing-report-14``.
+
+12. Buffers and tie cell
+========================
+
+buf_2, clkbuf_4 and conb_1 were sized, drawn and signed off with tap_1 and
+inv_1. The sweep of the buffers shares the engine of the inv_1 sweep, and
+every finger of a point is a device of its own. The findings below came
+from those runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 17 19 7 22 30
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Coverage
+   * - J1
+     - The sweep's width of a buffer left out the step of a strip whose
+       stages differ in finger width.
+     - The first clkbuf_4 sweep chose N fingers of 0.66 and 0.54 um at
+       Ln 0.73 um, exactly 12 sites wide by an inverter's formula. The
+       stepped shared column takes 0.33 um against 0.28 um, so the drawn
+       cell came out 13 sites wide.
+     - high
+     - ``template::buffer_sites`` gives the width with the stepped column,
+       and the layout and the sweep both call it. The sweeps ran again, and
+       clkbuf_4 is drawn with equal fingers in both stages at 12 sites.
+     - ``buffer-candidates-1`` holds every point's width to
+       ``template::buffer_sites``, ``buffer-candidates-6`` keeps buf_2 at
+       L 0.8 um to equal fingers, and ``buffer-stepped-width`` draws a
+       stepped buf_2 at 7 sites where an unstepped one takes 6.
+   * - J2
+     - The input contact of a buffer sat too close to the P band.
+     - Placed 0.19 um from the P diffusion by licon.14, it broke Magic's
+       licon.9 with psdm.5a, which keeps a poly contact 0.235 um from P
+       diffusion.
+     - medium
+     - The pad band of a buffer has its own rows, given in section 5.5 of
+       the specification, with the route of the node between the stages
+       below the input contact.
+     - ``tests/buffer.test`` draws four sizes between two tap_1 and judges
+       them with Magic's full rules and the own deck. ``signoff run``
+       judges the drawn cells.
+   * - J3
+     - Magic checks hvntm.2 on HVNTM grown from N diffusion alone.
+     - A stepped column of 0.325 um left clkbuf_4's N strip 0.355 um from
+       its edge, so beside a tap and another cell two N strips stood
+       1.065 um apart and the abutment check flagged a notch.
+     - medium
+     - The stepped column is 0.33 um, which keeps every length along a
+       strip a multiple of 0.01 um.
+     - Covered for the buffers by the abutment check of the drawn cells.
+       Open as a hazard for any later cell whose N diffusion ends an odd
+       multiple of 0.005 um from its edge.
+   * - J4
+     - The buffer schematics count each stage's source as a diffusion end
+       of its own.
+     - The drawn strip shares one column between the stages, 0.28 or
+       0.33 um wide, and shortens the N source contact under the route, so
+       the schematic states more source area than the layout holds.
+     - low
+     - Kept. The sources sit on the rails at zero bias, so their area moves
+       neither leakage nor switched charge.
+     - Section 5 of each buffer report sets the schematic figures beside
+       the extracted ones.
+   * - J5
+     - The sweep puts no wiring on the net between a buffer's stages.
+     - The bench has no node inside the subcircuit to load.
+     - low
+     - Kept. The margin of 15 percent stands for it, and the drawn cell is
+       judged on its extracted netlist.
+     - Section 5 of each buffer report gives the change that extraction
+       makes. It adds 7.1 percent to the delay of buf_2, whose extracted
+       netlist holds 1.22 fF on that net, and 10.1 percent to that of
+       clkbuf_4. Both stay within their limits, at 89.3 and 64.7 percent.
+   * - J6
+     - The shared N source contact under the route holds one licon.
+     - It stops at 1.00 um, so that its li1 stays 0.17 um below the route.
+     - low
+     - Kept. Contact resistance is not extracted with the parasitics
+       ``c`` of the sign-off configuration.
+     - Not covered.
+   * - J7
+     - conb_1 has a second operating point when both outputs carry a load
+       at once.
+     - With ideal 10 uA sources on HI and LO of one copy, the solver
+       settled with HI 2.18 V below VPWR at some sizes, both devices half
+       on.
+     - medium
+     - The record and the bench load each output in a copy of its own. The
+       loads that a tie cell meets in a block are gates, which draw no
+       current.
+     - The rows ``conb_high_output`` and ``conb_low_output`` and
+       ``tests/tie.test``. No test loads both outputs together.
+   * - J8
+     - conb_1 leaves the wrong state by leakage alone.
+     - From HI low and LO high the schematic settles in 209 us at
+       ``tt_025C_3v30`` and 11.6 us at ``ss_100C_3v00``, and the extracted
+       netlist in 268 us and 15.9 us.
+     - medium
+     - Kept. A supply ramp from 0 settles within 10 us at both corners.
+     - The power-up section of ``sizing/reports/caloxa__conb_1.txt``. Not
+       run below 25 C, where leakage is far smaller.
+   * - J9
+     - The abutment check counts each junction once with its mirror image.
+     - The specification counts 100 junctions of the five central cells in
+       every flip. ``signoff run`` reports 55, since the other 45 are
+       mirror images of these.
+     - low
+     - Kept. A junction and its mirror image hold the same spacings.
+     - The abutment check of ``signoff run signoff/central.toml``.
+

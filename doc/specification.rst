@@ -830,9 +830,10 @@ output's rise and fall from 10 to 90 percent. A point meets its targets at
 The choice among those points and the comparison with the drawn cell follow
 section 5.4.
 
-The two buffers are drawn at the points below, which ``sizing/sweep.tcl``
-of commit e27af1c chose before either cell was drawn. The figures come from
-the schematic netlists with the wiring estimate.
+The two buffers are drawn at the points below, which ``make sizing`` chose
+with the code of commit a1bb319 and wrote into ``sizing/reports/``. The
+figures come from the schematic netlists with the wiring estimate and, after
+the slash, from the netlists that ``signoff extract`` writes.
 
 .. list-table::
    :header-rows: 1
@@ -849,23 +850,81 @@ the schematic netlists with the wiring estimate.
      - 0.66, 1.32, 1
    * - Second stage, Wn and Wp (um), fingers
      - 0.54, 1.35, 1
-     - 0.54, 1.08, 4
+     - 0.66, 1.32, 4
    * - Width
      - 6 sites, 11.72 um2
      - 12 sites, 23.44 um2
    * - Delay, rise and fall (ns)
-     - 0.722, 0.751
-     - 0.570, 0.587
+     - 0.722 / 0.775, 0.751 / 0.804
+     - 0.582 / 0.648, 0.588 / 0.646
    * - Slew (ns)
-     - 0.906
-     - 0.503
+     - 0.906 / 0.914
+     - 0.442 / 0.461
    * - Leakage at A=0 and A=1 (pA)
-     - 106.7, 106.7
-     - 343.9, 586.5
+     - 106.7, 106.7 on both
+     - 323.9, 625.9 on both
 
-buf_2 meets its delay target at 83 percent of the 0.90 ns limit and leaks
-18 percent of its 0.60 nA limit. clkbuf_4 is held by its transition target
-of 0.51 ns, and leaks 49 percent of its 1.20 nA limit in its worst state.
+The extracted delay of buf_2 is 89.3 percent of its 0.90 ns limit, since
+extraction adds 7.1 percent. Its netlist holds 1.22 fF on the net between
+the stages, which the bench leaves without wiring, and 0.37 fF on X against
+the estimate of 0.30 fF. clkbuf_4 is held by its transition target of
+0.51 ns, and after extraction its delay is 64.7 percent of the 1.00 ns
+limit and its slew 76.8 percent of the 0.60 ns limit. The worst-state
+leakage is 18 percent of the 0.60 nA limit of buf_2 and 52 percent of the
+1.20 nA limit of clkbuf_4. A test holds each committed report's extracted
+figures to the cell's limits.
+
+5.6 Tie cell
+------------
+
+conb_1 drives HI and LO through a cross-coupled pair. The PMOS has its
+source on VPWR, its gate on LO and its drain on HI. The NMOS has its source on
+VGND, its gate on HI and its drain on LO. With the outputs unloaded the pair
+has one operating point, HI at VPWR and LO at VGND, since nothing pulls HI
+down or LO up. Both devices are on in that state, so no device of the cell
+is off across the supply, and its leakage is that of its junctions.
+
+``make sizing-conb`` runs ``sizing/tie.tcl``. It sweeps Ln and Lp over 0.50,
+0.60, 0.70 and 0.93 um, Wn over 0.42, 0.54 and 0.66 um and Wp from 0.42 to
+1.60 um, 336 points within 4 sites. At both sign-off corners it measures the
+drop of HI below VPWR while HI sources 10 uA, and the rise of LO above VGND
+while LO sinks 10 uA. Each output is loaded in a copy of its own, because
+with both outputs of one copy loaded by ideal current sources the pair has a
+second operating point, where both devices carry the load half on. The
+target is 85 percent of the 100 mV limit. Among the points that meet it, the
+sweep takes the lowest leakage at ``ff_125C_3v60``, then the smaller gate
+area. Every point leaks under 0.001 pA, so the gate area decides. The chosen
+point then starts from four states at each corner for 100 ms, and every
+start ends with both outputs within 1 mV of their rails.
+
+conb_1 is drawn at the point below, which ``make sizing-conb`` chose and
+wrote into ``sizing/reports/caloxa__conb_1.txt``. The table gives the
+record's figures on the schematic netlist and those of the bench
+``char/benches/conb.spice`` that ``signoff run`` judges on the extracted
+netlist as the rows ``conb_high_output`` and ``conb_low_output``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - ``tt_025C_3v30``
+     - ``ss_100C_3v00``
+   * - Ln, Wn and Lp, Wp (um)
+     - 0.5, 0.42 and 0.5, 1.26
+     - 0.5, 0.42 and 0.5, 1.26
+   * - HI drop at 10 uA, schematic and extracted (mV)
+     - 57.79, 57.795
+     - 80.54, 80.536
+   * - LO rise at 10 uA, schematic and extracted (mV)
+     - 52.31, 52.307
+     - 81.20, 81.195
+   * - Time to leave the wrong state, schematic and extracted (us)
+     - 209, 268
+     - 11.6, 15.9
+
+LO at ``ss_100C_3v00`` is the tightest figure, 81 percent of its limit with
+Wn at the models' least width. conb_1 is 4 sites wide, 7.81 um2.
 
 6. Block budget
 ===============

@@ -376,6 +376,43 @@ test buffer-report-6 {an inverter's report does not read as a buffer's} -body {
     sizing::buffer::chosen_point [report caloxa__inv_1]
 } -returnCodes error -match glob -result {*has no table of points}
 
+test buffer-report-8 {each drawn buffer meets its limits after extraction} -body {
+    lmap cell $buffers {
+        sizing::buffer::check_drawn_delay $cell [report $cell]
+    }
+} -result {ok ok}
+
+# Copy of a committed report with one figure of the extracted row replaced
+proc drawn_case {cell key value} {
+    file mkdir $::scratch
+    set lines {}
+    foreach line [split [sizing::read_file [report $cell]] \n] {
+        if {[regexp {^  extracted } $line]} {
+            set fields [regexp -all -inline {\S+} $line]
+            set index [lsearch -exact {netlist rise fall delay slew leakage0 leakage1} $key]
+            set line "  [join [lreplace $fields $index $index $value] {  }]"
+        }
+        lappend lines $line
+    }
+    set path [file join $::scratch ${cell}_$key.txt]
+    sizing::write_file $path [join $lines \n]
+    return $path
+}
+
+test buffer-report-9 {an extracted delay one picosecond past the limit fails, and one at it passes} -body {
+    list \
+        [catch {sizing::buffer::check_drawn_delay caloxa__buf_2 \
+            [drawn_case caloxa__buf_2 delay 0.9010]} message] $message \
+        [sizing::buffer::check_drawn_delay caloxa__buf_2 [drawn_case caloxa__buf_2 delay 0.9000]]
+} -match glob -result {1 {*extracted delay 0.9010 ns exceeds the 0.90 ns limit of caloxa__buf_2} ok}
+
+test buffer-report-10 {an extracted slew past the clkbuf_4 limit fails, and buf_2 has none} -body {
+    list \
+        [catch {sizing::buffer::check_drawn_delay caloxa__clkbuf_4 \
+            [drawn_case caloxa__clkbuf_4 slew 0.6010]} message] $message \
+        [sizing::buffer::check_drawn_delay caloxa__buf_2 [drawn_case caloxa__buf_2 slew 5.0]]
+} -match glob -result {1 {*extracted slew 0.6010 ns exceeds the 0.60 ns limit of caloxa__clkbuf_4} ok}
+
 test buffer-report-7 {a missing report fails} -body {
     sizing::buffer::chosen_point [case buffer_report_absent.txt]
 } -returnCodes error -match glob -result {cannot read sizing report *buffer_report_absent.txt}

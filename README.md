@@ -18,11 +18,12 @@ root.
 
 `make views` copies the built views into the committed folders `cdl/`,
 `mag/`, `lef/` and `block/`. Three studies run outside CI and commit
-what they write. `make sizing` sweeps inv_1 into
-`sizing/reports/caloxa__inv_1.txt` and compares the chosen point with the
-extracted netlist of the drawn cell, `make enclosure-study` writes
-`doc/enclosure_study.rst`, and `make ring-trial` writes
-`doc/ring_trial.rst`. `make kit-deck-comparison` writes
+what they write. `make sizing` sweeps inv_1, buf_2 and clkbuf_4 into
+`sizing/reports/` and compares each chosen point with the extracted
+netlist of the drawn cell, and it writes the record of conb_1 through
+`make sizing-conb`. `make sizing-CELL` sweeps one cell. `make
+enclosure-study` writes `doc/enclosure_study.rst`, and `make ring-trial`
+writes `doc/ring_trial.rst`. `make kit-deck-comparison` writes
 `doc/kit_deck_comparison.rst`, and `make test` writes it again and fails
 when it differs. `.ci/run` installs what it uses and runs `make` and
 `make test` with an empty HOME.
