@@ -1408,19 +1408,22 @@ proc sizing::write_report {path text} {
 }
 
 # Tables of a report as a dict of section title, table kind and rows. A
-# buffer's report gives its own table layouts.
-proc sizing::read_report {path {layouts ""}} {
-    variable banner
+# buffer's report gives its own table layouts, and the tie cell's record
+# its own banner too.
+proc sizing::read_report {path {layouts ""} {banner ""} {what sizing}} {
     variable columns
     variable state_columns
     variable drawn_columns
+    if {$banner eq ""} {
+        set banner $sizing::banner
+    }
     if {![file readable $path]} {
-        error "cannot read sizing report $path"
+        error "cannot read $what report $path"
     }
     set lines [split [read_file $path] \n]
 
     if {[lindex $lines 0] ne $banner} {
-        error "$path does not start with the sizing banner"
+        error "$path does not start with the $what banner"
     }
 
     if {$layouts eq ""} {
@@ -1477,9 +1480,8 @@ proc sizing::read_report {path {layouts ""}} {
     return $tables
 }
 
-# Chosen point of a report, with its currents in each input state
-proc sizing::chosen_point {path {layouts ""}} {
-    set tables [read_report $path $layouts]
+# The one chosen row of a report's tables, beside a table of points
+proc sizing::choice_row {tables path} {
     if {![dict exists $tables Points points] || ![llength [dict get $tables Points points]]} {
         error "$path has no table of points"
     }
@@ -1490,7 +1492,13 @@ proc sizing::chosen_point {path {layouts ""}} {
     if {[llength $rows] != 1} {
         error "$path has [llength $rows] chosen points instead of one"
     }
-    set chosen [lindex $rows 0]
+    return [lindex $rows 0]
+}
+
+# Chosen point of a report, with its currents in each input state
+proc sizing::chosen_point {path {layouts ""}} {
+    set tables [read_report $path $layouts]
+    set chosen [choice_row $tables $path]
 
     if {![dict exists $tables Choice states]} {
         error "$path has no input states of the chosen point"

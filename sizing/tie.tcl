@@ -677,80 +677,14 @@ proc sizing::tie::read_report {path} {
     variable columns
     variable start_columns
     variable drawn_columns
-    if {![file readable $path]} {
-        error "cannot read tie sizing report $path"
-    }
-    set lines [split [sizing::read_file $path] \n]
-    if {[lindex $lines 0] ne $banner} {
-        error "$path does not start with the tie sizing banner"
-    }
-
-    set layouts [dict create points $columns starts $start_columns drawn $drawn_columns]
-    set tables [dict create]
-    set section ""
-    set kind ""
-    set number 0
-    foreach line $lines {
-        incr number
-        set fields [regexp -all -inline {\S+} $line]
-        if {[regexp {^\d+\. (.+)$} $line -> title]} {
-            set section $title
-            set kind ""
-            continue
-        }
-        if {![llength $fields]} {
-            set kind ""
-            continue
-        }
-        set heading ""
-        dict for {name layout} $layouts {
-            if {$fields eq [lmap {key title form width} $layout {set title}]} {
-                set heading $name
-            }
-        }
-        if {$heading ne ""} {
-            if {[dict exists $tables $section $heading]} {
-                error "$path line $number: second $heading table in section $section"
-            }
-            set kind $heading
-            dict set tables $section $kind {}
-            continue
-        }
-        if {$kind eq ""} {
-            continue
-        }
-        set layout [dict get $layouts $kind]
-        if {[llength $fields] != [llength $layout] / 4} {
-            error "$path line $number: garbled row: $line"
-        }
-        set values [dict create]
-        foreach {key title form width} $layout field $fields {
-            if {$form eq "%s" ? ![regexp {^[a-z]+$} $field] : ![string is double -strict $field]} {
-                error "$path line $number: garbled row: $line"
-            }
-            dict set values $key $field
-        }
-        set rows [dict get $tables $section $kind]
-        lappend rows $values
-        dict set tables $section $kind $rows
-    }
-    return $tables
+    return [sizing::read_report $path \
+        [dict create points $columns starts $start_columns drawn $drawn_columns] \
+        $banner "tie sizing"]
 }
 
 # Chosen point of a report
 proc sizing::tie::chosen_point {path} {
-    set tables [read_report $path]
-    if {![dict exists $tables Points points] || ![llength [dict get $tables Points points]]} {
-        error "$path has no table of points"
-    }
-    if {![dict exists $tables Choice points]} {
-        error "$path has no chosen point"
-    }
-    set rows [dict get $tables Choice points]
-    if {[llength $rows] != 1} {
-        error "$path has [llength $rows] chosen points instead of one"
-    }
-    return [lindex $rows 0]
+    return [sizing::choice_row [read_report $path] $path]
 }
 
 # Compare the N and P sizes of a cell's schematic with the chosen point
