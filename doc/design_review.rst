@@ -11,8 +11,9 @@ of the same plan, S1 to S4, and for each fault found in the changes that
 the project made to the plan, C1 to C10. It also carries the findings of the
 repair of the LEF step, L1 to L4, of the kit deck comparison, K0 to K4,
 of the review of that repair, V1 to V9, of the sizing study with separate
-gate lengths, G1 to G8, of the review of that study, H1 to H7, and of the
-buffers and the tie cell, J1 to J9.
+gate lengths, G1 to G8, of the review of that study, H1 to H7, of the
+buffers and the tie cell, J1 to J9, and of the review of that work, M1 to
+M5.
 Each row gives the finding, the case in which the plan failed, the
 severity, the fix, and the test or run that covers the fix. A row that no
 test or run covers yet says so, and names the part of Caloxa Architecture
@@ -1083,3 +1084,100 @@ from those runs.
      - Kept. A junction and its mirror image hold the same spacings.
      - The abutment check of ``signoff run signoff/central.toml``.
 
+13. Review of the buffers and the tie cell
+==========================================
+
+One reviewer who had no part in section 12 read the changes from commit
+e62e6c9 to commit bc139a4. It ran ``make``, ``make rules``, ``signoff run``
+on both configurations, ``signoff extract`` of the five cells and the suites
+of the buffers, their sweep, the tie cell and the inv_1 sweep. The suites
+pass, and both sign-off runs end open on the pending rows alone. It ran the
+buf_2 and inv_1 sweeps again with the committed code, and each wrote a
+report equal to the committed one. It drew every swept point of both buffers
+and of conb_1 through the layout procedures with Magic's commands stubbed,
+and none was refused or put diffusion inside the side margin. It ran conb_1
+from supply ramps of 1, 10 and 100 us with 4 to 64 inv_1 inputs on HI, on LO
+or on both, at ``tt_025C_3v30`` and ``ss_100C_3v00``, and every copy
+followed VPWR to its rails. It placed and routed 13 instances of inv_1,
+buf_2, clkbuf_4 and conb_1 in OpenROAD on the kit's hd technology LEF,
+without tap_1. Every pin had a via access point, and detailed routing ended
+with no violation. It drew, judged and extracted two clkbuf_4 points of its
+own. It ran one mutation of the sweep code, the worse slew taken as the
+better, which ``buffer-merge-1`` caught, and two of the conb_1 bench, which
+nothing caught. M1, M2, M3 and M5 rest on those runs, and M4 on reading and
+the run of ``make rules``. It did not run the clkbuf_4 sweep or
+``make sizing-conb``, did not load both outputs of one conb_1 copy as row
+J7 describes, and ran no power-up below 25 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 17 19 7 22 30
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Coverage
+   * - M1
+     - The sweep never tries a stepped strip at its own longest length.
+       ``sizing::longest_length`` finds the longest length that fits the
+       budget from the width of an unstepped strip, while
+       ``template::buffer_sites`` adds 0.05 um where the stages differ in
+       finger width.
+     - For the five fingers of clkbuf_4 the sweep adds 0.73 um, where every
+       stepped point takes 13 sites and is refused, and never tries
+       0.72 um, where a stepped strip fits 12. At Ln 0.72 um and Lp 0.5 um, with
+       0.66 and 1.32 um in the first stage and four fingers of 0.54 and
+       1.08 um in the second, the sweep's own netlisting and benches give
+       0.582 ns, a slew of 0.497 ns and 613.3 pA, against 625.9 pA for the
+       chosen point. Drawn, that point is 12 sites wide, passes Magic's
+       full rules between two tap_1, the own deck and the kit deck, and
+       extracts at 0.645 ns and 0.515 ns. It is the first choice of row J1
+       shortened by 0.01 um.
+     - medium
+     - None yet.
+     - Open.
+   * - M2
+     - The length grid has no length between 0.70 um and the budget's
+       longest, 0.73 um for clkbuf_4, where the transition target binds.
+     - Equal stages of 0.54 and 1.35 um fingers miss the 0.510 ns slew
+       target at Ln 0.73 um by 0.7 ps, with 0.5107 ns and 586.1 pA. In the
+       run of M1 the same fingers at 0.72 um give 0.505 ns and 612.9 pA,
+       which also beats the chosen 625.9 pA. At 0.70 um they draw 673.9 pA.
+     - low
+     - None yet.
+     - Open.
+   * - M3
+     - The conb_1 rows hold each output figure only below 100 mV, and no
+       test ties the bench of those rows to the record.
+     - With both loads of ``char/benches/conb.spice`` turned round,
+       ``signoff run signoff/central.toml --only spec`` passes both rows
+       with the outputs pushed past their rails, at -56.5 and -51.5 mV at
+       ``tt_025C_3v30`` and -77.6 and -78.4 mV at ``ss_100C_3v00``. With
+       both loads removed it passes them at 0.000 mV. The record's own
+       decks refuse an output past its rail, but no test reads the bench.
+     - medium
+     - None yet.
+     - Open.
+   * - M4
+     - Three statements still describe the library of two cells.
+     - Section 1.1 says that ``make rules`` judges both cells, and it
+       judged five cells and the abutment rows. The pending row
+       ``central:routed`` waits for block A until all five central cells
+       exist, and they all exist. The comment on the faults in
+       ``signoff/caloxa.toml`` names only the faults of tap_1 as planted by
+       the central configuration, which now plants the buf_2 fault too.
+     - low
+     - None yet.
+     - Open.
+   * - M5
+     - ``make sizing-CELL`` fails for conb_1, whose record has a target of
+       its own.
+     - ``make sizing-caloxa__conb_1`` builds and extracts the cell, then
+       stops with ``no sizing settings for cell caloxa__conb_1``, since
+       ``sizing/sweep.tcl`` knows only inverters and buffers. The README
+       gives ``make sizing-CELL`` as the way to sweep one cell.
+     - low
+     - None yet.
+     - Open.
