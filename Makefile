@@ -102,10 +102,10 @@ sizing-%: all
 	$(TCLSH) sizing/sweep.tcl $* $(BUILD)/extracted/$*.spice
 
 # The tie cell has no delay, so its own sweep holds its outputs to their
-# rails under load, and it runs with make sizing too
-sizing: sizing-conb
+# rails under load. This rule takes its name before the one above.
+sizing: sizing-caloxa__conb_1
 
-sizing-conb: all
+sizing-caloxa__conb_1: all
 	$(SIGNOFF) extract signoff/central.toml caloxa__conb_1
 	$(TCLSH) sizing/tie.tcl caloxa__conb_1 $(BUILD)/extracted/caloxa__conb_1.spice
 

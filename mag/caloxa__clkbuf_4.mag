@@ -7,112 +7,112 @@ rect 0 333 1152 921
 << pwell >>
 rect 0 0 1152 333
 << mvnmos >>
-rect 99 115 245 247
-rect 301 115 447 247
-rect 503 115 649 247
-rect 705 115 851 247
-rect 907 115 1053 247
+rect 99 115 243 223
+rect 299 115 443 223
+rect 499 115 643 223
+rect 699 115 843 223
+rect 899 115 1043 223
 << mvpmos >>
-rect 145 455 245 719
-rect 301 455 401 719
-rect 457 455 557 719
-rect 613 455 713 719
-rect 769 455 869 719
+rect 143 449 243 719
+rect 299 449 399 719
+rect 455 449 555 719
+rect 611 449 711 719
+rect 767 449 867 719
 << mvndiff >>
-rect 46 235 99 247
-rect 46 127 54 235
-rect 88 127 99 235
+rect 46 211 99 223
+rect 46 127 54 211
+rect 88 127 99 211
 rect 46 115 99 127
-rect 245 200 301 247
-rect 245 127 256 200
-rect 290 127 301 200
-rect 245 115 301 127
-rect 447 235 503 247
-rect 447 127 458 235
-rect 492 127 503 235
-rect 447 115 503 127
-rect 649 235 705 247
-rect 649 127 660 235
-rect 694 127 705 235
-rect 649 115 705 127
-rect 851 235 907 247
-rect 851 127 862 235
-rect 896 127 907 235
-rect 851 115 907 127
-rect 1053 235 1106 247
-rect 1053 127 1064 235
-rect 1098 127 1106 235
-rect 1053 115 1106 127
+rect 243 200 299 223
+rect 243 127 254 200
+rect 288 127 299 200
+rect 243 115 299 127
+rect 443 211 499 223
+rect 443 127 454 211
+rect 488 127 499 211
+rect 443 115 499 127
+rect 643 211 699 223
+rect 643 127 654 211
+rect 688 127 699 211
+rect 643 115 699 127
+rect 843 211 899 223
+rect 843 127 854 211
+rect 888 127 899 211
+rect 843 115 899 127
+rect 1043 211 1096 223
+rect 1043 127 1054 211
+rect 1088 127 1096 211
+rect 1043 115 1096 127
 << mvpdiff >>
-rect 92 707 145 719
-rect 92 467 100 707
-rect 134 467 145 707
-rect 92 455 145 467
-rect 245 707 301 719
-rect 245 467 256 707
-rect 290 467 301 707
-rect 245 455 301 467
-rect 401 707 457 719
-rect 401 467 412 707
-rect 446 467 457 707
-rect 401 455 457 467
-rect 557 707 613 719
-rect 557 467 568 707
-rect 602 467 613 707
-rect 557 455 613 467
-rect 713 707 769 719
-rect 713 467 724 707
-rect 758 467 769 707
-rect 713 455 769 467
-rect 869 707 922 719
-rect 869 467 880 707
-rect 914 467 922 707
-rect 869 455 922 467
+rect 90 707 143 719
+rect 90 461 98 707
+rect 132 461 143 707
+rect 90 449 143 461
+rect 243 707 299 719
+rect 243 461 254 707
+rect 288 461 299 707
+rect 243 449 299 461
+rect 399 707 455 719
+rect 399 461 410 707
+rect 444 461 455 707
+rect 399 449 455 461
+rect 555 707 611 719
+rect 555 461 566 707
+rect 600 461 611 707
+rect 555 449 611 461
+rect 711 707 767 719
+rect 711 461 722 707
+rect 756 461 767 707
+rect 711 449 767 461
+rect 867 707 920 719
+rect 867 461 878 707
+rect 912 461 920 707
+rect 867 449 920 461
 << mvndiffc >>
-rect 54 127 88 235
-rect 256 127 290 200
-rect 458 127 492 235
-rect 660 127 694 235
-rect 862 127 896 235
-rect 1064 127 1098 235
+rect 54 127 88 211
+rect 254 127 288 200
+rect 454 127 488 211
+rect 654 127 688 211
+rect 854 127 888 211
+rect 1054 127 1088 211
 << mvpdiffc >>
-rect 100 467 134 707
-rect 256 467 290 707
-rect 412 467 446 707
-rect 568 467 602 707
-rect 724 467 758 707
-rect 880 467 914 707
+rect 98 461 132 707
+rect 254 461 288 707
+rect 410 461 444 707
+rect 566 461 600 707
+rect 722 461 756 707
+rect 878 461 912 707
 << poly >>
-rect 145 719 245 745
-rect 301 719 401 745
-rect 457 719 557 745
-rect 613 719 713 745
-rect 769 719 869 745
-rect 145 352 245 455
-rect 145 327 184 352
-rect 99 318 184 327
-rect 218 318 245 352
-rect 99 247 245 318
-rect 301 329 401 455
-rect 457 329 557 455
-rect 613 329 713 455
-rect 769 329 869 455
-rect 301 319 1053 329
-rect 301 285 334 319
-rect 368 285 1053 319
-rect 301 275 1053 285
-rect 301 247 447 275
-rect 503 247 649 275
-rect 705 247 851 275
-rect 907 247 1053 275
-rect 99 89 245 115
-rect 301 89 447 115
-rect 503 89 649 115
-rect 705 89 851 115
-rect 907 89 1053 115
+rect 143 719 243 745
+rect 299 719 399 745
+rect 455 719 555 745
+rect 611 719 711 745
+rect 767 719 867 745
+rect 143 352 243 449
+rect 143 327 182 352
+rect 99 318 182 327
+rect 216 318 243 352
+rect 99 223 243 318
+rect 299 329 399 449
+rect 455 329 555 449
+rect 611 329 711 449
+rect 767 329 867 449
+rect 299 319 1043 329
+rect 299 285 332 319
+rect 366 285 1043 319
+rect 299 275 1043 285
+rect 299 223 443 275
+rect 499 223 643 275
+rect 699 223 843 275
+rect 899 223 1043 275
+rect 99 89 243 115
+rect 299 89 443 115
+rect 499 89 643 115
+rect 699 89 843 115
+rect 899 89 1043 115
 << polycont >>
-rect 184 318 218 352
-rect 334 285 368 319
+rect 182 318 216 352
+rect 332 285 366 319
 << locali >>
 rect 0 831 1152 862
 rect 0 797 31 831
@@ -129,36 +129,36 @@ rect 929 797 991 831
 rect 1025 797 1087 831
 rect 1121 797 1152 831
 rect 0 766 1152 797
-rect 100 707 134 723
-rect 100 284 134 467
-rect 256 707 290 766
-rect 256 451 290 467
-rect 412 707 446 723
-rect 412 352 446 467
-rect 568 707 602 766
-rect 568 451 602 467
-rect 724 707 758 723
-rect 724 352 758 467
-rect 880 707 914 766
-rect 880 451 914 467
-rect 168 318 184 352
-rect 218 318 257 352
-rect 334 319 368 335
-rect 412 318 929 352
-rect 334 284 368 285
-rect 54 250 368 284
-rect 54 235 88 250
-rect 458 235 492 318
+rect 98 707 132 723
+rect 98 284 132 461
+rect 254 707 288 766
+rect 254 445 288 461
+rect 410 707 444 723
+rect 410 352 444 461
+rect 566 707 600 766
+rect 566 445 600 461
+rect 722 707 756 723
+rect 722 352 756 461
+rect 878 707 912 766
+rect 878 445 912 461
+rect 166 318 182 352
+rect 216 318 257 352
+rect 332 319 366 335
+rect 410 318 929 352
+rect 332 284 366 285
+rect 54 250 366 284
+rect 54 211 88 250
 rect 54 111 88 127
-rect 256 200 290 216
-rect 256 48 290 127
-rect 458 111 492 127
-rect 660 235 694 251
-rect 660 48 694 127
-rect 862 235 896 318
-rect 862 111 896 127
-rect 1064 235 1098 251
-rect 1064 48 1098 127
+rect 254 200 288 216
+rect 254 48 288 127
+rect 454 211 488 318
+rect 454 111 488 127
+rect 654 211 688 227
+rect 654 48 688 127
+rect 854 211 888 318
+rect 854 111 888 127
+rect 1054 211 1088 227
+rect 1054 48 1088 127
 rect 0 17 1152 48
 rect 0 -17 31 17
 rect 65 -17 127 17
@@ -240,9 +240,9 @@ port 3 nsew power bidirectional
 rlabel pwell 556 120 596 160 0 VNB
 port 4 nsew ground bidirectional
 rlabel locali 54 250 88 284 0 middle
-rlabel locali 184 318 257 352 0 A
+rlabel locali 182 318 257 352 0 A
 port 5 nsew signal input
-rlabel locali 862 318 929 352 0 X
+rlabel locali 854 318 929 352 0 X
 port 6 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 1152 814

@@ -129,7 +129,7 @@ proc sizing::buffer::candidates_for {cell} {
     foreach m1 [dict get $settings first_fingers] {
         foreach m2 [dict get $settings second_fingers] {
             set count [expr {$m1 + $m2}]
-            set lengths [sizing::swept_lengths $budget $count]
+            set lengths [sizing::swept_lengths $budget $count [step_widths]]
             foreach nlength $lengths {
                 foreach plength $lengths {
                     foreach ratio $ratios {
@@ -161,6 +161,12 @@ proc sizing::buffer::candidates_for {cell} {
         }
     }
     return [list $points $refused]
+}
+
+# Widths that a strip adds to an inverter stack of all its fingers,
+# without and with the stepped column
+proc sizing::buffer::step_widths {} {
+    return [list 0 [expr {$template::stepped_column - $template::inner_contact}]]
 }
 
 # Finger counts of both stages together that the sweep takes
@@ -370,7 +376,7 @@ grid, [dict get $refused budget] exceed the width budget of $budget sites and\
         "" \
         "  Item                Value" \
         "  Ln, Lp              [join $lengths {, }], each" \
-        "  longest L           [sizing::longest_text $budget [finger_totals $settings]]" \
+        "  longest L           [sizing::longest_text $budget [finger_totals $settings] [step_widths]]" \
         "  Wn1, Wn2            [join [sizing::finger_widths] {, }], each" \
         "  P to N ratio        [join $ratios {, }], both stages" \
         "  Wp1, Wp2            the ratio times Wn1 and Wn2" \

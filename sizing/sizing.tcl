@@ -371,12 +371,12 @@ proc sizing::finger_widths {} {
 
 # Longest gate length on the length step whose stack of fingers fits the
 # budget, or an empty string when even the shortest length does not
-proc sizing::longest_length {budget fingers} {
+proc sizing::longest_length {budget fingers {extra 0}} {
     variable lengths
     variable length_step
     set shortest [tcl::mathfunc::min {*}$lengths]
     set room [expr {$budget * $template::site_width - 2 * $template::diff_margin
-        - 2 * $template::end_contact - ($fingers - 1) * $template::inner_contact}]
+        - 2 * $template::end_contact - ($fingers - 1) * $template::inner_contact - $extra}]
     set longest [expr {floor($room / $fingers / $length_step + 1e-6) * $length_step}]
     if {$longest < $shortest - 1e-9} {
         return ""
@@ -385,13 +385,17 @@ proc sizing::longest_length {budget fingers} {
 }
 
 # Swept lengths for one finger count, those of the list and the budget's
-# longest where it falls inside the list's range
-proc sizing::swept_lengths {budget fingers} {
+# longest where it falls inside the list's range. Each extra width, such
+# as the stepped column of a buffer, adds the longest length that fits
+# with it.
+proc sizing::swept_lengths {budget fingers {extras {0}}} {
     variable lengths
     set swept [lmap length $lengths {format %.2f $length}]
-    set longest [longest_length $budget $fingers]
-    if {$longest ne "" && $longest < [tcl::mathfunc::max {*}$lengths]} {
-        lappend swept $longest
+    foreach extra $extras {
+        set longest [longest_length $budget $fingers $extra]
+        if {$longest ne "" && $longest < [tcl::mathfunc::max {*}$lengths]} {
+            lappend swept $longest
+        }
     }
     return [lsort -real -unique $swept]
 }
@@ -1225,7 +1229,7 @@ proc sizing::change {drawn key {columns ""}} {
 }
 
 # The budget's longest lengths that the sweep adds, by finger count
-proc sizing::longest_text {budget {counts ""}} {
+proc sizing::longest_text {budget {counts ""} {extras {0}}} {
     variable lengths
     variable fingers
     if {$counts eq ""} {
@@ -1234,9 +1238,13 @@ proc sizing::longest_text {budget {counts ""}} {
     set base [lmap length $lengths {format %.2f $length}]
     set added {}
     foreach count $counts {
-        set longest [longest_length $budget $count]
-        if {$longest ne "" && $longest ni $base && $longest in [swept_lengths $budget $count]} {
-            lappend added "$longest at nf $count"
+        foreach extra $extras {
+            set longest [longest_length $budget $count $extra]
+            if {$longest ne "" && $longest ni $base
+                    && $longest in [swept_lengths $budget $count $extras]
+                    && "$longest at nf $count" ni $added} {
+                lappend added "$longest at nf $count"
+            }
         }
     }
     if {![llength $added]} {

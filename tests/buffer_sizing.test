@@ -115,9 +115,9 @@ test buffer-candidates-2 {buf_2 fits one finger a stage up to L 0.80 in 6 sites}
     list [lsort -unique [lmap point $points {list [dict get $point m1] [dict get $point m2]}]] \
         [lsort -unique -real [lmap point $points {dict get $point nlength}]] \
         [llength $points]
-} -result {{{1 1}} {0.50 0.60 0.70 0.80} 372}
+} -result {{{1 1}} {0.50 0.60 0.70 0.78 0.80} 620}
 
-test buffer-candidates-3 {clkbuf_4 adds the longest lengths that fit four and five fingers} -body {
+test buffer-candidates-3 {clkbuf_4 adds the longest lengths that fit four and five fingers, stepped or not} -body {
     set points [lindex [sizing::buffer::candidates_for caloxa__clkbuf_4] 0]
     set lengths {}
     foreach point $points {
@@ -125,7 +125,7 @@ test buffer-candidates-3 {clkbuf_4 adds the longest lengths that fit four and fi
             [dict get $point nlength]
     }
     lmap {count values} $lengths {list $count [lsort -unique -real $values]}
-} -result {{3 {0.50 0.60 0.70 0.80 0.90 1.00}} {4 {0.50 0.60 0.70 0.80 0.90 0.98}} {5 {0.50 0.60 0.70 0.73}}}
+} -result {{3 {0.50 0.60 0.70 0.80 0.90 1.00}} {4 {0.50 0.60 0.70 0.80 0.90 0.97 0.98}} {5 {0.50 0.60 0.70 0.72 0.73}}}
 
 test buffer-candidates-4 {a P finger one grid step past the band is refused} -setup {
     set saved $sizing::buffer::ratios
@@ -135,7 +135,7 @@ test buffer-candidates-4 {a P finger one grid step past the band is refused} -se
     list [llength $points] [lsort -unique [lmap point $points {dict get $point wn2}]]
 } -cleanup {
     set sizing::buffer::ratios $saved
-} -result {50 {0.420 0.540}}
+} -result {82 {0.420 0.540}}
 
 test buffer-candidates-6 {buf_2 at L 0.8 keeps both stages at one finger width} -body {
     set widths {}
@@ -147,6 +147,19 @@ test buffer-candidates-6 {buf_2 at L 0.8 keeps both stages at one finger width} 
     }
     lsort -unique $widths
 } -result 1
+
+# The first clkbuf_4 choice of the review's row J1, shortened to the
+# longest length at which a stepped strip fits 12 sites (row M1)
+test buffer-candidates-7 {a stepped clkbuf_4 at 0.72 um is swept at 12 sites and at 0.73 um is refused} -body {
+    set found {}
+    foreach point [lindex [sizing::buffer::candidates_for caloxa__clkbuf_4] 0] {
+        dict with point {}
+        if {$plength == 0.5 && $wn1 == 0.66 && $wn2 == 0.54 && $m2 == 4 && $ratio == 2.0} {
+            lappend found [list $nlength $sites]
+        }
+    }
+    lsort -index 0 -real $found
+} -result {{0.50 10} {0.60 11} {0.70 12} {0.72 12}}
 
 test buffer-candidates-5 {both stages of a point take one ratio} -body {
     set misses {}

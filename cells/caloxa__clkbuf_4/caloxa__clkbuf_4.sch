@@ -24,8 +24,8 @@ N 300 -100 360 -100 {lab=X}
 N 300 -150 340 -150 {lab=VPB}
 N 300 -50 340 -50 {lab=VNB}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 80 -50 0 0 {name=MN1
-L=0.73
-W=0.660
+L=0.72
+W=0.540
 nf=1
 mult=1
 ad="'W * ((mult - 2*int(mult/2))*0.265 + int(mult/2)*0.28) / mult'"
@@ -39,7 +39,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 80 -150 0 0 {name=MP1
 L=0.50
-W=1.320
+W=1.350
 nf=1
 mult=1
 ad="'W * ((mult - 2*int(mult/2))*0.265 + int(mult/2)*0.28) / mult'"
@@ -52,8 +52,8 @@ model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 280 -50 0 0 {name=MN2
-L=0.73
-W=0.660
+L=0.72
+W=0.540
 nf=1
 mult=4
 ad="'W * ((mult - 2*int(mult/2))*0.265 + int(mult/2)*0.28) / mult'"
@@ -67,7 +67,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 280 -150 0 0 {name=MP2
 L=0.50
-W=1.320
+W=1.350
 nf=1
 mult=4
 ad="'W * ((mult - 2*int(mult/2))*0.265 + int(mult/2)*0.28) / mult'"
