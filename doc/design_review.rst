@@ -42,7 +42,7 @@ The coverage column rests on the parts listed below.
      - ``make sizing`` sweeps inv_1 with its N and P lengths apart and the
        two buffers stage by stage, compares each chosen point with the
        drawn cell's extracted netlist and writes its report to
-       ``sizing/reports/``. ``make sizing-conb`` writes the record of
+       ``sizing/reports/``. ``make sizing-caloxa__conb_1`` writes the record of
        conb_1. Each cell is drawn at its chosen point.
    * - Enclosure study
      - ``make enclosure-study`` writes the Enclosure study of the ring
@@ -51,7 +51,7 @@ The coverage column rests on the parts listed below.
      - ``make ring-trial`` writes the Guard ring trial on the row template.
    * - Thick-oxide rules
      - ``make rules`` runs the project's own deck for the rules that the
-       sign-off decks leave out, on both cells and on the central abutment
+       sign-off decks leave out, on every cell and on the central abutment
        rows, and finds nothing. The fault that cuts the licon of tap_1 is
        caught by ``signoff``'s drc check (LU.2) and by this deck
        (licon.16). The fault that cuts the node between the stages of
@@ -1045,8 +1045,9 @@ from those runs.
        judged on its extracted netlist.
      - Section 5 of each buffer report gives the change that extraction
        makes. It adds 7.1 percent to the delay of buf_2, whose extracted
-       netlist holds 1.22 fF on that net, and 10.1 percent to that of
-       clkbuf_4. Both stay within their limits, at 89.3 and 64.7 percent.
+       netlist holds 1.22 fF on that net, and 12.6 percent to that of
+       clkbuf_4, with 2.75 fF there. Both stay within their limits, at 89.3
+       and 68.4 percent.
    * - J6
      - The shared N source contact under the route holds one licon.
      - It stops at 1.00 um, so that its li1 stays 0.17 um below the route.
@@ -1107,7 +1108,8 @@ better, which ``buffer-merge-1`` caught, and two of the conb_1 bench, which
 nothing caught. M1, M2, M3 and M5 rest on those runs, and M4 on reading and
 the run of ``make rules``. It did not run the clkbuf_4 sweep or
 ``make sizing-conb``, did not load both outputs of one conb_1 copy as row
-J7 describes, and ran no power-up below 25 C.
+J7 describes, and ran no power-up below 25 C. The fixes of M1 to M5 came
+after the review and were not reviewed again.
 
 .. list-table::
    :header-rows: 1
@@ -1136,8 +1138,14 @@ J7 describes, and ran no power-up below 25 C.
        extracts at 0.645 ns and 0.515 ns. It is the first choice of row J1
        shortened by 0.01 um.
      - medium
-     - None yet.
-     - Open.
+     - Each finger total also takes the longest length that fits with the
+       stepped column, 0.72 um for the five fingers of clkbuf_4 and 0.78 um
+       for the two of buf_2. Both sweeps ran again. buf_2 kept its point.
+       clkbuf_4 took Ln 0.72 um with 0.54 and 1.35 um fingers in both
+       stages, at 612.9 pA against 625.9 pA, and was redrawn at 12 sites.
+     - ``buffer-candidates-3`` lists both longest lengths and
+       ``buffer-candidates-7`` holds the stepped point of this row at
+       12 sites.
    * - M2
      - The length grid has no length between 0.70 um and the budget's
        longest, 0.73 um for clkbuf_4, where the transition target binds.
@@ -1146,8 +1154,11 @@ J7 describes, and ran no power-up below 25 C.
        run of M1 the same fingers at 0.72 um give 0.505 ns and 612.9 pA,
        which also beats the chosen 625.9 pA. At 0.70 um they draw 673.9 pA.
      - low
-     - None yet.
-     - Open.
+     - The length of 0.72 um that row M1 adds serves these fingers too, and
+       the sweep chose them there at a slew of 0.505 ns. No other length
+       was added between the steps of 0.1 um.
+     - Partly covered, by the rerun of row M1. A finer length step is not
+       swept.
    * - M3
      - The conb_1 rows hold each output figure only below 100 mV, and no
        test ties the bench of those rows to the record.
@@ -1158,8 +1169,14 @@ J7 describes, and ran no power-up below 25 C.
        both loads removed it passes them at 0.000 mV. The record's own
        decks refuse an output past its rail, but no test reads the bench.
      - medium
-     - None yet.
-     - Open.
+     - Both output rows hold their figure at 0 or more, and the bench
+       prints the current of each load through a sense source, which the
+       rows ``conb_high_load`` and ``conb_low_load`` hold to 10 uA within
+       0.01 uA.
+     - With both loads turned round in the working tree, four rows fail,
+       the outputs at -77.6 and -78.4 mV and the loads at -10 uA. With both
+       loads removed, both load rows fail at 0 uA. Those two runs are not
+       kept as tests.
    * - M4
      - Three statements still describe the library of two cells.
      - Section 1.1 says that ``make rules`` judges both cells, and it
@@ -1169,8 +1186,8 @@ J7 describes, and ran no power-up below 25 C.
        ``signoff/caloxa.toml`` names only the faults of tap_1 as planted by
        the central configuration, which now plants the buf_2 fault too.
      - low
-     - None yet.
-     - Open.
+     - All three now speak of the five cells and both faults.
+     - Read again after the change.
    * - M5
      - ``make sizing-CELL`` fails for conb_1, whose record has a target of
        its own.
@@ -1179,5 +1196,7 @@ J7 describes, and ran no power-up below 25 C.
        ``sizing/sweep.tcl`` knows only inverters and buffers. The README
        gives ``make sizing-CELL`` as the way to sweep one cell.
      - low
-     - None yet.
-     - Open.
+     - The record's rule is named ``sizing-caloxa__conb_1``, which make
+       takes before the pattern rule, and the report's banner names it.
+     - ``make sizing-caloxa__conb_1`` wrote a report that differs from the
+       committed one only in that banner.

@@ -810,7 +810,7 @@ gates. The table below gives them, bottom to top.
      - Values
    * - Ln and Lp, each
      - as for inv_1, with the longest length that fits the width limit for
-       each total finger count
+       each total finger count, with and without the stepped column
    * - N finger width of each stage
      - 0.42, 0.54 and 0.66 um
    * - P finger width of each stage
@@ -831,9 +831,9 @@ The choice among those points and the comparison with the drawn cell follow
 section 5.4.
 
 The two buffers are drawn at the points below, which ``make sizing`` chose
-with the code of commit a1bb319 and wrote into ``sizing/reports/``. The
-figures come from the schematic netlists with the wiring estimate and, after
-the slash, from the netlists that ``signoff extract`` writes.
+with the code of commit ebbfc5b and wrote into ``sizing/reports/``. The figures come from the schematic
+netlists with the wiring estimate and, after the slash, from the netlists
+that ``signoff extract`` writes.
 
 .. list-table::
    :header-rows: 1
@@ -844,35 +844,37 @@ the slash, from the netlists that ``signoff extract`` writes.
      - clkbuf_4
    * - Ln, Lp (um)
      - 0.8, 0.8
-     - 0.73, 0.5
+     - 0.72, 0.5
    * - First stage, Wn and Wp (um), fingers
      - 0.54, 1.35, 1
-     - 0.66, 1.32, 1
+     - 0.54, 1.35, 1
    * - Second stage, Wn and Wp (um), fingers
      - 0.54, 1.35, 1
-     - 0.66, 1.32, 4
+     - 0.54, 1.35, 4
    * - Width
      - 6 sites, 11.72 um2
      - 12 sites, 23.44 um2
    * - Delay, rise and fall (ns)
      - 0.722 / 0.775, 0.751 / 0.804
-     - 0.582 / 0.648, 0.588 / 0.646
+     - 0.607 / 0.684, 0.608 / 0.667
    * - Slew (ns)
      - 0.906 / 0.914
-     - 0.442 / 0.461
+     - 0.505 / 0.522
    * - Leakage at A=0 and A=1 (pA)
      - 106.7, 106.7 on both
-     - 323.9, 625.9 on both
+     - 318.9, 612.9 on both
 
 The extracted delay of buf_2 is 89.3 percent of its 0.90 ns limit, since
 extraction adds 7.1 percent. Its netlist holds 1.22 fF on the net between
 the stages, which the bench leaves without wiring, and 0.37 fF on X against
 the estimate of 0.30 fF. clkbuf_4 is held by its transition target of
-0.51 ns, and after extraction its delay is 64.7 percent of the 1.00 ns
-limit and its slew 76.8 percent of the 0.60 ns limit. The worst-state
-leakage is 18 percent of the 0.60 nA limit of buf_2 and 52 percent of the
-1.20 nA limit of clkbuf_4. A test holds each committed report's extracted
-figures to the cell's limits.
+0.51 ns. Extraction adds 12.6 percent to its delay and 3.4 percent to its
+slew, with 2.75 fF on the net between the stages and 1.10 fF on X against
+the estimate of 1.20 fF, which leaves them at 68.4 percent of the 1.00 ns
+limit and 87.0 percent of the 0.60 ns limit. The worst-state leakage is
+18 percent of the 0.60 nA limit of buf_2 and 51 percent of the 1.20 nA
+limit of clkbuf_4. A test holds each committed report's extracted figures
+to the cell's limits.
 
 5.6 Tie cell
 ------------
@@ -884,7 +886,7 @@ has one operating point, HI at VPWR and LO at VGND, since nothing pulls HI
 down or LO up. Both devices are on in that state, so no device of the cell
 is off across the supply, and its leakage is that of its junctions.
 
-``make sizing-conb`` runs ``sizing/tie.tcl``. It sweeps Ln and Lp over 0.50,
+``make sizing-caloxa__conb_1`` runs ``sizing/tie.tcl``. It sweeps Ln and Lp over 0.50,
 0.60, 0.70 and 0.93 um, Wn over 0.42, 0.54 and 0.66 um and Wp from 0.42 to
 1.60 um, 336 points within 4 sites. At both sign-off corners it measures the
 drop of HI below VPWR while HI sources 10 uA, and the rise of LO above VGND
@@ -897,7 +899,7 @@ area. Every point leaks under 0.001 pA, so the gate area decides. The chosen
 point then starts from four states at each corner for 100 ms, and every
 start ends with both outputs within 1 mV of their rails.
 
-conb_1 is drawn at the point below, which ``make sizing-conb`` chose and
+conb_1 is drawn at the point below, which ``make sizing-caloxa__conb_1`` chose and
 wrote into ``sizing/reports/caloxa__conb_1.txt``. The table gives the
 record's figures on the schematic netlist and those of the bench
 ``char/benches/conb.spice`` that ``signoff run`` judges on the extracted

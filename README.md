@@ -19,11 +19,11 @@ root.
 `make views` copies the built views into the committed folders `cdl/`,
 `mag/`, `lef/` and `block/`. Three studies run outside CI and commit
 what they write. `make sizing` sweeps inv_1, buf_2 and clkbuf_4 into
-`sizing/reports/` and compares each chosen point with the extracted
-netlist of the drawn cell, and it writes the record of conb_1 through
-`make sizing-conb`. `make sizing-CELL` sweeps one cell. `make
-enclosure-study` writes `doc/enclosure_study.rst`, and `make ring-trial`
-writes `doc/ring_trial.rst`. `make kit-deck-comparison` writes
+`sizing/reports/`, compares each chosen point with the extracted netlist
+of the drawn cell, and writes the record of conb_1. `make sizing-CELL`
+does the same for one cell, for example `make sizing-caloxa__conb_1`.
+`make enclosure-study` writes `doc/enclosure_study.rst`, and `make
+ring-trial` writes `doc/ring_trial.rst`. `make kit-deck-comparison` writes
 `doc/kit_deck_comparison.rst`, and `make test` writes it again and fails
 when it differs. `.ci/run` installs what it uses and runs `make` and
 `make test` with an empty HOME.
