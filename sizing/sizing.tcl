@@ -114,10 +114,13 @@ proc sizing::cell_settings {cell} {
     return [dict get $cells $cell]
 }
 
-# Namespace of the procedures that differ between inverters and buffers
+# Namespace of the procedures that differ between inverters, buffers and
+# the tie cell
 proc sizing::flavour {cell} {
-    if {[namespace exists ::sizing::buffer] && [dict exists $::sizing::buffer::cells $cell]} {
-        return ::sizing::buffer
+    foreach flavour {::sizing::buffer ::sizing::tie} {
+        if {[namespace exists $flavour] && [dict exists [set ${flavour}::cells] $cell]} {
+            return $flavour
+        }
     }
     cell_settings $cell
     return ::sizing

@@ -17,6 +17,10 @@ namespace eval sizing::tie {
         caloxa__conb_1 {budget 4 n MN p MP}
     }
 
+    # Devices of a netlist are summed by kind, and no bench adds wiring
+    variable group_by      kind
+    variable wiring        {}
+
     # Each output stays within limit volts of its rail while it carries
     # load microamps, and the sweep aims at sizing::margin of the limit
     variable limit         0.1
@@ -190,38 +194,10 @@ proc sizing::tie::point_changes {cell point} {
         [dict get $settings p] [dict create W $wp L $plength nf 1 mult 1]]
 }
 
-# Netlist each point from the cell's schematic and record where it lies
-proc sizing::tie::netlist_points {cell points folder} {
-    set schematic [file join $sizing::root cells $cell $cell.sch]
-    if {![file readable $schematic]} {
-        error "cannot read schematic $schematic"
-    }
-    set text [sizing::read_file $schematic]
-    file mkdir $folder
-
-    set copies {}
-    set index 0
-    foreach point $points {
-        incr index
-        set copy [file join $folder ${cell}_$index.sch]
-        sizing::write_file $copy [sizing::resize_schematic $text [point_changes $cell $point] $schematic]
-        lappend copies $copy
-    }
-    set netlists [sizing::netlist_schematics $folder $copies]
-
-    set result {}
-    set index 0
-    foreach point $points netlist $netlists {
-        incr index
-        set name ${cell}_$index
-        lassign [sizing::device_sizes $netlist $name] ports sizes
-        set misses [sizing::size_misses $sizes $point]
-        if {[llength $misses]} {
-            error "$netlist differs from point $index: [join $misses {; }]"
-        }
-        lappend result [dict merge $point [dict create netlist $netlist subcircuit $name ports $ports]]
-    }
-    return $result
+# The engine's netlisting holds each point's netlist to its sizes as an
+# inverter's, summed by kind
+proc sizing::tie::size_misses {sizes point} {
+    return [sizing::size_misses $sizes $point]
 }
 
 # The drawn cell's extracted netlist as a point of its own sizes
@@ -731,7 +707,7 @@ proc sizing::tie::sweep {cell {extracted ""}} {
 
     set folder [file join $sizing::root build sizing $cell]
     file delete -force $folder
-    set points [netlist_points $cell $points [file join $folder points]]
+    set points [sizing::netlist_points $cell $points [file join $folder points]]
     puts "sizing: netlisted [llength $points] points in [file join $folder points]"
 
     # Output levels and leakage of every point, one deck a corner. The

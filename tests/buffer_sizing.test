@@ -74,9 +74,9 @@ test buffer-flavour-1 {buffers and inverters take their own procedures} -body {
         [sizing::flavour caloxa__inv_1]
 } -result {::sizing::buffer ::sizing::buffer ::sizing}
 
-test buffer-flavour-2 {a cell of neither kind fails} -body {
-    sizing::flavour caloxa__conb_1
-} -returnCodes error -result {no sizing settings for cell caloxa__conb_1}
+test buffer-flavour-2 {a cell of no kind fails} -body {
+    sizing::flavour caloxa__nand2_1
+} -returnCodes error -result {no sizing settings for cell caloxa__nand2_1}
 
 # ----------------------------------------------------------------------
 # Candidates

@@ -49,6 +49,10 @@ test tie-settings-1 {a cell without settings fails} -body {
     sizing::tie::settings caloxa__missing_1
 } -returnCodes error -result {no tie sizing settings for cell caloxa__missing_1}
 
+test tie-flavour-1 {the tie cell takes its own procedures in the sweep engine} -body {
+    sizing::flavour caloxa__conb_1
+} -result ::sizing::tie
+
 test tie-corner-1 {output corners from the locked limits, leakage from the corner file} -body {
     lmap use {typical slow leakage} {
         set conditions [sizing::tie::corner $use]
