@@ -60,17 +60,24 @@ The process kit is sky130A under `$PDK_ROOT` (default `/opt/pdk`).
 ## 4. Results
 
 The CI wall time below was measured with `taskset -c 0,1 .ci/run` on a
-clean clone of commit 94953de, on this project's eight-core machine held
-to two cores, with nothing else running. The specification's budget is
-60 minutes on two cores.
+clean clone of commit 8a4d4f9, on this project's eight-core machine held
+to two cores. The specification's budget is 60 minutes on two cores.
 
 | Step | Wall time |
 |---|---|
 | packages | 0 s |
-| `make` | 2 s |
-| `make test` (402 unit tests, `make rules`, both sign-off runs) | 382 s |
-| total | 384 s |
+| `make` | 4 s |
+| `make test` (516 unit tests, `make rules`, both sign-off runs) | 533 s |
+| total | 537 s |
 
-`make sizing` on a clean clone of commit fcf955b, with all eight cores,
-took 153 s for the sweep of 828 points and 157 s in all. It wrote the
-committed `sizing/reports/caloxa__inv_1.txt`.
+`make sizing` wrote the committed reports with the code of commit ebbfc5b
+on all eight cores, four ngspice processes a sweep. The table below gives
+the time of each sweep, from `sizing/sweep.tcl` or `sizing/tie.tcl` to its
+report. The buf_2 and clkbuf_4 sweeps ran at the same time.
+
+| Sweep | Points | Time |
+|---|---|---|
+| inv_1 | 828 | 222 s, at commit a1bb319, which wrote the same report |
+| buf_2 | 620 | 135 s |
+| clkbuf_4 | 3080 | 483 s |
+| conb_1 record | 336 | 59 s, at commit b3c0ec1 |
