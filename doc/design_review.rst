@@ -1075,7 +1075,8 @@ from those runs.
      - medium
      - Kept. A supply ramp from 0 settles within 10 us at both corners.
      - The power-up section of ``sizing/reports/caloxa__conb_1.txt``. Not
-       run below 25 C, where leakage is far smaller.
+       run below 25 C, where leakage is far smaller (pending row
+       ``plan:case:tie_cold_start``).
    * - J9
      - The abutment check counts each junction once with its mirror image.
      - The specification counts 100 junctions of the five central cells in
