@@ -338,8 +338,8 @@ proc sizing::buffer::report_text {cell points refused front chosen drawn options
     set slew_limit [dict get $settings transition_limit]
     set load    [dict get $settings load]
     set targets [targets $cell]
-    set grid [expr {[llength $points] + [dict get $refused budget] + [dict get $refused band]}]
-    set area [expr {[dict get $chosen sites] * $template::site_width * $template::site_height}]
+    set grid [sizing::grid_size $points $refused]
+    set area [sizing::sites_area [dict get $chosen sites]]
     set lengths [lmap length $sizing::lengths {format %.2f $length}]
 
     if {$slew_limit eq ""} {
@@ -355,12 +355,7 @@ limit, which are [format %.3f [dict get $targets delay]] ns and\
     }
 
     set text [list \
-        $sizing::banner \
-        "" \
-        "$cell sizing sweep" \
-        "" \
-        "1. Sweep" \
-        "" \
+        {*}[sizing::report_head $sizing::banner $cell] \
         "Each point is netlisted by xschem from cells/$cell/$cell.sch with its own\
 W, L and mult. Every finger is one device of the netlist, W is the finger\
 width and mult the finger count, as Magic extracts the drawn cell. The\

@@ -1270,16 +1270,11 @@ proc sizing::report_text {cell points refused front chosen drawn options version
     set budget [dict get $settings budget]
     set limit  [dict get $settings delay_limit]
     set fanout [dict get $settings fanout]
-    set grid [expr {[llength $points] + [dict get $refused budget] + [dict get $refused band]}]
-    set area [expr {[dict get $chosen sites] * $template::site_width * $template::site_height}]
+    set grid [grid_size $points $refused]
+    set area [sites_area [dict get $chosen sites]]
 
     set text [list \
-        $banner \
-        "" \
-        "$cell sizing sweep" \
-        "" \
-        "1. Sweep" \
-        "" \
+        {*}[report_head $banner $cell] \
         "Each point is netlisted by xschem from cells/$cell/$cell.sch with its own\
 W, L and mult. Every finger is one device of the netlist, as Magic extracts\
 the drawn cell. The schematic gives every device the diffusion areas and perimeters\
@@ -1340,6 +1335,21 @@ of the [format %.2f $limit] ns limit." \
             ""
     }
     return [join $text \n]
+}
+
+# Title and first heading of a report
+proc sizing::report_head {banner cell} {
+    return [list $banner "" "$cell sizing sweep" "" "1. Sweep" ""]
+}
+
+# Points of a grid, those swept and those refused for any reason
+proc sizing::grid_size {points refused} {
+    return [expr {[llength $points] + [tcl::mathop::+ {*}[dict values $refused]]}]
+}
+
+# Area in um2 of a cell of a number of sites
+proc sizing::sites_area {sites} {
+    return [expr {$sites * $template::site_width * $template::site_height}]
 }
 
 # Table of the measurement conditions of a report, with the cell's own

@@ -531,15 +531,10 @@ proc sizing::tie::report_text {cell points refused chosen power drawn options ve
     set leakage [corner leakage]
     set processes [lsort -unique [list [dict get $typical process] \
         [dict get $slow process] [dict get $leakage process]]]
-    set size [expr {[dict get $chosen sites] * $template::site_width * $template::site_height}]
+    set size [sizing::sites_area [dict get $chosen sites]]
 
     set text [list \
-        $banner \
-        "" \
-        "$cell sizing sweep" \
-        "" \
-        "1. Sweep" \
-        "" \
+        {*}[sizing::report_head $banner $cell] \
         "Each point is netlisted by xschem from cells/$cell/$cell.sch with its own\
 W and L, one finger a device. The schematic gives every device the diffusion\
 areas and perimeters that the layout procedures draw for its size. Of the\

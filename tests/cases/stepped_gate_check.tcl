@@ -182,55 +182,17 @@ proc stepped::gates {mag} {
 # Netlist
 # ----------------------------------------------------------------------
 
-# Ports of the subcircuit and one entry per transistor, which gives its
-# kind, gate, both diffusion nodes in name order, bulk, W and L
-proc stepped::devices {spice cell} {
-    set handle [open $spice r]
-    set text [read $handle]
-    close $handle
-    regsub -all {\n\+} $text { } text
-
-    set ports ""
+# Ports of the first subcircuit of a netlist and one entry per finger,
+# which gives its kind, gate, both diffusion nodes in name order, bulk, W
+# and L. W is given per finger with nf, and m counts fingers, so a CDL
+# file and Magic's extraction of one finger a device read alike.
+proc stepped::transistors {path} {
+    set ports [lassign [subckt $path] cell]
     set devices {}
-    foreach line [split $text \n] {
-        set words [regexp -all -inline {\S+} $line]
-        if {[string tolower [lindex $words 0]] eq ".subckt" && [lindex $words 1] eq $cell} {
-            set ports [lrange $words 2 end]
-        } elseif {[string match {[Xx]*} [lindex $words 0]]} {
-            lassign $words - drain gate source bulk model
-            if {![regexp {^sky130_fd_pr__([np]fet)_g5v0d10v5$} $model -> kind]} {
-                error "$spice: [lindex $words 0] is a $model"
-            }
-            set values [dict create]
-            foreach word [lrange $words 6 end] {
-                if {[regexp {^(\w+)=(\S+)$} $word -> key value]} {
-                    dict set values [string tolower $key] $value
-                }
-            }
-            foreach key {w l} {
-                if {![dict exists $values $key] || ![string is double -strict [dict get $values $key]]} {
-                    error "$spice: [lindex $words 0] has no numeric $key"
-                }
-            }
-            lappend devices [list $kind $gate [lsort [list $drain $source]] $bulk \
-                [format %.3f [dict get $values w]] [format %.3f [dict get $values l]]]
-        }
-    }
-    if {$ports eq ""} {
-        error "$spice: no subcircuit $cell"
-    }
-    return [list $ports [lsort $devices]]
-}
-
-# The ports and transistors that the sizes of a CDL file call for, one
-# transistor a finger. W is given per finger with nf, and m counts fingers.
-proc stepped::expected {cdl} {
-    set ports [lassign [subckt $cdl] cell]
-    set devices {}
-    dict for {name size} [dev::read_cdl $cdl $cell] {
+    dict for {name size} [dev::read_cdl $path $cell] {
         lassign [dict get $size nodes] drain gate source bulk
         if {![regexp {^sky130_fd_pr__([np]fet)_g5v0d10v5$} [dict get $size model] -> kind]} {
-            error "$cdl: $name is a [dict get $size model]"
+            error "$path: $name is a [dict get $size model]"
         }
         set fingers [expr {[dict get $size nf] * [dict get $size m]}]
         set width [format %.3f [expr {[dict get $size w] / [dict get $size nf]}]]
@@ -240,6 +202,19 @@ proc stepped::expected {cdl} {
         }
     }
     return [list $ports [lsort $devices]]
+}
+
+# The transistors that Magic extracted for a cell
+proc stepped::devices {spice cell} {
+    if {[lindex [subckt $spice] 0] ne $cell} {
+        error "$spice: no subcircuit $cell"
+    }
+    return [transistors $spice]
+}
+
+# The transistors that the sizes of a CDL file call for
+proc stepped::expected {cdl} {
+    return [transistors $cdl]
 }
 
 # ----------------------------------------------------------------------
