@@ -20,12 +20,12 @@ SIGNOFF  := signoff
 # the netlist runs close again.
 RUNHOME  := $(abspath $(BUILD)/home)
 
-.PHONY: all cdl mag gds lef site views extract sizing enclosure-study ring-trial \
+.PHONY: all cdl mag gds lef site rivals views extract sizing enclosure-study ring-trial \
         kit-deck-comparison test unit rules signoff pending clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: cdl mag gds lef site
+all: cdl mag gds lef site rivals
 
 # ----------------------------------------------------------------------
 # Schematic netlists
@@ -41,6 +41,20 @@ $(BUILD)/cdl/%.cdl: cells/$$*/$$*.sch
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "$@ has no subcircuit $*"; exit 1; }
 	sed -i 's|^\*\* sch_path: .*|** sch_path: cells/$*/$*.sch|' $@
+
+# The rival designs of the tie record have no layout, so the power-up bench
+# runs them on this netlist, which keeps the schematic's diffusion areas
+RIVALS   := conb_pair
+
+rivals: $(RIVALS:%=$(BUILD)/rivals/%.spice)
+
+$(BUILD)/rivals/%.spice: sizing/rivals/%.sch
+	@mkdir -p $(@D) $(RUNHOME)/rival_$*/.xschem
+	rm -f $@
+	cd $(@D) && HOME=$(RUNHOME)/rival_$* xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl 'set bespice_listen_port 0; set undo_type memory; set top_is_subckt 1' \
+	    -o $(abspath $(@D)) -N $*.spice $(abspath $<) > $(abspath $(BUILD))/rivals/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* into $@"; exit 1; }
 
 # ----------------------------------------------------------------------
 # Layout, GDS and LEF

@@ -704,6 +704,9 @@ proc sizing::netlist_points {cell points folder} {
     variable root
     set flavour [flavour $cell]
     set schematic [file join $root cells $cell $cell.sch]
+    if {[info procs ${flavour}::schematic] ne ""} {
+        set schematic [${flavour}::schematic $cell]
+    }
     if {![file readable $schematic]} {
         error "cannot read schematic $schematic"
     }

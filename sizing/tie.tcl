@@ -12,13 +12,39 @@ namespace eval sizing::tie {
     # Sweep settings
     # ------------------------------------------------------------------
 
-    # cell  width budget in sites and the schematic's N and P instances
+    # Designs of the tie. Each names its schematic, its width budget in
+    # sites, the instance and gate net of its N and P output devices, its
+    # holders (instance, kind, gate net and the length it shares) and the
+    # rival that its report sets beside it. The held design needs two
+    # gates and three contact columns in each band, at least 2.27 um, so
+    # it sweeps within 5 sites and the specification's 4 are a listed
+    # miss.
     variable cells {
-        caloxa__conb_1 {budget 4 n MN p MP}
+        caloxa__conb_1 {
+            label      held
+            schematic  cells/caloxa__conb_1/caloxa__conb_1.sch
+            budget     5
+            specified  4
+            n          {MN hold_high}
+            p          {MP hold_low}
+            holders    {MNH {n hold_low plength} MPH {p hold_high nlength}}
+            rival      conb_pair
+        }
+        conb_pair {
+            label      pair
+            schematic  sizing/rivals/conb_pair.sch
+            budget     4
+            specified  4
+            n          {MN HI}
+            p          {MP LO}
+            holders    {}
+            rival      {}
+        }
     }
 
-    # Devices of a netlist are summed by kind, and no bench adds wiring
-    variable group_by      kind
+    # Devices of a netlist are summed by kind and gate net, and no bench
+    # adds wiring
+    variable group_by      gate
     variable wiring        {}
 
     # Each output stays within limit volts of its rail while it carries
@@ -42,14 +68,20 @@ namespace eval sizing::tie {
     }
     variable output_uses   {typical slow}
 
-    # Power-up starts: HI and LO at the first instant as fractions of
-    # VDD, or ramp, where VDD rises from 0 with both outputs at 0
+    # Power-up starts: each node at the first instant as a fraction of
+    # VDD, or ramp, where VDD rises from 0 with every node at 0. The
+    # holders' gate nets exist in the held design only.
     variable starts {
-        low    {0 0}
-        high   {1 1}
-        wrong  {0 1}
+        low    {HI 0 LO 0 hold_low 0 hold_high 0}
+        high   {HI 1 LO 1 hold_low 1 hold_high 1}
+        wrong  {HI 0 LO 1 hold_low 1 hold_high 0}
         ramp   {}
     }
+
+    # Every start runs at each output corner at these temperatures in C,
+    # since the pair leaves its wrong state by leakage alone, and leakage
+    # is least when cold
+    variable temperatures  {-40 25 125}
 
     # Supply ramp, length of the run and largest time step, in s
     variable ramp_time     10e-6
@@ -68,6 +100,7 @@ namespace eval sizing::tie {
         wn            Wn       %.3f   6
         plength       Lp       %.2f   5
         wp            Wp       %.3f   6
+        sites         sites    %d     5
         area          area     %.4f   7
         high_typical  HI_typ   %.2f   7
         low_typical   LO_typ   %.2f   7
@@ -79,10 +112,22 @@ namespace eval sizing::tie {
     }
     variable start_columns {
         corner   corner   %s     8
+        temp     temp     %.0f   5
         start    start    %s     6
         high     HI       %.4f   7
         low      LO       %.4f   7
         settled  settled  %.4f   0
+    }
+    variable design_columns {
+        label         design   %s     7
+        sites         sites    %d     5
+        area          area     %.4f   7
+        high_typical  HI_typ   %.2f   7
+        low_typical   LO_typ   %.2f   7
+        high_slow     HI_slow  %.2f   8
+        low_slow      LO_slow  %.2f   8
+        total         total    %.3f   8
+        misses        misses   %d     0
     }
     variable drawn_columns {
         netlist       netlist  %s     10
@@ -129,11 +174,23 @@ proc sizing::tie::corner {use} {
 # Candidates
 # ----------------------------------------------------------------------
 
-proc sizing::tie::lengths {budget} {
+# Swept lengths of a design, those of the list and the budget's longest.
+# In a held design that is the longest gate beside one of the least
+# length on an unstepped strip.
+proc sizing::tie::lengths {cell} {
     variable lengths
+    set budget [dict get [settings $cell] budget]
     set swept [lmap length $lengths {format %.2f $length}]
-    set longest [sizing::longest_length $budget 1]
-    if {$longest ne "" && $longest > [tcl::mathfunc::max {*}$swept]} {
+    if {[llength [holders $cell]]} {
+        set least [tcl::mathfunc::min {*}$lengths]
+        set room [expr {$budget * $template::site_width - 2 * $template::diff_margin \
+            - 2 * $template::end_contact - $template::inner_contact - $least}]
+        set longest [format %.2f [expr {floor($room / $sizing::length_step + 1e-6) \
+            * $sizing::length_step}]]
+    } else {
+        set longest [sizing::longest_length $budget 1]
+    }
+    if {$longest ne ""} {
         lappend swept $longest
     }
     return [lsort -real -unique $swept]
@@ -151,30 +208,70 @@ proc sizing::tie::p_widths {} {
     return $widths
 }
 
-# Gate area of a point in um2
-proc sizing::tie::area {point} {
-    dict with point {}
-    return [expr {$wn * $nlength + $wp * $plength}]
+# Path of a design's schematic, which the engine netlists for each point
+proc sizing::tie::schematic {cell} {
+    return [file join $sizing::root [dict get [settings $cell] schematic]]
 }
 
-# Points of one finger each whose longer device fits the width budget
+# Holders of a design, each as instance, kind, gate net and length key
+proc sizing::tie::holders {cell} {
+    set holders {}
+    dict for {name holder} [dict get [settings $cell] holders] {
+        lappend holders [list $name {*}$holder]
+    }
+    return $holders
+}
+
+# Width of a design in sites. A pair has one device a band, each at a
+# cell edge. A held design has one strip a band, holder and output device
+# on either side of a shared source, which steps where their widths
+# differ, and each gate runs through both bands at one length.
+proc sizing::tie::sites {cell point} {
+    dict with point {}
+    if {![llength [holders $cell]]} {
+        return [template::sites_for [expr {max($nlength, $plength)}] 1]
+    }
+    set column $template::inner_contact
+    foreach width [list $wn $wp] {
+        if {abs($width - $sizing::min_width) > 1e-9} {
+            set column $template::stepped_column
+        }
+    }
+    set width [expr {2 * $template::diff_margin + 2 * $template::end_contact \
+        + $column + $nlength + $plength}]
+    return [expr {int(ceil($width / $template::site_width - 1e-9))}]
+}
+
+# Gate area of a point in um2, holders included
+proc sizing::tie::area {cell point} {
+    dict with point {}
+    set area [expr {$wn * $nlength + $wp * $plength}]
+    foreach holder [holders $cell] {
+        set length [dict get $point [lindex $holder 3]]
+        set area [expr {$area + $sizing::min_width * $length}]
+    }
+    return $area
+}
+
+# Points of one finger a device that fit the width budget
 proc sizing::tie::candidates {cell} {
     set budget [dict get [settings $cell] budget]
     set points {}
     set refused 0
-    set lengths [lengths $budget]
+    set lengths [lengths $cell]
     foreach nlength $lengths {
         foreach wn [sizing::finger_widths] {
             foreach plength $lengths {
                 foreach wp [p_widths] {
-                    set sites [template::sites_for [expr {max($nlength, $plength)}] 1]
+                    set point [dict create design $cell nlength $nlength wn $wn \
+                        plength $plength wp $wp fingers 1]
+                    set sites [sites $cell $point]
                     if {$sites > $budget} {
                         incr refused
                         continue
                     }
-                    set point [dict create nlength $nlength wn $wn plength $plength wp $wp \
-                        fingers 1 sites $sites]
-                    lappend points [dict set point area [area $point]]
+                    dict set point sites $sites
+                    lappend points [dict set point area [area $cell $point]]
                 }
             }
         }
@@ -188,36 +285,65 @@ proc sizing::tie::candidates {cell} {
 
 proc sizing::tie::point_changes {cell point} {
     set settings [settings $cell]
-    dict with point {}
-    return [dict create \
-        [dict get $settings n] [dict create W $wn L $nlength nf 1 mult 1] \
-        [dict get $settings p] [dict create W $wp L $plength nf 1 mult 1]]
+    set changes [dict create \
+        [lindex [dict get $settings n] 0] [dict create W [dict get $point wn] \
+            L [dict get $point nlength] nf 1 mult 1] \
+        [lindex [dict get $settings p] 0] [dict create W [dict get $point wp] \
+            L [dict get $point plength] nf 1 mult 1]]
+    foreach holder [holders $cell] {
+        lassign $holder name kind gate length
+        dict set changes $name [dict create W $sizing::min_width \
+            L [dict get $point $length] nf 1 mult 1]
+    }
+    return $changes
 }
 
-# The engine's netlisting holds each point's netlist to its sizes as an
-# inverter's, summed by kind
+# Device sizes that a point of a design wants, by kind and gate net, as
+# the engine's sum_misses takes them
+proc sizing::tie::wanted {cell point} {
+    set settings [settings $cell]
+    set wanted {}
+    foreach {kind width length} {n wn nlength p wp plength} {
+        lassign [dict get $settings $kind] name gate
+        lappend wanted [list $kind $gate] $name "$name device" \
+            [dict get $point $width] [dict get $point $length] 1
+    }
+    foreach holder [holders $cell] {
+        lassign $holder name kind gate length
+        lappend wanted [list $kind $gate] $name "$name holder" \
+            $sizing::min_width [dict get $point $length] 1
+    }
+    return $wanted
+}
+
+# The engine's netlisting holds each point's netlist to its sizes, device
+# by device through the gate nets
 proc sizing::tie::size_misses {sizes point} {
-    return [sizing::size_misses $sizes $point]
+    return [sizing::sum_misses $sizes [wanted [dict get $point design] $point]]
 }
 
 # The drawn cell's extracted netlist as a point of its own sizes
 proc sizing::tie::extracted_point {cell path} {
-    lassign [sizing::device_sizes $path $cell] ports sizes
-    set point [dict create fingers 1 netlist [file normalize $path] subcircuit $cell ports $ports]
+    set settings [settings $cell]
+    lassign [sizing::device_sizes $path $cell gate] ports sizes
+    set point [dict create design $cell fingers 1 netlist [file normalize $path] \
+        subcircuit $cell ports $ports]
     foreach {kind width length} {n wn nlength p wp plength} {
-        if {![dict exists $sizes $kind]} {
-            error "$path: $cell has no [string toupper $kind] device"
+        set gate [lindex [dict get $settings $kind] 1]
+        set key [list $kind $gate]
+        if {![dict exists $sizes $key]} {
+            error "$path: $cell has no [string toupper $kind] device gated by $gate"
         }
-        set lengths [dict get $sizes $kind lengths]
+        set lengths [dict get $sizes $key lengths]
         if {[llength $lengths] != 1} {
-            error "$path: $cell has [string toupper $kind] devices of lengths [join $lengths {, }]"
+            error "$path: $cell has [string toupper $kind] devices gated by $gate of\
+                lengths [join $lengths {, }]"
         }
-        dict set point $width [sizing::snap [dict get $sizes $kind width]]
+        dict set point $width [sizing::snap [dict get $sizes $key width]]
         dict set point $length [format %.2f [lindex $lengths 0]]
     }
-    dict set point sites [template::sites_for [expr {max([dict get $point nlength], \
-        [dict get $point plength])}] 1]
-    return [list $sizes [dict set point area [area $point]]]
+    dict set point sites [sites $cell $point]
+    return [list $sizes [dict set point area [area $cell $point]]]
 }
 
 # ----------------------------------------------------------------------
@@ -261,8 +387,20 @@ proc sizing::tie::output_deck {cell indexed models options use} {
     return [join $lines \n]
 }
 
+# Junction between the nwell and the substrate under a cell of sites
+# sites, as the tap_1 bench adds it. Magic extracts no well junction. The
+# nwell runs from its bottom edge to the VPWR edge, and the part beyond
+# belongs to the flipped row above.
+proc sizing::tie::well_junction {name vpb sites} {
+    set width [expr {$sites * $template::site_width}]
+    set area  [expr {$width * ($template::site_height - $template::nwell_bottom)}]
+    return "$name 0 $vpb sky130_fd_pr__model__parasitic__diode_pd2nw\
+        area=[format %.4f $area] perim=[format %.2f $width]"
+}
+
 # Operating-point deck of numbered points at the leakage corner, each
-# with its own VPWR and VPB sources and both outputs open
+# with its own VPWR and VPB sources, both outputs open and the nwell
+# junction under its sites
 proc sizing::tie::leakage_deck {cell indexed models options} {
     set conditions [corner leakage]
     set vdd [dict get $conditions vdd]
@@ -276,7 +414,8 @@ proc sizing::tie::leakage_deck {cell indexed models options} {
             "Vvpwr_$index vpwr_$index 0 $vdd" \
             "Vvpb_$index vpb_$index 0 $vdd" \
             [sizing::instance X$index $point [dict create \
-                VPWR vpwr_$index VGND 0 VPB vpb_$index VNB 0 HI hi_$index LO lo_$index]]
+                VPWR vpwr_$index VGND 0 VPB vpb_$index VNB 0 HI hi_$index LO lo_$index]] \
+            [well_junction Xwell_$index vpb_$index [dict get $point sites]]
         lappend prints "print i(vvpwr_$index) i(vvpb_$index) v(hi_$index) v(lo_$index)"
     }
 
@@ -284,22 +423,23 @@ proc sizing::tie::leakage_deck {cell indexed models options} {
     return [join $lines \n]
 }
 
-# Transient deck of numbered netlists at one output corner, each from
-# every start. Gear integration is used because the trapezoidal rule
-# rings on the outputs, a few femtofarads held by a device fully on, once
-# the time step has grown to microseconds, and leaves them millivolts off
-# their rails at the end.
-proc sizing::tie::power_deck {cell indexed models options use} {
+# Transient deck of numbered netlists at one output corner and one
+# temperature, each from every start. Gear integration is used because
+# the trapezoidal rule rings on the outputs, a few femtofarads held by a
+# device fully on, once the time step has grown to microseconds, and
+# leaves them millivolts off their rails at the end.
+proc sizing::tie::power_deck {cell indexed models options use temp} {
     variable starts
     variable ramp_time
     variable stop_time
     variable max_step
     variable settled_high
     variable settled_low
-    set conditions [corner $use]
+    set conditions [dict replace [corner $use] temp $temp]
     set vdd [dict get $conditions vdd]
     set points [dict values $indexed]
-    set lines [list [sizing::deck_head "$cell power-up at [dict get $conditions name]" \
+    set inner [expr {[llength [holders $cell]] ? {hold_low hold_high} : {}}]
+    set lines [list [sizing::deck_head "$cell power-up at [dict get $conditions name], $temp C" \
         $models $conditions $options] ".option method=gear" "" {*}[sizing::includes $points] ""]
     lappend lines "VPWR vpwr 0 $vdd" "VRAMP ramp 0 PWL(0 0 [format %g $ramp_time] $vdd)" ""
 
@@ -314,9 +454,13 @@ proc sizing::tie::power_deck {cell indexed models options use} {
             lappend lines [sizing::instance X$tag $point [dict create \
                 VPWR $supply VGND 0 VPB $supply VNB 0 HI hi_$tag LO lo_$tag]]
             if {[llength $levels]} {
-                lassign $levels high low
-                lappend held "v(hi_$tag)=[format %g [expr {$high * $vdd}]]" \
-                    "v(lo_$tag)=[format %g [expr {$low * $vdd}]]"
+                set nodes [dict create HI hi_$tag LO lo_$tag]
+                foreach net $inner {
+                    dict set nodes $net x$tag.$net
+                }
+                dict for {net node} $nodes {
+                    lappend held "v($node)=[format %g [expr {[dict get $levels $net] * $vdd}]]"
+                }
             }
             lappend saves "v(hi_$tag)" "v(lo_$tag)"
 
@@ -404,9 +548,10 @@ proc sizing::tie::merge {points typical_log slow_log leakage_log} {
     return $merged
 }
 
-# Power-up figures of numbered netlists from one corner's log, each a
-# dict of start and its final HI and LO in V and settled time in us
-proc sizing::tie::power_figures {log count use} {
+# Power-up figures of numbered netlists from the log of one corner and
+# temperature, each a dict of start and its final HI and LO in V and
+# settled time in us
+proc sizing::tie::power_figures {log count use temp} {
     variable starts
     set names {}
     for {set index 1} {$index <= $count} {incr index} {
@@ -420,7 +565,7 @@ proc sizing::tie::power_figures {log count use} {
         set starts_of [dict create]
         foreach start [dict keys $starts] {
             set tag ${index}_$start
-            dict set starts_of $start [dict create corner $use start $start \
+            dict set starts_of $start [dict create corner $use temp $temp start $start \
                 high [dict get $values hi_end_$tag] low [dict get $values lo_end_$tag] \
                 settled [expr {1e6 * [dict get $values settled_$tag]}]]
         }
@@ -439,8 +584,10 @@ proc sizing::tie::power_misses {rows vdd} {
         dict with row {}
         if {$high < $vdd - $end_tolerance || $low > $end_tolerance
                 || $settled > 0.5e6 * $stop_time} {
-            lappend misses "$corner from $start: HI [format %.4f $high] V,\
-                LO [format %.4f $low] V, settled at [format %.3f $settled] us"
+            set when [expr {$settled > 1e6 * $stop_time ? "not settled by the end"
+                : "settled at [format %.3f $settled] us"}]
+            lappend misses "$corner at $temp C from $start: HI [format %.4f $high] V,\
+                LO [format %.4f $low] V, $when"
         }
     }
     return $misses
@@ -510,45 +657,55 @@ proc sizing::tie::conditions_text {use} {
         [dict get $conditions temp] C"
 }
 
-proc sizing::tie::report_text {cell points refused chosen power drawn options version} {
+proc sizing::tie::report_text {kept other options version} {
     variable columns
     variable start_columns
     variable drawn_columns
+    variable design_columns
     variable banner
     variable load
     variable limit
-    variable starts
     variable ramp_time
     variable stop_time
     variable max_step
     variable end_tolerance
     variable settled_high
     variable settled_low
+    variable temperatures
 
-    set budget [dict get [settings $cell] budget]
+    dict with kept {}
+    set cell $design
+    set settings [settings $cell]
+    set budget [dict get $settings budget]
+    set specified [dict get $settings specified]
+    set fitting [llength [lsearch -all -exact [lmap point $points {
+        expr {[dict get $point sites] <= $specified}}] 1]]
     set typical [corner typical]
     set slow    [corner slow]
     set leakage [corner leakage]
     set processes [lsort -unique [list [dict get $typical process] \
         [dict get $slow process] [dict get $leakage process]]]
     set size [sizing::sites_area [dict get $chosen sites]]
+    set holder_names [lmap holder [holders $cell] {lindex $holder 0}]
 
     set text [list \
         {*}[sizing::report_head $banner $cell] \
-        "Each point is netlisted by xschem from cells/$cell/$cell.sch with its own\
-W and L, one finger a device. The schematic gives every device the diffusion\
-areas and perimeters that the layout procedures draw for its size. Of the\
-[expr {[llength $points] + $refused}] points of the grid, $refused exceed the\
-width budget of $budget sites. The sweep runs the other [llength $points]." \
+        "Each point is netlisted by xschem from [dict get $settings schematic] with\
+its own W and L, one finger a device. The schematic gives every device the\
+diffusion areas and perimeters that the layout procedures draw for its size.\
+Of the [expr {[llength $points] + $refused}] points of the grid, $refused exceed\
+the width budget of $budget sites. The sweep runs the other [llength $points],\
+of which $fitting fit the specification's $specified sites." \
         "" \
         "The table below gives the swept values. Lengths and widths are in um." \
         "" \
         "  Item                Value" \
-        "  Ln, Lp              [join [lengths $budget] {, }], each" \
+        "  Ln, Lp              [join [lengths $cell] {, }], each" \
         "  Wn                  [join [sizing::finger_widths] {, }]" \
         "  Wp                  [join [p_widths] {, }]" \
-        "  sites               template::sites_for, at the longer of Ln and Lp" \
-        "  area                gate area, Wn times Ln plus Wp times Lp, in um2" \
+        "  holders             [join $holder_names { and }], W [format %.3f $sizing::min_width], L of the gate they share" \
+        "  sites               two gates and a shared source column a band" \
+        "  area                gate area of all four devices, in um2" \
         "" \
         "The measurements use the conditions below." \
         "" \
@@ -562,11 +719,10 @@ width budget of $budget sites. The sweep runs the other [llength $points]." \
         "  LO_typ, LO_slow     rise of LO above VGND in mV while LO sinks $load uA, HI open" \
         "  leakage corner      [conditions_text leakage]" \
         "  leakage             static current in pA from VPWR and VPB together, both outputs open" \
+        "  well junction       nwell to substrate under the cell's sites, in the VPB current" \
         "" \
-        "Each output is loaded in a copy of its own. With both outputs of one copy\
-loaded by ideal current sources the pair has a second operating point, where\
-both devices carry the load half on, and the solver may settle there. The\
-cell has one state, so its leakage is that state's." \
+        "Each output is loaded in a copy of its own, as the bench of the output\
+rows does. The held design has one state, so its leakage is that state's." \
         "" \
         "2. Points" \
         "" \
@@ -587,17 +743,17 @@ output figure. It is [dict get $chosen sites] sites wide, [format %.2f $size] um
         "" \
         "4. Power-up" \
         "" \
-        "The chosen point's netlist starts four times at each output corner: with\
-HI and LO at 0 (low), both at VDD (high), HI at 0 and LO at VDD (wrong), and with\
-VDD and VPB rising from 0 in [format %.0f [expr {$ramp_time * 1e6}]] us and both\
-outputs at 0 (ramp). Each run lasts [format %.0f [expr {$stop_time * 1e3}]] ms\
-with time steps of at most [format %.0f [expr {$max_step * 1e6}]] us and Gear\
-integration. The table gives HI and LO in V at the end, and in us the first\
-time step after which HI stays above [format %.0f [expr {$settled_high * 100}]]\
-percent of VDD and LO below [format %.0f [expr {$settled_low * 100}]] percent.\
-Every start must end\
-within [format %.0f [expr {$end_tolerance * 1e3}]] mV of the rails, settled\
-before half the run." \
+        "The chosen point's netlist starts four times at each output corner and at\
+[join $temperatures {, }] C: with every node at 0 (low), every node at VDD (high),\
+HI, LO and the holders' gates at their wrong rails (wrong), and with VDD and VPB\
+rising from 0 in [format %.0f [expr {$ramp_time * 1e6}]] us and every node at 0\
+(ramp). Each run lasts [format %.0f [expr {$stop_time * 1e3}]] ms with time steps\
+of at most [format %.0f [expr {$max_step * 1e6}]] us and Gear integration. The\
+table gives HI and LO in V at the end, and in us the first time step after which\
+HI stays above [format %.0f [expr {$settled_high * 100}]] percent of VDD and LO\
+below [format %.0f [expr {$settled_low * 100}]] percent. Every start must end\
+within [format %.0f [expr {$end_tolerance * 1e3}]] mV of the rails, settled before\
+half the run. A start that has not settled by the end shows 1000000000 us." \
         "" \
         [sizing::table $start_columns [power_rows [dict get $power 1]]] \
         ""]
@@ -626,6 +782,51 @@ netlist and of the extracted netlist under the conditions of section 1." \
             [sizing::table $start_columns [power_rows [dict get $power 2]]] \
             ""
     }
+
+    if {$other eq ""} {
+        return [join $text \n]
+    }
+    set rival [dict get $other design]
+    set rival_settings [settings $rival]
+    set rival_chosen [dict get $other chosen]
+    set rival_misses [dict get $other misses]
+    lappend text \
+        "6. Rival" \
+        "" \
+        "The rival is the design of [dict get $rival_settings schematic], netlisted\
+and judged as above. Of its [expr {[llength [dict get $other points]]\
++ [dict get $other refused]}] points, [dict get $other refused] exceed its budget\
+of [dict get $rival_settings budget] sites. The same rule chose the point below." \
+        "" \
+        [sizing::table $columns [list $rival_chosen]] \
+        "" \
+        "It powers up from the same starts as below." \
+        "" \
+        [sizing::table $start_columns [power_rows [dict get $other power 1]]] \
+        ""
+    if {[llength $rival_misses]} {
+        lappend text "The rival misses [llength $rival_misses] starts." ""
+        foreach miss $rival_misses {
+            lappend text "  $miss"
+        }
+        lappend text ""
+    }
+
+    set designs {}
+    foreach study [list $kept $other] {
+        set row [dict get $study chosen]
+        dict set row label [dict get [settings [dict get $study design]] label]
+        dict set row misses [llength [dict get $study misses]]
+        lappend designs $row
+    }
+    lappend text \
+        "7. Comparison" \
+        "" \
+        "The table below sets the chosen points of both designs side by side. The\
+last column counts the starts that miss the rule of section 4." \
+        "" \
+        [sizing::table $design_columns $designs] \
+        ""
     return [join $text \n]
 }
 
@@ -648,8 +849,10 @@ proc sizing::tie::read_report {path} {
     variable columns
     variable start_columns
     variable drawn_columns
+    variable design_columns
     return [sizing::read_report $path \
-        [dict create points $columns starts $start_columns drawn $drawn_columns] \
+        [dict create points $columns starts $start_columns drawn $drawn_columns \
+            designs $design_columns] \
         $banner "tie sizing"]
 }
 
@@ -661,9 +864,14 @@ proc sizing::tie::chosen_point {path} {
 # Compare the N and P sizes of a cell's schematic with the chosen point
 # of its report
 proc sizing::tie::check_schematic {cell report schematic} {
-    set settings [settings $cell]
-    set symbols [dict create \
-        [dict get $settings n] nfet_g5v0d10v5 [dict get $settings p] pfet_g5v0d10v5]
+    set symbols [dict create]
+    foreach {kind symbol} {n nfet_g5v0d10v5 p pfet_g5v0d10v5} {
+        dict set symbols [lindex [dict get [settings $cell] $kind] 0] $symbol
+    }
+    foreach holder [holders $cell] {
+        lassign $holder name kind
+        dict set symbols $name [expr {$kind eq "n" ? "nfet_g5v0d10v5" : "pfet_g5v0d10v5"}]
+    }
     return [sizing::check_changes $schematic $report \
         [point_changes $cell [chosen_point $report]] $symbols]
 }
@@ -682,20 +890,13 @@ proc sizing::tie::run {folder decks} {
     return [sizing::run_decks $folder [dict keys $decks]]
 }
 
-proc sizing::tie::sweep {cell {extracted ""}} {
+# Sweep one design, choose its point and power it up. The drawn cell's
+# extracted netlist, where given, runs as a last point that the choice
+# leaves out, and powers up beside the chosen point when it has its sizes.
+proc sizing::tie::study {cell extracted models options} {
     variable columns
     variable output_uses
-
-    settings $cell
-    set options [sizing::spice_options [file join $sizing::root $sizing::config_path]]
-    set models [sizing::models]
-    foreach use [concat $output_uses leakage] {
-        sizing::check_section $models [dict get [corner $use] process]
-    }
-    if {$extracted ne "" && ![file readable $extracted]} {
-        error "cannot read extracted netlist $extracted"
-    }
-    set version [sizing::simulator_version]
+    variable temperatures
 
     lassign [candidates $cell] points refused
     puts "sizing: $cell, [llength $points] points"
@@ -705,9 +906,7 @@ proc sizing::tie::sweep {cell {extracted ""}} {
     set points [sizing::netlist_points $cell $points [file join $folder points]]
     puts "sizing: netlisted [llength $points] points in [file join $folder points]"
 
-    # Output levels and leakage of every point, one deck a corner. The
-    # drawn cell's extracted netlist, where given, runs as a last point
-    # that the choice leaves out.
+    # Output levels and leakage of every point, one deck a corner
     set indexed [dict create]
     set index 0
     foreach point $points {
@@ -736,10 +935,10 @@ proc sizing::tie::sweep {cell {extracted ""}} {
     puts "sizing: chosen point\n[sizing::table $columns [list $chosen]]"
 
     # Power-up of the chosen point, and of the drawn cell where it is at
-    # the chosen point
+    # the chosen point, at every output corner and temperature
     set netlists [dict create 1 $chosen]
     if {$drawn ne ""} {
-        set misses [sizing::size_misses $sizes $chosen]
+        set misses [size_misses $sizes $chosen]
         if {[llength $misses]} {
             set drawn [dict create misses $misses]
         } else {
@@ -747,29 +946,58 @@ proc sizing::tie::sweep {cell {extracted ""}} {
         }
     }
     set decks [dict create]
+    set runs {}
     foreach use $output_uses {
-        dict set decks power_[dict get [corner $use] name].spice \
-            [power_deck $cell $netlists $models $options $use]
+        foreach temp $temperatures {
+            set name power_[dict get [corner $use] name]_$temp.spice
+            dict set decks $name [power_deck $cell $netlists $models $options $use $temp]
+            lappend runs [list $use $temp]
+        }
     }
     puts "sizing: running [dict size $decks] decks in [file join $folder power]"
     set logs [run [file join $folder power] $decks]
 
     set power [dict create]
     set misses {}
-    foreach use $output_uses log $logs {
+    foreach run $runs log $logs {
+        lassign $run use temp
         set vdd [dict get [corner $use] vdd]
         set number 0
-        foreach starts_of [power_figures $log [dict size $netlists] $use] {
-            dict set power [incr number] $use $starts_of
+        foreach starts_of [power_figures $log [dict size $netlists] $use $temp] {
+            dict set power [incr number] $run $starts_of
             lappend misses {*}[power_misses [dict values $starts_of] $vdd]
         }
     }
+    return [dict create design $cell points $results refused $refused chosen $chosen \
+        power $power drawn $drawn misses $misses]
+}
+
+proc sizing::tie::sweep {cell {extracted ""}} {
+    variable output_uses
+
+    set rival [dict get [settings $cell] rival]
+    set options [sizing::spice_options [file join $sizing::root $sizing::config_path]]
+    set models [sizing::models]
+    foreach use [concat $output_uses leakage] {
+        sizing::check_section $models [dict get [corner $use] process]
+    }
+    if {$extracted ne "" && ![file readable $extracted]} {
+        error "cannot read extracted netlist $extracted"
+    }
+    set version [sizing::simulator_version]
+
+    set kept [study $cell $extracted $models $options]
+    set other ""
+    if {$rival ne ""} {
+        set other [study $rival "" $models $options]
+    }
 
     set report [file join $sizing::root sizing reports $cell.txt]
-    sizing::write_report $report \
-        [report_text $cell $results $refused $chosen $power $drawn $options $version]
+    sizing::write_report $report [report_text $kept $other $options $version]
     puts "sizing: wrote $report"
 
+    set misses [dict get $kept misses]
+    set drawn [dict get $kept drawn]
     if {[llength $misses]} {
         error "$cell does not power up into HI high and LO low: [join $misses {; }]"
     }
@@ -781,7 +1009,7 @@ proc sizing::tie::sweep {cell {extracted ""}} {
         error "an output of the extracted $cell passes the\
             [format %.0f [expr {1e3 * $sizing::tie::limit}]] mV limit"
     }
-    return $chosen
+    return [dict get $kept chosen]
 }
 
 # ----------------------------------------------------------------------

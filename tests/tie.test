@@ -32,8 +32,8 @@ proc point {args} {
 
 # A netlisted point as the decks take it
 proc netlisted {index} {
-    return [dict create nlength 0.50 wn 0.420 plength 0.50 wp 1.260 fingers 1 sites 4 \
-        area 0.84 netlist points/caloxa__conb_1_$index.spice \
+    return [dict create design caloxa__conb_1 nlength 0.50 wn 0.420 plength 0.50 \
+        wp 1.260 fingers 1 sites 5 area 1.26 netlist points/caloxa__conb_1_$index.spice \
         subcircuit caloxa__conb_1_$index ports {VPWR VGND VPB VNB HI LO}]
 }
 
@@ -69,14 +69,14 @@ test tie-corner-2 {a use without a corner fails} -body {
 # Candidates
 # ----------------------------------------------------------------------
 
-test tie-candidates-1 {the grid crosses four lengths, three N and seven P widths} -body {
-    lassign [sizing::tie::candidates $cell] points refused
-    list [llength $points] $refused [sizing::tie::lengths 4] [sizing::finger_widths] \
+test tie-candidates-1 {the rival's grid crosses four lengths, three N and seven P widths} -body {
+    lassign [sizing::tie::candidates conb_pair] points refused
+    list [llength $points] $refused [sizing::tie::lengths conb_pair] [sizing::finger_widths] \
         [sizing::tie::p_widths]
 } -result {336 0 {0.50 0.60 0.70 0.93} {0.420 0.540 0.660} {0.420 0.630 0.840 1.050 1.260 1.470 1.600}}
 
-test tie-candidates-2 {every point fits 4 sites, and 0.01 um past the longest does not} -body {
-    lassign [sizing::tie::candidates $cell] points refused
+test tie-candidates-2 {every point of the rival fits 4 sites, and 0.01 um past the longest does not} -body {
+    lassign [sizing::tie::candidates conb_pair] points refused
     set misses {}
     foreach point $points {
         dict with point {}
@@ -86,6 +86,28 @@ test tie-candidates-2 {every point fits 4 sites, and 0.01 um past the longest do
     }
     list $misses [template::sites_for 0.94 1]
 } -result {{} 5}
+
+test tie-candidates-3 {the held design fits 5 sites with one gate at the least length, and none fits 4} -body {
+    lassign [sizing::tie::candidates $cell] points refused
+    set lengths [lsort -unique [lmap point $points {list [dict get $point nlength] [dict get $point plength]}]]
+    set sites [lsort -unique [lmap point $points {dict get $point sites}]]
+    list [llength $points] $refused $lengths $sites
+} -result {25 311 {{0.50 0.50} {0.50 0.60} {0.50 0.63} {0.60 0.50} {0.63 0.50}} 5}
+
+# Two gates, a shared column and two end columns, with 0.23 um margins:
+# 2.40 um is 5 sites, and one grid step more is 6
+test tie-candidates-4 {the held width steps at the shared column and at 2.40 um} -body {
+    set point [dict create wn 0.420 wp 0.420 nlength 0.50 plength 0.63]
+    set plain [sizing::tie::sites $cell $point]
+    set past [sizing::tie::sites $cell [dict replace $point plength 0.635]]
+    set stepped [sizing::tie::sites $cell [dict replace $point wp 1.260 plength 0.58]]
+    set stepped_past [sizing::tie::sites $cell [dict replace $point wp 1.260 plength 0.585]]
+    list $plain $past $stepped $stepped_past
+} -result {5 6 5 6}
+
+test tie-candidates-5 {the held gate area counts both holders} -body {
+    format %.4f [sizing::tie::area $cell [dict create wn 0.42 wp 1.26 nlength 0.5 plength 0.6]]
+} -result 1.4280
 
 # ----------------------------------------------------------------------
 # Decks
@@ -115,21 +137,31 @@ test tie-deck-2 {leakage deck gives each point its own VPWR and VPB with outputs
         [regexp -all -line {^\.temp 125$} $deck] \
         [regexp -all -line {^Vvp(wr|b)_\d vp(wr|b)_\d 0 3\.6$} $deck] \
         [regexp -all -line {^X(\d) vpwr_\1 0 vpb_\1 0 hi_\1 lo_\1 caloxa__conb_1_\1$} $deck] \
+        [regexp -all -line {^Xwell_(\d) 0 vpb_\1 sky130_fd_pr__model__parasitic__diode_pd2nw area=5\.7720 perim=2\.40$} $deck] \
         [regexp -all -line {^print i\(vvpwr_(\d)\) i\(vvpb_\1\) v\(hi_\1\) v\(lo_\1\)$} $deck]
-} -result {1 1 4 2 2}
+} -result {1 1 4 2 2 2}
 
-test tie-deck-3 {power-up deck holds three starts and ramps the fourth} -body {
+test tie-deck-3 {power-up deck holds three starts, with the holders' gates, and ramps the fourth} -body {
     set deck [sizing::tie::power_deck $cell [dict create 1 [netlisted 1]] \
-        models.spice gmin=1e-18 typical]
+        models.spice gmin=1e-18 typical -40]
     list \
         [regexp -all -line {^\.option method=gear$} $deck] \
+        [regexp -all -line {^\.temp -40$} $deck] \
         [regexp -all -line {^VRAMP ramp 0 PWL\(0 0 1e-05 3\.3\)$} $deck] \
         [regexp -all -line {^X1_(low|high|wrong) vpwr 0 vpwr 0 hi_1_\1 lo_1_\1 caloxa__conb_1_1$} $deck] \
         [regexp -all -line {^X1_ramp ramp 0 ramp 0 hi_1_ramp lo_1_ramp caloxa__conb_1_1$} $deck] \
-        [regexp -all -line {^\.ic v\(hi_1_low\)=0 v\(lo_1_low\)=0 v\(hi_1_high\)=3\.3 v\(lo_1_high\)=3\.3 v\(hi_1_wrong\)=0 v\(lo_1_wrong\)=3\.3$} $deck] \
+        [regexp -all -line {^\.ic v\(hi_1_low\)=0 v\(lo_1_low\)=0 v\(x1_low\.hold_low\)=0 v\(x1_low\.hold_high\)=0 .* v\(hi_1_wrong\)=0 v\(lo_1_wrong\)=3\.3 v\(x1_wrong\.hold_low\)=3\.3 v\(x1_wrong\.hold_high\)=0$} $deck] \
         [regexp -all -line {^tran 10n 0\.1 0 1e-06$} $deck] \
         [regexp -all -line {^print settled_1_(low|high|wrong|ramp)$} $deck]
-} -result {1 1 3 1 1 1 4}
+} -result {1 1 1 3 1 1 1 4}
+
+test tie-deck-4 {the rival's power-up deck holds only its outputs} -body {
+    set point [dict replace [netlisted 1] design conb_pair subcircuit conb_pair_1]
+    set deck [sizing::tie::power_deck conb_pair [dict create 1 $point] \
+        models.spice gmin=1e-18 slow 125]
+    list [regexp -all -line {^\.temp 125$} $deck] [regexp -all {hold_} $deck] \
+        [regexp -all -line {^\.ic v\(hi_1_low\)=0 v\(lo_1_low\)=0 v\(hi_1_high\)=3 v\(lo_1_high\)=3 v\(hi_1_wrong\)=0 v\(lo_1_wrong\)=3$} $deck]
+} -result {1 0 1}
 
 # ----------------------------------------------------------------------
 # Simulator output
@@ -171,24 +203,24 @@ test tie-merge-7 {a missing log fails} -body {
 } -returnCodes error -match glob -result {couldn't open *tie_log_absent.txt*}
 
 test tie-power-1 {power-up figures read back, settled times in us} -body {
-    set rows [lindex [sizing::tie::power_figures [read_case tie_log_power.txt] 1 typical] 0]
+    set rows [lindex [sizing::tie::power_figures [read_case tie_log_power.txt] 1 typical 25] 0]
     list [lmap {start row} $rows {format "%s %.4f %.4f %.4f" $start \
         [dict get $row high] [dict get $row low] [dict get $row settled]}] \
         [sizing::tie::power_misses [dict values $rows] 3.3]
 } -result {{{low 3.3000 -0.0000 0.0001} {high 3.3000 -0.0000 0.0001} {wrong 3.3000 -0.0000 208.5031} {ramp 3.3000 -0.0000 9.1827}} {}}
 
 test tie-power-2 {a start settled after half the run is a miss} -body {
-    set rows [lindex [sizing::tie::power_figures [read_case tie_log_power_late.txt] 1 typical] 0]
+    set rows [lindex [sizing::tie::power_figures [read_case tie_log_power_late.txt] 1 typical -40] 0]
     sizing::tie::power_misses [dict values $rows] 3.3
-} -result {{typical from wrong: HI 3.3000 V, LO -0.0000 V, settled at 50001.000 us}}
+} -result {{typical at -40 C from wrong: HI 3.3000 V, LO -0.0000 V, settled at 50001.000 us}}
 
 test tie-power-3 {a start that ends 2 mV short of VPWR is a miss} -body {
-    set rows [lindex [sizing::tie::power_figures [read_case tie_log_power_short.txt] 1 typical] 0]
+    set rows [lindex [sizing::tie::power_figures [read_case tie_log_power_short.txt] 1 typical 25] 0]
     sizing::tie::power_misses [dict values $rows] 3.3
-} -result {{typical from wrong: HI 3.2980 V, LO -0.0000 V, settled at 208.503 us}}
+} -result {{typical at 25 C from wrong: HI 3.2980 V, LO -0.0000 V, settled at 208.503 us}}
 
 test tie-power-4 {a missing settled time fails} -body {
-    sizing::tie::power_figures [read_case tie_log_power_missing.txt] 1 typical
+    sizing::tie::power_figures [read_case tie_log_power_missing.txt] 1 typical 25
 } -returnCodes error -result {no value for settled_1_ramp in the ngspice output}
 
 # ----------------------------------------------------------------------
@@ -305,8 +337,9 @@ test tie-report-8 {committed report's chosen point and drawn cell power up from 
             set vdd [dict get [sizing::tie::corner [dict get $row corner]] vdd]
             lappend misses {*}[sizing::tie::power_misses [list $row] $vdd]
         }
-        set runs [lsort -unique [lmap row $rows {list [dict get $row corner] [dict get $row start]}]]
-        if {[llength $rows] != 8 || [llength $runs] != 8} {
+        set runs [lsort -unique [lmap row $rows {
+            list [dict get $row corner] [dict get $row temp] [dict get $row start]}]]
+        if {[llength $rows] != 24 || [llength $runs] != 24} {
             lappend misses "$section has [llength $rows] rows of [llength $runs] runs"
         }
     }
@@ -320,6 +353,10 @@ test tie-schematic-1 {the schematic holds the report's chosen point} -body {
 test tie-schematic-2 {a schematic off the chosen point fails} -body {
     sizing::tie::check_schematic $cell $report [case conb_1_off_point.sch]
 } -returnCodes error -match glob -result {*differs from *: MP W 1.05, report 1.260}
+
+test tie-schematic-3 {a holder off its length fails} -body {
+    sizing::tie::check_schematic $cell $report [case conb_1_holder_off.sch]
+} -returnCodes error -match glob -result {*differs from *: MNH L 0.6, report 0.50}
 
 # ----------------------------------------------------------------------
 # Hand checks
@@ -362,13 +399,23 @@ test tie-hand-2 {the hand-written deck carries the chosen sizes and sign-off opt
     set chosen [sizing::tie::chosen_point $report]
     set text [read_case conb_hand_tt.spice]
     set misses {}
-    foreach {all kind length width} [regexp -all -inline -line \
-            {^X\S+\s.*sky130_fd_pr__([np])fet_g5v0d10v5\s+L=(\S+)\s+W=(\S+)} $text] {
-        set wanted [dict get $chosen [expr {$kind eq "n" ? "wn" : "wp"}]]
-        set long [dict get $chosen [expr {$kind eq "n" ? "nlength" : "plength"}]]
-        if {abs($length - $long) > 1e-6 || abs($width - $wanted) > 1e-6} {
-            lappend misses "$kind L=$length W=$width"
+    set count 0
+    foreach {all holder kind length width} [regexp -all -inline -line \
+            {^XM[NP](H?)\d\s.*sky130_fd_pr__([np])fet_g5v0d10v5\s+L=(\S+)\s+W=(\S+)} $text] {
+        incr count
+        if {$holder eq "H"} {
+            set wanted $sizing::min_width
+            set long [dict get $chosen [expr {$kind eq "n" ? "plength" : "nlength"}]]
+        } else {
+            set wanted [dict get $chosen [expr {$kind eq "n" ? "wn" : "wp"}]]
+            set long [dict get $chosen [expr {$kind eq "n" ? "nlength" : "plength"}]]
         }
+        if {abs($length - $long) > 1e-6 || abs($width - $wanted) > 1e-6} {
+            lappend misses "$kind$holder L=$length W=$width"
+        }
+    }
+    if {$count != 8} {
+        lappend misses "$count devices, not 8"
     }
     if {![regexp -line "^\\.option [sizing::spice_options $config]\$" $text]} {
         lappend misses "no .option [sizing::spice_options $config]"
@@ -376,13 +423,28 @@ test tie-hand-2 {the hand-written deck carries the chosen sizes and sign-off opt
     set misses
 } -result {}
 
-# With HI at VPWR and LO at VGND every junction and channel of the pair
-# sits at zero bias, so the held state draws nothing but the simulator's
-# rounding
-test tie-hand-3 {the chosen point's leakage is below 0.001 pA} -body {
+# With HI at VPWR and LO at VGND every junction and channel of the cell
+# sits at zero bias, so the held state draws the nwell junction alone. A
+# hand-written deck of the cell and that junction gives the same figure
+# within 1 percent, which catches the junction lost or counted twice.
+test tie-hand-3 {the chosen point's leakage agrees with a hand-written deck at ff} -body {
     set chosen [sizing::tie::chosen_point $report]
-    expr {abs([dict get $chosen total]) < 0.001}
-} -result 1
+    set folder [file join $::scratch hand_ff]
+    file mkdir $folder
+    file copy -force [case conb_hand_ff.spice] $folder
+    sizing::write_file [file join $folder .spiceinit] [sizing::spiceinit]\n
+    set start [pwd]
+    cd $folder
+    try {
+        set output [exec ngspice -b conb_hand_ff.spice 2>@1]
+    } finally {
+        cd $start
+    }
+    sizing::check_log $output
+    set hand [dict get [sizing::read_values $output leakage_pa] leakage_pa]
+    set have [dict get $chosen total]
+    list [expr {abs($have - $hand) <= 0.01 * $hand}] [expr {$hand > 1.0}]
+} -result {1 1}
 
 # ----------------------------------------------------------------------
 # Sweep command
