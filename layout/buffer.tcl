@@ -57,24 +57,30 @@ proc buffer::rows {} {
 # ----------------------------------------------------------------------
 
 # Gates and contact columns of one band whose shared column starts at x.
-# first and second give each stage's finger width and count. Each column
-# is a list of the contact's left edge, s or d, its stage (1, 0 for the
-# shared column, 2) and the finger width that bounds its contact.
+# first and second give each stage's finger width and count, and length
+# one gate length or one for each stage. Each column is a list of the
+# contact's left edge, s or d, its stage (1, 0 for the shared column, 2)
+# and the finger width that bounds its contact.
 proc buffer::band {x shared length first second} {
     variable diff_overhang
     variable poly_diff_space
     lassign $first  width1 fingers1
     lassign $second width2 fingers2
+    lassign $length length1 length2
+    if {$length2 eq ""} {
+        set length2 $length1
+    }
     set licon $template::licon
     set gap   $template::licon_gate
-    set pitch [expr {$length + $template::inner_contact}]
+    set pitch1 [expr {$length1 + $template::inner_contact}]
+    set pitch2 [expr {$length2 + $template::inner_contact}]
 
     # first stage, right to left from the shared column
     set gates1 {}
     set columns {}
     for {set finger 0} {$finger < $fingers1} {incr finger} {
-        set right [expr {$x - ($fingers1 - 1 - $finger) * $pitch}]
-        set left  [expr {$right - $length}]
+        set right [expr {$x - ($fingers1 - 1 - $finger) * $pitch1}]
+        set left  [expr {$right - $length1}]
         lappend gates1 [list $left $right]
         set role [expr {($fingers1 - $finger) % 2 ? "d" : "s"}]
         lappend columns [list [expr {$left - $gap - $licon}] $role 1 $width1]
@@ -87,8 +93,8 @@ proc buffer::band {x shared length first second} {
     # second stage
     set gates2 {}
     for {set finger 0} {$finger < $fingers2} {incr finger} {
-        set left  [expr {$x + $shared + $finger * $pitch}]
-        set right [expr {$left + $length}]
+        set left  [expr {$x + $shared + $finger * $pitch2}]
+        set right [expr {$left + $length2}]
         lappend gates2 [list $left $right]
         set role [expr {($finger + 1) % 2 ? "d" : "s"}]
         lappend columns [list [expr {$right + $gap}] $role 2 $width2]

@@ -1,118 +1,146 @@
 # ----------------------------------------------------------------------
-# caloxa__conb_1.tcl   Tie cell of a cross-coupled pair
+# caloxa__conb_1.tcl   Tie cell of two diode-held output devices
 # ----------------------------------------------------------------------
 
-source [file join [file dirname [info script]] inverter.tcl]
+source [file join [file dirname [info script]] buffer.tcl]
 
-namespace eval conb {
+namespace eval conb {}
 
-    # Poly contact to diffusion, and the poly past its licon along x
-    # (rule licon.8a) and along y
-    variable contact_space  0.19
-    variable pad_along      0.08
-    variable pad_across     0.05
-}
+# ----------------------------------------------------------------------
+# Sizes
+# ----------------------------------------------------------------------
+#
+# Poly A is the gate of XMP and XMNH, poly B that of XMN and XMPH. Each
+# holder shares the poly of an output device, so it takes that length.
 
-# Poly pad and licon of a gate contact whose licon spans x1 to x2 and y1
-# to y2. Returns the li1 cover, which keeps the enclosure of rule li.5
-# along x and stays flush along y, so that the two contacts of the cell
-# fit one above the other in the gap between the bands.
-proc conb::contact {x1 y1 x2 y2} {
-    variable pad_along
-    variable pad_across
-    dev::rect poly [expr {$x1 - $pad_along}] [expr {$y1 - $pad_across}] \
-        [expr {$x2 + $pad_along}] [expr {$y2 + $pad_across}]
-    dev::rect pc $x1 $y1 $x2 $y2
-    set cover [list [expr {$x1 - $template::li_licon}] $y1 [expr {$x2 + $template::li_licon}] $y2]
-    dev::rect locali {*}$cover
-    return $cover
-}
-
-proc draw {sizes} {
-    foreach name {XMN XMP} {
-        set device [dict get $sizes $name]
-        if {[dict get $device nf] != 1 || [dict get $device m] != 1} {
-            error "$name must be one finger, not nf [dict get $device nf] m [dict get $device m]"
+# Finger width and length of each device, by instance name
+proc conb::sizes {sizes} {
+    set result [dict create]
+    foreach name {XMP XMNH XMN XMPH} {
+        lassign [buffer::device $sizes $name] width fingers length
+        if {$fingers != 1} {
+            error "$name must be one finger, not $fingers"
+        }
+        dict set result $name [list $width $length]
+    }
+    foreach {holder output} {XMNH XMP XMPH XMN} {
+        set want [lindex [dict get $result $output] 1]
+        set have [lindex [dict get $result $holder] 1]
+        if {abs($have - $want) > 1e-9} {
+            error "$holder shares the gate poly of $output, so its length must be $want, not $have"
         }
     }
-    set n [dict get $sizes XMN]
-    set p [dict get $sizes XMP]
-    set nlength [dict get $n l]
-    set plength [dict get $p l]
-    set wn [dict get $n w]
-    set wp [dict get $p w]
-    if {$wn > [template::max_ndiff] + 1e-9 || $wp > [template::max_pdiff] + 1e-9} {
-        error "width $wn or $wp exceeds the row template"
+    foreach name {XMNH XMN} {
+        if {[lindex [dict get $result $name] 0] > [template::max_ndiff] + 1e-9} {
+            error "N width [lindex [dict get $result $name] 0] of $name exceeds the row template"
+        }
     }
+    foreach name {XMP XMPH} {
+        if {[lindex [dict get $result $name] 0] > [template::max_pdiff] + 1e-9} {
+            error "P width [lindex [dict get $result $name] 0] of $name exceeds the row template"
+        }
+    }
+    return $result
+}
 
-    set sites [template::sites_for [expr {max($nlength, $plength)}] 1]
+# ----------------------------------------------------------------------
+# Cell
+# ----------------------------------------------------------------------
+
+proc draw {sizes} {
+    set sizes [conb::sizes $sizes]
+    lassign [dict get $sizes XMP]  wp  plength
+    lassign [dict get $sizes XMNH] wnh
+    lassign [dict get $sizes XMN]  wn  nlength
+    lassign [dict get $sizes XMPH] wph
+
+    set nstepped [expr {abs($wnh - $wn) > 1e-9}]
+    set pstepped [expr {abs($wp - $wph) > 1e-9}]
+    set sites [template::tie_sites $plength $nlength [expr {$nstepped || $pstepped}]]
     set width [dev::frame $sites]
     dev::well_ports $width
 
-    # N stack at the left edge, P stack at the right edge
-    set nx0 $template::diff_margin
-    set px0 [expr {$width - $template::diff_margin - 2 * $template::end_contact - $plength}]
-    set nbottom $template::ndiff_bottom
-    set pbottom [expr {$template::pdiff_top - $wp}]
-    lassign [dev::stack n $nx0 $nbottom $wn $nlength 1] ncolumns ngates
-    lassign [dev::stack p $px0 $pbottom $wp $plength 1] pcolumns pgates
-    lassign $ncolumns nsource ndrain
-    lassign $pcolumns pdrain psource
-    lassign [lindex $ngates 0] ng1 ng2
-    lassign [lindex $pgates 0] pg1 pg2
+    # Strips: hold_low A VGND B LO below, HI A VPWR B hold_high above
+    set inner $template::inner_contact
+    set x [template::shared_column_x $plength $plength 1]
+    set lengths [list $plength $nlength]
+    set nband [buffer::band $x [expr {$nstepped ? $template::stepped_column : $inner}] \
+                   $lengths [list $wnh 1] [list $wn 1]]
+    set pband [buffer::band $x [expr {$pstepped ? $template::stepped_column : $inner}] \
+                   $lengths [list $wp 1] [list $wph 1]]
+    set nrows [buffer::contacts n $nband {}]
+    set prows [buffer::contacts p $pband {}]
+    buffer::strip n $nband $nrows
+    buffer::strip p $pband $prows
 
-    # Gate contacts in the gap between the bands, HI's low at the N gate's
-    # left end and LO's high at the P gate's right end
-    set cut     $template::licon
-    set space   $conb::contact_space
-    set along   $conb::pad_along
-    set across  $conb::pad_across
-    set hi_low  [expr {$template::ndiff_top + $space}]
-    set lo_high [expr {$template::pdiff_bottom - $space}]
-    set hi_cover [conb::contact [expr {$ng1 + $along}] $hi_low \
-        [expr {$ng1 + $along + $cut}] [expr {$hi_low + $cut}]]
-    set lo_cover [conb::contact [expr {$pg2 - $along - $cut}] [expr {$lo_high - $cut}] \
-        [expr {$pg2 - $along}] $lo_high]
+    set licon  $template::licon
+    set half   [expr {$licon / 2.0}]
+    set cover  $template::li_licon
+    set space  $template::li_space
+    lassign [dict get $nband columns] nhold nsource noutput
+    lassign [dict get $pband columns] poutput psource phold
+    lassign $nrows nhold_row - noutput_row
+    lassign $prows poutput_row - phold_row
 
-    # Gates from past the diffusion to their pads
-    set overhang $template::gate_overhang
-    dev::rect poly $ng1 [expr {$nbottom - $overhang}] $ng2 [expr {$hi_low - $across}]
-    dev::rect poly $pg1 [expr {$lo_high + $across}] $pg2 [expr {$template::pdiff_top + $overhang}]
+    # Gates through both bands
+    set agate [lindex [dict get $nband gates1] 0]
+    dev::gate $agate [lindex [dict get $pband gates1] 0] ""
+    set bgate [lindex [dict get $pband gates2] 0]
+    dev::gate [lindex [dict get $nband gates2] 0] $bgate ""
+
+    # Contact on A just above XMNH, contact on B just below XMPH, each
+    # at its gate's centre
+    set ax [dev::snap [expr {([lindex $agate 0] + [lindex $agate 1]) / 2.0}]]
+    set bx [dev::snap [expr {([lindex $bgate 0] + [lindex $bgate 1]) / 2.0}]]
+    set a_bottom [expr {[lindex [buffer::extent n $wnh] 1] + $buffer::pc_ndiff_space}]
+    set b_top    [expr {[lindex [buffer::extent p $wph] 0] - $buffer::pc_pdiff_space}]
+    set a_top    [expr {$a_bottom + $licon}]
+    set b_bottom [expr {$b_top - $licon}]
+    dev::poly_contact $ax [expr {$a_bottom + $half}]
+    dev::poly_contact $bx [expr {$b_bottom + $half}]
 
     # Sources to the rails
-    set half [expr {$template::licon / 2.0}]
-    dev::rect locali [expr {$nsource - $half}] 0 [expr {$nsource + $half}] $nbottom
-    dev::rect locali [expr {$psource - $half}] $template::pdiff_top \
-        [expr {$psource + $half}] $template::site_height
+    set nx [lindex $nsource 0]
+    set px [lindex $psource 0]
+    dev::rect locali $nx 0 [expr {$nx + $licon}] $template::ndiff_bottom
+    dev::rect locali $px $template::pdiff_top [expr {$px + $licon}] $template::site_height
 
-    # HI: P drain down to the N gate's contact
-    lassign $hi_cover hx1 hy1 hx2 hy2
-    set pfoot [expr {$pbottom + $template::diff_licon_end - $template::li_licon}]
-    dev::rect locali [expr {$pdrain - $half}] $hy1 [expr {$pdrain + $half}] $pfoot
-    set hi_left  [expr {min($hx1, $pdrain - $half)}]
-    set hi_right [expr {max($hx2, $pdrain + $half)}]
-    dev::rect locali $hi_left $hy1 $hi_right $hy2
+    # hold_low: XMNH drain up to the contact on A, which its cover
+    # encloses along x only
+    set hx [lindex $nhold 0]
+    set low_right [expr {$ax + $half + $cover}]
+    dev::rect locali $hx [lindex $nhold_row 0] [expr {$hx + $licon}] $a_top
+    dev::rect locali $hx $a_bottom $low_right $a_top
+    box [dev::um $hx] [dev::um $a_bottom] [dev::um [expr {$hx + $licon}]] [dev::um $a_top]
+    label hold_low c locali
 
-    # LO: N drain up to the P gate's contact
-    lassign $lo_cover lx1 ly1 lx2 ly2
-    set nhead [expr {$nbottom + $wn - $template::diff_licon_end + $template::li_licon}]
-    dev::rect locali [expr {$ndrain - $half}] $nhead [expr {$ndrain + $half}] $ly2
-    set lo_left  [expr {min($lx1, $ndrain - $half)}]
-    set lo_right [expr {max($lx2, $ndrain + $half)}]
-    dev::rect locali $lo_left $ly1 $lo_right $ly2
-    if {$lo_left - $hi_right < $template::li_space - 1e-9} {
-        error "HI and LO are [format %.3f [expr {$lo_left - $hi_right}]] um apart on li1"
-    }
+    # hold_high: XMPH drain down to the contact on B
+    set hx [lindex $phold 0]
+    set high_left [expr {$bx - $half - $cover}]
+    dev::rect locali $hx $b_bottom [expr {$hx + $licon}] [lindex $phold_row 1]
+    dev::rect locali $high_left $b_bottom [expr {$hx + $licon}] $b_top
+    box [dev::um $hx] [dev::um $b_bottom] [dev::um [expr {$hx + $licon}]] [dev::um $b_top]
+    label hold_high c locali
 
-    # Pins on the li1 tracks, each in the row of its gate contact
-    set hi_spans [list [list $hi_left $hi_right]]
-    set lo_spans [list [list $lo_left $lo_right]]
-    lassign [inverter::pin_track [expr {($hx1 + $hx2) / 2.0}] $lo_spans $width] hp1 hp2
-    dev::rect locali $hp1 $hy1 $hp2 $hy2
-    lappend hi_spans [list $hp1 $hp2]
-    lassign [inverter::pin_track [expr {($lx1 + $lx2) / 2.0}] $hi_spans $width] lp1 lp2
-    dev::rect locali $lp1 $ly1 $lp2 $ly2
+    # Outputs: HI from XMP's drain down to above hold_low, LO from XMN's
+    # drain up to below hold_high, each widened over the li1 track
+    # nearest its outer edge
+    set hi_x [lindex $poutput 0]
+    set lo_x [lindex $noutput 0]
+    set hi_bottom [expr {$a_top + $space}]
+    set hi_top    [expr {[lindex $poutput_row 1] + $cover}]
+    set lo_bottom [expr {[lindex $noutput_row 0] - $cover}]
+    set lo_top    [expr {$b_bottom - $space}]
+    set sources [list [list $nx [expr {$nx + $licon}]] [list $px [expr {$px + $licon}]]]
+    lassign [inverter::pin_track $hi_x $sources $width] hi1 hi2
+    lassign [inverter::pin_track [expr {$lo_x + $licon}] $sources $width] lo1 lo2
+    set hi1 [expr {min($hi1, $hi_x)}]
+    set hi2 [expr {max($hi2, $hi_x + $licon)}]
+    set lo1 [expr {min($lo1, $lo_x)}]
+    set lo2 [expr {max($lo2, $lo_x + $licon)}]
+    dev::rect locali $hi1 $hi_bottom $hi2 $hi_top
+    dev::rect locali $lo1 $lo_bottom $lo2 $lo_top
 
-    dev::port HI locali 5 $hp1 $hy1 $hp2 $hy2 signal output
-    dev::port LO locali 6 $lp1 $ly1 $lp2 $ly2 signal output
+    dev::port HI locali 5 $hi1 $hi_bottom $hi2 $hi_top signal output
+    dev::port LO locali 6 $lo1 $lo_bottom $lo2 $lo_top signal output
 }

@@ -171,6 +171,20 @@ proc template::buffer_sites {nlength plength fingers1 fingers2 nstepped pstepped
     return [expr {int(ceil(($right + $diff_margin) / $site_width - 1e-9))}]
 }
 
+# Width in sites of a tie cell, whose two gates of lengths first and
+# second run through both bands with one contact column between them,
+# stepped where a band steps
+proc template::tie_sites {first second stepped} {
+    variable diff_margin
+    variable end_contact
+    variable inner_contact
+    variable stepped_column
+    variable site_width
+    set shared [expr {$stepped ? $stepped_column : $inner_contact}]
+    set width [expr {2 * $diff_margin + 2 * $end_contact + $shared + $first + $second}]
+    return [expr {int(ceil($width / $site_width - 1e-9))}]
+}
+
 # Largest N and P widths of one finger
 proc template::max_ndiff {} {
     variable ndiff_bottom
