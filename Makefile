@@ -111,7 +111,7 @@ sizing-caloxa__conb_1: all
 
 enclosure-study:
 	@mkdir -p $(RUNHOME)/study
-	HOME=$(RUNHOME)/study $(MAGIC) layout/enclosure_study.tcl < /dev/null
+	HOME=$(RUNHOME)/study $(MAGIC) studies/enclosure_study.tcl < /dev/null
 
 KLAYOUT_DRC := $(PDK_ROOT)/$(PDK)/libs.tech/klayout/drc/$(PDK)_mr.drc
 TRIALS      := near_over near_broken spaced_broken spaced_over spaced_packed n_ring
@@ -120,7 +120,7 @@ ring-trial: mag
 	rm -rf $(BUILD)/ring_trial
 	@mkdir -p $(BUILD)/ring_trial $(RUNHOME)/trial
 	cd $(BUILD)/ring_trial && for phase in draw check; do \
-	    HOME=$(RUNHOME)/trial CALOXA_PHASE=$$phase $(MAGIC) $(abspath layout/ring_trial.tcl) \
+	    HOME=$(RUNHOME)/trial CALOXA_PHASE=$$phase $(MAGIC) $(abspath studies/ring_trial.tcl) \
 	        < /dev/null > $$phase.log 2>&1 || { cat $$phase.log; exit 1; }; \
 	done
 	cd $(BUILD)/ring_trial && for trial in $(TRIALS); do \
@@ -129,12 +129,12 @@ ring-trial: mag
 	        -rd report=klayout_$$trial.xml -rd feol=true -rd beol=true -rd offgrid=true \
 	        > klayout_$$trial.log 2>&1 || { cat klayout_$$trial.log; exit 1; }; \
 	done
-	CALOXA_PHASE=report $(TCLSH) layout/ring_trial.tcl
+	CALOXA_PHASE=report $(TCLSH) studies/ring_trial.tcl
 
 # The kit's other deck, its front-end rules switched on in a copy, beside
 # the own deck on the planted cases of the thick-oxide rule tests
 kit-deck-comparison:
-	$(TCLSH) layout/kit_deck_comparison.tcl
+	$(TCLSH) studies/kit_deck_comparison.tcl
 
 # ----------------------------------------------------------------------
 # Tests and sign-off
@@ -150,9 +150,9 @@ unit: all
 # out as committed, so that its reasons stay true of both decks.
 rules: all
 	$(SIGNOFF) run signoff/central.toml --only abutment
-	$(TCLSH) layout/thick_oxide_rules.tcl $(BUILD)/gds/*.gds \
+	$(TCLSH) checks/thick_oxide_rules.tcl $(BUILD)/gds/*.gds \
 	    $(BUILD)/signoff/central/abutment/placed.gds
-	$(TCLSH) layout/kit_deck_comparison.tcl
+	$(TCLSH) studies/kit_deck_comparison.tcl
 	git diff --exit-code -- doc/kit_deck_comparison.rst
 
 # The whole library is judged only once the central cells pass

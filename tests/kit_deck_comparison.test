@@ -9,7 +9,7 @@ namespace import ::tcltest::*
 set root     [file dirname [file dirname [file normalize [info script]]]]
 set cases    [file join $root tests cases]
 set scratch  [file join $root build tests kit_deck_comparison_[pid]]
-source [file join $root layout kit_deck_comparison.tcl]
+source [file join $root studies kit_deck_comparison.tcl]
 
 file mkdir $scratch
 

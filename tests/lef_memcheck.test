@@ -10,7 +10,7 @@ set root     [file dirname [file dirname [file normalize [info script]]]]
 set cases    [file join $root tests cases]
 set scratch  [file join $root build tests lef_memcheck_[pid]]
 set tclsh    [info nameofexecutable]
-set driver   [file join $root layout lef_memcheck.tcl]
+set driver   [file join $root checks lef_memcheck.tcl]
 
 source $driver
 
@@ -198,11 +198,11 @@ test lef-memcheck-cells {the LEF step of every cell has no error in Magic} -body
 test lef-memcheck-hide {the planted -hide is caught on inv_1} -setup {
     set copy [file join $scratch hide]
     file mkdir $copy
-    file copy [file join $root layout] $copy
+    file copy [file join $root layout] [file join $root checks] $copy
     exec patch -p1 --batch --forward --quiet --directory $copy \
         --input [file join $root tests faults lef_hide.patch]
 } -body {
-    set result [check_cells [file join $copy layout lef_memcheck.tcl] \
+    set result [check_cells [file join $copy checks lef_memcheck.tcl] \
         [file join $root build mag] [file join $scratch hide runs] caloxa__inv_1]
     lassign [dict get $result caloxa__inv_1] status output
     set pattern {caloxa__inv_1: UninitCondition in Magic at GeoClip * from lefWriteMacro *}

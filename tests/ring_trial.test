@@ -9,7 +9,7 @@ namespace import ::tcltest::*
 set root  [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]
 set env(CALOXA_PHASE) library
-source [file join $root layout ring_trial.tcl]
+source [file join $root studies ring_trial.tcl]
 
 # ----------------------------------------------------------------------
 # KLayout reports

@@ -11,7 +11,7 @@ set cases   [file join $root tests cases]
 set scratch [file join $root build template_test_[pid]]
 set tclsh   [info nameofexecutable]
 
-source [file join $root layout check_template.tcl]
+source [file join $root checks check_template.tcl]
 
 # ----------------------------------------------------------------------
 # Helpers
@@ -386,7 +386,7 @@ test template-tracks-absent {a missing track file} -body {
 # ----------------------------------------------------------------------
 
 test template-command-build {the command passes build/} -body {
-    lassign [run $tclsh [file join $root layout check_template.tcl] \
+    lassign [run $tclsh [file join $root checks check_template.tcl] \
                  [file join $root build]] status output
     list $status [strip $root $output]
 } -result {0 {check_template: build: 0 problems}}
@@ -396,14 +396,14 @@ test template-command-problem {the command exits 1 on a problem} -setup {
     file copy -force [file join $cases template_cell_width_plus.lef] \
         [file join $tree lef caloxa__inv_1.lef]
 } -body {
-    lassign [run $tclsh [file join $root layout check_template.tcl] $tree] status output
+    lassign [run $tclsh [file join $root checks check_template.tcl] $tree] status output
     list $status [lindex [split $output \n] end]
 } -cleanup {
     file delete -force $tree
 } -match glob -result {1 {check_template: */command: 2 problems}}
 
 test template-command-absent {the command exits 2 on a tree it cannot judge} -body {
-    lassign [run $tclsh [file join $root layout check_template.tcl] \
+    lassign [run $tclsh [file join $root checks check_template.tcl] \
                  [file join $cases template_absent]] status output
     list $status [strip $cases $output]
 } -result {2 {check_template: template_absent/lef: no cell LEF}}

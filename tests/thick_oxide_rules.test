@@ -12,7 +12,7 @@ set scratch  [file join $root build tests thick_oxide_rules_[pid]]
 set layouts  [file join $scratch cases]
 set reports  [file join $scratch reports]
 set tclsh    [info nameofexecutable]
-set driver   [file join $root layout thick_oxide_rules.tcl]
+set driver   [file join $root checks thick_oxide_rules.tcl]
 
 source $driver
 
@@ -434,7 +434,7 @@ thick_oxide_rules: 0 judged, 1 not judged, 0 violations: FAIL}}
 
 test rules-command-no-files {the command without a file fails} -body {
     run $tclsh $driver
-} -result {1 {usage: tclsh layout/thick_oxide_rules.tcl [-reports FOLDER] FILE.gds ...}}
+} -result {1 {usage: tclsh checks/thick_oxide_rules.tcl [-reports FOLDER] FILE.gds ...}}
 
 test rules-report-names {inputs of one name get reports of their own} -body {
     lmap path [thick_oxide_rules::report_paths out {a/placed.gds b/placed.gds c/cell.gds}] {

@@ -15,7 +15,7 @@ namespace eval stepped {
 }
 
 source [file join $stepped::root layout devices.tcl]
-source [file join $stepped::root layout thick_oxide_rules.tcl]
+source [file join $stepped::root checks thick_oxide_rules.tcl]
 
 # ----------------------------------------------------------------------
 # Tools

@@ -238,7 +238,7 @@ proc thick_oxide_rules::table {gds result} {
 # Command line
 # ----------------------------------------------------------------------
 #
-# tclsh layout/thick_oxide_rules.tcl [-reports FOLDER] FILE.gds ... prints
+# tclsh checks/thick_oxide_rules.tcl [-reports FOLDER] FILE.gds ... prints
 # the table of each file and exits 0 only when every file was judged and
 # has no violation. Reports go to build/thick_oxide_rules unless given.
 
@@ -270,7 +270,7 @@ proc thick_oxide_rules::main {arguments} {
         set arguments [lrange $arguments 2 end]
     }
     if {[llength $arguments] == 0} {
-        puts stderr "usage: tclsh layout/thick_oxide_rules.tcl \[-reports FOLDER\] FILE.gds ..."
+        puts stderr "usage: tclsh checks/thick_oxide_rules.tcl \[-reports FOLDER\] FILE.gds ..."
         return 1
     }
 

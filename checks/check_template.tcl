@@ -543,12 +543,12 @@ proc check_template::views {root} {
 # Command line
 # ----------------------------------------------------------------------
 #
-# tclsh layout/check_template.tcl ROOT... prints the problems of each
+# tclsh checks/check_template.tcl ROOT... prints the problems of each
 # tree and exits 1 on a problem, 2 when a view cannot be judged.
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] == 0} {
-        puts stderr "usage: tclsh layout/check_template.tcl ROOT..."
+        puts stderr "usage: tclsh checks/check_template.tcl ROOT..."
         exit 2
     }
     set status 0

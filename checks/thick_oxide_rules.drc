@@ -6,7 +6,7 @@
 # hvdifftap, hvntm, n/psd and licon. Every spacing check is Euclidean,
 # so two corners diagonally closer than the limit are a violation.
 # Each rule writes its category even when it finds nothing, and
-# layout/thick_oxide_rules.tcl fails a report that lacks one.
+# checks/thick_oxide_rules.tcl fails a report that lacks one.
 
 # ----------------------------------------------------------------------
 # Input

@@ -45,14 +45,14 @@ def place(target, top, path, x, y, square):
 # Command line
 # ----------------------------------------------------------------------
 #
-# python3 layout/kit_deck_cases.py OUTPUT.gds SQUARE CASE.gds X Y ...
+# python3 studies/kit_deck_cases.py OUTPUT.gds SQUARE CASE.gds X Y ...
 # moves each case so that its bounding box starts at X Y, flattened into
 # the one top cell, and fails on a case wider or taller than SQUARE um.
 
 
 def main(arguments):
     if len(arguments) < 5 or (len(arguments) - 2) % 3 != 0:
-        sys.exit("usage: python3 layout/kit_deck_cases.py OUTPUT.gds SQUARE CASE.gds X Y ...")
+        sys.exit("usage: python3 studies/kit_deck_cases.py OUTPUT.gds SQUARE CASE.gds X Y ...")
     output = arguments[0]
     square = float(arguments[1])
 

@@ -8,7 +8,7 @@ namespace eval lef_memcheck {
 
     variable here      [file dirname [file normalize [info script]]]
     variable root      [file dirname $here]
-    variable step      [file join $here lef.tcl]
+    variable step      [file join $root layout lef.tcl]
 
     variable valgrind  valgrind
     variable magic     magic
@@ -252,7 +252,7 @@ proc lef_memcheck::run {cell magdir rundir} {
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] != 3} {
-        puts stderr "usage: tclsh layout/lef_memcheck.tcl CELL MAGDIR RUNDIR"
+        puts stderr "usage: tclsh checks/lef_memcheck.tcl CELL MAGDIR RUNDIR"
         exit 2
     }
     lassign $argv cell magdir rundir
