@@ -24,6 +24,34 @@ Verilog model is generated from Liberty. A cell is signed off when
 ``signoff run`` on a configuration that lists it ends with the line
 ``SIGNOFF PASS``.
 
+The files that make the cells are kept apart from the project's own checks
+and from its studies. The folders of sources are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 84
+
+   * - Folder
+     - Contents
+   * - ``cells/``
+     - the xschem schematic and symbol of each cell
+   * - ``layout/``
+     - the row template, the procedure library, one Magic script a cell,
+       the site generator and the LEF step
+   * - ``sizing/``
+     - the sizing sweeps of section 5 and their committed reports
+   * - ``checks/``
+     - the row template check, the thick-oxide rule deck of section 4.7
+       with its driver, and the memcheck of the LEF step of section 4.8
+   * - ``studies/``
+     - the enclosure study, the guard ring trial and the kit deck
+       comparison, each of which writes the document of its name
+   * - ``signoff/``
+     - the sign-off configurations, the locked limits copies and the list
+       of pending items
+   * - ``tests/``
+     - the tcltest suites, their own cases and the planted faults
+
 2. Operating conditions
 =======================
 
@@ -456,7 +484,7 @@ Magic spaces thick-oxide N diffusion and P tap from nwell only at the
 thin-oxide 0.34 and 0.13, and its licon.16 never fires, because it counts a
 bare tap as contacted. ``tests/magic_rules.test`` holds these gaps as cases.
 ``make rules`` therefore runs the project's own KLayout deck,
-``layout/thick_oxide_rules.drc``, on every cell and on the rows that the
+``checks/thick_oxide_rules.drc``, on every cell and on the rows that the
 abutment check places. A run that cannot judge a file, or whose report lacks
 a rule, fails. The values are those of the SKY130 periphery rules.
 

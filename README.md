@@ -81,3 +81,20 @@ report. The buf_2 and clkbuf_4 sweeps ran at the same time.
 | buf_2 | 620 | 135 s |
 | clkbuf_4 | 3080 | 483 s |
 | conb_1 record | 336 | 59 s, at commit b3c0ec1 |
+
+## 5. Folders
+
+The files that make the cells lie apart from the project's own checks and
+its studies, in the folders below.
+
+| Folder | Contents |
+|---|---|
+| `cells/` | the xschem schematic and symbol of each cell, the source of every view |
+| `layout/` | the row template, the procedure library, one Magic script a cell, the site generator and the LEF step |
+| `sizing/` | the sizing sweeps and their committed reports |
+| `checks/` | the row template check, the thick-oxide rule deck with its driver, and the memcheck of the LEF step |
+| `studies/` | the enclosure study, the guard ring trial and the kit deck comparison, with the case placer that only the comparison uses |
+| `char/` | the corners and the benches of tap_1 and conb_1 |
+| `signoff/` | the sign-off configurations, the locked limits copies and `signoff/pending` |
+| `tests/` | the tcltest suites, `tests/cases/` of own inputs and `tests/faults/` of planted-bug patches |
+| `doc/` | the specification, the design review and the documents that the studies write |
