@@ -231,15 +231,13 @@ proc sizing::tie::sites {cell point} {
     if {![llength [holders $cell]]} {
         return [template::sites_for [expr {max($nlength, $plength)}] 1]
     }
-    set column $template::inner_contact
+    set stepped 0
     foreach width [list $wn $wp] {
         if {abs($width - $sizing::min_width) > 1e-9} {
-            set column $template::stepped_column
+            set stepped 1
         }
     }
-    set width [expr {2 * $template::diff_margin + 2 * $template::end_contact \
-        + $column + $nlength + $plength}]
-    return [expr {int(ceil($width / $template::site_width - 1e-9))}]
+    return [template::tie_sites $nlength $plength $stepped]
 }
 
 # Gate area of a point in um2, holders included
