@@ -84,17 +84,7 @@ proc drawn {name} {
 # Label rectangles of the drawn .mag of a case, by name, in um
 proc labels {name} {
     set cell caloxa__[lindex [dict get $::variants $name] 0]
-    set handle [open [file join $::scratch $name $cell.mag] r]
-    set text [read $handle]
-    close $handle
-    set found [dict create]
-    foreach {- layer x1 y1 x2 y2 label} [regexp -all -inline -line \
-            {^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)$} $text] {
-        dict set found $label [list $layer {*}[lmap value [list $x1 $y1 $x2 $y2] {
-            format %.3f [expr {$value * $template::grid}]
-        }]]
-    }
-    return $found
+    return [stepped::labels [file join $::scratch $name $cell.mag]]
 }
 
 # ----------------------------------------------------------------------

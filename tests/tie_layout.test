@@ -58,19 +58,9 @@ proc sizes {name} {
     return $found
 }
 
-# Port labels of the drawn .mag of a case, by name, in um
+# Label rectangles of the drawn .mag of a case, by name, in um
 proc labels {name} {
-    set handle [open [file join $::scratch $name caloxa__conb_1.mag] r]
-    set text [read $handle]
-    close $handle
-    set found [dict create]
-    foreach {- layer x1 y1 x2 y2 label} [regexp -all -inline -line \
-            {^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)$} $text] {
-        dict set found $label [list $layer {*}[lmap value [list $x1 $y1 $x2 $y2] {
-            expr {$value * $template::grid}
-        }]]
-    }
-    return $found
+    return [stepped::labels [file join $::scratch $name caloxa__conb_1.mag]]
 }
 
 # Centres of the mcons that fit a box, each on an li1 track in x and a

@@ -157,6 +157,21 @@ proc stepped::rects {mag} {
     return $rects
 }
 
+# Label rectangles of a .mag, by name, each with its layer, in um
+proc stepped::labels {mag} {
+    set handle [open $mag r]
+    set text [read $handle]
+    close $handle
+    set found [dict create]
+    foreach {- layer x1 y1 x2 y2 label} [regexp -all -inline -line \
+            {^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)$} $text] {
+        dict set found $label [list $layer {*}[lmap value [list $x1 $y1 $x2 $y2] {
+            format %.3f [expr {$value * $template::grid}]
+        }]]
+    }
+    return $found
+}
+
 # Gate spans of both bands, left to right, and the centre of the gate
 # contact
 proc stepped::gates {mag} {
