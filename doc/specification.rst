@@ -907,54 +907,188 @@ to the cell's limits.
 5.6 Tie cell
 ------------
 
-conb_1 drives HI and LO through a cross-coupled pair. The PMOS has its
-source on VPWR, its gate on LO and its drain on HI. The NMOS has its source on
-VGND, its gate on HI and its drain on LO. With the outputs unloaded the pair
-has one operating point, HI at VPWR and LO at VGND, since nothing pulls HI
-down or LO up. Both devices are on in that state, so no device of the cell
-is off across the supply, and its leakage is that of its junctions.
+conb_1 drives HI through the PMOS MP and LO through the NMOS MN. The gate of
+MP, the net hold_low, is held low by the NMOS MNH, whose gate and drain are
+both on hold_low and whose source is on VGND. The gate of MN, the net
+hold_high, is held high by the PMOS MPH, whose gate and drain are both on
+hold_high and whose source is on VPWR. Neither holder sees an output, so the
+cell has one state from every start. In that state hold_low rests at VGND and
+hold_high at VPWR, every device has its drain at its source's potential, and
+the cell draws only the leakage of its junctions and of the nwell under it.
 
-``make sizing-caloxa__conb_1`` runs ``sizing/tie.tcl``. It sweeps Ln and Lp over 0.50,
-0.60, 0.70 and 0.93 um, Wn over 0.42, 0.54 and 0.66 um and Wp from 0.42 to
-1.60 um, 336 points within 4 sites. At both sign-off corners it measures the
-drop of HI below VPWR while HI sources 10 uA, and the rise of LO above VGND
-while LO sinks 10 uA. Each output is loaded in a copy of its own, because
-with both outputs of one copy loaded by ideal current sources the pair has a
-second operating point, where both devices carry the load half on. The
-target is 85 percent of the 100 mV limit. Among the points that meet it, the
-sweep takes the lowest leakage at ``ff_125C_3v60``, then the smaller gate
-area. Every point leaks under 0.001 pA, so the gate area decides. The chosen
-point then starts from four states at each corner for 100 ms, and every
-start ends with both outputs within 1 mV of their rails.
+The layout has two gate polys through both bands, as in a gate of two
+inputs. The N band holds the drain of MNH, gate A, the VGND source that both
+N devices share, gate B and the drain of MN. The P band holds the drain of
+MP, gate A, the shared VPWR source, gate B and the drain of MPH, and it steps
+at the shared source, since MP is wider than MPH. Gate A is hold_low and
+gate B is hold_high. Each gate is contacted beside the drain of its holder
+and joined to it on li1. The width is twice the side margin of 0.23 um,
+twice the end contact of 0.265 um, the shared column and both gate lengths,
+2.32 um at the chosen point, so conb_1 is 5 sites wide, 9.77 um2.
 
-conb_1 is drawn at the point below, which ``make sizing-caloxa__conb_1`` chose and
-wrote into ``sizing/reports/caloxa__conb_1.txt``. The table gives the
-record's figures on the schematic netlist and those of the bench
-``char/benches/conb.spice`` that ``signoff run`` judges on the extracted
-netlist as the rows ``conb_high_output`` and ``conb_low_output``.
+The limit of section 5.2 is 4 sites, 1.92 um, which would leave 0.325 um for
+each gate against the least length of 0.5 um. No layout of four devices on
+this template fits it, since the N band of 0.66 um holds only vertical gates.
+The width is a listed miss, ``plan:spec:conb_1_width`` in
+``signoff/pending``.
+
+5.6.1 Rival
+~~~~~~~~~~~
+
+The rival is the cross-coupled pair that conb_1 was in the previous
+release, kept in ``sizing/rivals/conb_pair.sch``. Its PMOS has its gate on
+LO and its NMOS its gate on HI. Started with HI at 0 and LO at VDD and the
+supply on, both devices are off, and the pair leaves that state by leakage
+alone. Leakage falls steeply with temperature, so the escape is slowest when
+cold. The rival has no layout, and every figure of it below comes from its
+schematic netlist.
+
+5.6.2 Sizing
+~~~~~~~~~~~~
+
+``make sizing-caloxa__conb_1`` runs ``sizing/tie.tcl``, which sweeps both
+designs over one grid. Ln and Lp take 0.50, 0.60 and 0.70 um and the longest
+that the budget allows, Wn takes 0.42, 0.54 and 0.66 um and Wp runs from 0.42
+to 1.60 um. The holders keep the least width of 0.42 um and the length of the
+output device whose gate poly they share. Of the 336 points, 25 of the held
+design fit its budget of 5 sites and all 336 of the rival fit 4 sites.
+
+At both sign-off corners the record measures the drop of HI below VPWR
+while HI sources 10 uA, and the rise of LO above VGND while LO sinks 10 uA,
+each output in a copy of its own. The target is 85 percent of the 100 mV
+limit. Among the points that meet it, the record takes the lowest leakage at
+``ff_125C_3v60``, then the smaller gate area. The leakage counts the current
+from VPWR and VPB together, with the nwell junction under the cell's sites
+added as the tap_1 bench adds it, since Magic extracts no well junction.
+Every point leaks its well junction alone, so within a design the gate area
+decides. Both designs take Ln 0.5, Wn 0.42, Lp 0.5 and Wp 1.26 um.
+
+The record then starts each chosen point four times at both corners and at
+-40, 25 and 125 C, for 100 ms each. The starts are every node at 0, every
+node at VDD, the wrong state (HI, LO and the holders' gates at their wrong
+rails) and a supply ramp of 10 us from rest. A start must end within 1 mV of
+the rails, settled before half the run.
+
+5.6.3 Power-up bench
+~~~~~~~~~~~~~~~~~~~~
+
+``char/benches/conb_power.spice`` runs four copies of the extracted conb_1
+and four of the rival in one transient of 12 ms at each sign-off corner, at
+-40, 25 and 125 C. Each start has its own supply, as listed below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 20 45 35
+
+   * - Start
+     - Supply
+     - Time measured from
+   * - wrong
+     - on from the start, every node of each copy held at its wrong rail for
+       the first operating point
+     - 0
+   * - fast
+     - rises from rest in 10 us
+     - 10 us
+   * - slow
+     - rises from rest in 10 ms
+     - 10 ms
+   * - brown
+     - on in 10 us, falls to 0.4 V at 1 ms, stays 4 ms, returns at 5.02 ms
+     - 5.02 ms
+
+A copy is settled while HI is above 90 percent and LO below 10 percent of
+its own supply. Its figure is the time from the end of its supply's last
+edge to its last unsettled time step, or 0 when it was settled by then. A
+copy that is still unsettled at the end of the run prints no figure, so its
+row fails as not measured. The rows ``conb_wrong_start``,
+``conb_fast_ramp``, ``conb_slow_ramp`` and ``conb_brown_out`` hold conb_1 to
+1 ms at every corner and temperature. The rival's four rows carry the suffix
+``_rival`` and are stretch rows, which gate nothing.
+
+5.6.4 Comparison
+~~~~~~~~~~~~~~~~
+
+The table below sets the two designs side by side. The output and leakage
+figures come from ``sizing/reports/caloxa__conb_1.txt``, written by
+``make sizing-caloxa__conb_1`` at commit a5dc603, on the schematic netlists
+of both chosen points. The extracted conb_1 gives the same figures, and the
+bench ``char/benches/conb.spice`` gives 57.795 and 80.536 mV for HI and
+52.307 and 81.195 mV for LO on it. The designs agree because in each loaded
+copy the gate of the loaded device sits at its rail in both.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 27 27
 
    * - Figure
-     - ``tt_025C_3v30``
-     - ``ss_100C_3v00``
-   * - Ln, Wn and Lp, Wp (um)
-     - 0.5, 0.42 and 0.5, 1.26
-     - 0.5, 0.42 and 0.5, 1.26
-   * - HI drop at 10 uA, schematic and extracted (mV)
-     - 57.79, 57.795
-     - 80.54, 80.536
-   * - LO rise at 10 uA, schematic and extracted (mV)
-     - 52.31, 52.307
-     - 81.20, 81.195
-   * - Time to leave the wrong state, schematic and extracted (us)
-     - 209, 268
-     - 11.6, 15.9
+     - conb_1, held gates
+     - rival, cross-coupled pair
+   * - Width (sites and um2)
+     - 5, 9.77
+     - 4, 7.81
+   * - HI drop at 10 uA, ``tt_025C_3v30`` and ``ss_100C_3v00`` (mV)
+     - 57.79, 80.54
+     - 57.79, 80.54
+   * - LO rise at 10 uA, ``tt_025C_3v30`` and ``ss_100C_3v00`` (mV)
+     - 52.31, 81.20
+     - 52.31, 81.20
+   * - Leakage at ``ff_125C_3v60`` with the well junction (pA)
+     - 3.948
+     - 3.158
+   * - Starts of the record that miss its rule
+     - none of 24
+     - 2 of 24, the wrong start at -40 C at both corners
 
-LO at ``ss_100C_3v00`` is the tightest figure, 81 percent of its limit with
-Wn at the models' least width. conb_1 is 4 sites wide, 7.81 um2.
+The table below gives the wrong start of the power-up bench, in us, from
+``signoff sim signoff/central.toml conb_power`` at commit 27ca8cc. From the
+fast, slow and brown starts both designs gave 0 at every corner and
+temperature, settled by the end of the supply's last edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 12 31 31
+
+   * - Corner
+     - Temp (C)
+     - conb_1, held gates
+     - rival, cross-coupled pair
+   * - ``tt_025C_3v30``
+     - -40
+     - 0.0001
+     - not settled in 12 ms
+   * - ``tt_025C_3v30``
+     - 25
+     - 0.0001
+     - 207.5
+   * - ``tt_025C_3v30``
+     - 125
+     - 0.0001
+     - 0.92
+   * - ``ss_100C_3v00``
+     - -40
+     - 0.0002
+     - not settled in 12 ms
+   * - ``ss_100C_3v00``
+     - 25
+     - 0.0002
+     - 896.4
+   * - ``ss_100C_3v00``
+     - 125
+     - 0.0002
+     - 3.17
+
+In the record's runs of 100 ms the rival left the wrong state after 52.5 ms
+at ``tt_025C_3v30`` and -40 C, and had not left it after 100 ms at
+``ss_100C_3v00`` and -40 C, with HI at -0.06 V and LO at 2.82 V. Ramps of
+10 us and 10 ms and the brown-out end right for both designs, because the
+rising supply lifts HI through its coupling to VPWR.
+
+Neither design meets both the 1 ms from every start and the 4 sites. conb_1
+keeps the held design. A tie that can stay in its wrong state sets the wrong
+level on every input that it ties, for as long as the state lasts, while the
+held design costs one site, 1.95 um2, for each tie. The width stays a
+listed miss.
 
 6. Block budget
 ===============

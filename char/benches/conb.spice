@@ -2,9 +2,8 @@
 * conb.spice   Output levels of conb_1 under a 10 uA load
 * ----------------------------------------------------------------------
 
-* Each output is loaded in a copy of its own. With both outputs of one copy
-* loaded by ideal current sources the pair has a second operating point,
-* where both devices carry the load half on, and the solver may settle there.
+* Each output is loaded in a copy of its own, as the tie record loads them,
+* so that each row reads one output alone
 Xhigh VPWR VGND VPWR VGND hi free_lo caloxa__conb_1
 Xlow  VPWR VGND VPWR VGND free_hi lo caloxa__conb_1
 Vpwr  VPWR 0 {vdd}
