@@ -1,0 +1,139 @@
+# ----------------------------------------------------------------------
+# conb_power.test   Settling figures of the tie power-up bench
+# ----------------------------------------------------------------------
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+::tcltest::configure {*}$argv
+
+set root    [file dirname [file dirname [file normalize [info script]]]]
+set cases   [file join $root tests cases]
+set bench   [file join $root char benches conb_power.spice]
+set scratch [file join $root build tests conb_power_[pid]]
+
+proc read_text {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc write_text {path text} {
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# ----------------------------------------------------------------------
+# Bench runs on stand-in cells
+# ----------------------------------------------------------------------
+
+# Run the bench as signoff does, with the stand-in conb_1 in place of the
+# extracted cell and a rival netlist under the run's root. Returns the
+# figures printed as name = value and the lines that say a copy is still
+# unsettled.
+proc run_bench {name parameters {rival conb_power_rival.spice}} {
+    set folder [file join $::scratch $name]
+    file delete -force $folder
+    file mkdir $folder
+    if {$rival ne ""} {
+        file mkdir [file join $folder build rivals]
+        file copy [file join $::cases $rival] [file join $folder build rivals conb_pair.spice]
+    }
+    set lines [list "* $name" ".param vdd=3.3" [read_text [file join $::cases conb_power_standin.spice]]]
+    dict for {key value} $parameters {
+        lappend lines ".param $key=$value"
+    }
+    lappend lines [string map [list {$ROOT} $folder] [read_text $::bench]]
+    write_text [file join $folder run.sp] [join $lines \n]
+    write_text [file join $folder .spiceinit] "set ngbehavior=hsa\nset num_threads=1\nset rndseed=1\n"
+
+    set start [pwd]
+    cd $folder
+    try {
+        catch {exec ngspice -b run.sp 2>@1} output
+    } finally {
+        cd $start
+    }
+    set figures [dict create]
+    foreach {all key value} [regexp -all -inline -line {^(\w+_settle_us) = (\S+)$} $output] {
+        dict set figures $key $value
+    }
+    set unsettled [regexp -all -inline -line {^\w+ still unsettled at the end of the run$} $output]
+    set errors [regexp -all -inline -line {^.*[Ee]rror.*$} $output]
+    return [dict create figures $figures unsettled $unsettled errors $errors]
+}
+
+# Settling time of one copy in us, rounded to the time step of 1 us
+proc figure {result key} {
+    set figures [dict get $result figures]
+    if {![dict exists $figures $key]} {
+        return none
+    }
+    return [format %.0f [dict get $figures $key]]
+}
+
+# ----------------------------------------------------------------------
+# Limits
+# ----------------------------------------------------------------------
+
+test conb-power-1 {a copy released 0.999 ms after its edge reads under the 1 ms row limit} -body {
+    set result [run_bench inside {release 0.999m}]
+    list [figure $result wrong_cell_settle_us] [figure $result fast_cell_settle_us] \
+        [figure $result slow_cell_settle_us] [figure $result brown_cell_settle_us] \
+        [figure $result wrong_rival_settle_us] [dict get $result unsettled]
+} -match regexp -result {^99[89] 98[89] 0 0 0 \{\}$}
+
+test conb-power-2 {a copy released 1.002 ms after its edge reads past the 1 ms row limit} -body {
+    set result [run_bench past {release 1.002m}]
+    set wrong [dict get $result figures wrong_cell_settle_us]
+    list [expr {$wrong > 1000}] [expr {$wrong < 1003}]
+} -result {1 1}
+
+test conb-power-3 {copies not settled by the end print no figure} -body {
+    set result [run_bench late {release 20m}]
+    list [figure $result wrong_cell_settle_us] [figure $result slow_cell_settle_us] \
+        [llength [dict get $result unsettled]] [figure $result wrong_rival_settle_us]
+} -result {none none 4 0}
+
+# ----------------------------------------------------------------------
+# Output bands
+# ----------------------------------------------------------------------
+
+test conb-power-4 {HI at 89.9 percent of its supply is unsettled, at 90.1 percent settled} -body {
+    set low  [run_bench high_low {release 0.1m high_share 0.899}]
+    set high [run_bench high_high {release 0.1m high_share 0.901}]
+    list [llength [dict get $low unsettled]] [figure $high wrong_cell_settle_us] \
+        [llength [dict get $high unsettled]]
+} -match regexp -result {^4 (99|100) 0$}
+
+test conb-power-5 {LO at 10.1 percent of its supply is unsettled, at 9.9 percent settled} -body {
+    set high [run_bench low_high {release 0.1m low_share 0.101}]
+    set low  [run_bench low_low {release 0.1m low_share 0.099}]
+    list [llength [dict get $high unsettled]] [figure $low wrong_cell_settle_us] \
+        [llength [dict get $low unsettled]]
+} -match regexp -result {^4 (99|100) 0$}
+
+# ----------------------------------------------------------------------
+# Missing and garbled inputs
+# ----------------------------------------------------------------------
+
+test conb-power-6 {a missing rival netlist stops the run with no figure} -body {
+    set result [run_bench missing {release 0.1m} ""]
+    list [dict size [dict get $result figures]] [expr {[llength [dict get $result errors]] > 0}]
+} -result {0 1}
+
+test conb-power-7 {a garbled rival netlist stops the run with no figure} -body {
+    set result [run_bench garbled {release 0.1m} conb_power_rival_garbled.spice]
+    list [dict size [dict get $result figures]] [expr {[llength [dict get $result errors]] > 0}]
+} -result {0 1}
+
+# ----------------------------------------------------------------------
+# Summary
+# ----------------------------------------------------------------------
+
+set failed $::tcltest::numTests(Failed)
+file delete -force $scratch
+cleanupTests
+exit [expr {$failed > 0}]
