@@ -31,6 +31,11 @@ namespace eval buffer {
 # The second stage's gate contact sits as low as licon.14 lets it and
 # joins the route from above. Every height follows from the widest
 # fingers that the template admits.
+#
+# The pin row is centred on the highest met1 track whose input contact
+# keeps pc_pdiff_space from the P band, so that a router's mcon lands on
+# the track wholly inside pin A. A row pushed against the P band would
+# hold an mcon only off the track, since the row is one mcon tall.
 
 # Heights of the rows, as a dictionary
 proc buffer::rows {} {
@@ -39,8 +44,10 @@ proc buffer::rows {} {
     set licon $template::licon
     set space $template::li_space
 
-    set pin_top      [expr {$template::pdiff_bottom - $pc_pdiff_space}]
-    set pin_bottom   [expr {$pin_top - $licon}]
+    set highest      [expr {$template::pdiff_bottom - $pc_pdiff_space - $licon / 2.0}]
+    set pin_centre   [template::met1_below $highest]
+    set pin_bottom   [dev::snap [expr {$pin_centre - $licon / 2.0}]]
+    set pin_top      [expr {$pin_bottom + $licon}]
     set route_top    [expr {$pin_bottom - $space}]
     set route_bottom [expr {$route_top - $licon}]
     set stage_bottom [expr {$template::ndiff_top + $pc_ndiff_space}]

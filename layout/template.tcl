@@ -171,6 +171,25 @@ proc template::buffer_sites {nlength plength fingers1 fingers2 nstepped pstepped
     return [expr {int(ceil(($right + $diff_margin) / $site_width - 1e-9))}]
 }
 
+# Pitch and offset of one layer's tracks
+proc template::track {layer} {
+    variable tracks
+    foreach {name direction pitch offset} $tracks {
+        if {$name eq $layer} {
+            return [list $pitch $offset]
+        }
+    }
+    error "no tracks on $layer in the template"
+}
+
+# Height of the highest horizontal met1 track at or below y
+proc template::met1_below {y} {
+    variable grid
+    lassign [track met1] pitch offset
+    set count [expr {floor(($y - $offset) / $pitch + 1e-9)}]
+    return [expr {round(($offset + $count * $pitch) / $grid) * $grid}]
+}
+
 # Largest N and P widths of one finger
 proc template::max_ndiff {} {
     variable ndiff_bottom

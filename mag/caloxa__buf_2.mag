@@ -17,9 +17,9 @@ rect 46 211 99 223
 rect 46 127 54 211
 rect 88 127 99 211
 rect 46 115 99 127
-rect 259 200 315 223
-rect 259 127 270 200
-rect 304 127 315 200
+rect 259 198 315 223
+rect 259 127 270 198
+rect 304 127 315 198
 rect 259 115 315 127
 rect 475 211 528 223
 rect 475 127 486 211
@@ -40,7 +40,7 @@ rect 520 461 528 707
 rect 475 449 528 461
 << mvndiffc >>
 rect 54 127 88 211
-rect 270 127 304 200
+rect 270 127 304 198
 rect 486 127 520 211
 << mvpdiffc >>
 rect 54 461 88 707
@@ -49,10 +49,10 @@ rect 486 461 520 707
 << poly >>
 rect 99 719 259 745
 rect 315 719 475 745
-rect 99 352 259 449
-rect 99 318 162 352
-rect 196 318 259 352
-rect 99 223 259 318
+rect 99 350 259 449
+rect 99 316 162 350
+rect 196 316 259 350
+rect 99 223 259 316
 rect 315 319 475 449
 rect 315 285 378 319
 rect 412 285 475 319
@@ -60,7 +60,7 @@ rect 315 223 475 285
 rect 99 89 259 115
 rect 315 89 475 115
 << polycont >>
-rect 162 318 196 352
+rect 162 316 196 350
 rect 378 285 412 319
 << locali >>
 rect 0 831 576 862
@@ -73,22 +73,22 @@ rect 449 797 511 831
 rect 545 797 576 831
 rect 0 766 576 797
 rect 54 707 88 723
-rect 54 284 88 461
+rect 54 282 88 461
 rect 270 707 304 766
 rect 270 445 304 461
 rect 486 707 520 723
-rect 486 352 520 461
-rect 127 318 162 352
-rect 196 318 212 352
+rect 486 350 520 461
+rect 127 316 162 350
+rect 196 316 212 350
 rect 378 319 412 335
-rect 378 284 412 285
-rect 54 250 412 284
-rect 486 318 545 352
-rect 54 211 88 250
+rect 378 282 412 285
+rect 54 248 412 282
+rect 486 316 545 350
+rect 54 211 88 248
 rect 54 111 88 127
-rect 270 200 304 216
+rect 270 198 304 214
 rect 270 48 304 127
-rect 486 211 520 318
+rect 486 211 520 316
 rect 486 111 520 127
 rect 0 17 576 48
 rect 0 -17 31 17
@@ -140,10 +140,10 @@ rlabel nwell 268 554 308 594 0 VPB
 port 3 nsew power bidirectional
 rlabel pwell 268 120 308 160 0 VNB
 port 4 nsew ground bidirectional
-rlabel locali 54 250 88 284 0 middle
-rlabel locali 127 318 196 352 0 A
+rlabel locali 54 248 88 282 0 middle
+rlabel locali 127 316 196 350 0 A
 port 5 nsew signal input
-rlabel locali 486 318 545 352 0 X
+rlabel locali 486 316 545 350 0 X
 port 6 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 576 814

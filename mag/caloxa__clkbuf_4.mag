@@ -23,9 +23,9 @@ rect 46 211 99 223
 rect 46 127 54 211
 rect 88 127 99 211
 rect 46 115 99 127
-rect 243 200 299 223
-rect 243 127 254 200
-rect 288 127 299 200
+rect 243 198 299 223
+rect 243 127 254 198
+rect 288 127 299 198
 rect 243 115 299 127
 rect 443 211 499 223
 rect 443 127 454 211
@@ -70,7 +70,7 @@ rect 912 461 920 707
 rect 867 449 920 461
 << mvndiffc >>
 rect 54 127 88 211
-rect 254 127 288 200
+rect 254 127 288 198
 rect 454 127 488 211
 rect 654 127 688 211
 rect 854 127 888 211
@@ -88,11 +88,11 @@ rect 299 719 399 745
 rect 455 719 555 745
 rect 611 719 711 745
 rect 767 719 867 745
-rect 143 352 243 449
-rect 143 327 182 352
-rect 99 318 182 327
-rect 216 318 243 352
-rect 99 223 243 318
+rect 143 350 243 449
+rect 143 327 182 350
+rect 99 316 182 327
+rect 216 316 243 350
+rect 99 223 243 316
 rect 299 329 399 449
 rect 455 329 555 449
 rect 611 329 711 449
@@ -111,7 +111,7 @@ rect 499 89 643 115
 rect 699 89 843 115
 rect 899 89 1043 115
 << polycont >>
-rect 182 318 216 352
+rect 182 316 216 350
 rect 332 285 366 319
 << locali >>
 rect 0 831 1152 862
@@ -130,32 +130,32 @@ rect 1025 797 1087 831
 rect 1121 797 1152 831
 rect 0 766 1152 797
 rect 98 707 132 723
-rect 98 284 132 461
+rect 98 282 132 461
 rect 254 707 288 766
 rect 254 445 288 461
 rect 410 707 444 723
-rect 410 352 444 461
+rect 410 350 444 461
 rect 566 707 600 766
 rect 566 445 600 461
 rect 722 707 756 723
-rect 722 352 756 461
+rect 722 350 756 461
 rect 878 707 912 766
 rect 878 445 912 461
-rect 166 318 182 352
-rect 216 318 257 352
+rect 166 316 182 350
+rect 216 316 257 350
 rect 332 319 366 335
-rect 410 318 929 352
-rect 332 284 366 285
-rect 54 250 366 284
-rect 54 211 88 250
+rect 410 316 929 350
+rect 332 282 366 285
+rect 54 248 366 282
+rect 54 211 88 248
 rect 54 111 88 127
-rect 254 200 288 216
+rect 254 198 288 214
 rect 254 48 288 127
-rect 454 211 488 318
+rect 454 211 488 316
 rect 454 111 488 127
 rect 654 211 688 227
 rect 654 48 688 127
-rect 854 211 888 318
+rect 854 211 888 316
 rect 854 111 888 127
 rect 1054 211 1088 227
 rect 1054 48 1088 127
@@ -239,10 +239,10 @@ rlabel nwell 556 554 596 594 0 VPB
 port 3 nsew power bidirectional
 rlabel pwell 556 120 596 160 0 VNB
 port 4 nsew ground bidirectional
-rlabel locali 54 250 88 284 0 middle
-rlabel locali 182 318 257 352 0 A
+rlabel locali 54 248 88 282 0 middle
+rlabel locali 182 316 257 350 0 A
 port 5 nsew signal input
-rlabel locali 854 318 929 352 0 X
+rlabel locali 854 316 929 350 0 X
 port 6 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 1152 814

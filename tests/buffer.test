@@ -117,16 +117,21 @@ test buffer-files {the case files hold the sizes of the table} -body {
 # ----------------------------------------------------------------------
 #
 # The rows follow from the widest fingers of the template: the second
-# stage's contact 0.19 um above the N band, the input contact 0.235 um
-# below the P band, the route 0.17 um below the pin row, and the N
-# sources under the route 0.17 um below it.
+# stage's contact 0.19 um above the N band, the pin row centred on the
+# met1 track at 1.665 um, the highest that keeps the input contact at
+# least 0.235 um below the P band, the route 0.17 um below the pin row,
+# and the N sources under the route 0.17 um below it.
 
 test buffer-rows {rows of the pad band} -body {
     set rows [buffer::rows]
     lmap key {stage_y input_y pin route source_top} {
         lmap value [dict get $rows $key] {format %.3f $value}
     }
-} -result {1.510 1.675 {1.590 1.760} {1.250 1.420} 1.000}
+} -result {1.510 1.665 {1.580 1.750} {1.240 1.410} 0.990}
+
+test buffer-pin-track {the pin row takes the met1 track at or just below its highest centre} -body {
+    lmap y {1.665 1.675 1.664 1.295} {format %.3f [template::met1_below $y]}
+} -result {1.665 1.665 1.295 1.295}
 
 test buffer-contacts {each case has its two gate contacts on the rows} -body {
     set misses {}
@@ -134,7 +139,7 @@ test buffer-contacts {each case has its two gate contacts on the rows} -body {
         set rows [lmap rect [dict get [drawn $name] polycont] {
             format %.3f [expr {([lindex $rect 1] + [lindex $rect 3]) / 2.0}]
         }]
-        if {[lsort $rows] ne {1.510 1.675}} {
+        if {[lsort $rows] ne {1.510 1.665}} {
             lappend misses "$name has contacts at $rows"
         }
     }
@@ -151,7 +156,7 @@ test buffer-pins {A and X lie on li1 in the pin row, each over a track} -body {
         foreach pin {A X} {
             lassign [dict get $found $pin] layer x1 y1 x2 y2
             set track [expr {ceil(($x1 + $half - $offset) / $pitch - 1e-9) * $pitch + $offset}]
-            if {$layer ne "locali" || [list $y1 $y2] ne {1.590 1.760}
+            if {$layer ne "locali" || [list $y1 $y2] ne {1.580 1.750}
                     || $track + $half > $x2 + 1e-9} {
                 lappend misses "$name $pin on $layer $x1 $y1 $x2 $y2"
             }
