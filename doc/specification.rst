@@ -189,7 +189,7 @@ pins give the pins in the same order.
 A well pin has no metal shape, so its LEF pin carries the use of the supply
 that feeds it. In a row, tap_1 ties VPB to VPWR and VNB to VGND. Signal pins
 lie on the vertical li1 tracks of section 4.2, between the rails and clear of
-them.
+them, and each admits an mcon on a met1 track, as section 4.9 gives.
 
 tap_1 is the one exception to the table. It ties the nwell to VPWR and the
 substrate to VGND inside itself, so it has the two pins VPWR and VGND in
@@ -519,6 +519,42 @@ a log is incomplete or cannot be parsed, and on a planted patch that puts
 ``-hide`` back, which is judged on inv_1. Leak records are read and not
 judged, because a leak neither stops the step nor changes what it writes.
 
+4.9 Pin access
+--------------
+
+A router reaches a signal pin through an mcon from met1. Every signal pin
+therefore admits at least one mcon of 0.17 by 0.17 that is centred on a met1
+track of section 4.2 and lies wholly within the pin's li1. The own check
+``checks/pin_access.tcl`` judges each cell LEF against the track file
+``block/tracks.tcl`` by the terms below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 74
+
+   * - Item
+     - Term
+   * - Pins judged
+     - every pin of LEF use ``SIGNAL``, ``CLOCK`` or ``ANALOG``, or of no
+       use; the supply pins are left out
+   * - Centre in y
+     - on a met1 track, both in a row as drawn and in a row flipped about
+       its rails, with the first track 0.185 above the row's edge
+   * - Centre in x
+     - anywhere on the manufacturing grid, since met1 runs along x
+   * - A pin of several rectangles
+     - the mcon lies within their union, because Magic cuts one li1 shape
+       into rectangles of its own choosing
+   * - Cell height
+     - a whole number of met1 pitches, so that every row meets the tracks at
+       the same heights
+
+The check prints the result of each pin in each row and fails on a pin that
+admits no such mcon. It cannot judge, and so fails, a LEF or track file that
+is missing or holds a line it does not parse, a macro ``ORIGIN`` other than
+0 0, or a cell height of no whole number of pitches. ``tests/pin_access.test``
+holds every committed cell LEF to it.
+
 5. Limits
 =========
 
@@ -790,17 +826,23 @@ gates. The table below gives them, bottom to top.
      - To
      - Bound by
    * - li1 route of the node between the stages
-     - 1.25
-     - 1.42
-     - li.3 to the N source contacts below it, which stop at 1.00
+     - 1.24
+     - 1.41
+     - li.3, 0.17 below the pin row, with the N source contacts beside it
+       stopping at 0.99
    * - licon of the second stage's gate contact
      - 1.425
      - 1.595
      - licon.14, 0.19 from the N band
    * - licon of the input contact, and the li1 of both pins
-     - 1.59
-     - 1.76
-     - licon.9 with psdm.5a, 0.235 from the P band
+     - 1.58
+     - 1.75
+     - centred on the met1 track at 1.665, the highest that keeps the
+       0.235 of licon.9 with psdm.5a from the P band
+
+The pin row is as tall as an mcon, so pin A admits an mcon on a met1 track
+(section 4.9) only because the row is centred on one. Against the P band, at
+1.59 to 1.76, the row held an mcon only 0.010 off the track.
 
 .. list-table::
    :header-rows: 1
