@@ -873,9 +873,12 @@ The choice among those points and the comparison with the drawn cell follow
 section 5.4.
 
 The two buffers are drawn at the points below, which ``make sizing`` chose
-with the code of commit ebbfc5b and wrote into ``sizing/reports/``. The figures come from the schematic
-netlists with the wiring estimate and, after the slash, from the netlists
-that ``signoff extract`` writes.
+with the code of commit ebbfc5b. After the pin row moved,
+``make sizing-caloxa__buf_2`` and ``make sizing-caloxa__clkbuf_4`` chose the
+same points with the code of commit bbe2d7e and wrote the reports in
+``sizing/reports/``. The figures come from the schematic netlists with the
+wiring estimate and, after the slash, from the netlists that
+``signoff extract`` writes.
 
 .. list-table::
    :header-rows: 1

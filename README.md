@@ -70,14 +70,16 @@ to two cores. The specification's budget is 60 minutes on two cores.
 | `make test` (516 unit tests, `make rules`, both sign-off runs) | 533 s |
 | total | 537 s |
 
-`make sizing` wrote the committed reports with the code of commit ebbfc5b
-on all eight cores, four ngspice processes a sweep. The table below gives
+`make sizing` wrote the committed reports with the code of commit ebbfc5b,
+four ngspice processes a sweep. `make sizing-caloxa__buf_2` and then `make
+sizing-caloxa__clkbuf_4` wrote the buffers' reports again with the code of
+commit bbe2d7e, on the eight cores that others shared. The table below gives
 the time of each sweep, from `sizing/sweep.tcl` or `sizing/tie.tcl` to its
-report. The buf_2 and clkbuf_4 sweeps ran at the same time.
+report.
 
 | Sweep | Points | Time |
 |---|---|---|
 | inv_1 | 828 | 222 s, at commit a1bb319, which wrote the same report |
-| buf_2 | 620 | 135 s |
-| clkbuf_4 | 3080 | 483 s |
+| buf_2 | 620 | 106 s, at commit bbe2d7e |
+| clkbuf_4 | 3080 | 415 s, at commit bbe2d7e, which wrote the same report |
 | conb_1 record | 336 | 59 s, at commit b3c0ec1 |
