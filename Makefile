@@ -11,6 +11,11 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 TCLSH    ?= tclsh
 
+# Every Magic step runs through layout/magic_step.tcl, which exits 1 on
+# an error that the step lets out. Each rule removes its targets first,
+# because a step that fails may leave the old ones in place.
+MAGIC_STEP := $(MAGIC) $(abspath layout/magic_step.tcl)
+
 CELLS    := caloxa__tap_1 caloxa__inv_1 caloxa__buf_2 caloxa__clkbuf_4 caloxa__conb_1
 BUILD    := build
 SIGNOFF  := signoff
@@ -47,24 +52,27 @@ $(BUILD)/cdl/%.cdl: cells/$$*/$$*.sch
 # ----------------------------------------------------------------------
 
 LAYOUT_SOURCES := layout/template.tcl layout/devices.tcl layout/build.tcl \
-                  layout/inverter.tcl layout/buffer.tcl
+                  layout/inverter.tcl layout/buffer.tcl layout/magic_step.tcl
 
 mag: $(CELLS:%=$(BUILD)/mag/%.mag)
 gds: $(CELLS:%=$(BUILD)/gds/%.gds)
 lef: $(CELLS:%=$(BUILD)/lef/%.lef) site
 
+# A new layout leaves the cell's LEF and GDS stale, so they go too
 $(BUILD)/mag/%.mag: layout/%.tcl $(BUILD)/cdl/%.cdl $(LAYOUT_SOURCES)
 	@mkdir -p $(@D) $(RUNHOME)/$*
+	rm -f $@ $(BUILD)/lef/$*.lef $(BUILD)/gds/$*.gds
 	HOME=$(RUNHOME)/$* CALOXA_CELL=$* CALOXA_CDL=$(BUILD)/cdl/$*.cdl \
-	    CALOXA_OUT=$(@D) $(MAGIC) layout/build.tcl < /dev/null > $(@D)/$*.log 2>&1 \
-	    || { cat $(@D)/$*.log; exit 1; }
+	    CALOXA_OUT=$(@D) CALOXA_STEP=layout/build.tcl $(MAGIC_STEP) \
+	    < /dev/null > $(@D)/$*.log 2>&1 || { cat $(@D)/$*.log; exit 1; }
 	@test -s $@
 
-$(BUILD)/lef/%.lef $(BUILD)/gds/%.gds: $(BUILD)/mag/%.mag layout/lef.tcl
+$(BUILD)/lef/%.lef $(BUILD)/gds/%.gds: $(BUILD)/mag/%.mag layout/lef.tcl layout/magic_step.tcl
 	@mkdir -p $(BUILD)/lef $(BUILD)/gds $(RUNHOME)/$*
+	rm -f $(BUILD)/lef/$*.lef $(BUILD)/gds/$*.gds
 	HOME=$(RUNHOME)/$* CALOXA_CELL=$* CALOXA_MAG=$(BUILD)/mag \
-	    CALOXA_LEF=$(BUILD)/lef CALOXA_GDS=$(BUILD)/gds \
-	    $(MAGIC) layout/lef.tcl < /dev/null > $(BUILD)/lef/$*.log 2>&1 \
+	    CALOXA_LEF=$(BUILD)/lef CALOXA_GDS=$(BUILD)/gds CALOXA_STEP=layout/lef.tcl \
+	    $(MAGIC_STEP) < /dev/null > $(BUILD)/lef/$*.log 2>&1 \
 	    || { cat $(BUILD)/lef/$*.log; exit 1; }
 	@test -s $(BUILD)/lef/$*.lef && test -s $(BUILD)/gds/$*.gds
 
@@ -89,6 +97,7 @@ views: all
 # ----------------------------------------------------------------------
 
 extract: all
+	rm -f $(CELLS:%=$(BUILD)/extracted/%.spice)
 	$(SIGNOFF) extract signoff/central.toml
 
 # The sweep compares its chosen point with the drawn cell's extracted
@@ -98,6 +107,7 @@ SIZED := caloxa__inv_1 caloxa__buf_2 caloxa__clkbuf_4
 sizing: $(SIZED:%=sizing-%)
 
 sizing-%: all
+	rm -f $(BUILD)/extracted/$*.spice
 	$(SIGNOFF) extract signoff/central.toml $*
 	$(TCLSH) sizing/sweep.tcl $* $(BUILD)/extracted/$*.spice
 
@@ -106,12 +116,13 @@ sizing-%: all
 sizing: sizing-caloxa__conb_1
 
 sizing-caloxa__conb_1: all
+	rm -f $(BUILD)/extracted/caloxa__conb_1.spice
 	$(SIGNOFF) extract signoff/central.toml caloxa__conb_1
 	$(TCLSH) sizing/tie.tcl caloxa__conb_1 $(BUILD)/extracted/caloxa__conb_1.spice
 
 enclosure-study:
 	@mkdir -p $(RUNHOME)/study
-	HOME=$(RUNHOME)/study $(MAGIC) layout/enclosure_study.tcl < /dev/null
+	HOME=$(RUNHOME)/study CALOXA_STEP=layout/enclosure_study.tcl $(MAGIC_STEP) < /dev/null
 
 KLAYOUT_DRC := $(PDK_ROOT)/$(PDK)/libs.tech/klayout/drc/$(PDK)_mr.drc
 TRIALS      := near_over near_broken spaced_broken spaced_over spaced_packed n_ring
@@ -120,8 +131,8 @@ ring-trial: mag
 	rm -rf $(BUILD)/ring_trial
 	@mkdir -p $(BUILD)/ring_trial $(RUNHOME)/trial
 	cd $(BUILD)/ring_trial && for phase in draw check; do \
-	    HOME=$(RUNHOME)/trial CALOXA_PHASE=$$phase $(MAGIC) $(abspath layout/ring_trial.tcl) \
-	        < /dev/null > $$phase.log 2>&1 || { cat $$phase.log; exit 1; }; \
+	    HOME=$(RUNHOME)/trial CALOXA_PHASE=$$phase CALOXA_STEP=$(abspath layout/ring_trial.tcl) \
+	        $(MAGIC_STEP) < /dev/null > $$phase.log 2>&1 || { cat $$phase.log; exit 1; }; \
 	done
 	cd $(BUILD)/ring_trial && for trial in $(TRIALS); do \
 	    test -s rows_$$trial.gds || { echo "no rows_$$trial.gds"; exit 1; }; \

@@ -2,8 +2,8 @@
 # build.tcl   Draw one cell in Magic and save its view
 # ----------------------------------------------------------------------
 #
-# Called as: magic -dnull -noconsole -rcfile RC layout/build.tcl
-# with CALOXA_CELL, CALOXA_CDL and CALOXA_OUT in the environment.
+# Called through layout/magic_step.tcl with CALOXA_STEP=layout/build.tcl
+# and CALOXA_CELL, CALOXA_CDL and CALOXA_OUT in the environment.
 
 source [file join [file dirname [info script]] devices.tcl]
 
