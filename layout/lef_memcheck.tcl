@@ -9,6 +9,7 @@ namespace eval lef_memcheck {
     variable here      [file dirname [file normalize [info script]]]
     variable root      [file dirname $here]
     variable step      [file join $here lef.tcl]
+    variable runner    [file join $root layout magic_step.tcl]
 
     variable valgrind  valgrind
     variable magic     magic
@@ -211,6 +212,7 @@ proc lef_memcheck::run {cell magdir rundir} {
     variable valgrind
     variable options
     variable step
+    variable runner
     variable timeout
 
     if {[auto_execok $valgrind] eq ""} {
@@ -233,11 +235,11 @@ proc lef_memcheck::run {cell magdir rundir} {
     set log [file join $rundir memcheck.xml]
     set rc  [file join $::env(PDK_ROOT) $::env(PDK) libs.tech magic $::env(PDK).magicrc]
     set command [list env HOME=$rundir CALOXA_CELL=$cell CALOXA_MAG=$magdir \
-        CALOXA_LEF=$rundir CALOXA_GDS=$rundir \
+        CALOXA_LEF=$rundir CALOXA_GDS=$rundir CALOXA_STEP=$step \
         timeout $timeout $valgrind {*}$options --xml-file=$log \
-        $program -nowrapper -dnull -noconsole -rcfile $rc $step]
+        $program -nowrapper -dnull -noconsole -rcfile $rc $runner]
 
-    # Magic exits 0 after a script error, so the LEF file decides too
+    # A step that writes no LEF fails too
     set status [catch {exec {*}$command < /dev/null > [file join $rundir step.log] 2>@1}]
     set lef [file join $rundir $cell.lef]
     if {$status || ![file isfile $lef] || [file size $lef] == 0} {

@@ -14,6 +14,7 @@ namespace import ::tcltest::*
 set root    [file dirname [file dirname [file normalize [info script]]]]
 set scratch [file join $root build tests magic_extract_[pid]]
 set probe   [file join $root tests cases magic_extract_probe.tcl]
+set step    [file join $root layout magic_step.tcl]
 set rc      [file join $env(PDK_ROOT) $env(PDK) libs.tech magic $env(PDK).magicrc]
 
 # ----------------------------------------------------------------------
@@ -27,8 +28,8 @@ proc devices {cell order} {
     file mkdir $folder
     file copy -force [file join $::root mag $cell.mag] $folder
     set output [exec env HOME=$folder CALOXA_CELL=$cell CALOXA_OUT=$folder \
-        CALOXA_ORDER=$order magic -dnull -noconsole -rcfile $::rc $::probe \
-        < /dev/null 2>@1]
+        CALOXA_ORDER=$order CALOXA_STEP=$::probe magic -dnull -noconsole -rcfile $::rc \
+        $::step < /dev/null 2>@1]
     if {[lsearch -exact [split $output \n] "probe: done"] < 0} {
         error "the probe did not finish:\n$output"
     }

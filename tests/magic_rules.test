@@ -13,6 +13,7 @@ namespace import ::tcltest::*
 set root     [file dirname [file dirname [file normalize [info script]]]]
 set scratch  [file join $root build tests magic_rules_[pid]]
 set probe    [file join $root tests cases magic_rules_probe.tcl]
+set step     [file join $root layout magic_step.tcl]
 set rc       [file join $env(PDK_ROOT) $env(PDK) libs.tech magic $env(PDK).magicrc]
 
 # ----------------------------------------------------------------------
@@ -22,8 +23,8 @@ set rc       [file join $env(PDK_ROOT) $env(PDK) libs.tech magic $env(PDK).magic
 # Markers of the probe, each a list of x1 y1 x2 y2 in um and the message
 proc probe_markers {} {
     file mkdir $::scratch
-    set output [exec env HOME=$::scratch magic -dnull -noconsole -rcfile $::rc \
-        $::probe < /dev/null 2>@1]
+    set output [exec env HOME=$::scratch CALOXA_STEP=$::probe magic -dnull -noconsole \
+        -rcfile $::rc $::step < /dev/null 2>@1]
     if {[lsearch -exact [split $output \n] "probe: done"] < 0} {
         error "the probe did not finish:\n$output"
     }

@@ -67,8 +67,9 @@ proc run_cases {} {
     set magicrc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
     set ::env(RING_CASES)   $input
     set ::env(RING_RESULTS) $output
+    set ::env(CALOXA_STEP)  [file join $root tests cases ring_driver.tcl]
     if {[catch {exec magic -dnull -noconsole -rcfile $magicrc \
-            [file join $root tests cases ring_driver.tcl] < /dev/null >& $log} message]} {
+            [file join $root layout magic_step.tcl] < /dev/null >& $log} message]} {
         error "Magic failed on the ring cases ($message), see $log"
     }
     set handle [open $output r]

@@ -44,7 +44,8 @@ proc stepped::magic {folder script log settings} {
     dict for {name value} $settings {
         lappend command $name=$value
     }
-    lappend command magic -dnull -noconsole -rcfile $rc $script
+    lappend command CALOXA_STEP=$script magic -dnull -noconsole -rcfile $rc \
+        [file join $stepped::root layout magic_step.tcl]
     if {[catch {exec {*}$command < /dev/null > $log 2>@1} message]} {
         error "Magic failed on [file tail $script] ($message):\n    [thick_oxide_rules::log_tail $log]"
     }
