@@ -2,10 +2,8 @@
 # magic_steps.test   Magic steps that fail on a script error
 # ----------------------------------------------------------------------
 #
-# Magic 8.3.629 exits 0 after a Tcl error that no catch holds. Every
-# Magic step runs through layout/magic_step.tcl, and the make rules
-# remove their targets first. The make cases build inv_1 in a copy of
-# the sources, plant an error and look for what is left in build/.
+# Magic 8.3.629 exits 0 after a Tcl error that no catch holds, so a
+# planted error must fail make and leave no view of the cell behind.
 
 package require tcltest
 namespace import ::tcltest::*
