@@ -147,7 +147,7 @@ proc planted {name patch pattern} {
         error "$patch does not apply: $output"
     }
     lassign [run make -C $copy build/lef/$::cell.lef] status output
-    set error [format {^make: \*\*\* .*/%s\.(mag|lef|gds)\] Error 1$} $::cell]
+    set error [format {^make(\[[0-9]+\])?: \*\*\* .*/%s\.(mag|lef|gds)\] Error 1$} $::cell]
     set named [regexp -line $error $output]
     return [list [expr {$status != 0}] [line_of $output $pattern] $named [views $copy]]
 }
