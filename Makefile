@@ -40,6 +40,7 @@ cdl: $(CELLS:%=$(BUILD)/cdl/%.cdl)
 
 $(BUILD)/cdl/%.cdl: cells/$$*/$$*.sch
 	@mkdir -p $(@D) $(RUNHOME)/$*/.xschem
+	rm -f $@
 	cd $(@D) && HOME=$(RUNHOME)/$* xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	    --tcl 'set bespice_listen_port 0; set undo_type memory; set lvs_netlist 1; set top_subckt 1' \
 	    -o $(abspath $(@D)) -N $*.cdl $(abspath $<) > $(abspath $(BUILD))/cdl/$*.log 2>&1
