@@ -12,8 +12,8 @@ the project made to the plan, C1 to C10. It also carries the findings of the
 repair of the LEF step, L1 to L4, of the kit deck comparison, K0 to K4,
 of the review of that repair, V1 to V9, of the sizing study with separate
 gate lengths, G1 to G8, of the review of that study, H1 to H7, of the
-buffers and the tie cell, J1 to J9, and of the review of that work, M1 to
-M5.
+buffers and the tie cell, J1 to J9, of the review of that work, M1 to
+M5, and of the repair of the central cells, N1 to N10.
 Each row gives the finding, the case in which the plan failed, the
 severity, the fix, and the test or run that covers the fix. A row that no
 test or run covers yet says so, and names the part of Caloxa Architecture
@@ -43,7 +43,20 @@ The coverage column rests on the parts listed below.
        two buffers stage by stage, compares each chosen point with the
        drawn cell's extracted netlist and writes its report to
        ``sizing/reports/``. ``make sizing-caloxa__conb_1`` writes the record of
-       conb_1. Each cell is drawn at its chosen point.
+       conb_1, which sweeps the held tie beside its rival, the cross-coupled
+       pair. Each cell is drawn at its chosen point.
+   * - Power-up of conb_1
+     - ``char/benches/conb_power.spice`` holds conb_1 to 1 ms from four
+       starts at both sign-off corners and at -40, 25 and 125 C, judged by
+       ``signoff run`` on the extracted netlist.
+   * - Pin access
+     - ``checks/pin_access.tcl`` holds every signal pin of a LEF to an mcon
+       centred on a met1 track within its li1, and
+       ``tests/pin_access.test`` runs it on every committed LEF.
+   * - Magic steps
+     - Every Magic step runs through ``layout/magic_step.tcl``, which exits
+       1 on an uncaught error, and every view rule removes its target
+       first.
    * - Enclosure study
      - ``make enclosure-study`` writes the Enclosure study of the ring
        procedure.
@@ -1075,8 +1088,8 @@ from those runs.
      - medium
      - Kept. A supply ramp from 0 settles within 10 us at both corners.
      - The power-up section of ``sizing/reports/caloxa__conb_1.txt``. Not
-       run below 25 C, where leakage is far smaller (pending row
-       ``plan:case:tie_cold_start``).
+       run below 25 C, where leakage is far smaller. Row N1 replaced the
+       pair by the held tie.
    * - J9
      - The abutment check counts each junction once with its mirror image.
      - The specification counts 100 junctions of the five central cells in
@@ -1201,3 +1214,155 @@ after the review and were not reviewed again.
        takes before the pattern rule, and the report's banner names it.
      - ``make sizing-caloxa__conb_1`` wrote a report that differs from the
        committed one only in that banner.
+
+14. Repair of the central cells
+===============================
+
+The four findings of section 4 of the Design review of the architecture,
+T1 to T4, were filed as one repair of the five central cells. T1 belongs to
+the drive cells and is carried by their work. This section carries the
+other three, the move of the studies and checks out of ``layout/``, and
+what the repair found on the way. The central configuration and the unit
+tests ran on the merged work, as section 1 of the closing runs lists in the
+README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 17 19 7 22 30
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Coverage
+   * - N1
+     - The cross-coupled conb_1 holds its wrong state at the cold corner
+       (review row T2).
+     - On the extracted pair at ``ss_100C_3v00`` and -40 C, started with HI
+       at 0 and LO at VDD and the supply on, HI was still at -0.05 V and LO
+       at 3.14 V after 100 ms. Specification section 5.6 said every start
+       ends within 1 mV of the rails, which had been run at 25 C and 100 C
+       only.
+     - medium
+     - conb_1 becomes a held tie. Each output gate is held by a diode
+       connected device of the other type, so the cell has one state from
+       every start. The pair stays as the rival in
+       ``sizing/rivals/conb_pair.sch``, swept and powered up beside it.
+     - The rows ``conb_wrong_start``, ``conb_fast_ramp``,
+       ``conb_slow_ramp`` and ``conb_brown_out`` of
+       ``signoff/library.toml``, at both corners and three temperatures,
+       pass in ``signoff run signoff/central.toml``. The rival's stretch
+       row of the wrong start is not measured at -40 C. The record's power-up
+       section and ``tie-report-8`` hold 24 starts of the held design.
+       ``tests/conb_power.test`` holds the bench's figure on stand-in cells
+       just inside and just past 1 ms and both output bands.
+   * - N2
+     - A Magic step that fails leaves a stale view (review row T3).
+     - In a tree built once, ``error "planted error"`` after
+       ``set gdsdir $env(CALOXA_GDS)`` in the LEF step left ``make all`` at
+       exit 0 with the old LEF and GDS of every cell in ``build/``. An error
+       in ``layout/caloxa__inv_1.tcl`` failed ``make`` but kept the old
+       ``.mag``, LEF and GDS of inv_1.
+     - medium
+     - Every Magic step, in the Makefile, the studies and the tests, runs
+       through ``layout/magic_step.tcl``, which sources the step inside a
+       ``catch`` and exits 1 on any uncaught error. The mag and LEF rules
+       remove their targets first, and the extraction rules remove the
+       extracted netlist before ``signoff extract``.
+     - ``tests/magic_steps.test`` builds inv_1 in a copy, applies each of
+       three planted-error patches (cell script, mag step after the save,
+       LEF step before its ``catch``) and sees ``make`` fail with the cell's
+       name and no view left. Its other cases cover the runner and a failed
+       extraction before a sweep.
+   * - N3
+     - Pin A of buf_2 and clkbuf_4 is reached off the met1 track (review
+       row T4).
+     - Pin A was an li1 bar 0.17 um tall, 1.59 to 1.76 um, where an mcon
+       fits only at 1.675 um, 0.010 um off the track at 1.665 um. 29 of the
+       33 violations of the first routing iteration of a probe of 296
+       instances sat beside it.
+     - low
+     - ``buffer::rows`` centres the pin row on the highest met1 track whose
+       input contact keeps 0.235 um from the P band, 1.58 to 1.75 um. Both
+       buffers were redrawn, and their sweeps chose the same points, with
+       buf_2's extracted delay 0.1 ps longer.
+     - ``tests/pin_access.test`` holds every committed and built LEF to
+       ``checks/pin_access.tcl`` in both row orientations, with pins 0.005 um
+       too short, an off-track fit, the LEFs before the fix and missing and
+       garbled files.
+   * - N4
+     - ``layout/`` held the generators beside three studies and three own
+       checks, so a reader could not see which files make the cells.
+     - ``layout/`` held the enclosure study, the ring trial, the kit deck
+       comparison, the row template check, the thick-oxide rules and the LEF
+       memcheck beside the cell scripts. ``sizing/sizing.tcl`` held 1,851
+       lines of reading, netlisting, simulation, choice and report.
+     - low
+     - The studies moved to ``studies/`` and the own checks to ``checks/``.
+       ``sizing/sizing.tcl`` sources five files named for those parts.
+     - After the move ``make all`` and ``make views`` left every view
+       unchanged, the three studies rewrote their documents with only the
+       generator's path changed, and ``make sizing-caloxa__inv_1`` wrote its
+       report byte for byte. A script compared every procedure of the split
+       files with the old file and found all 92 equal.
+   * - N5
+     - The held tie does not fit the 4 sites of Caloxa Architecture,
+       section 2.4.
+     - Two gates of different nets side by side in the N band need 2.27 um
+       with the side margins at the least length, and the stepped P strip
+       2.32 um, against 1.92 um. conb_1 is 5 sites, 9.77 um2.
+     - medium
+     - Kept. Specification section 5.6 weighs one site against a tie that
+       can hold its wrong state, and chooses the held design.
+     - Pending row ``plan:spec:conb_1_width``. ``tie-candidates-3`` and
+       ``tie-candidates-4`` hold the width rule at 2.40 um and one grid step
+       past it.
+   * - N6
+     - The fast, slow and brown rows of the power-up bench read 0 for both
+       designs.
+     - From a ramp of 10 us or 10 ms and from the brown-out both designs
+       are settled by the end of the supply's last edge, at every corner and
+       temperature, since the rising supply lifts HI through its coupling.
+     - low
+     - Kept. The rows fail a copy that ends outside its band or unsettled,
+       which is what they guard. Only the wrong start separates the
+       designs.
+     - ``conb-power-3``, ``conb-power-4`` and ``conb-power-5`` show that a
+       copy still unsettled at the end prints no figure.
+   * - N7
+     - The rival has no layout, so its power-up and output figures come
+       from its schematic netlist.
+     - The extracted conb_1 holds 0.28 fF of wiring on HI and 0.31 fF on
+       LO, which the rival's netlist lacks.
+     - low
+     - Kept. The rival's rows are stretch rows, and its output figures
+       equal the extracted conb_1's to 0.01 mV at the same sizes.
+     - Specification section 5.6 says which netlist each figure comes from.
+       No extraction of the rival was run.
+   * - N8
+     - The CDL rule kept an old netlist when xschem failed.
+     - The rule tested its target with ``test -s`` and a grep for the
+       subcircuit, both of which pass on a netlist left from an earlier
+       run.
+     - low
+     - The CDL rule and the rival netlist rule remove their targets before
+       xschem runs.
+     - Read after the change. No test plants a failing xschem run.
+   * - N9
+     - ``make`` stops at the first failing cell, and cells after it keep
+       their old views in ``build/``.
+     - After a planted error in one cell script, the views of the cells
+       that make had not reached stay as the last build left them.
+     - low
+     - Kept. ``make test`` and CI stop when ``make`` fails, so no sign-off
+       reads those views. A hand run of ``signoff`` after a failed ``make``
+       can.
+     - Not covered by a test.
+   * - N10
+     - The redrawn pin row of both buffers is exactly one mcon tall.
+     - The row runs from 1.58 to 1.75 um, and the on-track mcon at 1.665 um
+       fits with no room to spare.
+     - low
+     - Kept. The pin check judges the fit on the 0.005 um grid.
+     - ``tests/pin_access.test`` holds both committed buffer LEFs.

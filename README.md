@@ -82,7 +82,7 @@ report.
 | inv_1 | 828 | 222 s, at commit a1bb319, which wrote the same report |
 | buf_2 | 620 | 106 s, at commit bbe2d7e |
 | clkbuf_4 | 3080 | 415 s, at commit bbe2d7e, which wrote the same report |
-| conb_1 record | 336 | 59 s, at commit b3c0ec1 |
+| conb_1 record, held tie and its rival | 361 | 124 s, at commit a5dc603, on the eight cores that others shared |
 
 ## 5. Folders
 
@@ -93,10 +93,10 @@ its studies, in the folders below.
 |---|---|
 | `cells/` | the xschem schematic and symbol of each cell, the source of every view |
 | `layout/` | the row template, the procedure library, one Magic script a cell, the site generator and the LEF step |
-| `sizing/` | the sizing sweeps and their committed reports |
-| `checks/` | the row template check, the thick-oxide rule deck with its driver, and the memcheck of the LEF step |
+| `sizing/` | the sizing sweeps, their committed reports, and in `sizing/rivals/` the schematic of the tie's rival |
+| `checks/` | the row template check, the thick-oxide rule deck with its driver, the memcheck of the LEF step and the pin access check |
 | `studies/` | the enclosure study, the guard ring trial and the kit deck comparison, with the case placer that only the comparison uses |
-| `char/` | the corners and the benches of tap_1 and conb_1 |
+| `char/` | the corners and the benches of tap_1 and conb_1, the power-up bench among them |
 | `signoff/` | the sign-off configurations, the locked limits copies and `signoff/pending` |
 | `tests/` | the tcltest suites, `tests/cases/` of own inputs and `tests/faults/` of planted-bug patches |
 | `doc/` | the specification, the design review and the documents that the studies write |
