@@ -74,6 +74,8 @@ proc rebuilt_copy {name patch} {
     foreach item {layout cells Makefile tests} {
         file copy [file join $::root $item] $copy
     }
+    file mkdir [file join $copy sizing]
+    file copy [file join $::root sizing rivals] [file join $copy sizing]
     if {$patch ne ""} {
         lassign [run patch -p1 --batch --forward --directory $copy \
                      --input [file join $::root tests faults $patch]] status output
