@@ -30,10 +30,10 @@ proc write_text {path text} {
 # ----------------------------------------------------------------------
 
 # Run the bench as signoff does, with the stand-in conb_1 in place of the
-# extracted cell and a rival netlist under the run's root. Returns the
-# figures printed as name = value and the lines that say a copy is still
-# unsettled.
-proc run_bench {name parameters {rival conb_power_rival.spice}} {
+# extracted cell and a rival netlist, a case name or a path, under the
+# run's root. Returns the figures printed as name = value and the lines
+# that say a copy is still unsettled.
+proc run_bench {name parameters {rival conb_power_rival.spice} {head {}}} {
     set folder [file join $::scratch $name]
     file delete -force $folder
     file mkdir $folder
@@ -41,7 +41,8 @@ proc run_bench {name parameters {rival conb_power_rival.spice}} {
         file mkdir [file join $folder build rivals]
         file copy [file join $::cases $rival] [file join $folder build rivals conb_pair.spice]
     }
-    set lines [list "* $name" ".param vdd=3.3" [read_text [file join $::cases conb_power_standin.spice]]]
+    set lines [list "* $name" {*}$head ".param vdd=3.3" \
+        [read_text [file join $::cases conb_power_standin.spice]]]
     dict for {key value} $parameters {
         lappend lines ".param $key=$value"
     }
@@ -114,6 +115,33 @@ test conb-power-5 {LO at 10.1 percent of its supply is unsettled, at 9.9 percent
     list [llength [dict get $high unsettled]] [figure $low wrong_cell_settle_us] \
         [llength [dict get $low unsettled]]
 } -match regexp -result {^4 (99|100) 0$}
+
+# ----------------------------------------------------------------------
+# Second simulation
+# ----------------------------------------------------------------------
+
+# The tie record gives the first time step after the last unsettled one,
+# the bench the last unsettled step itself, so the two may differ by one
+# step of at most 1 us. The rival leaves its wrong state in about 208 us
+# at tt_025C_3v30, so 2 us catches a factor of 2 and a swapped output.
+test conb-power-8 {the rival's wrong start at tt agrees with the tie record within 2 us} -body {
+    set models [file join $env(PDK_ROOT) $env(PDK) libs.tech combined sky130.lib.spice]
+    set netlist [file join $root build rivals conb_pair.spice]
+    set result [run_bench rival_tt {release 0.1m} $netlist \
+        [list ".lib $models tt" ".option gmin=1e-18" ".temp 25"]]
+
+    set report [file join $root sizing reports caloxa__conb_1.txt]
+    set record ""
+    foreach line [split [read_text $report] \n] {
+        if {[regexp {^6\. Rival$} $line]} {
+            set record rival
+        } elseif {$record eq "rival" && [regexp {^  typical  25 +wrong +\S+ +\S+ +(\S+)$} $line -> settled]} {
+            set record $settled
+        }
+    }
+    set simulated [dict get $result figures wrong_rival_settle_us]
+    list [expr {abs($simulated - $record) <= 2.0}] [expr {$record > 100}]
+} -result {1 1}
 
 # ----------------------------------------------------------------------
 # Missing and garbled inputs
