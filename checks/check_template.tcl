@@ -7,6 +7,7 @@
 # it, and only an independent reference catches that.
 
 package require Tcl 8.6
+source [file join [file dirname [file normalize [info script]]] view_input.tcl]
 
 namespace eval check_template {
 
@@ -38,52 +39,6 @@ namespace eval check_template {
     # The LEF database unit is 0.001 um, so a tolerance a thousand times
     # smaller tells a one-unit error from floating-point noise.
     variable tolerance      1e-6
-
-    variable number_pattern {^-?(?:[0-9]+(?:\.[0-9]*)?|\.[0-9]+)$}
-}
-
-# ----------------------------------------------------------------------
-# Input
-# ----------------------------------------------------------------------
-
-# Lines of a file, or an error naming it
-proc check_template::read_lines {path} {
-    if {![file isfile $path]} {
-        error "$path: no such file"
-    }
-    if {[catch {open $path r} handle]} {
-        error "$path: cannot be read: $handle"
-    }
-    set text [read $handle]
-    close $handle
-    return [split $text \n]
-}
-
-proc check_template::unparsed {path number line} {
-    error "$path:$number: unparsed line: [string trim $line]"
-}
-
-# A decimal number, or an error naming the line it came from
-proc check_template::number {value path number line} {
-    variable number_pattern
-    if {![regexp $number_pattern $value]} {
-        error "$path:$number: not a number: $value in [string trim $line]"
-    }
-    return [expr {double($value)}]
-}
-
-# LEF statement words with the comment and the closing semicolon removed
-proc check_template::lef_words {line} {
-    regsub {#.*$} $line {} line
-    set line [string trim $line]
-    set closed [expr {[string index $line end] eq ";"}]
-    if {$closed} {
-        set line [string trimright [string range $line 0 end-1]]
-    }
-    if {![string is list $line]} {
-        return [list {} $closed]
-    }
-    return [list $line $closed]
 }
 
 # ----------------------------------------------------------------------
@@ -136,13 +91,13 @@ proc check_template::site_lef {path} {
     set sites {}
     set current ""
     set number 0
-    foreach line [read_lines $path] {
+    foreach line [view_input::read_lines $path] {
         incr number
-        lassign [lef_words $line] words closed
+        lassign [view_input::lef_words $line] words closed
         set keyword [lindex $words 0]
         if {$words eq ""} {
             if {[string trim [regsub {#.*$} $line {}]] ne ""} {
-                unparsed $path $number $line
+                view_input::unparsed $path $number $line
             }
             continue
         }
@@ -157,7 +112,7 @@ proc check_template::site_lef {path} {
                 dict set sites $current {}
             } elseif {!($keyword in {VERSION BUSBITCHARS DIVIDERCHAR} && $closed)
                       && !($words eq "END LIBRARY" && !$closed)} {
-                unparsed $path $number $line
+                view_input::unparsed $path $number $line
             }
             continue
         }
@@ -172,10 +127,10 @@ proc check_template::site_lef {path} {
         } elseif {$keyword eq "SIZE" && [llength $words] == 4 \
                   && [lindex $words 2] eq "BY" && $closed} {
             dict set sites $current size [list \
-                [number [lindex $words 1] $path $number $line] \
-                [number [lindex $words 3] $path $number $line]]
+                [view_input::number [lindex $words 1] $path $number $line] \
+                [view_input::number [lindex $words 3] $path $number $line]]
         } else {
-            unparsed $path $number $line
+            view_input::unparsed $path $number $line
         }
     }
     if {$current ne ""} {
@@ -228,15 +183,15 @@ proc check_template::read_cell_lef {path} {
     set macros {}
     set current ""
     set number 0
-    foreach line [read_lines $path] {
+    foreach line [view_input::read_lines $path] {
         incr number
-        lassign [lef_words $line] words closed
+        lassign [view_input::lef_words $line] words closed
         set keyword [lindex $words 0]
 
         if {$current eq ""} {
             if {$keyword eq "MACRO"} {
                 if {[llength $words] != 2 || $closed} {
-                    unparsed $path $number $line
+                    view_input::unparsed $path $number $line
                 }
                 set current [lindex $words 1]
                 if {[dict exists $macros $current]} {
@@ -258,26 +213,26 @@ proc check_template::read_cell_lef {path} {
             }
             SIZE {
                 if {[llength $words] != 4 || [lindex $words 2] ne "BY" || !$closed} {
-                    unparsed $path $number $line
+                    view_input::unparsed $path $number $line
                 }
                 if {[dict exists $macros $current size]} {
                     error "$path:$number: MACRO $current has a second SIZE"
                 }
                 dict set macros $current size [list \
-                    [number [lindex $words 1] $path $number $line] \
-                    [number [lindex $words 3] $path $number $line]]
+                    [view_input::number [lindex $words 1] $path $number $line] \
+                    [view_input::number [lindex $words 3] $path $number $line]]
             }
             ORIGIN {
                 if {[llength $words] != 3 || !$closed} {
-                    unparsed $path $number $line
+                    view_input::unparsed $path $number $line
                 }
                 dict set macros $current origin [list \
-                    [number [lindex $words 1] $path $number $line] \
-                    [number [lindex $words 2] $path $number $line]]
+                    [view_input::number [lindex $words 1] $path $number $line] \
+                    [view_input::number [lindex $words 2] $path $number $line]]
             }
             SITE {
                 if {[llength $words] != 2 || !$closed} {
-                    unparsed $path $number $line
+                    view_input::unparsed $path $number $line
                 }
                 set sites [dict get $macros $current sites]
                 dict set macros $current sites [linsert $sites end [lindex $words 1]]
@@ -331,7 +286,7 @@ proc check_template::cell_lef {path} {
 # the magscale line is missing.
 proc check_template::read_mag {path} {
     variable lambda
-    set lines [read_lines $path]
+    set lines [view_input::read_lines $path]
     if {[string trim [lindex $lines 0]] ne "magic"} {
         error "$path:1: not a Magic layout, the first line is not magic"
     }
@@ -350,7 +305,7 @@ proc check_template::read_mag {path} {
                 if {[llength $words] != 3 \
                     || ![regexp {^[1-9][0-9]*$} [lindex $words 1]] \
                     || ![regexp {^[1-9][0-9]*$} [lindex $words 2]]} {
-                    unparsed $path $number $line
+                    view_input::unparsed $path $number $line
                 }
                 set scale [lrange $words 1 2]
             }
@@ -363,11 +318,11 @@ proc check_template::read_mag {path} {
                 }
                 set box [lrange $words 2 end]
                 if {[llength $box] != 4} {
-                    unparsed $path $number $line
+                    view_input::unparsed $path $number $line
                 }
                 foreach value $box {
                     if {![regexp {^-?[0-9]+$} $value]} {
-                        unparsed $path $number $line
+                        view_input::unparsed $path $number $line
                     }
                 }
             }
@@ -424,29 +379,14 @@ proc check_template::mag {path} {
 # direction, so both directions are held to the reference.
 proc check_template::tracks {path} {
     variable tracks
-    set options {-x_offset -x_pitch -y_offset -y_pitch}
-
     set found {}
     set number 0
-    foreach line [read_lines $path] {
+    foreach line [view_input::read_lines $path] {
         incr number
-        set text [string trim $line]
-        if {$text eq "" || [string index $text 0] eq "#"} {
-            continue
+        set parsed [view_input::track_line $path $number $line ::view_input::number]
+        if {$parsed ne ""} {
+            dict lappend found {*}$parsed
         }
-        if {![string is list $text] || [lindex $text 0] ne "make_tracks" \
-            || [llength $text] % 2 != 0} {
-            unparsed $path $number $line
-        }
-        set layer [lindex $text 1]
-        set values {}
-        foreach {option value} [lrange $text 2 end] {
-            if {$option ni $options || [dict exists $values $option]} {
-                unparsed $path $number $line
-            }
-            dict set values $option [number $value $path $number $line]
-        }
-        dict lappend found $layer $values
     }
 
     set problems {}

@@ -12,6 +12,7 @@
 # whole number of met1 pitches sees the same tracks in every row.
 
 package require Tcl 8.6
+source [file join [file dirname [file normalize [info script]]] view_input.tcl]
 
 namespace eval pin_access {
 
@@ -28,36 +29,15 @@ namespace eval pin_access {
     variable all_uses    {SIGNAL CLOCK ANALOG POWER GROUND}
 
     variable pin_layer   li1
-    variable number_pattern {^-?(?:[0-9]+(?:\.[0-9]*)?|\.[0-9]+)$}
 }
 
 # ----------------------------------------------------------------------
-# Input
+# Lengths
 # ----------------------------------------------------------------------
-
-proc pin_access::read_lines {path} {
-    if {![file isfile $path]} {
-        error "$path: no such file"
-    }
-    if {[catch {open $path r} handle]} {
-        error "$path: cannot be read: $handle"
-    }
-    set text [read $handle]
-    close $handle
-    return [split $text \n]
-}
-
-proc pin_access::unparsed {path number line} {
-    error "$path:$number: unparsed line: [string trim $line]"
-}
 
 # A length in microns as whole nm, or an error naming its line
 proc pin_access::nanometres {value path number line} {
-    variable number_pattern
-    if {![regexp $number_pattern $value]} {
-        error "$path:$number: not a number: $value in [string trim $line]"
-    }
-    set exact [expr {double($value) * 1000.0}]
+    set exact [expr {[view_input::number $value $path $number $line] * 1000.0}]
     set whole [expr {round($exact)}]
     if {abs($exact - $whole) > 1e-6} {
         error "$path:$number: $value um is off the 0.001 um unit in [string trim $line]"
@@ -76,27 +56,16 @@ proc pin_access::microns {nm} {
 # Pitch and offset in nm of the horizontal met1 tracks, which
 # make_tracks gives as -y_pitch and -y_offset
 proc pin_access::read_tracks {path} {
-    set options {-x_offset -x_pitch -y_offset -y_pitch}
     set found {}
     set number 0
-    foreach line [read_lines $path] {
+    foreach line [view_input::read_lines $path] {
         incr number
-        set text [string trim $line]
-        if {$text eq "" || [string index $text 0] eq "#"} {
+        set parsed [view_input::track_line $path $number $line ::pin_access::nanometres]
+        if {$parsed eq ""} {
             continue
         }
-        if {![string is list $text] || [lindex $text 0] ne "make_tracks" \
-                || [llength $text] % 2 != 0} {
-            unparsed $path $number $line
-        }
-        set values {}
-        foreach {option value} [lrange $text 2 end] {
-            if {$option ni $options || [dict exists $values $option]} {
-                unparsed $path $number $line
-            }
-            dict set values $option [nanometres $value $path $number $line]
-        }
-        if {[lindex $text 1] eq "met1"} {
+        lassign $parsed layer values
+        if {$layer eq "met1"} {
             if {$found ne ""} {
                 error "$path:$number: a second make_tracks line for met1"
             }
@@ -127,20 +96,6 @@ proc pin_access::read_tracks {path} {
 # Cell LEF
 # ----------------------------------------------------------------------
 
-# LEF statement words with the comment and the closing semicolon removed
-proc pin_access::lef_words {line} {
-    regsub {#.*$} $line {} line
-    set line [string trim $line]
-    set closed [expr {[string index $line end] eq ";"}]
-    if {$closed} {
-        set line [string trimright [string range $line 0 end-1]]
-    }
-    if {![string is list $line]} {
-        return [list {} $closed 0]
-    }
-    return [list $line $closed 1]
-}
-
 # Macros of a LEF as a dictionary by name of height and pins, each pin
 # with its use and its rectangles by layer, in nm. Every line must parse.
 proc pin_access::read_lef {path} {
@@ -149,15 +104,15 @@ proc pin_access::read_lef {path} {
     set context top
     set ended 0
     set number 0
-    foreach line [read_lines $path] {
+    foreach line [view_input::read_lines $path] {
         incr number
-        lassign [lef_words $line] words closed listed
+        lassign [view_input::lef_words $line] words closed listed
         if {!$listed} {
-            unparsed $path $number $line
+            view_input::unparsed $path $number $line
         }
         if {$words eq ""} {
             if {$closed} {
-                unparsed $path $number $line
+                view_input::unparsed $path $number $line
             }
             continue
         }
@@ -183,7 +138,7 @@ proc pin_access::read_lef {path} {
                     dict set macros $macro [dict create pins {}]
                     set context macro
                 } else {
-                    unparsed $path $number $line
+                    view_input::unparsed $path $number $line
                 }
             }
             macro {
@@ -214,7 +169,7 @@ proc pin_access::read_lef {path} {
                 } elseif {$words eq "OBS" && !$closed} {
                     set context obs
                 } else {
-                    unparsed $path $number $line
+                    view_input::unparsed $path $number $line
                 }
             }
             pin {
@@ -231,7 +186,7 @@ proc pin_access::read_lef {path} {
                     set layer ""
                     set context port
                 } else {
-                    unparsed $path $number $line
+                    view_input::unparsed $path $number $line
                 }
             }
             port - obs {
@@ -255,7 +210,7 @@ proc pin_access::read_lef {path} {
                             [dict get $macros $macro pins $pin rects] end [list $layer {*}$box]]
                     }
                 } else {
-                    unparsed $path $number $line
+                    view_input::unparsed $path $number $line
                 }
             }
         }
