@@ -1222,9 +1222,9 @@ The four findings of section 4 of the Design review of the architecture,
 T1 to T4, were filed as one repair of the five central cells. T1 belongs to
 the drive cells and is carried by their work. This section carries the
 other three, the move of the studies and checks out of ``layout/``, and
-what the repair found on the way. The central configuration and the unit
-tests ran on the merged work, as section 1 of the closing runs lists in the
-README.
+what the repair found on the way. Each row's coverage names the test or run
+behind it. ``.ci/run`` passed on a clean clone of commit 8cb5b64 with 602
+unit tests, and both sign-off runs ended open on the pending rows alone.
 
 .. list-table::
    :header-rows: 1
