@@ -66,14 +66,14 @@ proc pin_access::read_tracks {path} {
         }
         lassign $parsed layer values
         if {$layer eq "met1"} {
-            if {$found ne ""} {
+            if {[info exists found_line]} {
                 error "$path:$number: a second make_tracks line for met1"
             }
             set found $values
             set found_line $number
         }
     }
-    if {$found eq ""} {
+    if {![info exists found_line]} {
         error "$path: no make_tracks line for met1"
     }
     foreach option {-y_pitch -y_offset} {

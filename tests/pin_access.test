@@ -267,6 +267,10 @@ test pin_access-tracks-twice {a track file with two met1 lines fails} -body {
     judged [case pin_access_fits.lef] N [case pin_access_tracks_twice.tcl]
 } -returnCodes error -result {pin_access_tracks_twice.tcl:5: a second make_tracks line for met1}
 
+test pin_access-tracks-bare-twice {a met1 line without options before a second one fails} -body {
+    judged [case pin_access_fits.lef] N [case pin_access_tracks_bare_twice.tcl]
+} -returnCodes error -result {pin_access_tracks_bare_twice.tcl:5: a second make_tracks line for met1}
+
 test pin_access-tracks-zero-pitch {a met1 pitch of zero fails} -body {
     judged [case pin_access_fits.lef] N [case pin_access_tracks_zero_pitch.tcl]
 } -returnCodes error -result {pin_access_tracks_zero_pitch.tcl:3: met1 -y_pitch 0.000 is not positive}
