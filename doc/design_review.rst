@@ -13,7 +13,7 @@ repair of the LEF step, L1 to L4, of the kit deck comparison, K0 to K4,
 of the review of that repair, V1 to V9, of the sizing study with separate
 gate lengths, G1 to G8, of the review of that study, H1 to H7, of the
 buffers and the tie cell, J1 to J9, of the review of that work, M1 to
-M5, and of the repair of the central cells, N1 to N10.
+M5, and of the repair of the central cells, N1 to N11.
 Each row gives the finding, the case in which the plan failed, the
 severity, the fix, and the test or run that covers the fix. A row that no
 test or run covers yet says so, and names the part of Caloxa Architecture
@@ -1366,3 +1366,16 @@ unit tests, and both sign-off runs ended open on the pending rows alone.
      - low
      - Kept. The pin check judges the fit on the 0.005 um grid.
      - ``tests/pin_access.test`` holds both committed buffer LEFs.
+   * - N11
+     - The pin access check took a second met1 track line after one with no
+       options.
+     - Found on reading while the two checks' line readers were joined in
+       ``checks/view_input.tcl``. With ``make_tracks met1`` bare and a full
+       met1 line after it, the check read the second line's values without
+       complaint, since its test for a repeated line compared against the
+       first line's empty values.
+     - low
+     - The check marks the first met1 line by its line number, so any
+       second one fails.
+     - ``pin_access-tracks-bare-twice``, which fails on the code before the
+       change.

@@ -94,7 +94,7 @@ its studies, in the folders below.
 | `cells/` | the xschem schematic and symbol of each cell, the source of every view |
 | `layout/` | the row template, the procedure library, one Magic script a cell, the site generator and the LEF step |
 | `sizing/` | the sizing sweeps, their committed reports, and in `sizing/rivals/` the schematic of the tie's rival |
-| `checks/` | the row template check, the thick-oxide rule deck with its driver, the memcheck of the LEF step and the pin access check |
+| `checks/` | the row template check, the thick-oxide rule deck with its driver, the memcheck of the LEF step, the pin access check, and the line readers that the last two and the row template check share |
 | `studies/` | the enclosure study, the guard ring trial and the kit deck comparison, with the case placer that only the comparison uses |
 | `char/` | the corners and the benches of tap_1 and conb_1, the power-up bench among them |
 | `signoff/` | the sign-off configurations, the locked limits copies and `signoff/pending` |
