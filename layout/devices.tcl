@@ -38,6 +38,12 @@ proc dev::rect {layer x1 y1 x2 y2} {
     if {$x2 <= $x1 || $y2 <= $y1} {
         error "empty $layer rectangle $x1 $y1 $x2 $y2"
     }
+
+    # Magic only prints a message for a layer it does not know and paints
+    # nothing, so the name is looked up first
+    if {[tech layers $layer] eq ""} {
+        error "no layer $layer in technology [tech name]"
+    }
     box [dev::um $x1] [dev::um $y1] [dev::um $x2] [dev::um $y2]
     paint $layer
 }

@@ -73,9 +73,9 @@ proc study::enclosed {kind spacing} {
     dev::ring::draw $kind 0 0 $side $side $width ""
 
     if {$kind eq "p"} {
-        lassign {mvndiff mvndiffcont} diff cont
+        lassign {mvndiff mvndc} diff cont
     } else {
-        lassign {mvpdiff mvpdiffcont} diff cont
+        lassign {mvpdiff mvpdc} diff cont
     }
     set low  [expr {$width + $spacing}]
     set high [expr {$low + $diffusion}]

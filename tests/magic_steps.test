@@ -172,6 +172,19 @@ test magic-steps-lef-error {an error before the LEF write leaves no LEF or GDS} 
     planted lef lef_step_error.patch "magic_step.tcl: *"
 } -result {1 {magic_step.tcl: layout/lef.tcl: planted error before the LEF write} 1 {mag 1 lef 0 gds 0}}
 
+test magic-steps-layer-typo {a layer that Magic does not know leaves no view} -body {
+    planted layer inv_1_layer_typo.patch "build.tcl: $cell: *"
+} -result {1 {build.tcl: caloxa__inv_1: no layer localli in technology sky130A} 1 {mag 0 lef 0 gds 0}}
+
+# A kit that is not there leaves Magic its minimum technology, in which
+# the cell would be saved empty
+test magic-steps-missing-kit {a missing kit fails the mag step and leaves no view} -body {
+    set copy [built_copy kit]
+    file mtime [file join $copy layout $cell.tcl] [clock seconds]
+    lassign [run make -C $copy build/lef/$cell.lef PDK=nokit] status output
+    list [expr {$status != 0}] [line_of $output "magic_step.tcl: *"] [views $copy]
+} -result {1 {magic_step.tcl: technology minimum is loaded, not nokit} {mag 0 lef 0 gds 0}}
+
 # ----------------------------------------------------------------------
 # Extraction for the sizing sweeps
 # ----------------------------------------------------------------------
