@@ -1305,7 +1305,7 @@ unit tests, and both sign-off runs ended open on the pending rows alone.
        unchanged, the three studies rewrote their documents with only the
        generator's path changed, and ``make sizing-caloxa__inv_1`` wrote its
        report byte for byte. A script compared every procedure of the split
-       files with the old file and found all 92 equal.
+       files with the old file and found all 86 equal.
    * - N5
      - The held tie does not fit the 4 sites of Caloxa Architecture,
        section 2.4.

@@ -957,9 +957,15 @@ MP, the net hold_low, is held low by the NMOS MNH, whose gate and drain are
 both on hold_low and whose source is on VGND. The gate of MN, the net
 hold_high, is held high by the PMOS MPH, whose gate and drain are both on
 hold_high and whose source is on VPWR. Neither holder sees an output, so the
-cell has one state from every start. In that state hold_low rests at VGND and
-hold_high at VPWR, every device has its drain at its source's potential, and
-the cell draws only the leakage of its junctions and of the nwell under it.
+cell has one state from every start. At its operating point hold_low lies
+at VGND and hold_high at VPWR, every device has its drain at its source's
+potential, and the cell draws only the leakage of its junctions and of the
+nwell under it. After a start the holders reach their rails by subthreshold
+current alone. At ``ss_100C_3v00`` and -40 C, 1 ms after a ramp, hold_low
+was still 0.21 V above VGND and hold_high 0.47 V below VPWR in a run of the
+review of section 15 of the Caloxa design review, so the output devices
+carry a load with a little less drive than at the operating point. The
+bench of section 5.6.3 measures the outputs under load at that time.
 
 The layout has two gate polys through both bands, as in a gate of two
 inputs. The N band holds the drain of MNH, gate A, the VGND source that both
@@ -1045,11 +1051,18 @@ and four of the rival in one transient of 12 ms at each sign-off corner, at
 A copy is settled while HI is above 90 percent and LO below 10 percent of
 its own supply. Its figure is the time from the end of its supply's last
 edge to its last unsettled time step, or 0 when it was settled by then. A
-copy that is still unsettled at the end of the run prints no figure, so its
-row fails as not measured. The rows ``conb_wrong_start``,
-``conb_fast_ramp``, ``conb_slow_ramp`` and ``conb_brown_out`` hold conb_1 to
-1 ms at every corner and temperature. The rival's four rows carry the suffix
-``_rival`` and are stretch rows, which gate nothing.
+copy that is still unsettled at the end of the run, or has an output more
+than 1 mV from its rail there, prints no figure, so its row fails as not
+measured. The rows ``conb_wrong_start``, ``conb_fast_ramp``,
+``conb_slow_ramp`` and ``conb_brown_out`` hold conb_1 to 1 ms at every
+corner and temperature. The rival's four rows carry the suffix ``_rival``
+and are stretch rows, which gate nothing.
+
+Two more copies of conb_1 start from the fast ramp, one with HI sourcing
+10 uA and one with LO sinking 10 uA. The rows ``conb_high_output_start`` and
+``conb_low_output_start`` hold the drop of HI and the rise of LO 1 ms after
+the ramp to 100 mV, as the rows ``conb_high_output`` and
+``conb_low_output`` hold them at the operating point.
 
 5.6.4 Comparison
 ~~~~~~~~~~~~~~~~

@@ -41,11 +41,21 @@ proc run_bench {name parameters {rival conb_power_rival.spice} {head {}}} {
         file mkdir [file join $folder build rivals]
         file copy [file join $::cases $rival] [file join $folder build rivals conb_pair.spice]
     }
-    set lines [list "* $name" {*}$head ".param vdd=3.3" \
-        [read_text [file join $::cases conb_power_standin.spice]]]
+    set values [dict create release_high 0.999m release_low 0.999m high_share 1 low_share 0 \
+        full_high 1 full_low 1]
     dict for {key value} $parameters {
+        if {$key eq "release"} {
+            dict set values release_high $value
+            dict set values release_low $value
+        } else {
+            dict set values $key $value
+        }
+    }
+    set lines [list "* $name" {*}$head ".param vdd=3.3"]
+    dict for {key value} $values {
         lappend lines ".param $key=$value"
     }
+    lappend lines [read_text [file join $::cases conb_power_standin.spice]]
     lappend lines [string map [list {$ROOT} $folder] [read_text $::bench]]
     write_text [file join $folder run.sp] [join $lines \n]
     write_text [file join $folder .spiceinit] "set ngbehavior=hsa\nset num_threads=1\nset rndseed=1\n"
@@ -58,10 +68,10 @@ proc run_bench {name parameters {rival conb_power_rival.spice} {head {}}} {
         cd $start
     }
     set figures [dict create]
-    foreach {all key value} [regexp -all -inline -line {^(\w+_settle_us) = (\S+)$} $output] {
+    foreach {all key value} [regexp -all -inline -line {^(\w+_settle_us|hi_drop_mv|lo_rise_mv) = (\S+)$} $output] {
         dict set figures $key $value
     }
-    set unsettled [regexp -all -inline -line {^\w+ still unsettled at the end of the run$} $output]
+    set unsettled [regexp -all -inline -line {^\w+ unsettled or off its rails at the end of the run$} $output]
     set errors [regexp -all -inline -line {^.*[Ee]rror.*$} $output]
     return [dict create figures $figures unsettled $unsettled errors $errors]
 }
@@ -102,19 +112,47 @@ test conb-power-3 {copies not settled by the end print no figure} -body {
 # Output bands
 # ----------------------------------------------------------------------
 
+# Each output sits at a share of its supply from 0.1 ms and on its rail
+# from 0.5 ms, so the figure tells whether the share counted as settled
 test conb-power-4 {HI at 89.9 percent of its supply is unsettled, at 90.1 percent settled} -body {
-    set low  [run_bench high_low {release 0.1m high_share 0.899}]
-    set high [run_bench high_high {release 0.1m high_share 0.901}]
-    list [llength [dict get $low unsettled]] [figure $high wrong_cell_settle_us] \
-        [llength [dict get $high unsettled]]
-} -match regexp -result {^4 (99|100) 0$}
+    set low  [run_bench high_low {release 0.1m high_share 0.899 full_high 0.5m}]
+    set high [run_bench high_high {release 0.1m high_share 0.901 full_high 0.5m}]
+    list [figure $low wrong_cell_settle_us] [figure $high wrong_cell_settle_us]
+} -match regexp -result {^(49[89]|500) (99|100)$}
 
 test conb-power-5 {LO at 10.1 percent of its supply is unsettled, at 9.9 percent settled} -body {
-    set high [run_bench low_high {release 0.1m low_share 0.101}]
-    set low  [run_bench low_low {release 0.1m low_share 0.099}]
-    list [llength [dict get $high unsettled]] [figure $low wrong_cell_settle_us] \
-        [llength [dict get $low unsettled]]
-} -match regexp -result {^4 (99|100) 0$}
+    set high [run_bench low_high {release 0.1m low_share 0.101 full_low 0.5m}]
+    set low  [run_bench low_low {release 0.1m low_share 0.099 full_low 0.5m}]
+    list [figure $high wrong_cell_settle_us] [figure $low wrong_cell_settle_us]
+} -match regexp -result {^(49[89]|500) (99|100)$}
+
+# The bench takes the later of the two outputs' last unsettled steps
+test conb-power-9 {the later output sets the figure, in both orders} -body {
+    set late_low  [run_bench late_low {release_high 0.3m release_low 0.6m}]
+    set late_high [run_bench late_high {release_high 0.6m release_low 0.3m}]
+    list [figure $late_low wrong_cell_settle_us] [figure $late_high wrong_cell_settle_us]
+} -match regexp -result {^(59[89]|600) (59[89]|600)$}
+
+# 2 mV and 0.5 mV short of 3.3 V are shares of 0.99940 and 0.99985
+test conb-power-10 {HI 2 mV short of its supply at the end prints no figure, 0.5 mV short does} -body {
+    set short [run_bench end_short {release 0.1m high_share 0.9994}]
+    set close [run_bench end_close {release 0.1m high_share 0.99985}]
+    list [figure $short wrong_cell_settle_us] [llength [dict get $short unsettled]] \
+        [figure $close wrong_cell_settle_us]
+} -match regexp -result {^none 4 (99|100)$}
+
+test conb-power-11 {LO 2 mV above ground at the end prints no figure} -body {
+    set high [run_bench end_high {release 0.1m low_share 0.0006}]
+    list [figure $high wrong_cell_settle_us] [llength [dict get $high unsettled]]
+} -result {none 4}
+
+# HI 2 percent and LO 1 percent off their rails at 3.3 V are 66 and 33 mV,
+# unequal so that a swap of the outputs shows
+test conb-power-12 {the loaded outputs read their offsets from the rails in mV} -body {
+    set result [run_bench loaded {release 0.1m high_share 0.98 low_share 0.01}]
+    set figures [dict get $result figures]
+    list [format %.1f [dict get $figures hi_drop_mv]] [format %.1f [dict get $figures lo_rise_mv]]
+} -result {66.0 33.0}
 
 # ----------------------------------------------------------------------
 # Second simulation
