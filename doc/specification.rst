@@ -1099,9 +1099,9 @@ copy the gate of the loaded device sits at its rail in both.
      - 2 of 24, the wrong start at -40 C at both corners
 
 The table below gives the wrong start of the power-up bench, in us, from
-``signoff sim signoff/central.toml conb_power`` at commit 27ca8cc. From the
-fast, slow and brown starts both designs gave 0 at every corner and
-temperature, settled by the end of the supply's last edge.
+``signoff sim signoff/central.toml conb_power`` at both corners at commit
+b55b09b. From the fast, slow and brown starts both designs gave 0 at every
+corner and temperature, settled by the end of the supply's last edge.
 
 .. list-table::
    :header-rows: 1
@@ -1130,11 +1130,50 @@ temperature, settled by the end of the supply's last edge.
    * - ``ss_100C_3v00``
      - 25
      - 0.0002
-     - 896.4
+     - 895.5
    * - ``ss_100C_3v00``
      - 125
      - 0.0002
-     - 3.17
+     - 2.76
+
+The same run gives the outputs of conb_1 under a load of 10 uA, 1 ms after
+the ramp of 10 us, in mV, as below. At ``tt_025C_3v30`` and 25 C they lie
+0.04 and 2.0 mV above the operating-point figures of the first table, since
+the holders have not yet reached their rails. The highest, 87.8 mV, is LO at
+the slow models and 125 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 28 28
+
+   * - Corner
+     - Temp (C)
+     - HI drop
+     - LO rise
+   * - ``tt_025C_3v30``
+     - -40
+     - 51.0
+     - 46.4
+   * - ``tt_025C_3v30``
+     - 25
+     - 57.8
+     - 54.3
+   * - ``tt_025C_3v30``
+     - 125
+     - 70.5
+     - 71.2
+   * - ``ss_100C_3v00``
+     - -40
+     - 63.3
+     - 58.9
+   * - ``ss_100C_3v00``
+     - 25
+     - 69.6
+     - 68.5
+   * - ``ss_100C_3v00``
+     - 125
+     - 84.1
+     - 87.8
 
 In the record's runs of 100 ms the rival left the wrong state after 52.5 ms
 at ``tt_025C_3v30`` and -40 C, and had not left it after 100 ms at
