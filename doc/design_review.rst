@@ -13,7 +13,8 @@ repair of the LEF step, L1 to L4, of the kit deck comparison, K0 to K4,
 of the review of that repair, V1 to V9, of the sizing study with separate
 gate lengths, G1 to G8, of the review of that study, H1 to H7, of the
 buffers and the tie cell, J1 to J9, of the review of that work, M1 to
-M5, and of the repair of the central cells, N1 to N11.
+M5, of the repair of the central cells, N1 to N11, and of the review of
+that repair, P1 to P7.
 Each row gives the finding, the case in which the plan failed, the
 severity, the fix, and the test or run that covers the fix. A row that no
 test or run covers yet says so, and names the part of Caloxa Architecture
@@ -1379,3 +1380,112 @@ unit tests, and both sign-off runs ended open on the pending rows alone.
        second one fails.
      - ``pin_access-tracks-bare-twice``, which fails on the code before the
        change.
+
+15. Review of the repair
+========================
+
+One reviewer who had no part in section 14 read the changes from commit
+e2cf4e5 to commit 1c71ca1. It ran ``make``, ``make test``, ``make rules``,
+``make extract``, ``signoff run`` on both configurations, ``signoff sim`` of
+both conb_1 benches, every unit suite on its own and the tie record through
+its own driver, which wrote a report equal to the committed one. It ran
+decks of its own on the extracted conb_1 at -40, 25 and 100 C, with loads
+and dips of the supply, and planted a misspelt layer and a missing kit in
+copies of the sources. P1 to P5 rest on those runs and P6 on reading. It did
+not run ``.ci/run``, a timing on two cores, ``signoff run --release``, the
+buffer sweeps or a router on the pin check. P7 was found while P2 was
+mended.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 17 19 7 22 30
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Coverage
+   * - P1
+     - ``make all`` netlists the rival, whose schematic the row template
+       test did not copy, so ``make test`` failed in its unit stage.
+     - ``template-patch-none`` stopped with ``No rule to make target
+       'build/rivals/conb_pair.spice'``, and ``make test`` ended at the unit
+       stage with 600 passed and 1 failed, before ``make rules`` and both
+       sign-off runs.
+     - high
+     - The test copies ``sizing/rivals`` beside the layout and cells.
+     - ``template-patch-none`` passes, and ``.ci/run`` passed on a clean
+       clone of commit 8cb5b64.
+   * - P2
+     - The Magic runner catches Tcl errors only, and Magic reports a layer
+       it does not know, or a missing kit, without one.
+     - A misspelt layer in ``layout/inverter.tcl`` left ``make`` at exit 0
+       with a ``.mag`` that lacked the source strap. With the kit's rc file
+       missing, Magic loaded its minimum technology and saved an empty
+       ``.mag`` at exit 0, which then stayed in ``build/``.
+     - low
+     - ``dev::rect`` refuses a layer that the loaded technology does not
+       name, and the runner exits 1 unless the loaded technology is the
+       one that ``PDK`` names.
+     - ``magic-steps-layer-typo`` plants the misspelt layer and
+       ``magic-steps-missing-kit`` runs with ``PDK=nokit``. Both fail on the
+       code before the change, and after it ``make`` fails with no view of
+       inv_1 left.
+   * - P3
+     - Section 5.6 said the holders rest at their rails, while after a
+       cold start they stay off them for seconds.
+     - In the reviewer's deck at ``ss_100C_3v00`` and -40 C, 1 ms after a
+       ramp, hold_low lay 0.211 V above VGND and hold_high 0.465 V below
+       VPWR, and 0.237 V below after 1 s. LO under 10 uA at
+       ``tt_025C_3v30`` read 55.45 mV 100 us after the ramp against 52.31 mV
+       at the operating point.
+     - low
+     - Section 5.6 says that the holders reach their rails by subthreshold
+       current. The power-up bench loads HI and LO with 10 uA each, in
+       copies of their own, and the rows ``conb_high_output_start`` and
+       ``conb_low_output_start`` hold them to 100 mV 1 ms after the ramp at
+       every corner and temperature.
+     - ``signoff run signoff/central.toml`` judges both rows. ``conb-power-12``
+       holds the bench's reading of both outputs with unequal offsets.
+   * - P4
+     - The bench counted an output within 10 percent of its supply as
+       settled, where the record asks for 1 mV at the end of its run.
+     - ``conb-power-4`` showed HI held at 90.1 percent of its supply, 0.33 V
+       low, reading as settled.
+     - low
+     - The band of 90 and 10 percent stays for the time figure, as the
+       repair's request defines it. A copy with an output more than 1 mV from
+       its rail at the end of the run now prints no figure.
+     - ``conb-power-10`` and ``conb-power-11`` end 2 mV off a rail and
+       print no figure, and 0.5 mV off and print one. ``conb-power-9`` holds
+       the later of two outputs' last unsettled steps, in both orders.
+   * - P5
+     - The rows of conb_1 in the power-up bench depend on the rival's
+       netlist, whose rows gate nothing.
+     - ``conb-power-6`` and ``conb-power-7`` show that a missing or garbled
+       rival netlist leaves no figure for any copy, conb_1's included.
+     - low
+     - Kept. A missing rival netlist fails the rows of conb_1 as not
+       measured and never lets them pass, and ``make all`` writes it.
+     - ``conb-power-6`` and ``conb-power-7``.
+   * - P6
+     - Three texts of the repair were wrong.
+     - Section 14 named a README section that does not exist. Row N4 gave
+       92 procedures where the old ``sizing/sizing.tcl`` has 86. The pending
+       row ``plan:spec:conb_1_width`` gave 2.32 um to the N band, which
+       needs 2.27 um, while 2.32 um is the stepped P band.
+     - low
+     - All three are corrected.
+     - Read after the change.
+   * - P7
+     - The enclosure study drew the contact of its enclosed diffusion on
+       layers that Magic does not know.
+     - With the layer check of P2, ``make enclosure-study`` stopped at the
+       enclosed trial of ``spacing_p`` on the layer ``mvndiffcont``. Every
+       enclosed trial had been drawn without its contact.
+     - low
+     - The trial paints its contact on ``mvndc`` and ``mvpdc``, as the
+       transistor stacks do.
+     - ``make enclosure-study`` ran after the change, and
+       ``doc/enclosure_study.rst`` came out unchanged.
