@@ -48,8 +48,9 @@ The coverage column rests on the parts listed below.
        pair. Each cell is drawn at its chosen point.
    * - Power-up of conb_1
      - ``char/benches/conb_power.spice`` holds conb_1 to 1 ms from four
-       starts at both sign-off corners and at -40, 25 and 125 C, judged by
-       ``signoff run`` on the extracted netlist.
+       starts, and its outputs under load 1 ms after a ramp, at both
+       sign-off corners and at -40, 25 and 125 C, judged by ``signoff run``
+       on the extracted netlist.
    * - Pin access
      - ``checks/pin_access.tcl`` holds every signal pin of a LEF to an mcon
        centred on a met1 track within its li1, and
@@ -1438,7 +1439,7 @@ mended.
      - In the reviewer's deck at ``ss_100C_3v00`` and -40 C, 1 ms after a
        ramp, hold_low lay 0.211 V above VGND and hold_high 0.465 V below
        VPWR, and 0.237 V below after 1 s. LO under 10 uA at
-       ``tt_025C_3v30`` read 55.45 mV 100 us after the ramp against 52.31 mV
+       ``ss_100C_3v00`` read 82.84 mV 100 us after the ramp against 81.20 mV
        at the operating point.
      - low
      - Section 5.6 says that the holders reach their rails by subthreshold
