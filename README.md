@@ -60,15 +60,15 @@ The process kit is sky130A under `$PDK_ROOT` (default `/opt/pdk`).
 ## 4. Results
 
 The CI wall time below was measured with `taskset -c 0,1 .ci/run` on a
-clean clone of commit 8a4d4f9, on this project's eight-core machine held
+clean clone of commit 5359bad, on this project's eight-core machine held
 to two cores. The specification's budget is 60 minutes on two cores.
 
 | Step | Wall time |
 |---|---|
 | packages | 0 s |
-| `make` | 4 s |
-| `make test` (516 unit tests, `make rules`, both sign-off runs) | 533 s |
-| total | 537 s |
+| `make` | 3 s |
+| `make test` (609 unit tests, `make rules`, both sign-off runs) | 422 s |
+| total | 425 s |
 
 `make sizing` wrote the committed reports with the code of commit ebbfc5b,
 four ngspice processes a sweep. `make sizing-caloxa__buf_2` and then `make
