@@ -183,10 +183,11 @@ proc sizing::tie::lengths {cell} {
     set swept [lmap length $lengths {format %.2f $length}]
     if {[llength [holders $cell]]} {
         set least [tcl::mathfunc::min {*}$lengths]
-        set room [expr {$budget * $template::site_width - 2 * $template::diff_margin \
-            - 2 * $template::end_contact - $template::inner_contact - $least}]
-        set longest [format %.2f [expr {floor($room / $sizing::length_step + 1e-6) \
-            * $sizing::length_step}]]
+        set longest ""
+        for {set step 0} {[template::tie_sites $least \
+                [expr {$least + $step * $sizing::length_step}] 0] <= $budget} {incr step} {
+            set longest [format %.2f [expr {$least + $step * $sizing::length_step}]]
+        }
     } else {
         set longest [sizing::longest_length $budget 1]
     }

@@ -10,6 +10,7 @@ set root    [file dirname [file dirname [file normalize [info script]]]]
 set cases   [file join $root tests cases]
 set bench   [file join $root char benches conb_power.spice]
 set scratch [file join $root build tests conb_power_[pid]]
+source [file join $root sizing tie.tcl]
 
 proc read_text {path} {
     set handle [open $path r]
@@ -170,11 +171,10 @@ test conb-power-8 {the rival's wrong start at tt agrees with the tie record with
 
     set report [file join $root sizing reports caloxa__conb_1.txt]
     set record ""
-    foreach line [split [read_text $report] \n] {
-        if {[regexp {^6\. Rival$} $line]} {
-            set record rival
-        } elseif {$record eq "rival" && [regexp {^  typical  25 +wrong +\S+ +\S+ +(\S+)$} $line -> settled]} {
-            set record $settled
+    foreach row [dict get [sizing::tie::read_report $report] Rival starts] {
+        if {[dict get $row corner] eq "typical" && [dict get $row temp] == 25
+                && [dict get $row start] eq "wrong"} {
+            set record [dict get $row settled]
         }
     }
     set simulated [dict get $result figures wrong_rival_settle_us]
