@@ -177,10 +177,12 @@ test magic-steps-layer-typo {a layer that Magic does not know leaves no view} -b
 } -result {1 {build.tcl: caloxa__inv_1: no layer localli in technology sky130A} 1 {mag 0 lef 0 gds 0}}
 
 # A kit that is not there leaves Magic its minimum technology, in which
-# the cell would be saved empty
+# the cell would be saved empty. The .mag is deleted so that make draws it
+# again, whatever the timestamps, while the old LEF and GDS stay for the
+# rule to remove.
 test magic-steps-missing-kit {a missing kit fails the mag step and leaves no view} -body {
     set copy [built_copy kit]
-    file mtime [file join $copy layout $cell.tcl] [clock seconds]
+    file delete [file join $copy build mag $cell.mag]
     lassign [run make -C $copy build/lef/$cell.lef PDK=nokit] status output
     list [expr {$status != 0}] [line_of $output "magic_step.tcl: *"] [views $copy]
 } -result {1 {magic_step.tcl: technology minimum is loaded, not nokit} {mag 0 lef 0 gds 0}}
