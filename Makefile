@@ -25,12 +25,12 @@ SIGNOFF  := signoff
 # the netlist runs close again.
 RUNHOME  := $(abspath $(BUILD)/home)
 
-.PHONY: all cdl mag gds lef site rivals views extract sizing enclosure-study ring-trial \
+.PHONY: all cdl mag gds lef site rivals views extract lib verilog sizing enclosure-study ring-trial \
         kit-deck-comparison test unit rules signoff pending clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: cdl mag gds lef site rivals
+all: cdl mag gds lef site rivals lib verilog
 
 # ----------------------------------------------------------------------
 # Schematic netlists
@@ -101,7 +101,9 @@ $(BUILD)/lef/caloxa_site.lef $(BUILD)/block/tracks.tcl &: layout/site.tcl layout
 # ----------------------------------------------------------------------
 
 views: all
-	mkdir -p cdl mag lef block
+	mkdir -p cdl mag lef lib verilog block
+	cp $(CORNERS:%=$(BUILD)/lib/caloxa__%.lib) lib/
+	cp $(MODELS) verilog/
 	cp $(CELLS:%=$(BUILD)/cdl/%.cdl) cdl/
 	cp $(CELLS:%=$(BUILD)/mag/%.mag) mag/
 	cp $(CELLS:%=$(BUILD)/lef/%.lef) $(BUILD)/lef/caloxa_site.lef lef/
@@ -111,9 +113,47 @@ views: all
 # Extraction and studies
 # ----------------------------------------------------------------------
 
-extract: all
-	rm -f $(CELLS:%=$(BUILD)/extracted/%.spice)
-	$(SIGNOFF) extract signoff/central.toml
+# The whole library's configuration lists every drawn cell
+EXTRACTED := $(CELLS:%=$(BUILD)/extracted/%.spice)
+
+extract: $(EXTRACTED)
+
+$(EXTRACTED) &: $(CELLS:%=$(BUILD)/mag/%.mag) $(CELLS:%=$(BUILD)/cdl/%.cdl)
+	rm -f $(EXTRACTED)
+	$(SIGNOFF) extract signoff/caloxa.toml
+
+# ----------------------------------------------------------------------
+# Characterisation
+# ----------------------------------------------------------------------
+
+CORNERS      := tt_025C_3v30 ss_100C_3v00
+CHAR_SOURCES := char/characterise.tcl char/settings.tcl sizing/inputs.tcl \
+                sizing/simulation.tcl signoff/library.toml signoff/central.limits.toml
+
+lib: $(CORNERS:%=$(BUILD)/lib/caloxa__%.lib)
+
+# One ngspice process for each cell and corner, then one Liberty file for
+# each corner
+define corner_rules
+$(BUILD)/char/$(1)/%.tcl: $(BUILD)/extracted/%.spice $(BUILD)/lef/%.lef $(CHAR_SOURCES)
+	rm -f $$@
+	$(TCLSH) char/characterise.tcl $$* $(1) $$@
+
+$(BUILD)/lib/caloxa__$(1).lib: $(CELLS:%=$(BUILD)/char/$(1)/%.tcl) char/liberty.tcl char/settings.tcl
+	rm -f $$@
+	$(TCLSH) char/liberty.tcl $(1) $$@ $(CELLS:%=$(BUILD)/char/$(1)/%.tcl)
+endef
+$(foreach corner,$(CORNERS),$(eval $(call corner_rules,$(corner))))
+
+# The models take their delays from the typical corner
+MODELS := $(CELLS:%=$(BUILD)/verilog/%.v)
+
+verilog: $(MODELS)
+
+$(MODELS) &: $(BUILD)/lib/caloxa__tt_025C_3v30.lib $(CELLS:%=$(BUILD)/cdl/%.cdl) \
+             char/verilog.tcl char/liberty_reader.tcl
+	rm -f $(MODELS)
+	$(TCLSH) char/verilog.tcl $< $(BUILD)/cdl $(BUILD)/verilog
 
 # The sweep compares its chosen point with the drawn cell's extracted
 # netlist, so the views are built and extracted first
