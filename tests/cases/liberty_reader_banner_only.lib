@@ -1,0 +1,3 @@
+/* -------------------------------------------------------------------- */
+/* liberty_reader_banner_only.lib   A banner and nothing else            */
+/* -------------------------------------------------------------------- */
