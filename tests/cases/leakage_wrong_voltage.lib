@@ -1,0 +1,33 @@
+/* -------------------------------------------------------------------- */
+/* leakage_wrong_voltage.lib   inv_1 at ss_100C_3v00 written at 3.3 V   */
+/* -------------------------------------------------------------------- */
+library ("caloxa__ss_100C_3v00") {
+    technology ("cmos") ;
+    delay_model : "table_lookup" ;
+    time_unit : "1ns" ;
+    voltage_unit : "1V" ;
+    current_unit : "1mA" ;
+    pulling_resistance_unit : "1kohm" ;
+    leakage_power_unit : "1pW" ;
+    capacitive_load_unit (1, "pf") ;
+    nom_process : 1 ;
+    nom_voltage : 3.3 ;
+    nom_temperature : 100 ;
+    operating_conditions ("ss_100C_3v00") { process : 1 ; voltage : 3.3 ; temperature : 100 ; }
+    default_operating_conditions : "ss_100C_3v00" ;
+    voltage_map ("VPWR", 3.3) ;
+    voltage_map ("VGND", 0) ;
+    voltage_map ("VPB", 3.3) ;
+    voltage_map ("VNB", 0) ;
+    cell ("caloxa__inv_1") {
+        cell_leakage_power : 4.9909 ;
+        leakage_power () { when : "!A" ; value : 4.0909 ; }
+        leakage_power () { when : "A" ; value : 4.9909 ; }
+        pg_pin ("VPWR") { pg_type : primary_power ; voltage_name : "VPWR" ; }
+        pg_pin ("VGND") { pg_type : primary_ground ; voltage_name : "VGND" ; }
+        pg_pin ("VPB") { pg_type : nwell ; physical_connection : device_layer ; voltage_name : "VPB" ; }
+        pg_pin ("VNB") { pg_type : pwell ; physical_connection : device_layer ; voltage_name : "VNB" ; }
+        pin ("A") { direction : input ; }
+        pin ("Y") { direction : output ; function : "!A" ; }
+    }
+}
