@@ -163,6 +163,16 @@ kit-deck-comparison:
 	$(TCLSH) studies/kit_deck_comparison.tcl
 
 # ----------------------------------------------------------------------
+# Leakage check
+# ----------------------------------------------------------------------
+
+# Every leakage entry of each Liberty file against an operating point of
+# the extracted cell, one ngspice run a file
+.PHONY: check-leakage
+check-leakage: build/lib/caloxa__tt_025C_3v30.lib build/lib/caloxa__ss_100C_3v00.lib
+	$(TCLSH) char/check_leakage.tcl $^
+
+# ----------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------
 
