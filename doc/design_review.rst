@@ -218,9 +218,12 @@ The findings on limits, errors and the order of work are listed below.
        estimate (row G5). It chose Ln 0.93 um and Lp 0.6 um at 0.490 ns
        with the estimate, and the drawn cell's extracted netlist gives
        0.501 ns. ``tests/sizing.test`` holds the schematic to the report
-       and the report's extracted delay to the limit. The ``[[spec]]`` rows on
-       extracted netlists come with the characteriser and its benches
-       (pending rows ``plan:spec:inv_1_delay`` and
+       and the report's extracted delay to the limit. The bench
+       ``char/benches/delay.spice`` gives the ``[[spec]]`` rows of inv_1,
+       buf_2 and clkbuf_4 on the extracted netlists at ``ss_100C_3v00``.
+       ``signoff run signoff/central.toml --only spec`` passed them at
+       commit e9ffbc5, with inv_1 at 0.501 ns. The rows of the cells not
+       drawn yet come with each cell (pending row
        ``plan:spec:delay_limits``).
    * - R8
      - The row template test read the wrong box and had no reference of its

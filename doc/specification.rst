@@ -729,6 +729,49 @@ judged at 125 C and 3.60 V on both. The only current of tap_1 is its share of
 the well junction, whose model has no process corner, so this judges the
 limit of ``ff_125C_3v60``.
 
+The bench ``char/benches/delay.spice`` measures inv_1, buf_2 and clkbuf_4 on
+their extracted netlists under the conditions of section 5.1, each with its
+load of section 5.2. One ramp feeds all three, and inv_1 drives the inputs of
+four more inv_1. The bench also prints each load as the charge into it over
+the output's swing, and a row holds each load, so that a load lost or changed
+fails. Its delay, transition and load rows name ``ss_100C_3v00`` alone as
+their corner, since the specification judges delay only there.
+
+The table below gives the figures of ``signoff run signoff/central.toml --only
+spec`` at commit e9ffbc5, with the transitions of inv_1 and buf_2 and the load
+of inv_1 in fF from the log of the same run. Rise and fall name the output's
+edge. Delays and transitions are in ns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 20 20 16
+
+   * - Cell
+     - Load
+     - Delay, rise and fall
+     - Transition, rise and fall
+     - Limit
+   * - inv_1
+     - 4.000 inv_1 inputs, 13.22 fF
+     - 0.5008, 0.4652
+     - 0.9597, 0.8421
+     - 0.60
+   * - buf_2
+     - 20.00 fF
+     - 0.7750, 0.8037
+     - 0.9135, 0.8176
+     - 0.90
+   * - clkbuf_4
+     - 50.00 fF
+     - 0.6843, 0.6673
+     - 0.4547, 0.5221
+     - 1.00, transition 0.60
+
+The delays equal the extracted figures of the sizing reports of sections 5.4
+and 5.5 to the fourth decimal, and the worse transition of each buffer lies
+0.0001 ns under the report's slew. ``tests/delay_bench.test`` holds the delays
+to the reports and the clkbuf_4 edges to a hand-written deck within 1 percent.
+
 The sizing sweep chooses device sizes on schematic netlists, which carry no
 wiring. Its delay bench adds an estimate of the wiring, and it aims at
 85 percent of each delay limit, so that what the estimate misses still fits
