@@ -216,7 +216,7 @@ check-leakage: build/lib/caloxa__tt_025C_3v30.lib build/lib/caloxa__ss_100C_3v00
 # Tests and sign-off
 # ----------------------------------------------------------------------
 
-test: unit rules signoff pending
+test: unit rules check-leakage signoff pending
 
 unit: all
 	$(TCLSH) tests/all.tcl
