@@ -1395,3 +1395,242 @@ trial is clean.
 Whether a guard that rings only the P devices meets the purpose of the
 clkbuf_8 ring is open, and so is a template whose HVNTM stripe leaves room for
 a P ring. Both stay in ``signoff/pending`` until clkbuf_8 is drawn.
+
+8. Timing and power views
+=========================
+
+8.1 Characterisation
+--------------------
+
+``char/characterise.tcl`` characterises one cell at one corner in one ngspice
+process, on the netlist that ``signoff extract`` writes. The deck includes the
+model library once, with the ``[spice]`` options of section 2.3, and a
+``.control`` block loops over the index grid with ``alter`` on the input
+source and the load. ``make lib`` runs one such process for each cell and
+corner, and ``char/liberty.tcl`` then writes one Liberty file for each corner
+into ``build/lib/``. The committed copies in ``lib/`` are held equal to them
+by the ``rebuilt`` check.
+
+The grid has seven input transitions and seven loads. The transitions are
+the same for every cell, and the loads are set so that each cell's table
+covers the load of its delay limit in section 5.2. The grids are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Cell
+     - Grid
+   * - every cell with an input
+     - transitions 0.05, 0.1, 0.3, 0.6, 1.2, 2.4 and 4.8 ns, 10 to 90 percent
+   * - inv_1
+     - loads 0.5, 1, 2, 4, 8, 16 and 32 fF
+   * - buf_2
+     - loads 1, 2.5, 5, 10, 20, 40 and 80 fF
+   * - clkbuf_4
+     - loads 2, 5, 10, 25, 50, 100 and 200 fF
+
+Each item of the Liberty file is measured as the table below describes. The
+input is a straight ramp from 0 to VDD, whose 10 to 90 percent time is the
+table's transition. It rises at 1 ns and falls 30 ns later, and the run ends
+at 62 ns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Item
+     - Method
+   * - Delay
+     - from the input's crossing of 50 percent of VDD to the output's
+   * - Transition
+     - the output's time from 10 to 90 percent of VDD
+   * - Settling
+     - the output must lie within 1 percent of VDD of its rail at the end of
+       each 30 ns window, or the run fails
+   * - Pin capacitance
+     - the charge into the input over its swing, for each edge, at 0.3 ns and
+       the fourth load, and their mean as ``capacitance``
+   * - Internal energy
+     - the charge from VPWR and VPB over each window times VDD, less the
+       leakage of the state that the edge leaves over the window, and less
+       the load's CV\ :sup:`2` where the output rises
+   * - Leakage
+     - (I(VPWR) + I(VPB)) times VDD at an operating point, in a copy of the
+       cell for each state of its inputs, the inputs held from a source of
+       their own
+
+The energy of an edge includes the charge that the input couples through the
+gates into VPWR. A rising input returns that charge and a falling input
+draws it again, so the fall energy of inv_1 is negative at fast inputs, while
+rise and fall together give the energy of a cycle.
+
+ngspice 45 ends some runs of the grid with a time step of about 1e-23 s at
+the stop time and calls the run aborted, after every measured window. The
+characteriser lets that failure through only at the stop time and with a step
+under 1e-20 s. Any other stall fails the cell.
+
+The characteriser handles cells of one input and cells of none. A cell of more
+inputs stops the run with a message, so the side states of section 7 come
+with the logic group.
+
+8.2 Liberty file
+----------------
+
+Each Liberty file has the library name ``caloxa__`` and the corner's name, the
+corner's operating conditions, and the units below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Quantity
+     - Unit
+   * - time
+     - 1 ns
+   * - capacitance
+     - 1 pF
+   * - leakage power
+     - 1 pW
+   * - internal energy
+     - 1 pJ, capacitance unit times volt squared
+   * - voltage, current, resistance
+     - 1 V, 1 mA, 1 kohm
+
+Delay thresholds are 50 percent of VDD and transition thresholds 10 and
+90 percent, with a slew derate of 1. The pg_pins are VPWR (primary power),
+VGND (primary ground), VPB (nwell) and VNB (pwell), each with a voltage map
+at its rail. tap_1 has VPWR and VGND only.
+
+Every cell with an input has a ``leakage_power`` entry with a ``when`` for
+each state of its inputs, and ``cell_leakage_power`` is the worst of them.
+conb_1 and tap_1 have one entry without a ``when``. An entry is printed to
+five significant digits.
+
+8.3 Verilog models
+------------------
+
+``char/verilog.tcl`` writes a model of each cell into ``build/verilog/``
+from the typical Liberty file, with the ports in the order of the CDL and the
+supplies as ``inout`` ports. Each output is a continuous assignment of its
+Liberty function. Each arc gets a specify path whose rise and fall delays are
+the ``cell_rise`` and ``cell_fall`` entries at the third transition, 0.3 ns,
+and the fourth load. ``tests/verilog.test`` reads each delay back from the
+Liberty file through the Liberty reader and holds it to its entry.
+
+8.4 Leakage check
+-----------------
+
+``char/check_leakage.tcl`` judges each Liberty file with one ngspice deck. The
+deck holds a copy of every cell for each ``leakage_power`` entry, with its
+inputs at the entry's state, and runs one operating point at the file's
+corner. An entry fails when it differs from its operating point by more than
+1 percent and by more than 1e-3 pW. The check also fails on a state of the
+inputs with no entry, a state given twice, a ``cell_leakage_power`` that is
+not the worst entry, a missing or garbled file or netlist, and any ngspice
+error or unread line. ``make check-leakage`` runs it on both files, and
+``make test`` runs that target.
+
+The floor of 1e-3 pW lies above the rounding of ngspice's supply currents.
+The VPB currents come out as whole multiples of 2\ :sup:`-56` A, and the same
+inv_1 state at tt reads 4.9403e-3 pW in one deck and 4.9861e-3 pW in another.
+conb_1 and tap_1 at tt lie under the floor, so only the floor judges them.
+
+A test runs the check's deck at the sign-off gmin and at a tenth of it on
+the extracted netlists at tt (Design review of the architecture, R4). The
+largest move of an entry was 0.06 percent, for inv_1 in state A.
+
+8.5 Figures
+-----------
+
+The table below gives the figures of ``make -j4 all`` at commit 53e85b2 on
+the project's eight-core machine, shared with other runs. Delays and pin
+capacitance are at 0.3 ns and the fourth load of the cell's grid. The time is
+the characteriser's wall time for the cell and corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 18 12 16 14 14 12
+
+   * - Cell
+     - Corner
+     - Load
+     - Delay, rise and fall
+     - Capacitance
+     - Worst leakage
+     - Time
+   * - tap_1
+     - tt_025C_3v30
+     -
+     -
+     -
+     - 0 pW
+     - 4.5 s
+   * - inv_1
+     - tt_025C_3v30
+     - 4 fF
+     - 0.2133, 0.1911 ns
+     - 3.348 fF
+     - 0.696 pW, A low
+     - 19.9 s
+   * - buf_2
+     - tt_025C_3v30
+     - 10 fF
+     - 0.4236, 0.4480 ns
+     - 5.508 fF
+     - 1.113 pW
+     - 28.4 s
+   * - clkbuf_4
+     - tt_025C_3v30
+     - 25 fF
+     - 0.4313, 0.4112 ns
+     - 4.389 fF
+     - 6.099 pW, A high
+     - 63.7 s
+   * - conb_1
+     - tt_025C_3v30
+     -
+     -
+     -
+     - 8.6e-6 pW
+     - 4.4 s
+   * - tap_1
+     - ss_100C_3v00
+     -
+     -
+     -
+     - 0 pW
+     - 4.5 s
+   * - inv_1
+     - ss_100C_3v00
+     - 4 fF
+     - 0.2698, 0.2624 ns
+     - 3.304 fF
+     - 15.04 pW, A low
+     - 18.8 s
+   * - buf_2
+     - ss_100C_3v00
+     - 10 fF
+     - 0.5812, 0.6121 ns
+     - 5.428 fF
+     - 24.37 pW
+     - 30.4 s
+   * - clkbuf_4
+     - ss_100C_3v00
+     - 25 fF
+     - 0.5880, 0.5474 ns
+     - 4.316 fF
+     - 120.3 pW, A high
+     - 65.4 s
+   * - conb_1
+     - ss_100C_3v00
+     -
+     -
+     -
+     - 8.3e-5 pW
+     - 6.5 s
+
+The two states of buf_2 differ in the sixth digit at both corners. tap_1's
+extracted netlist holds no device, since its only current is the well
+junction, which the Liberty files leave out and the tap bench of section 5.3
+adds.

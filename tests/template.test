@@ -74,8 +74,6 @@ proc rebuilt_copy {name patch} {
     foreach item {layout cells Makefile tests} {
         file copy [file join $::root $item] $copy
     }
-    file mkdir [file join $copy sizing]
-    file copy [file join $::root sizing rivals] [file join $copy sizing]
     if {$patch ne ""} {
         lassign [run patch -p1 --batch --forward --directory $copy \
                      --input [file join $::root tests faults $patch]] status output
@@ -83,15 +81,18 @@ proc rebuilt_copy {name patch} {
             error "$patch does not apply: $output"
         }
     }
+
+    # Only the drawn views, since the copy holds no characteriser
+    set targets {cdl mag gds lef site}
     if {$patch eq ""} {
-        lassign [run make -C $copy all] status output
+        lassign [run make -C $copy {*}$targets] status output
     } else {
-        lassign [run make -k -C $copy all] status output
+        lassign [run make -k -C $copy {*}$targets] status output
         set status 0
     }
     if {$status != 0} {
         set tail [join [lrange [split [string trim $output] \n] end-15 end] \n]
-        error "make all failed in the copy with $patch:\n$tail"
+        error "make $targets failed in the copy with $patch:\n$tail"
     }
     return $copy
 }

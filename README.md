@@ -13,11 +13,15 @@ root.
 
 | Command | Effect |
 |---|---|
-| `make` | builds every view into `build/`: CDL from the xschem schematics, Magic layout, GDS, LEF, the site LEF and the track file |
-| `make test` | runs the unit tests, then `signoff run` on the central configuration and on the whole library, then prints `signoff/pending` |
+| `make` | builds every view into `build/`: CDL from the xschem schematics, Magic layout, GDS, LEF, the site LEF, the track file, the extracted netlists, Liberty at tt_025C_3v30 and ss_100C_3v00, and the Verilog models |
+| `make test` | runs the unit tests, the own rule deck, the Liberty leakage check, then `signoff run` on the central configuration and on the whole library, then prints `signoff/pending` |
 
 `make views` copies the built views into the committed folders `cdl/`,
-`mag/`, `lef/` and `block/`. Three studies run outside CI and commit
+`mag/`, `lef/`, `lib/`, `verilog/` and `block/`. `make lib` characterises
+each cell at each corner in one ngspice process and writes the Liberty
+files, `make verilog` writes the models from the typical Liberty file, and
+`make check-leakage` holds every leakage entry of both files to an
+operating point (specification, section 8). Three studies run outside CI and commit
 what they write. `make sizing` sweeps inv_1, buf_2 and clkbuf_4 into
 `sizing/reports/`, compares each chosen point with the extracted netlist
 of the drawn cell, and writes the record of conb_1. `make sizing-CELL`
@@ -48,8 +52,8 @@ image installs them, since no package registry serves these builds.
 | Netgen | any | 1.5.321 | LVS, inside `signoff` |
 | ngspice | 45 | 45 | sizing, benches, characterisation |
 | xschem | 3.4 | 3.4.7 | schematics, CDL netlists and the netlists of the sizing sweep |
-| Yosys | any | 0.69 | proving blocks |
-| OpenSTA | any | 3.1.0 | block timing |
+| Yosys | any | 0.69 | proving blocks, and the liberty check inside `signoff` |
+| OpenSTA | any | 3.1.0 | block timing, and the liberty check inside `signoff` |
 | OpenROAD | any | 26Q2 | proving blocks |
 | signoff | any | 1.6c | sign-off |
 | tclsh and tcllib | 8.6 and 2.0 | Debian packages tcl8.6 and tcllib | scripts and tests |
@@ -96,7 +100,8 @@ its studies, in the folders below.
 | `sizing/` | the sizing sweeps, their committed reports, and in `sizing/rivals/` the schematic of the tie's rival |
 | `checks/` | the row template check, the thick-oxide rule deck with its driver, the memcheck of the LEF step, the pin access check, and the line readers that the last two and the row template check share |
 | `studies/` | the enclosure study, the guard ring trial and the kit deck comparison, with the case placer that only the comparison uses |
-| `char/` | the corners and the benches of tap_1 and conb_1, the power-up bench among them |
+| `char/` | the characteriser, the Liberty writer and reader, the Verilog generator, the leakage check, the corners, and the benches of tap_1, conb_1 and the delay rows |
+| `lib/`, `verilog/` | the committed Liberty files and Verilog models, written by `make lib` and `make verilog` |
 | `signoff/` | the sign-off configurations, the locked limits copies and `signoff/pending` |
 | `tests/` | the tcltest suites, `tests/cases/` of own inputs and `tests/faults/` of planted-bug patches |
 | `doc/` | the specification, the design review and the documents that the studies write |
