@@ -13,8 +13,9 @@ repair of the LEF step, L1 to L4, of the kit deck comparison, K0 to K4,
 of the review of that repair, V1 to V9, of the sizing study with separate
 gate lengths, G1 to G8, of the review of that study, H1 to H7, of the
 buffers and the tie cell, J1 to J9, of the review of that work, M1 to
-M5, of the repair of the central cells, N1 to N11, and of the review of
-that repair, P1 to P7.
+M5, of the repair of the central cells, N1 to N11, of the review of
+that repair, P1 to P7, of the characteriser, Q1 to Q8, and of the review of
+the characteriser, W1 onward.
 Each row gives the finding, the case in which the plan failed, the
 severity, the fix, and the test or run that covers the fix. A row that no
 test or run covers yet says so, and names the part of Caloxa Architecture
@@ -34,9 +35,9 @@ The coverage column rests on the parts listed below.
    * - The central cells tap_1, inv_1, buf_2, clkbuf_4 and conb_1
      - Drawn on the row template and judged by
        ``signoff run signoff/central.toml``. The checks drc, abutment, lvs,
-       pex, lef, original, rebuilt, spec, faults and lock pass. The checks
-       logic, liberty, arcs and routed are open in ``signoff/pending``,
-       because no characteriser and no proving block exist yet.
+       pex, lef, original, logic, liberty, arcs, rebuilt, spec, faults and
+       lock pass. The check routed is open in ``signoff/pending``, because
+       no proving block exists yet.
    * - ``signoff/caloxa.toml``
      - Lists the five central cells, as the central configuration does.
    * - Sizing sweep
@@ -79,7 +80,13 @@ The coverage column rests on the parts listed below.
      - ``make kit-deck-comparison`` writes the Kit deck comparison, which
        sets the kit's sky130A.lydrc beside the own deck on the planted rule
        cases.
-   * - Characteriser, ``char/check_leakage.tcl`` and ``make leakage``
+   * - Characteriser, Verilog models and ``char/check_leakage.tcl``
+     - ``make lib`` writes Liberty at ``tt_025C_3v30`` and ``ss_100C_3v00``
+       for the five central cells, and ``make verilog`` the models, whose
+       specify delays come from the typical tables. ``make check-leakage``
+       holds every leakage entry to an operating point, and ``make test``
+       runs it (Caloxa specification, section 8).
+   * - ``make leakage``
      - Not built.
    * - The drive, physical and sequential cells, block A and block B
      - Not built.
@@ -159,9 +166,12 @@ The findings on the ordinary run of the flow are listed below.
        read from there by the project's decks, and a test that tt leakage
        moves by less than 1 percent when gmin falls tenfold.
      - The option is set once, in ``signoff/library.toml``, which both
-       configurations include, and the sizing sweep reads it from there. The gmin test comes with the
-       characteriser and is not covered yet (Caloxa Architecture, section 7,
-       and pending row ``plan:tool:characteriser``).
+       configurations include, and the sizing sweep, the characteriser and
+       the leakage check read it from there. ``tests/check_leakage.test``
+       runs the check's deck at tt on the extracted netlists at the sign-off
+       gmin and at a tenth of it. The largest move was 0.06 percent, for
+       inv_1 in state A, and ``signoff``'s arcs check gives both gmin values
+       for every state.
    * - R5
      - The cell leakage limits did not add up to the block limit.
      - At the first limits, 17 dfrtp_1 at 2.0 nA and 31 xor2_1 at 1.0 nA
@@ -276,9 +286,9 @@ The findings on run time, check caps and cell size are listed below.
      - high
      - One deck for each Liberty file holds every cell and state and runs a
        single operating point, two processes a run.
-     - Not covered yet. ``char/check_leakage.tcl`` comes with the
-       characteriser (Caloxa Architecture, section 7, and pending row
-       ``plan:tool:characteriser``).
+     - Covered. ``char/check_leakage.tcl`` writes one deck for each Liberty
+       file and runs one operating point. ``make check-leakage`` judged the
+       16 entries of both files in 7.2 s of wall time at commit 53e85b2.
    * - R11
      - Abutment of the whole library exceeds the cap of an ordinary run.
      - 16 row cells in every pair and flip give 1,024 junctions, against
@@ -388,9 +398,9 @@ The cases of the second review are listed below.
        rails and so reads both, at ``tt_025C_3v30`` and ``ss_100C_3v00``
        only, and adds the nwell junction under one site, which Magic does
        not extract (pending row ``plan:case:well_junction`` for the other
-       benches). The characteriser, the Liberty leakage check and
-       ``make leakage`` do not exist yet (pending row
-       ``plan:case:leakage_with_vpb``).
+       benches). The characteriser and the Liberty leakage check count
+       VPWR and VPB together. ``make leakage`` does not exist yet (pending
+       row ``plan:case:leakage_with_vpb``).
 
 6. Review of the changes
 ========================
@@ -497,8 +507,10 @@ reasoning and the rule tables, and the others on those runs.
      - medium
      - Budget the corner now and replace the estimate with measured figures
        when the characteriser runs.
-     - Not covered yet. It comes with the characteriser (pending row
-       ``plan:tool:characteriser``).
+     - Partly covered. The two corners take 10 processes for the five
+       central cells, and their times are given in the Caloxa specification,
+       section 8.5, and row Q8. The corner ``ff_n40C_3v60`` is not
+       characterised yet (pending row ``plan:tool:characteriser``).
    * - C10
      - The block budget has no room for hold-repair buffers.
      - Four buf_2 added for hold at their 0.60 nA limit take the 57.8 nA
@@ -1493,3 +1505,106 @@ mended.
        transistor stacks do.
      - ``make enclosure-study`` ran after the change, and
        ``doc/enclosure_study.rst`` came out unchanged.
+
+16. Characteriser
+=================
+
+The characteriser, the Verilog generator, the Liberty leakage check and the
+delay bench were built together, as Caloxa Architecture, section 7, plans
+them. This section carries what that work found and the places where it
+departs from the plan. The methods and figures are in the Caloxa
+specification, section 8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 17 19 7 22 30
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Coverage
+   * - Q1
+     - ngspice 45 calls some runs of the grid aborted at their stop time.
+     - With a largest step of 10 ps, 14 of the 49 runs of inv_1 at tt ended
+       with a time step of 1.25e-23 s at 62 ns, after every measured window.
+       The same run alone failed the same way, and steps of 5 and 12 ps
+       moved the failure to other points without removing it.
+     - high
+     - The characteriser lets this failure through only at the stop time
+       and with a step under 1e-20 s, together with the abort line after
+       it. Any other stall still fails the cell.
+     - ``tests/characterise.test`` passes the stall at the stop time and
+       fails it 0.1 ns early, with a step of 1.25e-19 s, and as a bare
+       abort line.
+   * - Q2
+     - The leakage of the smallest states lies within ngspice's rounding.
+     - The VPB currents come out as whole multiples of 2\ :sup:`-56` A. The
+       same inv_1 state A at tt read 4.9403e-3 pW in the characteriser's
+       deck and 4.9861e-3 pW in the check's, 0.93 percent apart. conb_1 at
+       tt read between 1.0e-4 and 2.7e-4 pW by the order of the copies.
+     - medium
+     - The leakage check passes an entry within 1 percent of its operating
+       point or within 1e-3 pW of it. conb_1 and tap_1 at tt lie under the
+       floor, so only the floor judges them.
+     - ``tests/check_leakage.test`` holds entries on each side of both
+       limits. ``make check-leakage`` passed both files at commit 53e85b2.
+   * - Q3
+     - The energy of an edge carries the charge that the input couples
+       into VPWR through the gates.
+     - The fall energy of inv_1 at tt is negative at fast inputs, -7.8 fJ
+       at 0.05 ns and 0.5 fF, while rise and fall together give 18.3 fJ.
+     - low
+     - Kept. Liberty allows negative internal energy, and ``signoff``
+       compares rise and fall together. The Caloxa specification, section
+       8.1, says so.
+     - The arcs check passed the energy of every arc at both corners at
+       commit 53e85b2, within 0.2 fJ of its own run.
+   * - Q4
+     - The Verilog models take their delays from the typical Liberty file
+       alone, where the plan names both files as the generator's input.
+     - A model has one delay for each edge of an arc, and a triplet of tt
+       and ss would give a minimum no corner measured.
+     - low
+     - The specify delays are the typical corner's ``cell_rise`` and
+       ``cell_fall`` at 0.3 ns and the fourth load, stated in
+       ``char/verilog.tcl`` and the Caloxa specification, section 8.3.
+     - ``tests/verilog.test`` holds each delay to its table entry through
+       the Liberty reader, and ``signoff``'s liberty check holds each
+       within its tables' range at both corners.
+   * - Q5
+     - The characteriser handles cells of one input or none.
+     - The side states of a gate of more inputs, which the arcs check
+       simulates as the slowest that a ``when`` allows, are not measured.
+     - medium
+     - A cell of more inputs stops the run with a message. Side states come
+       with the logic group.
+     - ``tests/characterise.test`` refuses a cell of two inputs. Pending
+       row ``plan:tool:characteriser``.
+   * - Q6
+     - The Liberty leakage leaves out the well junction.
+     - tap_1's extracted netlist holds no device, so its Liberty leakage is
+       0, while its bench gives 7.9e-4 nA at 125 C from the junction that
+       Magic does not extract.
+     - medium
+     - Kept, as row C4 rules. The junction joins ``make leakage``.
+     - Pending row ``plan:case:well_junction``.
+   * - Q7
+     - The template test rebuilt every view in its copy, which now needs
+       the characteriser and the sign-off settings.
+     - ``template-patch-none`` failed in ``make test`` with no rule for the
+       characterisation results of tap_1.
+     - medium
+     - The copy builds only the drawn views, ``cdl mag gds lef site``, which
+       are all the test judges.
+     - ``tests/template.test`` passed 64 of 64 after the change.
+   * - Q8
+     - The characterisation time per cell was an estimate.
+     - The plan allowed 10 minutes on two cores for 32 processes. clkbuf_4
+       takes 64 s a corner, its 49 runs of 62 ns each with a 10 ps largest
+       step, and the whole of the central cells takes 4 minutes of CPU.
+     - low
+     - The measured times are in the Caloxa specification, section 8.5,
+       and the CI time in the README.
+     - ``make -j4 all`` at commit 53e85b2.

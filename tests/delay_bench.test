@@ -306,15 +306,18 @@ test delay-bench-10 {a netlist cut off inside clkbuf_4 stops the run with no fig
 
 set corner [sizing::read_corner [file join $root signoff central.limits.toml] ss_100C_3v00]
 
-# The extracted netlists of the three cells, written once for this run
+# The extracted netlists of the three cells, which make writes before the
+# unit tests. A missing netlist fails.
 proc extracted_netlists {} {
-    global extracted_paths
-    if {![info exists extracted_paths]} {
-        set names [lmap cell $::cells {string cat caloxa__ $cell}]
-        exec signoff extract [file join $::root signoff central.toml] {*}$names 2>@1
-        set extracted_paths [lmap name $names {file join $::root build extracted $name.spice}]
+    set paths {}
+    foreach cell $::cells {
+        set path [file join $::root build extracted caloxa__$cell.spice]
+        if {![file readable $path]} {
+            error "no extracted netlist $path; run make extract first"
+        }
+        lappend paths $path
     }
-    return $extracted_paths
+    return $paths
 }
 
 # One run of the bench on the extracted cells at ss_100C_3v00, with the
