@@ -266,9 +266,9 @@ test pins-missing-output {a function of a port the cell lacks fails} -body {
 # The stand-in switch inverter runs through the real deck and ngspice
 # with empty model sections, in place of the kit's models and the
 # extracted inv_1. Its figures are known by hand.
-proc standin_run {name} {
+proc standin_run {name {netlist tests/cases/char_standin_inv.spice}} {
     set saved [list $char::netlist_path $char::lef_path]
-    set char::netlist_path tests/cases/char_standin_inv.spice
+    set char::netlist_path $netlist
     set char::lef_path     tests/cases/char_standin.lef
     rename char::models char::kit_models
     proc char::models {} {
@@ -333,6 +333,12 @@ test standin-worst {cell leakage is the worst state} -body {
 test standin-area {area is the LEF's width by height} -body {
     format %.4f [dict get $standin area]
 } -result 7.8144
+
+# ngspice warns of a netlist line it cannot read, drops the line and
+# exits 0, so only the log tells
+test standin-dropped-line {a netlist line that ngspice drops stops the run} -body {
+    standin_run dropped_line tests/cases/char_standin_dropped_line.spice
+} -returnCodes error -match glob -result {*rbroken*}
 
 # ----------------------------------------------------------------------
 # Liberty file

@@ -13,6 +13,7 @@ set bench   [file join $root char benches delay.spice]
 set scratch [file join $root build tests delay_bench_[pid]]
 source [file join $root sizing buffer.tcl]
 source [file join $cases hand_deck.tcl]
+source [file join $root char liberty_reader.tcl]
 
 set cells {inv_1 buf_2 clkbuf_4}
 
@@ -388,6 +389,48 @@ test delay-bench-13 {the extracted run stands on its loads} -body {
     list [format %.2f [figure $result inv_1_load_inputs]] [format %.1f [figure $result buf_2_load_ff]] \
         [format %.1f [figure $result clkbuf_4_load_ff]] [dict get $result errors]
 } -result {4.00 20.0 50.0 {}}
+
+# Entry of a Liberty table at a transition of its index and a load
+# between two of its loads, by straight interpolation
+proc table_at {table transition load} {
+    set row [lsearch -real [dict get $table index_1] $transition]
+    if {$row < 0} {
+        error "no transition $transition in the table's index"
+    }
+    set loads [dict get $table index_2]
+    set values [lindex [dict get $table values] $row]
+    for {set column 0} {$column < [llength $loads] - 1} {incr column} {
+        set low [lindex $loads $column]
+        set high [lindex $loads $column+1]
+        if {$load >= $low && $load <= $high} {
+            set first [lindex $values $column]
+            set second [lindex $values $column+1]
+            return [expr {$first + ($second - $first) * ($load - $low) / ($high - $low)}]
+        }
+    }
+    error "load $load lies outside the table's index"
+}
+
+# Timing from the slow Liberty at the bench's loads, where inv_1 drives
+# four times its own pin capacitance as a timer would take it
+test delay-bench-14 {slow Liberty delays at the bench's loads agree with the bench within 5 percent} -body {
+    set result [extracted_run]
+    set tree [liberty::read [file join $root build lib caloxa__ss_100C_3v00.lib]]
+    set input [liberty::number $tree [liberty::pin $tree caloxa__inv_1 A] capacitance]
+    set misses {}
+    foreach {cell output load} [list inv_1 Y [expr {4 * $input}] buf_2 X 0.020 clkbuf_4 X 0.050] {
+        set arc [lindex [liberty::timing $tree caloxa__$cell $output] 0]
+        foreach edge {rise fall} {
+            set want [table_at [dict get $arc tables cell_$edge] 0.3 $load]
+            set have [figure $result ${cell}_${edge}_ns]
+            if {$have eq "none" || abs($want - $have) > 0.05 * $have} {
+                lappend misses [format "%s %s: Liberty %.4f ns at %.2f fF, bench %s ns" \
+                    $cell $edge $want [expr {$load * 1e3}] $have]
+            }
+        }
+    }
+    set misses
+} -result {}
 
 # ----------------------------------------------------------------------
 # Summary
