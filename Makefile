@@ -137,7 +137,7 @@ lib: $(CORNERS:%=$(BUILD)/lib/caloxa__%.lib)
 define corner_rules
 $(BUILD)/char/$(1)/%.tcl: $(BUILD)/extracted/%.spice $(BUILD)/lef/%.lef $(CHAR_SOURCES)
 	rm -f $$@
-	$(TCLSH) char/characterise.tcl $$* $(1) $$@
+	$(TCLSH) char/characterise.tcl $$* $(1) $(BUILD)/extracted/$$*.spice $(BUILD)/lef/$$*.lef $$@
 
 $(BUILD)/lib/caloxa__$(1).lib: $(CELLS:%=$(BUILD)/char/$(1)/%.tcl) char/liberty.tcl char/settings.tcl
 	rm -f $$@
@@ -209,8 +209,8 @@ kit-deck-comparison:
 # Every leakage entry of each Liberty file against an operating point of
 # the extracted cell, one ngspice run a file
 .PHONY: check-leakage
-check-leakage: build/lib/caloxa__tt_025C_3v30.lib build/lib/caloxa__ss_100C_3v00.lib
-	$(TCLSH) char/check_leakage.tcl $^
+check-leakage: $(CORNERS:%=$(BUILD)/lib/caloxa__%.lib)
+	$(TCLSH) char/check_leakage.tcl -netlists $(BUILD)/extracted -runs $(BUILD)/check_leakage $^
 
 # ----------------------------------------------------------------------
 # Tests and sign-off

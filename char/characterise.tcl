@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# characterise.tcl   Timing, energy and leakage of one cell at one corner
+# characterise.tcl   Cell timing, energy and leakage at one corner
 # ----------------------------------------------------------------------
 
 package require Tcl 8.6
@@ -28,11 +28,6 @@ proc char::cell_settings {cell} {
         error "no characterisation settings for cell $cell"
     }
     return [dict get $cells $cell]
-}
-
-proc char::path_of {template cell} {
-    variable root
-    return [file join $root [string map [list \{cell\} $cell] $template]]
 }
 
 proc char::corner {name} {
@@ -295,6 +290,8 @@ proc char::deck {cell ports netlist corner models options} {
             "    let ramp = ramps\[row\]" \
             "    let width = ${window}n - ramp" \
             "    let load = loads\[column\]" \
+            "    let rise_middle = ${start}n + ramp / 2" \
+            "    let fall_middle = [number [expr {$start + $window}]]n + ramp / 2" \
             "    alter @vin\[pulse\] = \[ 0 $vdd ${start}n \$&ramp \$&ramp \$&width ${period}n \]" \
             "    alter cload = \$&load" \
             "    tran 1p [number $finish]n 0 ${step}p" \
@@ -308,12 +305,14 @@ proc char::deck {cell ports netlist corner models options} {
             "    meas tran input_fall_vpb integ i(vvpb) from=$falling to=$ending" \
             "    meas tran input_rise_charge integ i(vin) from=$rising to=$falling" \
             "    meas tran input_fall_charge integ i(vin) from=$falling to=$ending" \
+            "    meas tran input_rise_half_charge integ i(vin) from=$rising to=\$&rise_middle" \
+            "    meas tran input_fall_half_charge integ i(vin) from=$falling to=\$&fall_middle" \
             "    meas tran input_rise_settled find v(out) at=$falling" \
             "    meas tran input_fall_settled find v(out) at=$ending"
         foreach name {input_rise_delay input_fall_delay output_rise_transition
                 output_fall_transition input_rise_vpwr input_rise_vpb input_fall_vpwr
-                input_fall_vpb input_rise_charge input_fall_charge input_rise_settled
-                input_fall_settled} {
+                input_fall_vpb input_rise_charge input_fall_charge input_rise_half_charge
+                input_fall_half_charge input_rise_settled input_fall_settled} {
             lappend control "    echo \"point \$&row \$&column $name = \$&$name\""
         }
         lappend control \
@@ -516,23 +515,33 @@ proc char::arc {cell input output values corner leakage} {
         dict set arc $key $table
     }
 
-    # Pin capacitance in pF, the charge into the input over its swing
+    # Pin capacitance in pF. Charge over the whole swing gives the figure
+    # for power. A driver's delay ends at the middle of the swing, so each
+    # edge's figure for timing is the charge up to the input's middle over
+    # half the swing, which gate loads need since their charge is not even
+    # over the swing.
     lassign $capacitance_point row column
-    set rise [expr {-[dict get $values input_rise_charge $row $column] / $vdd * 1e12}]
-    set fall [expr {[dict get $values input_fall_charge $row $column] / $vdd * 1e12}]
-    if {$rise <= 0 || $fall <= 0} {
-        error "capacitance of $input of $cell is $rise pF rising and $fall pF falling, not positive"
+    set whole_rise [expr {-[dict get $values input_rise_charge $row $column] / $vdd * 1e12}]
+    set whole_fall [expr {[dict get $values input_fall_charge $row $column] / $vdd * 1e12}]
+    set rise [expr {-[dict get $values input_rise_half_charge $row $column] / ($vdd / 2.0) * 1e12}]
+    set fall [expr {[dict get $values input_fall_half_charge $row $column] / ($vdd / 2.0) * 1e12}]
+    foreach {name value} [list "whole rising" $whole_rise "whole falling" $whole_fall \
+            rising $rise falling $fall] {
+        if {$value <= 0} {
+            error "capacitance of $input of $cell is $value pF $name, not positive"
+        }
     }
-    return [list $arc [dict create rise $rise fall $fall]]
+    return [list $arc [dict create rise $rise fall $fall \
+        whole [expr {($whole_rise + $whole_fall) / 2.0}]]]
 }
 
 # ----------------------------------------------------------------------
 # Run
 # ----------------------------------------------------------------------
 
-# Characterise one cell at one corner in a run folder of its own and
-# return the results as a dict
-proc char::characterise {cell corner_name folder} {
+# Characterise one cell at one corner on its netlist and LEF, in a run
+# folder of its own, and return the results as a dict
+proc char::characterise {cell corner_name netlist lef folder} {
     variable transitions
     variable supplies
 
@@ -541,9 +550,8 @@ proc char::characterise {cell corner_name folder} {
     set options  [options]
     set models   [models]
     sizing::check_section $models [dict get $corner process]
-    set netlist  [path_of $::char::netlist_path $cell]
     set ports    [ports $netlist $cell]
-    lassign [size [path_of $::char::lef_path $cell] $cell] width height
+    lassign [size $lef $cell] width height
     lassign [pins $cell $ports] inputs outputs
 
     file delete -force $folder
@@ -564,7 +572,9 @@ proc char::characterise {cell corner_name folder} {
     if {$status} {
         error "ngspice failed on $deck, see $log"
     }
-    sizing::check_log [stops_at_end $text [finish $cell]]
+    set text [stops_at_end $text [finish $cell]]
+    sizing::check_log $text
+    check_lines $text
     if {[regexp -line {^.*failed!\s*$} $text line]} {
         error "ngspice: [string trim $line] ($log)"
     }
@@ -594,8 +604,8 @@ proc char::characterise {cell corner_name folder} {
         set loads [dict get $settings loads]
         set names {input_rise_delay input_fall_delay output_rise_transition
             output_fall_transition input_rise_vpwr input_rise_vpb input_fall_vpwr
-            input_fall_vpb input_rise_charge input_fall_charge input_rise_settled
-            input_fall_settled}
+            input_fall_vpb input_rise_charge input_fall_charge input_rise_half_charge
+            input_fall_half_charge input_rise_settled input_fall_settled}
         set values [grid_values $text [llength $transitions] [llength $loads] $names]
         lassign [arc $cell $input $output $values $corner $leakage] arc capacitance
         dict set results transitions $transitions
@@ -637,6 +647,44 @@ proc char::stops_at_end {text finish} {
     return [join $kept \n]
 }
 
+# Fail on any line of the log that is neither a known ngspice note nor a
+# printed value, since ngspice drops a netlist line it cannot read with a
+# warning and exits 0
+proc char::check_lines {text} {
+    set number {[-+]?[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?}
+    set known [list \
+        {^\s*$} \
+        {^Note: Compatibility modes selected: [a-z ]+$} \
+        {^Circuit: .*$} \
+        {^option SCALE: Scale is set to \S+ for instance and model parameters$} \
+        {^Doing analysis at TEMP = \S+ and TNOM = \S+$} \
+        {^Using (SPARSE|KLU) \S+ as Direct Linear Solver$} \
+        {^(\s*Reference value\s*:\s*\S+)+\s*$} \
+        {^No\. of Data Rows : \d+$} \
+        {^Note: Simulation executed from \.control section\s*$} \
+        {^Initial Transient Solution$} \
+        {^Node\s+Voltage$} \
+        {^-+(\s+-+)?$} \
+        [string map [list NUMBER $number] {^[\w#.]+\s+NUMBER$}] \
+        [string map [list NUMBER $number] {^\w+\s*=\s*NUMBER(\s+\w+=\s*NUMBER)*\s*$}] \
+        {^point \d+ \d+ \w+ = \S*$} \
+        {^leakage \d+ (vpwr|vpb) = \S*$}]
+    set count 0
+    foreach line [split $text \n] {
+        incr count
+        set matched 0
+        foreach pattern $known {
+            if {[regexp $pattern $line]} {
+                set matched 1
+                break
+            }
+        }
+        if {!$matched} {
+            error "ngspice output line $count: unparsed line: [string trim $line]"
+        }
+    }
+}
+
 # Write a file through a neighbour, so that a failed run leaves no part
 proc char::write_whole {path text} {
     file mkdir [file dirname $path]
@@ -650,15 +698,15 @@ proc char::write_whole {path text} {
 # ----------------------------------------------------------------------
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    if {[llength $::argv] != 3} {
-        puts stderr "usage: tclsh char/characterise.tcl CELL CORNER RESULTS"
+    if {[llength $::argv] != 5} {
+        puts stderr "usage: tclsh char/characterise.tcl CELL CORNER NETLIST LEF RESULTS"
         exit 2
     }
-    lassign $::argv cell corner_name output
+    lassign $::argv cell corner_name netlist lef output
     set began [clock milliseconds]
-    set folder [file join $char::root build char $corner_name $cell]
+    set folder [file rootname $output]
     file delete $output
-    if {[catch {char::characterise $cell $corner_name $folder} results]} {
+    if {[catch {char::characterise $cell $corner_name $netlist $lef $folder} results]} {
         puts stderr "characterise: $cell at $corner_name: $results"
         exit 1
     }

@@ -181,11 +181,12 @@ proc char::liberty::cell {results} {
         if {![dict exists $results capacitance $input]} {
             error "$name has no capacitance of input $input"
         }
-        set rise [dict get $results capacitance $input rise]
-        set fall [dict get $results capacitance $input fall]
+        set rise  [dict get $results capacitance $input rise]
+        set fall  [dict get $results capacitance $input fall]
+        set whole [dict get $results capacitance $input whole]
         lappend lines "        pin (\"$input\") \{" \
             "            direction : input ;" \
-            "            capacitance : [number [expr {($rise + $fall) / 2.0}]] ;" \
+            "            capacitance : [number $whole] ;" \
             "            rise_capacitance : [number $rise] ;" \
             "            fall_capacitance : [number $fall] ;" \
             "            max_transition : [number [lindex $transitions end]] ;" \

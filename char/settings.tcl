@@ -52,11 +52,10 @@ namespace eval char {
     # ------------------------------------------------------------------
 
     # The corners of the Liberty files are read from the locked limits,
-    # and the [spice] options from the sign-off settings.
+    # and the [spice] options from the sign-off settings. The netlists and
+    # LEFs are given on the command line.
     variable corners_path  signoff/central.limits.toml
     variable config_path   signoff/library.toml
     variable models_path   libs.tech/combined/sky130.lib.spice
-    variable netlist_path  build/extracted/{cell}.spice
-    variable lef_path      build/lef/{cell}.lef
     variable library_name  caloxa
 }

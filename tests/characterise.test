@@ -155,6 +155,31 @@ test stop-other-abort {an abort without a stall at the end fails} -body {
     sizing::check_log [char::stops_at_end "tran simulation(s) aborted\n" 62]
 } -returnCodes error -result {ngspice reported: tran simulation(s) aborted}
 
+test lines-known {notes, node tables, measures and the own lines pass} -body {
+    char::check_lines [join {
+        "Doing analysis at TEMP = 25.000000 and TNOM = 27.000000"
+        "Using SPARSE 1.3 as Direct Linear Solver"
+        "Initial Transient Solution"
+        "--------------------------"
+        "Node                                   Voltage"
+        "----                                   -------"
+        "vvpwr#branch                      -2.10936e-13"
+        " Reference value :  1.25800e-08 Reference value :  5.21300e-08"
+        "No. of Data Rows : 6223"
+        "input_rise_charge   =  -1.10472e-14 from=  1.00000e-09 to=  3.10000e-08"
+        "point 0 0 input_rise_delay = 7.25695E-11"
+        "leakage 0 vpwr = -2.10935E-13"
+    } \n]
+} -result {}
+
+test lines-warning {a warning that drops a netlist line fails} -body {
+    char::check_lines "Warning: 'r.xleakage_0.rbroken y_0 0 ' is not a valid resistor instance line, ignored!"
+} -returnCodes error -match glob -result {ngspice output line 1: unparsed line: Warning: *}
+
+test lines-failed-measure {a failed measure's note fails} -body {
+    char::check_lines " meas tran bad trig v(a) val=1.65 rise=3 targ v(y) val=1.65 rise=1 failed!"
+} -returnCodes error -match glob -result {ngspice output line 1: unparsed line: meas tran bad*}
+
 # ----------------------------------------------------------------------
 # Arc from printed values
 # ----------------------------------------------------------------------
@@ -169,6 +194,7 @@ proc grid {changes} {
         output_rise_transition 3e-10 output_fall_transition 4e-10 \
         input_rise_vpwr 0 input_rise_vpb 0 input_fall_vpwr -1e-14 input_fall_vpb 0 \
         input_rise_charge -6.6e-15 input_fall_charge 6.6e-15 \
+        input_rise_half_charge -2.97e-15 input_fall_half_charge 2.64e-15 \
         input_rise_settled 0 input_fall_settled 3.3]
     set base [dict merge $base $changes]
     for {set row 0} {$row < $rows} {incr row} {
@@ -209,11 +235,16 @@ test arc-energy-leakage {the leakage of the state after the edge comes off its w
     format %.6f [lindex [dict get $arc rise_power] 0 0]
 } -result 0.027525
 
-test arc-capacitance {pin capacitance is the charge over the swing} -body {
+test arc-capacitance {pin capacitance is the charge over the whole swing, and each edge's up to its middle} -body {
     lassign [char::arc caloxa__inv_1 A Y [grid {}] $tt_corner $inv_leakage] arc capacitance
-    list [format %.4f [expr {[dict get $capacitance rise] * 1e3}]] \
+    list [format %.4f [expr {[dict get $capacitance whole] * 1e3}]] \
+        [format %.4f [expr {[dict get $capacitance rise] * 1e3}]] \
         [format %.4f [expr {[dict get $capacitance fall] * 1e3}]]
-} -result {2.0000 2.0000}
+} -result {2.0000 1.8000 1.6000}
+
+test arc-capacitance-negative {a falling edge that gives charge back fails} -body {
+    char::arc caloxa__inv_1 A Y [grid {input_fall_half_charge -1e-16}] $tt_corner $inv_leakage
+} -returnCodes error -result {capacitance of A of caloxa__inv_1 is -6.0606060606060605e-5 pF falling, not positive}
 
 test arc-unsettled {an output 1.1 percent off its rail at a window's end fails} -body {
     char::arc caloxa__inv_1 A Y [grid {input_rise_settled 0.0363}] $tt_corner $inv_leakage
@@ -267,19 +298,16 @@ test pins-missing-output {a function of a port the cell lacks fails} -body {
 # with empty model sections, in place of the kit's models and the
 # extracted inv_1. Its figures are known by hand.
 proc standin_run {name {netlist tests/cases/char_standin_inv.spice}} {
-    set saved [list $char::netlist_path $char::lef_path]
-    set char::netlist_path $netlist
-    set char::lef_path     tests/cases/char_standin.lef
     rename char::models char::kit_models
     proc char::models {} {
         return [file join $::cases char_standin_models.lib]
     }
     try {
-        return [char::characterise caloxa__inv_1 tt_025C_3v30 [file join $::scratch $name]]
+        return [char::characterise caloxa__inv_1 tt_025C_3v30 [file join $::root $netlist] \
+            [file join $::cases char_standin.lef] [file join $::scratch $name]]
     } finally {
         rename char::models {}
         rename char::kit_models char::models
-        lassign $saved char::netlist_path char::lef_path
     }
 }
 
@@ -305,10 +333,11 @@ test standin-sense {the stand-in inverter is negative unate} -body {
     dict get [lindex [dict get $standin arcs] 0] sense
 } -result negative_unate
 
-test standin-capacitance {pin capacitance is the 2 fF on the input} -body {
+test standin-capacitance {pin capacitance is the 2 fF on the input, whole and by edge} -body {
     set capacitance [dict get $standin capacitance A]
-    list [within [dict get $capacitance rise] 0.002 0.01] [within [dict get $capacitance fall] 0.002 0.01]
-} -result {1 1}
+    list [within [dict get $capacitance whole] 0.002 0.01] \
+        [within [dict get $capacitance rise] 0.002 0.01] [within [dict get $capacitance fall] 0.002 0.01]
+} -result {1 1 1}
 
 # The switches draw nothing beyond the load's CV2, so the internal
 # energy is zero against the 0.0436 pJ that a 4 fF load takes
@@ -386,7 +415,8 @@ test characterise-no-partial {a failed characterisation leaves no results file} 
     set output [file join $scratch failed_results.tcl]
     write_text $output "old"
     set status [catch {exec $tclsh [file join $root char characterise.tcl] caloxa__nokit_1 \
-        tt_025C_3v30 $output 2>@1} message]
+        tt_025C_3v30 [file join $cases char_standin_inv.spice] [file join $cases char_standin.lef] \
+        $output 2>@1} message]
     list $status [file exists $output] [string match "*no characterisation settings for cell caloxa__nokit_1*" $message]
 } -result {1 0 1}
 

@@ -435,6 +435,34 @@ test delay-bench-14 {slow Liberty delays at the bench's loads agree with the ben
     set misses
 } -result {}
 
+# The same with each edge's pin capacitance, which a timer takes from
+# rise_capacitance and fall_capacitance when Liberty gives them: a rising
+# inv_1 output raises the inputs of its loads
+test delay-bench-15 {slow Liberty delays at each edge's pin capacitance agree with the bench within 5 percent} -body {
+    set result [extracted_run]
+    set tree [liberty::read [file join $root build lib caloxa__ss_100C_3v00.lib]]
+    set pin [liberty::pin $tree caloxa__inv_1 A]
+    set loads [dict create \
+        inv_1    [dict create rise [expr {4 * [liberty::number $tree $pin rise_capacitance]}] \
+                              fall [expr {4 * [liberty::number $tree $pin fall_capacitance]}]] \
+        buf_2    {rise 0.020 fall 0.020} \
+        clkbuf_4 {rise 0.050 fall 0.050}]
+    set misses {}
+    foreach {cell output} {inv_1 Y buf_2 X clkbuf_4 X} {
+        set arc [lindex [liberty::timing $tree caloxa__$cell $output] 0]
+        foreach edge {rise fall} {
+            set load [dict get $loads $cell $edge]
+            set want [table_at [dict get $arc tables cell_$edge] 0.3 $load]
+            set have [figure $result ${cell}_${edge}_ns]
+            if {$have eq "none" || abs($want - $have) > 0.05 * $have} {
+                lappend misses [format "%s %s: Liberty %.4f ns at %.2f fF, bench %s ns" \
+                    $cell $edge $want [expr {$load * 1e3}] $have]
+            }
+        }
+    }
+    set misses
+} -result {}
+
 # ----------------------------------------------------------------------
 # Summary
 # ----------------------------------------------------------------------
