@@ -515,24 +515,24 @@ proc char::arc {cell input output values corner leakage} {
         dict set arc $key $table
     }
 
-    # Pin capacitance in pF. Charge over the whole swing gives the figure
-    # for power. A driver's delay ends at the middle of the swing, so each
-    # edge's figure for timing is the charge up to the input's middle over
-    # half the swing, which gate loads need since their charge is not even
-    # over the swing.
+    # Pin capacitance in pF, the charge into the input over its whole swing
+    # for each edge, as the arcs check of signoff defines it. The charge up
+    # to the middle of the swing over half the swing is kept beside it,
+    # since a gate load's charge is not even over the swing and a driver's
+    # delay ends at the middle.
     lassign $capacitance_point row column
-    set whole_rise [expr {-[dict get $values input_rise_charge $row $column] / $vdd * 1e12}]
-    set whole_fall [expr {[dict get $values input_fall_charge $row $column] / $vdd * 1e12}]
-    set rise [expr {-[dict get $values input_rise_half_charge $row $column] / ($vdd / 2.0) * 1e12}]
-    set fall [expr {[dict get $values input_fall_half_charge $row $column] / ($vdd / 2.0) * 1e12}]
-    foreach {name value} [list "whole rising" $whole_rise "whole falling" $whole_fall \
-            rising $rise falling $fall] {
+    set rise [expr {-[dict get $values input_rise_charge $row $column] / $vdd * 1e12}]
+    set fall [expr {[dict get $values input_fall_charge $row $column] / $vdd * 1e12}]
+    set middle_rise [expr {-[dict get $values input_rise_half_charge $row $column] / ($vdd / 2.0) * 1e12}]
+    set middle_fall [expr {[dict get $values input_fall_half_charge $row $column] / ($vdd / 2.0) * 1e12}]
+    foreach {name value} [list rising $rise falling $fall "rising to the middle" $middle_rise \
+            "falling to the middle" $middle_fall] {
         if {$value <= 0} {
             error "capacitance of $input of $cell is $value pF $name, not positive"
         }
     }
     return [list $arc [dict create rise $rise fall $fall \
-        whole [expr {($whole_rise + $whole_fall) / 2.0}]]]
+        middle [dict create rise $middle_rise fall $middle_fall]]]
 }
 
 # ----------------------------------------------------------------------

@@ -181,12 +181,11 @@ proc char::liberty::cell {results} {
         if {![dict exists $results capacitance $input]} {
             error "$name has no capacitance of input $input"
         }
-        set rise  [dict get $results capacitance $input rise]
-        set fall  [dict get $results capacitance $input fall]
-        set whole [dict get $results capacitance $input whole]
+        set rise [dict get $results capacitance $input rise]
+        set fall [dict get $results capacitance $input fall]
         lappend lines "        pin (\"$input\") \{" \
             "            direction : input ;" \
-            "            capacitance : [number $whole] ;" \
+            "            capacitance : [number [expr {($rise + $fall) / 2.0}]] ;" \
             "            rise_capacitance : [number $rise] ;" \
             "            fall_capacitance : [number $fall] ;" \
             "            max_transition : [number [lindex $transitions end]] ;" \

@@ -15,7 +15,7 @@ gate lengths, G1 to G8, of the review of that study, H1 to H7, of the
 buffers and the tie cell, J1 to J9, of the review of that work, M1 to
 M5, of the repair of the central cells, N1 to N11, of the review of
 that repair, P1 to P7, of the characteriser, Q1 to Q8, and of the review of
-the characteriser, W1 onward.
+the characteriser, W1 to W8.
 Each row gives the finding, the case in which the plan failed, the
 severity, the fix, and the test or run that covers the fix. A row that no
 test or run covers yet says so, and names the part of Caloxa Architecture
@@ -1608,3 +1608,105 @@ specification, section 8.
      - The measured times are in the Caloxa specification, section 8.5,
        and the CI time in the README.
      - ``make -j4 all`` at commit 53e85b2.
+
+17. Review of the characteriser
+===============================
+
+One reviewer who had not written the characteriser read it, ran it and
+probed it, and wrote two failing cases, ``standin-dropped-line`` and
+``delay-bench-14``, into the suites. The rows below carry its findings, each
+with its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 17 19 7 22 30
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Coverage
+   * - W1
+     - The characteriser carried on when ngspice dropped a netlist line.
+     - The stand-in inverter with a resistor of one node gave leakage
+       entries and exit 0, while its log warned that the line was ignored.
+       The leakage check failed the same case.
+     - medium
+     - The characteriser fails on any log line that is neither a known
+       ngspice note, a node table line, a measure nor one of its own lines.
+     - ``standin-dropped-line``, ``lines-warning`` and
+       ``lines-failed-measure`` in ``tests/characterise.test`` fail such
+       lines, and ``lines-known`` passes the lines of a real run. All ten
+       runs of ``make lib`` at commit 517e8bd passed it.
+   * - W2
+     - Pin capacitance from the charge over the whole swing makes inv_1's
+       delays into real gates 8 to 13 percent long at ss.
+     - The slow tables gave 0.5429 and 0.5234 ns into four of inv_1's pin
+       capacitances, against 0.5008 and 0.4652 ns from the bench's four
+       inv_1 inputs. A plain capacitor of the same size gave the tables'
+       figures, so the load figure is at fault.
+     - medium
+     - Open. The charge up to the middle of the swing over half the swing
+       gives 0.4844 and 0.4539 ns, 3.3 and 2.4 percent short, and the
+       characteriser keeps it in its results. Written into Liberty as
+       ``rise_capacitance`` and ``fall_capacitance``, it failed the arcs
+       check, which holds each within 1.35 of the whole-swing charge, on
+       buf_2's falling figure of 4.003 fF against 5.506 fF at tt. The
+       Liberty files keep the whole swing, and the Caloxa specification,
+       section 8.1, says that gate loads read heavy, which the hold check
+       at the fast corner must allow for.
+     - ``delay-bench-14`` and ``delay-bench-15`` stay listed misses in
+       ``tests/misses``. ``signoff run signoff/central.toml --only arcs``
+       failed on buf_2 at both corners with the middle figures and passes
+       with the whole swing.
+   * - W3
+     - ``make test`` left the Liberty files out of date for the next
+       ``make``.
+     - ``tests/delay_bench.test`` and ``tests/sizing.test`` ran
+       ``signoff extract`` again, which rewrote the extracted netlists that
+       the characterisation depends on.
+     - low
+     - Both suites read the netlists that ``make`` writes before the unit
+       tests, and fail when one is missing.
+     - Commit 6cf3b55. The clean-clone run of section 4 of the README
+       ran ``make -n all`` after ``make test``.
+   * - W4
+     - The CI time in the README predated the characteriser.
+     - The README gave 425 s at commit 5359bad.
+     - low
+     - The README gives the clean-clone run of this work.
+     - README, section 4.
+   * - W5
+     - Rows R4 and R10 still called the gmin test and the leakage check
+       missing.
+     - Both exist and pass.
+     - low
+     - Both rows now name their coverage.
+     - Rows R4 and R10.
+   * - W6
+     - The capacitance column of the Caloxa specification, section 8.5,
+       gave the rising figure under the heading of the pin capacitance.
+     - ss inv_1 showed 3.304 fF where ``capacitance`` is 3.30343 fF.
+     - low
+     - The column gives both edges' figures of the Liberty file and both
+       figures to the middle of the swing, each named.
+     - The Caloxa specification, section 8.5.
+   * - W7
+     - The Verilog models' single corner was not recorded, the models of
+       tap_1 and conb_1 claimed delays, and a banner was ten words long.
+     - The plan names both Liberty files as the generator's input.
+     - low
+     - The Caloxa specification, section 8.3, and row Q4 record the typical
+       corner. A model without arcs drops "with its delays", and the banner
+       is shorter.
+     - ``make verilog`` at commit 517e8bd.
+   * - W8
+     - Paths under ``build/`` were fixed in the characteriser and the
+       leakage check's rule.
+     - ``make BUILD=...`` still read and wrote ``build/``.
+     - low
+     - The Makefile passes the netlist, the LEF and the results path to the
+       characteriser, which runs beside its results, and passes
+       ``-netlists`` and ``-runs`` to the leakage check.
+     - ``make lib`` and ``make check-leakage`` at commit 517e8bd.

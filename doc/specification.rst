@@ -1449,8 +1449,9 @@ at 62 ns.
      - the output must lie within 1 percent of VDD of its rail at the end of
        each 30 ns window, or the run fails
    * - Pin capacitance
-     - the charge into the input over its swing, for each edge, at 0.3 ns and
-       the fourth load, and their mean as ``capacitance``
+     - at 0.3 ns and the fourth load, the charge into the input over its
+       swing for each edge, as ``rise_capacitance`` and
+       ``fall_capacitance``, and their mean as ``capacitance``
    * - Internal energy
      - the charge from VPWR and VPB over each window times VDD, less the
        leakage of the state that the edge leaves over the window, and less
@@ -1459,6 +1460,21 @@ at 62 ns.
      - (I(VPWR) + I(VPB)) times VDD at an operating point, in a copy of the
        cell for each state of its inputs, the inputs held from a source of
        their own
+
+The charge of a gate input is not even over its swing, and a driver's delay
+ends at the middle of the swing, so the whole-swing figure overstates the load
+that sets the delay. On the bench of section 5.3 at ``ss_100C_3v00``, the slow
+tables give inv_1 0.5429 and 0.5234 ns into four of its pin capacitances,
+against 0.5008 and 0.4652 ns into four real inv_1 inputs, 8 and 13 percent
+long. The charge up to the middle of the swing over half the swing gives
+0.4844 and 0.4539 ns, 3.3 and 2.4 percent short. The characteriser keeps that
+figure in its results and the Liberty files keep the whole swing, because the
+arcs check of ``signoff`` holds each capacitance within a factor of 1.35 of the
+whole-swing charge and the falling figure of buf_2 to the middle is 1.375
+under it (design review, row W2). A timer therefore reads gate loads of
+these cells as slightly heavy, which lengthens delays. That is pessimistic for
+setup and optimistic for hold, so the hold check of section 7.2 must allow for
+it.
 
 The energy of an edge includes the charge that the input couples through the
 gates into VPWR. A rising input returns that charge and a falling input
@@ -1511,11 +1527,13 @@ five significant digits.
 ------------------
 
 ``char/verilog.tcl`` writes a model of each cell into ``build/verilog/``
-from the typical Liberty file, with the ports in the order of the CDL and the
+from the typical Liberty file alone, where Caloxa Architecture, section 4,
+names both files as its input (design review, row Q4). The ports follow the
+order of the CDL, with the
 supplies as ``inout`` ports. Each output is a continuous assignment of its
 Liberty function. Each arc gets a specify path whose rise and fall delays are
 the ``cell_rise`` and ``cell_fall`` entries at the third transition, 0.3 ns,
-and the fourth load. ``tests/verilog.test`` reads each delay back from the
+and the fourth load. A cell without arcs has no specify block. ``tests/verilog.test`` reads each delay back from the
 Liberty file through the Liberty reader and holds it to its entry.
 
 8.4 Leakage check
@@ -1543,20 +1561,22 @@ largest move of an entry was 0.06 percent, for inv_1 in state A.
 8.5 Figures
 -----------
 
-The table below gives the figures of ``make -j4 all`` at commit 53e85b2 on
-the project's eight-core machine, shared with other runs. Delays and pin
-capacitance are at 0.3 ns and the fourth load of the cell's grid. The time is
-the characteriser's wall time for the cell and corner.
+The table below gives the figures of ``make -j6 lib`` on the project's
+eight-core machine, shared with other runs, with the characteriser of the
+commit that adds this table. Delays are at 0.3 ns and the fourth load of the
+cell's grid. Capacitance is given as the Liberty's rising and falling
+figures, then the rising and falling figures to the middle of the swing. The
+time is the characteriser's wall time for the cell and corner.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 18 12 16 14 14 12
+   :widths: 12 16 8 16 20 16 12
 
    * - Cell
      - Corner
      - Load
      - Delay, rise and fall
-     - Capacitance
+     - Capacitance, whole rise and fall, to the middle rise and fall
      - Worst leakage
      - Time
    * - tap_1
@@ -1565,70 +1585,70 @@ the characteriser's wall time for the cell and corner.
      -
      -
      - 0 pW
-     - 4.5 s
+     - 6.2 s
    * - inv_1
      - tt_025C_3v30
      - 4 fF
      - 0.2133, 0.1911 ns
-     - 3.348 fF
+     - 3.348, 3.348, 2.875, 2.741 fF
      - 0.696 pW, A low
-     - 19.9 s
+     - 21.7 s
    * - buf_2
      - tt_025C_3v30
      - 10 fF
      - 0.4236, 0.4480 ns
-     - 5.508 fF
+     - 5.508, 5.509, 4.910, 4.003 fF
      - 1.113 pW
-     - 28.4 s
+     - 34.9 s
    * - clkbuf_4
      - tt_025C_3v30
      - 25 fF
      - 0.4313, 0.4112 ns
-     - 4.389 fF
+     - 4.389, 4.389, 3.741, 3.327 fF
      - 6.099 pW, A high
-     - 63.7 s
+     - 64.8 s
    * - conb_1
      - tt_025C_3v30
      -
      -
      -
      - 8.6e-6 pW
-     - 4.4 s
+     - 6.5 s
    * - tap_1
      - ss_100C_3v00
      -
      -
      -
      - 0 pW
-     - 4.5 s
+     - 6.0 s
    * - inv_1
      - ss_100C_3v00
      - 4 fF
      - 0.2698, 0.2624 ns
-     - 3.304 fF
+     - 3.304, 3.303, 2.807, 2.685 fF
      - 15.04 pW, A low
-     - 18.8 s
+     - 20.6 s
    * - buf_2
      - ss_100C_3v00
      - 10 fF
      - 0.5812, 0.6121 ns
-     - 5.428 fF
+     - 5.428, 5.433, 4.718, 3.919 fF
      - 24.37 pW
-     - 30.4 s
+     - 32.7 s
    * - clkbuf_4
      - ss_100C_3v00
      - 25 fF
      - 0.5880, 0.5474 ns
-     - 4.316 fF
+     - 4.316, 4.317, 3.645, 3.251 fF
      - 120.3 pW, A high
-     - 65.4 s
+     - 67.3 s
    * - conb_1
      - ss_100C_3v00
      -
      -
      -
      - 8.3e-5 pW
-     - 6.5 s
+     - 6.3 s
 
 The two states of buf_2 differ in the sixth digit at both corners. tap_1's
 extracted netlist holds no device, since its only current is the well

@@ -235,16 +235,17 @@ test arc-energy-leakage {the leakage of the state after the edge comes off its w
     format %.6f [lindex [dict get $arc rise_power] 0 0]
 } -result 0.027525
 
-test arc-capacitance {pin capacitance is the charge over the whole swing, and each edge's up to its middle} -body {
-    lassign [char::arc caloxa__inv_1 A Y [grid {}] $tt_corner $inv_leakage] arc capacitance
-    list [format %.4f [expr {[dict get $capacitance whole] * 1e3}]] \
-        [format %.4f [expr {[dict get $capacitance rise] * 1e3}]] \
-        [format %.4f [expr {[dict get $capacitance fall] * 1e3}]]
-} -result {2.0000 1.8000 1.6000}
+test arc-capacitance {pin capacitance is the charge over the whole swing, and each edge's to its middle beside it} -body {
+    lassign [char::arc caloxa__inv_1 A Y [grid {input_fall_charge 6.27e-15}] $tt_corner $inv_leakage] arc capacitance
+    list [format %.4f [expr {[dict get $capacitance rise] * 1e3}]] \
+        [format %.4f [expr {[dict get $capacitance fall] * 1e3}]] \
+        [format %.4f [expr {[dict get $capacitance middle rise] * 1e3}]] \
+        [format %.4f [expr {[dict get $capacitance middle fall] * 1e3}]]
+} -result {2.0000 1.9000 1.8000 1.6000}
 
 test arc-capacitance-negative {a falling edge that gives charge back fails} -body {
     char::arc caloxa__inv_1 A Y [grid {input_fall_half_charge -1e-16}] $tt_corner $inv_leakage
-} -returnCodes error -result {capacitance of A of caloxa__inv_1 is -6.0606060606060605e-5 pF falling, not positive}
+} -returnCodes error -result {capacitance of A of caloxa__inv_1 is -6.0606060606060605e-5 pF falling to the middle, not positive}
 
 test arc-unsettled {an output 1.1 percent off its rail at a window's end fails} -body {
     char::arc caloxa__inv_1 A Y [grid {input_rise_settled 0.0363}] $tt_corner $inv_leakage
@@ -335,7 +336,7 @@ test standin-sense {the stand-in inverter is negative unate} -body {
 
 test standin-capacitance {pin capacitance is the 2 fF on the input, whole and by edge} -body {
     set capacitance [dict get $standin capacitance A]
-    list [within [dict get $capacitance whole] 0.002 0.01] \
+    list [within [dict get $capacitance middle rise] 0.002 0.01] \
         [within [dict get $capacitance rise] 0.002 0.01] [within [dict get $capacitance fall] 0.002 0.01]
 } -result {1 1 1}
 
