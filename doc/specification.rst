@@ -1562,8 +1562,8 @@ largest move of an entry was 0.06 percent, for inv_1 in state A.
 -----------
 
 The table below gives the figures of ``make -j6 lib`` on the project's
-eight-core machine, shared with other runs, with the characteriser of the
-commit that adds this table. Delays are at 0.3 ns and the fourth load of the
+eight-core machine, shared with other runs, with the characteriser and
+Liberty writer of commit 697e33d. Delays are at 0.3 ns and the fourth load of the
 cell's grid. Capacitance is given as the Liberty's rising and falling
 figures, then the rising and falling figures to the middle of the swing. The
 time is the characteriser's wall time for the cell and corner.
