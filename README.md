@@ -64,15 +64,19 @@ The process kit is sky130A under `$PDK_ROOT` (default `/opt/pdk`).
 ## 4. Results
 
 The CI wall time below was measured with `taskset -c 0,1 .ci/run` on a
-clean clone of commit 5359bad, on this project's eight-core machine held
+clean clone of commit c424df4, on this project's eight-core machine held
 to two cores. The specification's budget is 60 minutes on two cores.
 
 | Step | Wall time |
 |---|---|
 | packages | 0 s |
-| `make` | 3 s |
-| `make test` (609 unit tests, `make rules`, both sign-off runs) | 422 s |
-| total | 425 s |
+| `make` (views, extraction, characterisation of both corners, models) | 157 s |
+| `make test` (765 unit tests, `make rules`, the leakage check, both sign-off runs) | 593 s |
+| total | 750 s |
+
+In that run the characteriser took 4.8 to 70.6 s for each cell and corner,
+clkbuf_4 the longest at both corners. `make check-leakage` took 6.7 s on the
+same two cores at commit c424df4, one ngspice process for each Liberty file.
 
 `make sizing` wrote the committed reports with the code of commit ebbfc5b,
 four ngspice processes a sweep. `make sizing-caloxa__buf_2` and then `make
