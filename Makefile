@@ -127,7 +127,7 @@ $(EXTRACTED) &: $(CELLS:%=$(BUILD)/mag/%.mag) $(CELLS:%=$(BUILD)/cdl/%.cdl)
 # ----------------------------------------------------------------------
 
 CORNERS      := tt_025C_3v30 ss_100C_3v00
-CHAR_SOURCES := char/characterise.tcl char/settings.tcl sizing/inputs.tcl \
+CHAR_SOURCES := char/characterise.tcl char/settings.tcl char/ngspice.tcl sizing/inputs.tcl \
                 sizing/simulation.tcl signoff/library.toml signoff/central.limits.toml
 
 lib: $(CORNERS:%=$(BUILD)/lib/caloxa__%.lib)

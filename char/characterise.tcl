@@ -17,6 +17,7 @@ namespace eval sizing {
 source [file join $char::root sizing inputs.tcl]
 source [file join $char::root sizing simulation.tcl]
 source [file join $char::here settings.tcl]
+source [file join $char::here ngspice.tcl]
 
 # ----------------------------------------------------------------------
 # Inputs
@@ -43,17 +44,7 @@ proc char::options {} {
 }
 
 proc char::models {} {
-    variable models_path
-    foreach name {PDK_ROOT PDK} {
-        if {![info exists ::env($name)] || $::env($name) eq ""} {
-            error "$name is not set"
-        }
-    }
-    set path [file join $::env(PDK_ROOT) $::env(PDK) $models_path]
-    if {![file readable $path]} {
-        error "cannot read model library $path"
-    }
-    return $path
+    return [ngspice::models]
 }
 
 # Ports of a subcircuit in a netlist, in order
@@ -652,16 +643,8 @@ proc char::stops_at_end {text finish} {
 # warning and exits 0
 proc char::check_lines {text} {
     set number {[-+]?[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?}
-    set known [list \
-        {^\s*$} \
-        {^Note: Compatibility modes selected: [a-z ]+$} \
-        {^Circuit: .*$} \
-        {^option SCALE: Scale is set to \S+ for instance and model parameters$} \
-        {^Doing analysis at TEMP = \S+ and TNOM = \S+$} \
-        {^Using (SPARSE|KLU) \S+ as Direct Linear Solver$} \
-        {^(\s*Reference value\s*:\s*\S+)+\s*$} \
+    set own [list \
         {^No\. of Data Rows : \d+$} \
-        {^Note: Simulation executed from \.control section\s*$} \
         {^Initial Transient Solution$} \
         {^Node\s+Voltage$} \
         {^-+(\s+-+)?$} \
@@ -672,14 +655,7 @@ proc char::check_lines {text} {
     set count 0
     foreach line [split $text \n] {
         incr count
-        set matched 0
-        foreach pattern $known {
-            if {[regexp $pattern $line]} {
-                set matched 1
-                break
-            }
-        }
-        if {!$matched} {
+        if {![ngspice::known $line $own]} {
             error "ngspice output line $count: unparsed line: [string trim $line]"
         }
     }

@@ -12,6 +12,7 @@ namespace eval sizing {}
 
 source [file join $leakage::root sizing inputs.tcl]
 source [file join $leakage::here liberty_reader.tcl]
+source [file join $leakage::here ngspice.tcl]
 
 namespace eval leakage {
 
@@ -23,8 +24,7 @@ namespace eval leakage {
     variable corner_files {signoff/central.limits.toml char/corners.toml}
     variable settings     signoff/library.toml
 
-    # Model library under $PDK_ROOT/$PDK, and default folders
-    variable models_path  libs.tech/combined/sky130.lib.spice
+    # Default folders
     variable netlists     build/extracted
     variable runs         build/check_leakage
 
@@ -311,14 +311,8 @@ proc leakage::gmin {options} {
 
 # Kit model library, which must hold the corner's process
 proc leakage::models {process {path ""}} {
-    variable models_path
     if {$path eq ""} {
-        foreach name {PDK_ROOT PDK} {
-            if {![info exists ::env($name)] || $::env($name) eq ""} {
-                error "$name is not set"
-            }
-        }
-        set path [file join $::env(PDK_ROOT) $::env(PDK) $models_path]
+        set path [ngspice::models]
     }
     if {![file readable $path]} {
         error "cannot read model library $path"
@@ -450,17 +444,7 @@ proc leakage::simulate {folders decks} {
 # Supply currents of the vectors from an ngspice output, each printed
 # once. Any line that is neither a known ngspice note nor a vector fails.
 proc leakage::read_currents {output vectors} {
-    set known {
-        {^\s*$}
-        {^Note: Compatibility modes selected: [a-z ]+$}
-        {^Circuit: .*$}
-        {^option SCALE: Scale is set to \S+ for instance and model parameters$}
-        {^Doing analysis at TEMP = \S+ and TNOM = \S+$}
-        {^Using SPARSE \S+ as Direct Linear Solver$}
-        {^\s*Reference value\s*:\s*\S+$}
-        {^No\. of Data Rows : 1$}
-        {^Note: Simulation executed from \.control section\s*$}
-    }
+    set own {{^No\. of Data Rows : 1$}}
     set wanted [concat {*}$vectors]
     set values [dict create]
     set number 0
@@ -479,14 +463,7 @@ proc leakage::read_currents {output vectors} {
             dict set values $vector $value
             continue
         }
-        set matched 0
-        foreach pattern $known {
-            if {[regexp $pattern $line]} {
-                set matched 1
-                break
-            }
-        }
-        if {!$matched} {
+        if {![ngspice::known $line $own]} {
             error "ngspice output line $number: unparsed line: [string trim $line]"
         }
     }

@@ -56,6 +56,5 @@ namespace eval char {
     # LEFs are given on the command line.
     variable corners_path  signoff/central.limits.toml
     variable config_path   signoff/library.toml
-    variable models_path   libs.tech/combined/sky130.lib.spice
     variable library_name  caloxa
 }
