@@ -128,7 +128,8 @@ $(EXTRACTED) &: $(CELLS:%=$(BUILD)/mag/%.mag) $(CELLS:%=$(BUILD)/cdl/%.cdl)
 
 CORNERS      := tt_025C_3v30 ss_100C_3v00
 CHAR_SOURCES := char/characterise.tcl char/settings.tcl char/ngspice.tcl sizing/inputs.tcl \
-                sizing/simulation.tcl signoff/library.toml signoff/central.limits.toml
+                sizing/netlists.tcl sizing/simulation.tcl signoff/library.toml \
+                signoff/central.limits.toml
 
 lib: $(CORNERS:%=$(BUILD)/lib/caloxa__%.lib)
 
@@ -151,7 +152,7 @@ MODELS := $(CELLS:%=$(BUILD)/verilog/%.v)
 verilog: $(MODELS)
 
 $(MODELS) &: $(BUILD)/lib/caloxa__tt_025C_3v30.lib $(CELLS:%=$(BUILD)/cdl/%.cdl) \
-             char/verilog.tcl char/liberty_reader.tcl
+             char/verilog.tcl char/liberty_reader.tcl sizing/inputs.tcl sizing/netlists.tcl
 	rm -f $(MODELS)
 	$(TCLSH) char/verilog.tcl $< $(BUILD)/cdl $(BUILD)/verilog
 

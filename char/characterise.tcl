@@ -13,8 +13,9 @@ namespace eval sizing {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
 
-# The sizing sweep's TOML reader, corner reader and ngspice log checks
+# The sizing sweep's TOML, corner and netlist readers and ngspice log checks
 source [file join $char::root sizing inputs.tcl]
+source [file join $char::root sizing netlists.tcl]
 source [file join $char::root sizing simulation.tcl]
 source [file join $char::here settings.tcl]
 source [file join $char::here ngspice.tcl]
@@ -49,23 +50,7 @@ proc char::models {} {
 
 # Ports of a subcircuit in a netlist, in order
 proc char::ports {path cell} {
-    if {![file readable $path]} {
-        error "cannot read netlist $path"
-    }
-    set found {}
-    foreach line [split [sizing::read_file $path] \n] {
-        set words [regexp -all -inline {\S+} $line]
-        if {[string tolower [lindex $words 0]] eq ".subckt" && [lindex $words 1] eq $cell} {
-            if {$found ne ""} {
-                error "$path defines $cell twice"
-            }
-            set found [lrange $words 2 end]
-        }
-    }
-    if {$found eq ""} {
-        error "$path has no subcircuit $cell"
-    }
-    return $found
+    return [lindex [sizing::read_subcircuit $path $cell] 0]
 }
 
 # Width and height of a cell's LEF in um
@@ -282,7 +267,7 @@ proc char::deck {cell ports netlist corner models options} {
             "    let width = ${window}n - ramp" \
             "    let load = loads\[column\]" \
             "    let rise_middle = ${start}n + ramp / 2" \
-            "    let fall_middle = [number [expr {$start + $window}]]n + ramp / 2" \
+            "    let fall_middle = $falling + ramp / 2" \
             "    alter @vin\[pulse\] = \[ 0 $vdd ${start}n \$&ramp \$&ramp \$&width ${period}n \]" \
             "    alter cload = \$&load" \
             "    tran 1p [number $finish]n 0 ${step}p" \
@@ -300,10 +285,7 @@ proc char::deck {cell ports netlist corner models options} {
             "    meas tran input_fall_half_charge integ i(vin) from=$falling to=\$&fall_middle" \
             "    meas tran input_rise_settled find v(out) at=$falling" \
             "    meas tran input_fall_settled find v(out) at=$ending"
-        foreach name {input_rise_delay input_fall_delay output_rise_transition
-                output_fall_transition input_rise_vpwr input_rise_vpb input_fall_vpwr
-                input_fall_vpb input_rise_charge input_fall_charge input_rise_half_charge
-                input_fall_half_charge input_rise_settled input_fall_settled} {
+        foreach name $::char::measures {
             lappend control "    echo \"point \$&row \$&column $name = \$&$name\""
         }
         lappend control \
@@ -534,7 +516,7 @@ proc char::arc {cell input output values corner leakage} {
 # folder of its own, and return the results as a dict
 proc char::characterise {cell corner_name netlist lef folder} {
     variable transitions
-    variable supplies
+    variable measures
 
     set settings [cell_settings $cell]
     set corner   [corner $corner_name]
@@ -566,9 +548,6 @@ proc char::characterise {cell corner_name netlist lef folder} {
     set text [stops_at_end $text [finish $cell]]
     sizing::check_log $text
     check_lines $text
-    if {[regexp -line {^.*failed!\s*$} $text line]} {
-        error "ngspice: [string trim $line] ($log)"
-    }
 
     set vdd [dict get $corner vdd]
     set states [states $inputs]
@@ -593,11 +572,7 @@ proc char::characterise {cell corner_name netlist lef folder} {
         set input [lindex $inputs 0]
         set output [lindex $outputs 0]
         set loads [dict get $settings loads]
-        set names {input_rise_delay input_fall_delay output_rise_transition
-            output_fall_transition input_rise_vpwr input_rise_vpb input_fall_vpwr
-            input_fall_vpb input_rise_charge input_fall_charge input_rise_half_charge
-            input_fall_half_charge input_rise_settled input_fall_settled}
-        set values [grid_values $text [llength $transitions] [llength $loads] $names]
+        set values [grid_values $text [llength $transitions] [llength $loads] $measures]
         lassign [arc $cell $input $output $values $corner $leakage] arc capacitance
         dict set results transitions $transitions
         dict set results loads [lmap load $loads {expr {$load * 1e-3}}]

@@ -247,7 +247,8 @@ proc char::liberty::read_results {path} {
 }
 
 # Text of the Liberty file of one corner from the results of its cells,
-# which must all be of that corner and share one grid
+# which must all be of that corner. The templates take the first cell's
+# grid, and every table carries its own indices.
 proc char::liberty::library {corner_name paths} {
     set cells {}
     set corner ""
@@ -263,11 +264,9 @@ proc char::liberty::library {corner_name paths} {
         } elseif {[dict get $results corner] ne $corner} {
             error "$path gives corner $corner_name as [dict get $results corner], not $corner"
         }
-        if {[dict exists $results transitions]} {
-            if {$transitions eq ""} {
-                set transitions [dict get $results transitions]
-                set loads [dict get $results loads]
-            }
+        if {$transitions eq "" && [dict exists $results transitions]} {
+            set transitions [dict get $results transitions]
+            set loads [dict get $results loads]
         }
         lappend cells $results
     }

@@ -41,6 +41,17 @@ namespace eval char {
     variable thresholds    {delay 0.5 low 0.1 high 0.9}
     variable settled       0.01
 
+    # Measures that the grid loop prints at every point
+    variable measures {
+        input_rise_delay        input_fall_delay
+        output_rise_transition  output_fall_transition
+        input_rise_vpwr         input_rise_vpb
+        input_fall_vpwr         input_fall_vpb
+        input_rise_charge       input_fall_charge
+        input_rise_half_charge  input_fall_half_charge
+        input_rise_settled      input_fall_settled
+    }
+
     # Grid point of the pin capacitance: transition and load by index
     variable capacitance_point {2 3}
 

@@ -16,7 +16,13 @@ namespace eval verilog {
     variable supplies {VPWR VGND VPB VNB}
 }
 
+namespace eval sizing {
+    variable root [file dirname $verilog::here]
+}
+
 source [file join $verilog::here liberty_reader.tcl]
+source [file join $sizing::root sizing inputs.tcl]
+source [file join $sizing::root sizing netlists.tcl]
 
 # ----------------------------------------------------------------------
 # Inputs
@@ -24,29 +30,11 @@ source [file join $verilog::here liberty_reader.tcl]
 
 # Ports of a cell in the order of its schematic netlist
 proc verilog::ports {path cell} {
-    if {![file readable $path]} {
-        error "cannot read netlist $path"
+    set ports [lindex [sizing::read_subcircuit $path $cell] 0]
+    if {![llength $ports]} {
+        error "$path gives $cell no ports"
     }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    set found {}
-    foreach line [split $text \n] {
-        set words [regexp -all -inline {\S+} $line]
-        if {[string tolower [lindex $words 0]] eq ".subckt" && [lindex $words 1] eq $cell} {
-            if {[llength $found]} {
-                error "$path defines $cell twice"
-            }
-            set found [lrange $words 2 end]
-            if {![llength $found]} {
-                error "$path gives $cell no ports"
-            }
-        }
-    }
-    if {![llength $found]} {
-        error "$path has no subcircuit $cell"
-    }
-    return $found
+    return $ports
 }
 
 # Verilog expression of a Liberty function

@@ -281,7 +281,7 @@ test ports-missing-netlist {a missing netlist fails} -body {
 
 test ports-no-subcircuit {a netlist without the cell fails} -body {
     char::ports [file join $cases char_standin_inv.spice] caloxa__buf_2
-} -returnCodes error -match glob -result {*has no subcircuit caloxa__buf_2}
+} -returnCodes error -match glob -result {*: no subcircuit caloxa__buf_2}
 
 test pins-two-inputs {a cell of two inputs is refused} -body {
     char::pins caloxa__inv_1 {VPWR VGND VPB VNB A B Y}
