@@ -26,11 +26,11 @@ SIGNOFF  := signoff
 RUNHOME  := $(abspath $(BUILD)/home)
 
 .PHONY: all cdl mag gds lef site rivals views extract lib verilog sizing enclosure-study ring-trial \
-        kit-deck-comparison test unit rules signoff pending clean
+        kit-deck-comparison block test unit rules signoff pending clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: cdl mag gds lef site rivals lib verilog
+all: cdl mag gds lef site rivals lib verilog block
 
 # ----------------------------------------------------------------------
 # Schematic netlists
@@ -108,6 +108,11 @@ views: all
 	cp $(CELLS:%=$(BUILD)/mag/%.mag) mag/
 	cp $(CELLS:%=$(BUILD)/lef/%.lef) $(BUILD)/lef/caloxa_site.lef lef/
 	cp $(BUILD)/block/tracks.tcl block/tracks.tcl
+	mkdir -p block/reports
+	for name in $(BLOCKS); do \
+	    cp $(BUILD)/block/$$name/area.txt block/reports/$${name}_area.txt; \
+	    cp $(BUILD)/block/$$name/reports/$(BLOCK_TIMING) block/reports/$${name}_$(BLOCK_TIMING); \
+	done
 
 # ----------------------------------------------------------------------
 # Extraction and studies
@@ -204,6 +209,58 @@ kit-deck-comparison:
 	$(TCLSH) studies/kit_deck_comparison.tcl
 
 # ----------------------------------------------------------------------
+# Proving blocks
+# ----------------------------------------------------------------------
+
+# Each block has a folder under block/ with its netlist, constraints and
+# floorplan, and one run folder under build/block/
+BLOCKS       := spine
+BLOCK_CELLS  := $(CELLS:%=$(BUILD)/lef/%.lef) $(BUILD)/lef/caloxa_site.lef $(BUILD)/block/tracks.tcl
+BLOCK_TIMING := timing_ss_100C_3v00.txt
+
+block: $(BLOCKS:%=$(BUILD)/block/%/final.gds) $(BLOCKS:%=$(BUILD)/block/%/reports/$(BLOCK_TIMING))
+
+# The signoff run and the own checks read these, so make keeps them
+.SECONDARY: $(foreach name,synth.v final.odb final.def final.v final.spef area.txt, \
+                $(BLOCKS:%=$(BUILD)/block/%/$(name)))
+
+$(BUILD)/block/%/synth.v: block/%/$$*.v block/%/floorplan.tcl block/synth.tcl \
+                          $(BUILD)/lib/caloxa__tt_025C_3v30.lib
+	@mkdir -p $(@D)
+	rm -f $@
+	CALOXA_BLOCK=$* CALOXA_RUN=$(@D) yosys -q -c block/synth.tcl -l $(@D)/synth.log \
+	    > /dev/null || { cat $(@D)/synth.log; exit 1; }
+	@test -s $@
+
+# One thread and a fixed routing seed, so that a run repeats exactly
+$(BUILD)/block/%/final.odb $(BUILD)/block/%/final.def $(BUILD)/block/%/final.v \
+$(BUILD)/block/%/final.spef $(BUILD)/block/%/area.txt: \
+        $(BUILD)/block/%/synth.v block/%/floorplan.tcl block/flow.tcl $(BLOCK_CELLS) \
+        $(BUILD)/lib/caloxa__ss_100C_3v00.lib
+	rm -f $(@D)/final.odb $(@D)/final.def $(@D)/final.v $(@D)/final.spef $(@D)/area.txt
+	CALOXA_BLOCK=$* CALOXA_RUN=$(@D) openroad -no_init -no_splash -threads 1 -exit block/flow.tcl \
+	    > $(@D)/flow.log 2>&1 || { tail -40 $(@D)/flow.log; exit 1; }
+	@test -s $(@D)/final.odb
+
+$(BUILD)/block/%/final.gds: $(BUILD)/block/%/final.def block/gds.tcl layout/magic_step.tcl \
+                            $(CELLS:%=$(BUILD)/mag/%.mag)
+	@mkdir -p $(RUNHOME)/block_$*
+	rm -f $@
+	HOME=$(RUNHOME)/block_$* CALOXA_BLOCK=$* CALOXA_RUN=$(@D) CALOXA_STEP=block/gds.tcl \
+	    $(MAGIC_STEP) < /dev/null > $(@D)/gds.log 2>&1 || { tail -40 $(@D)/gds.log; exit 1; }
+	@test -s $@
+
+$(BUILD)/block/%/reports/$(BLOCK_TIMING): $(BUILD)/block/%/final.v $(BUILD)/block/%/final.spef \
+                                          block/%/$$*.sdc block/timing.tcl \
+                                          $(BUILD)/lib/caloxa__ss_100C_3v00.lib
+	@mkdir -p $(@D)
+	rm -f $@
+	CALOXA_BLOCK=$* CALOXA_RUN=$(BUILD)/block/$* CALOXA_REPORT=$@ \
+	    sta -no_init -no_splash -exit block/timing.tcl > $(BUILD)/block/$*/timing.log 2>&1 \
+	    || { cat $(BUILD)/block/$*/timing.log; exit 1; }
+	@test -s $@
+
+# ----------------------------------------------------------------------
 # Leakage check
 # ----------------------------------------------------------------------
 
@@ -228,7 +285,7 @@ unit: all
 rules: all
 	$(SIGNOFF) run signoff/central.toml --only abutment
 	$(TCLSH) checks/thick_oxide_rules.tcl $(BUILD)/gds/*.gds \
-	    $(BUILD)/signoff/central/abutment/placed.gds
+	    $(BUILD)/signoff/central/abutment/placed.gds $(BLOCKS:%=$(BUILD)/block/%/final.gds)
 	$(TCLSH) studies/kit_deck_comparison.tcl
 	git diff --exit-code -- doc/kit_deck_comparison.rst
 
