@@ -119,6 +119,14 @@ if {$violations != 0} {
     error "flow.tcl: detailed routing left $violations violations"
 }
 
+# The routed check of signoff leaves antennas out, so the flow judges
+# them against the technology LEF's ratios
+check_antennas
+set antennas [ant::antenna_violation_count]
+if {$antennas != 0} {
+    error "flow.tcl: check_antennas found $antennas violations"
+}
+
 # ----------------------------------------------------------------------
 # Fill and area
 # ----------------------------------------------------------------------
