@@ -23,6 +23,17 @@ link_design $floorplan::top
 read_spef [file join $run final.spef]
 read_sdc [file join block $block $block.sdc]
 
+# Liberty's slew and capacitance limits on every pin. OpenSTA leaves the
+# pins of a clock network out of these checks, and every net here but the
+# tie outputs is one, so they run before the clock exists, and the
+# constraints are read again afterwards.
+set limits_path [file join $run liberty_limits.txt]
+delete_clock [get_clocks clk]
+report_check_types -max_slew -max_capacitance -max_fanout -digits 4 > $limits_path
+set limits [expr {[sta::max_slew_violation_count] + [sta::max_capacitance_violation_count] \
+                + [sta::max_fanout_violation_count]}]
+read_sdc [file join block $block $block.sdc]
+
 # Every driver but the supply ports must carry extracted parasitics
 set annotation [file join $run parasitic_annotation.txt]
 report_parasitic_annotation -report_unannotated > $annotation
@@ -72,6 +83,17 @@ report_checks -path_delay max -format full_clock_expanded \
 report_worst_slack -max -digits 4 >> $path
 report_worst_slack -min -digits 4 >> $path
 report_tns -digits 4 >> $path
+
+set handle [open $limits_path r]
+set text [read $handle]
+close $handle
+set handle [open $path a]
+puts -nonewline $handle $text
+close $handle
+if {$limits > 0} {
+    file delete $path
+    error "timing.tcl: $limits pins break a limit of the Liberty"
+}
 
 if {[llength $bare] > 0} {
     file delete $path

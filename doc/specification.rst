@@ -46,6 +46,13 @@ and from its studies. The folders of sources are listed below.
    * - ``studies/``
      - the enclosure study, the guard ring trial and the kit deck
        comparison, each of which writes the document of its name
+   * - ``char/``
+     - the characteriser, the Liberty writer and reader, the Verilog
+       generator, the leakage check and the benches of section 8
+   * - ``block/``
+     - the proving blocks of section 9, each with its netlist, constraints
+       and floorplan, the scripts that build them, and their committed
+       reports
    * - ``signoff/``
      - the sign-off configurations, the locked limits copies and the list
        of pending items
@@ -1654,3 +1661,251 @@ The two states of buf_2 differ in the sixth digit at both corners. tap_1's
 extracted netlist holds no device, since its only current is the well
 junction, which the Liberty files leave out and the tap bench of section 5.3
 adds.
+
+9. Block A
+==========
+
+9.1 Design
+----------
+
+Block A proves the central cells in a placed and routed block. Its top cell
+``caloxa_spine`` is the clock spine of ``block/spine/spine.v``, a structural
+netlist of the five central cells and nothing else. One clkbuf_4 takes the
+clock pin and drives the net ``clk_root``, which feeds four clkbuf_4
+branches, one inv_1 and two buf_2. conb_1 gives the tie outputs. The
+instances are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 20 38
+
+   * - Instance
+     - Cell
+     - Input
+     - Output
+   * - ``root``
+     - clkbuf_4
+     - ``clk``
+     - ``clk_root``
+   * - ``branch_0`` to ``branch_3``
+     - clkbuf_4
+     - ``clk_root``
+     - ``clk_out[0]`` to ``clk_out[3]``
+   * - ``invert``
+     - inv_1
+     - ``clk_root``
+     - ``clk_n``
+   * - ``drive_0`` and ``drive_1``
+     - buf_2
+     - ``clk_root``
+     - ``clk_buf[0]`` and ``clk_buf[1]``
+   * - ``tie``
+     - conb_1
+     -
+     - ``tie_hi`` and ``tie_lo``
+
+The ports of the block are given below. The supply pins lie on the met4
+straps of section 9.3 and the signal pins on the die's left and right edges.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 16 50
+
+   * - Port
+     - Direction
+     - Layer
+     - Function
+   * - ``clk``
+     - input
+     - met3
+     - clock
+   * - ``clk_out[3:0]``
+     - output
+     - met3
+     - buffered clock, one for each branch
+   * - ``clk_n``
+     - output
+     - met3
+     - inverted clock
+   * - ``clk_buf[1:0]``
+     - output
+     - met3
+     - clock through buf_2
+   * - ``tie_hi``, ``tie_lo``
+     - output
+     - met3
+     - constant 1 and 0
+   * - ``VPWR``, ``VGND``
+     - inout
+     - met4
+     - supply and ground, which also bias the wells
+
+9.2 Flow
+--------
+
+``make block`` builds the block from an empty run folder,
+``build/block/spine/``, in the steps below. Each step removes its outputs
+before it starts, so that a failed step leaves none.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 20 68
+
+   * - Tool
+     - Script
+     - Work
+   * - Yosys
+     - ``block/synth.tcl``
+     - reads the netlist against the typical Liberty, with the cells as
+       black boxes, stops on an unknown cell or a net driven twice or not
+       at all, and writes ``synth.v``
+   * - OpenROAD
+     - ``block/flow.tcl``
+     - reads the kit's technology LEF ``sky130_fd_sc_hd__nom.tlef`` where
+       the kit keeps it, the site LEF and the cell LEFs, builds the
+       floorplan and power grid, places, routes, fills and extracts, and
+       writes ``final.odb``, ``final.def``, ``final.v``, ``final.spef`` and
+       ``area.txt``
+   * - Magic
+     - ``block/gds.tcl``
+     - reads the technology LEF for its vias, then the DEF with each cell
+       from its ``.mag``, and writes ``final.gds``
+   * - OpenSTA
+     - ``block/timing.tcl``
+     - times the block at ``ss_100C_3v00`` and writes
+       ``reports/timing_ss_100C_3v00.txt``
+
+OpenROAD runs on one thread with the routing seed of
+``block/spine/floorplan.tcl``, and two runs write the same DEF, area report
+and timing report. The flow stops if detailed routing leaves a violation or
+if ``check_antennas`` finds one, because the routed check of ``signoff``
+leaves antennas out. Parasitics come from OpenROAD's RCX with the rules file
+of the flow scripts' sky130hd platform, read where it lies under
+``$FLOW_HOME``.
+
+9.3 Floorplan
+-------------
+
+The floorplan is built of whole sites and rows of section 4.1. The figures
+are set in ``block/spine/floorplan.tcl`` and given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Item
+     - Value
+   * - Core
+     - 6 rows of 44 sites, 21.12 by 24.42 um, the first row unflipped
+   * - Die
+     - 30.72 by 32.56 um, with 10 sites and one row between core and edge
+   * - Tracks
+     - the generated track file of section 4.2
+   * - Row ends
+     - tap_1 at both ends of every row
+   * - Taps
+     - ``tapcell -distance 7``, which sets a checkerboard with taps at
+       most 13.92 um apart along each row, inside the 14 um of section 4.5
+   * - Rails
+     - met1, 0.48 um wide, on every row edge
+   * - Straps
+     - met4, 1.60 um wide, VPWR and VGND alternating 5.28 um apart, the
+       first centred 3.00 um from the core's left edge, joined to every
+       rail through via stacks, and carrying the supply pins
+   * - Signal pins
+     - met3 on the left and right edges of the die
+   * - Routing layers
+     - met1 to met4
+   * - Placement density
+     - 0.50
+   * - Filler
+     - tap_1 in every empty site after routing
+
+9.4 Magic's note on HVI
+-----------------------
+
+Magic counts what it cannot read or write as feedback, and goes on. The GDS
+step therefore fails on any feedback entry but one kind. tap_1's P tap,
+drawn alone, grows an HVI stub of 0.84 by 0.84 um that reaches 0.18 um past
+its side. In a row the neighbouring cells' HVI swallows the stub. At each
+row end on a VGND edge the stub stands out of the row, where Magic's
+hierarchical output finds that the cell and the block disagree on HVI and
+keeps the cell's shape. Block A gives eight such entries, on the four VGND
+edges at both ends of the rows. The step prints each entry with its place
+and lets it through, and the GDS that it writes is the one that the routed
+check of ``signoff`` and the own deck of section 4.7 judge.
+
+9.5 Timing
+----------
+
+``block/timing.tcl`` times the routed netlist in OpenSTA with the slow
+Liberty, the extracted parasitics and the constraints of
+``block/spine/spine.sdc``, which are given below. It stops if any driver
+but the supply ports lacks parasitics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Constraint
+     - Value
+   * - Clock on ``clk``
+     - 1000 ns period, 1 MHz
+   * - Input transition of ``clk``
+     - 0.3 ns, the input ramp of section 5.1
+   * - Load on each ``clk_out``
+     - 50 fF, the load of clkbuf_4's rows in section 5.2
+   * - Load on each ``clk_buf``
+     - 20 fF, the load of buf_2's rows
+   * - Load on ``clk_n``
+     - 13 fF, four inv_1 inputs of 3.30 fF each in the slow Liberty
+   * - Output delay of every clock output
+     - 0 ns against ``clk``, so that each output settles before the next
+       edge of the clock
+
+Each clock output is timed from both edges of ``clk``. An edge launched on
+the falling clock at 500 ns must arrive before the rising edge at 1000 ns,
+which gives the worst setup slack. The tie outputs carry no timing arc. The
+arrivals of the report are given below, as the delay from the launching
+edge of ``clk``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Output
+     - From the rising clock (ns)
+     - From the falling clock (ns)
+   * - ``clk_out[0]``
+     - 1.3367
+     - 1.3028
+   * - ``clk_out[1]``
+     - 1.3386
+     - 1.3053
+   * - ``clk_out[2]``
+     - 1.3328
+     - 1.2975
+   * - ``clk_out[3]``
+     - 1.3364
+     - 1.3025
+   * - ``clk_n``
+     - 1.2081
+     - 1.2107
+   * - ``clk_buf[0]``
+     - 1.4387
+     - 1.4502
+   * - ``clk_buf[1]``
+     - 1.4832
+     - 1.4939
+
+The worst setup slack is 498.5062 ns, on ``clk_buf[1]`` from the falling
+clock, and the worst hold slack is 1.2081 ns, on ``clk_n``. The four branch
+outputs lie within 5.8 ps of each other from the rising clock and within
+7.8 ps from the falling clock.
+
+OpenSTA leaves the pins of a clock network out of its slew and capacitance
+checks, and every net of block A but the tie outputs belongs to the clock
+network. The script therefore judges the Liberty's limits before it defines
+the clock, and fails on any pin that breaks one. The worst slew is 1.0913 ns
+on ``drive_1/X`` against the 4.8 ns of the Liberty, and the load nearest its
+limit is 14.6 fF on ``invert/Y`` against 32 fF.

@@ -13,7 +13,7 @@ root.
 
 | Command | Effect |
 |---|---|
-| `make` | builds every view into `build/`: CDL from the xschem schematics, Magic layout, GDS, LEF, the site LEF, the track file, the extracted netlists, Liberty at tt_025C_3v30 and ss_100C_3v00, and the Verilog models |
+| `make` | builds every view into `build/`: CDL from the xschem schematics, Magic layout, GDS, LEF, the site LEF, the track file, the extracted netlists, Liberty at tt_025C_3v30 and ss_100C_3v00, the Verilog models, and block A |
 | `make test` | runs the unit tests, the own rule deck, the Liberty leakage check, then `signoff run` on the central configuration and on the whole library, then prints `signoff/pending` |
 
 `make views` copies the built views into the committed folders `cdl/`,
@@ -21,7 +21,10 @@ root.
 each cell at each corner in one ngspice process and writes the Liberty
 files, `make verilog` writes the models from the typical Liberty file, and
 `make check-leakage` holds every leakage entry of both files to an
-operating point (specification, section 8). Three studies run outside CI and commit
+operating point (specification, section 8). `make block` places and routes
+block A, the clock spine of the central cells, into `build/block/spine/`
+and writes its GDS and its timing report at ss_100C_3v00 (specification,
+section 9). Three studies run outside CI and commit
 what they write. `make sizing` sweeps inv_1, buf_2 and clkbuf_4 into
 `sizing/reports/`, compares each chosen point with the extracted netlist
 of the drawn cell, and writes the record of conb_1. `make sizing-CELL`
@@ -106,6 +109,7 @@ its studies, in the folders below.
 | `studies/` | the enclosure study, the guard ring trial and the kit deck comparison, with the case placer that only the comparison uses |
 | `char/` | the characteriser, the Liberty writer and reader, the Verilog generator, the leakage check, the corners, and the benches of tap_1, conb_1 and the delay rows |
 | `lib/`, `verilog/` | the committed Liberty files and Verilog models, written by `make lib` and `make verilog` |
+| `block/` | the proving blocks, each with its netlist, constraints and floorplan in a folder of its own, the Yosys, OpenROAD, Magic and OpenSTA scripts that build them, the track file, and in `block/reports/` the committed area and timing reports that `make block` writes |
 | `signoff/` | the sign-off configurations, the locked limits copies and `signoff/pending` |
 | `tests/` | the tcltest suites, `tests/cases/` of own inputs and `tests/faults/` of planted-bug patches |
 | `doc/` | the specification, the design review and the documents that the studies write |
