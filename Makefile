@@ -242,12 +242,13 @@ $(BUILD)/block/%/final.spef $(BUILD)/block/%/area.txt: \
 	    > $(@D)/flow.log 2>&1 || { tail -40 $(@D)/flow.log; exit 1; }
 	@test -s $(@D)/final.odb
 
-$(BUILD)/block/%/final.gds: $(BUILD)/block/%/final.def block/gds.tcl layout/magic_step.tcl \
+$(BUILD)/block/%/final.gds: $(BUILD)/block/%/final.def block/gds.tcl block/magic_feedback.tcl layout/magic_step.tcl \
                             $(CELLS:%=$(BUILD)/mag/%.mag)
 	@mkdir -p $(RUNHOME)/block_$*
 	rm -f $@
 	HOME=$(RUNHOME)/block_$* CALOXA_BLOCK=$* CALOXA_RUN=$(@D) CALOXA_STEP=block/gds.tcl \
 	    $(MAGIC_STEP) < /dev/null > $(@D)/gds.log 2>&1 || { tail -40 $(@D)/gds.log; exit 1; }
+	$(TCLSH) block/magic_feedback.tcl $(@D)/gds.log || { rm -f $@; exit 1; }
 	@test -s $@
 
 $(BUILD)/block/%/reports/$(BLOCK_TIMING): $(BUILD)/block/%/final.v $(BUILD)/block/%/final.spef \

@@ -16,6 +16,7 @@ source [file join block $::env(CALOXA_BLOCK) floorplan.tcl]
 set top $floorplan::top
 set gds [file join $run final.gds]
 file delete $gds
+source block/magic_feedback.tcl
 
 set tech_lef [file join $::env(PDK_ROOT) $::env(PDK) \
     libs.ref sky130_fd_sc_hd techlef sky130_fd_sc_hd__nom.tlef]
@@ -31,45 +32,44 @@ def read [file join $run final.def]
 load $top
 select top cell
 
+# Magic drops a component whose cell it cannot find and only prints an
+# error, so the instances must all be there
+set handle [open [file join $run final.def] r]
+set def [read $handle]
+close $handle
+if {![regexp -line {^COMPONENTS (\d+) ;$} $def -> components]} {
+    error "gds.tcl: the DEF has no COMPONENTS line"
+}
+set instances [llength [cellname list childinst $top]]
+if {$instances != $components} {
+    error "gds.tcl: Magic placed $instances of the DEF's $components components"
+}
+
 gds write $gds
 
 # Magic counts what it could not read or write as feedback entries and
-# goes on, so an entry stops the step. One kind is let through and
-# printed. tap_1's P tap alone grows an HVI stub of 0.84 um, which the
-# rows merge away, and the stub left at each row end on a VGND edge
-# makes Magic say that parent and child disagree on HVI. The GDS keeps
-# the stub, and the DRC of the routed check judges it.
-set known {^CIF error in cell \S+, layer HVI: parent and child disagree on CIF$}
-
-# Feedback text reaches Tcl only through a saved feedback script, in
-# which each entry is a box line followed by its message
+# goes on, so an entry stops the step. The one kind that magic_feedback
+# knows is printed and let through, and the DRC of the routed check
+# judges the GDS that holds it. Feedback text reaches Tcl only through a
+# saved feedback script.
 set saved [file join $run gds_feedback.tcl]
 file delete $saved
 feedback save $saved
-set handle [open $saved r]
-set lines [split [read $handle] \n]
-close $handle
-
-set others 0
-set where {}
-foreach line $lines {
-    if {[regexp {^box (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x1 y1 x2 y2]} {
-        set where [lmap value [list $x1 $y1 $x2 $y2] {
-            format %.3f [expr {$value * [cif scale out]}]
-        }]
-    } elseif {[regexp {^feedback add "(.*)" \S+$} $line -> why]} {
-        if {[regexp $known $why]} {
-            puts "gds.tcl: HVI stub at $where um: $why"
-        } else {
-            puts stderr "gds.tcl: $why at $where um"
-            incr others
-        }
-    } elseif {[string trim $line] ne ""} {
-        puts stderr "gds.tcl: unparsed feedback line: $line"
-        incr others
-    }
-}
-if {$others > 0} {
+if {[catch {
+    set verdict [magic_feedback::judge [magic_feedback::read_entries $saved [cif scale out]]]
+} message]} {
     file delete $gds
-    error "gds.tcl: Magic reported $others problems while reading the DEF or writing the GDS"
+    error "gds.tcl: $message"
+}
+foreach entry [dict get $verdict stubs] {
+    lassign $entry where why
+    puts "gds.tcl: HVI stub at $where um: $why"
+}
+foreach entry [dict get $verdict others] {
+    lassign $entry where why
+    puts stderr "gds.tcl: $why at $where um"
+}
+if {[llength [dict get $verdict others]] > 0} {
+    file delete $gds
+    error "gds.tcl: Magic reported [llength [dict get $verdict others]] problems while reading the DEF or writing the GDS"
 }

@@ -30,8 +30,15 @@ read_sdc [file join block $block $block.sdc]
 set limits_path [file join $run liberty_limits.txt]
 delete_clock [get_clocks clk]
 report_check_types -max_slew -max_capacitance -max_fanout -digits 4 > $limits_path
-set limits [expr {[sta::max_slew_violation_count] + [sta::max_capacitance_violation_count] \
-                + [sta::max_fanout_violation_count]}]
+
+# OpenSTA's violation counts missed a load 0.6 fF over inv_1's limit that
+# its own report marks, so the worst slack of each check decides
+set limits 0
+foreach check {slew capacitance fanout} {
+    if {[sta::max_${check}_check_slack] < 0} {
+        incr limits
+    }
+}
 read_sdc [file join block $block $block.sdc]
 
 # Every driver but the supply ports must carry extracted parasitics
@@ -92,7 +99,7 @@ puts -nonewline $handle $text
 close $handle
 if {$limits > 0} {
     file delete $path
-    error "timing.tcl: $limits pins break a limit of the Liberty"
+    error "timing.tcl: $limits kinds of Liberty limit are broken"
 }
 
 if {[llength $bare] > 0} {

@@ -1,0 +1,133 @@
+# ----------------------------------------------------------------------
+# block_timing.test   Tests of the block timing step in OpenSTA
+# ----------------------------------------------------------------------
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+::tcltest::configure {*}$argv
+
+set root    [file dirname [file dirname [file normalize [info script]]]]
+set scratch [file join $root build tests block_timing_[pid]]
+set run     [file join $root build block spine]
+set report  reports/timing_ss_100C_3v00.txt
+
+proc read_text {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc write_text {path text} {
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# A scratch root with the timing step, block A's settings and the built
+# netlist and parasitics, in which the test may change the constraints
+# or the parasitics
+proc make_root {} {
+    file delete -force $::scratch
+    file mkdir [file join $::scratch block spine] [file join $::scratch build block spine]
+    file copy [file join $::root block timing.tcl] [file join $::scratch block]
+    foreach name {floorplan.tcl spine.sdc} {
+        file copy [file join $::root block spine $name] [file join $::scratch block spine]
+    }
+    file link -symbolic [file join $::scratch build lib] [file join $::root build lib]
+    foreach name {final.v final.spef} {
+        file copy [file join $::run $name] [file join $::scratch build block spine]
+    }
+}
+
+proc run_timing {} {
+    set status [catch {
+        exec env CALOXA_BLOCK=spine CALOXA_RUN=build/block/spine \
+            CALOXA_REPORT=build/block/spine/$::report \
+            sh -c "cd $::scratch && sta -no_init -no_splash -exit block/timing.tcl" 2>@1
+    } output]
+    return [list $status $output [file exists [file join $::scratch build block spine $::report]]]
+}
+
+proc set_clk_n_load {load} {
+    set path [file join $::scratch block spine spine.sdc]
+    set text [read_text $path]
+    if {![regsub -line {^set_load \S+ \[get_ports clk_n\]$} $text "set_load $load \[get_ports clk_n\]" text]} {
+        error "no load on clk_n in $path"
+    }
+    write_text $path $text
+}
+
+# ----------------------------------------------------------------------
+# Built report
+# ----------------------------------------------------------------------
+
+test timing-built {the built report times every clock output from both edges} -body {
+    set text [read_text [file join $run $report]]
+    set launches [regexp -all -line {^(clk_out\[\d\]|clk_n|clk_buf\[\d\]) \(output\)\s+1000\.0000\s} $text]
+    set holds    [regexp -all -line {^(clk_out\[\d\]|clk_n|clk_buf\[\d\]) \(output\)\s+0\.0000\s} $text]
+    list $launches $holds [regexp -line {^worst slack max \d+\.\d+$} $text] \
+        [regexp -line {^max capacitance$} $text]
+} -result {14 7 1 1}
+
+test timing-committed {the committed report equals the built one} -body {
+    string equal [read_text [file join $run $report]] \
+        [read_text [file join $root block reports spine_timing_ss_100C_3v00.txt]]
+} -result 1
+
+# ----------------------------------------------------------------------
+# Liberty limits
+# ----------------------------------------------------------------------
+
+# inv_1's output may carry 32 fF, and clk_n adds about 1.6 fF of pin and
+# wire to the port load
+test timing-load-under {a load just under inv_1's limit passes} -setup {
+    make_root
+    set_clk_n_load 0.0300
+} -body {
+    lassign [run_timing] status output written
+    list $status $written
+} -cleanup {
+    file delete -force $scratch
+} -result {0 1}
+
+test timing-load-over {a load just over inv_1's limit fails} -setup {
+    make_root
+    set_clk_n_load 0.0310
+} -body {
+    lassign [run_timing] status output written
+    list $status [string match "*1 kinds of Liberty limit are broken*" $output] $written
+} -cleanup {
+    file delete -force $scratch
+} -result {1 1 0}
+
+# ----------------------------------------------------------------------
+# Parasitics
+# ----------------------------------------------------------------------
+
+test timing-bare-net {a driver without parasitics fails} -setup {
+    make_root
+    set path [file join $scratch build block spine final.spef]
+    set text [read_text $path]
+    regexp -line {^\*(\d+) clk_root$} $text -> index
+    set dropped [regsub "\\*D_NET \\*$index \[^\n\]*\n.*?\\*END\n" $text {} text]
+    write_text $path $text
+} -body {
+    lassign [run_timing] status output written
+    list $dropped $status [string match "*drivers without parasitics: root/X*" $output] $written
+} -cleanup {
+    file delete -force $scratch
+} -result {1 1 1 0}
+
+test timing-missing-spef {a missing parasitics file fails} -setup {
+    make_root
+    file delete [file join $scratch build block spine final.spef]
+} -body {
+    lassign [run_timing] status output written
+    list $status $written
+} -cleanup {
+    file delete -force $scratch
+} -result {1 0}
+
+cleanupTests
