@@ -228,7 +228,7 @@ $(BUILD)/block/%/synth.v: block/%/$$*.v block/%/floorplan.tcl block/synth.tcl \
                           $(BUILD)/lib/caloxa__tt_025C_3v30.lib
 	@mkdir -p $(@D)
 	rm -f $@
-	CALOXA_BLOCK=$* CALOXA_RUN=$(@D) yosys -q -c block/synth.tcl -l $(@D)/synth.log \
+	CALOXA_BLOCK=$* CALOXA_BUILD=$(BUILD) CALOXA_RUN=$(@D) yosys -q -c block/synth.tcl -l $(@D)/synth.log \
 	    > /dev/null || { cat $(@D)/synth.log; exit 1; }
 	@test -s $@
 
@@ -238,7 +238,7 @@ $(BUILD)/block/%/final.spef $(BUILD)/block/%/area.txt: \
         $(BUILD)/block/%/synth.v block/%/floorplan.tcl block/flow.tcl $(BLOCK_CELLS) \
         $(BUILD)/lib/caloxa__ss_100C_3v00.lib
 	rm -f $(@D)/final.odb $(@D)/final.def $(@D)/final.v $(@D)/final.spef $(@D)/area.txt
-	CALOXA_BLOCK=$* CALOXA_RUN=$(@D) openroad -no_init -no_splash -threads 1 -exit block/flow.tcl \
+	CALOXA_BLOCK=$* CALOXA_BUILD=$(BUILD) CALOXA_RUN=$(@D) openroad -no_init -no_splash -threads 1 -exit block/flow.tcl \
 	    > $(@D)/flow.log 2>&1 || { tail -40 $(@D)/flow.log; exit 1; }
 	@test -s $(@D)/final.odb
 
@@ -246,7 +246,7 @@ $(BUILD)/block/%/final.gds: $(BUILD)/block/%/final.def block/gds.tcl block/magic
                             $(CELLS:%=$(BUILD)/mag/%.mag)
 	@mkdir -p $(RUNHOME)/block_$*
 	rm -f $@
-	HOME=$(RUNHOME)/block_$* CALOXA_BLOCK=$* CALOXA_RUN=$(@D) CALOXA_STEP=block/gds.tcl \
+	HOME=$(RUNHOME)/block_$* CALOXA_BLOCK=$* CALOXA_BUILD=$(BUILD) CALOXA_RUN=$(@D) CALOXA_STEP=block/gds.tcl \
 	    $(MAGIC_STEP) < /dev/null > $(@D)/gds.log 2>&1 || { tail -40 $(@D)/gds.log; exit 1; }
 	$(TCLSH) block/magic_feedback.tcl $(@D)/gds.log || { rm -f $@; exit 1; }
 	@test -s $@
@@ -256,7 +256,7 @@ $(BUILD)/block/%/reports/$(BLOCK_TIMING): $(BUILD)/block/%/final.v $(BUILD)/bloc
                                           $(BUILD)/lib/caloxa__ss_100C_3v00.lib
 	@mkdir -p $(@D)
 	rm -f $@
-	CALOXA_BLOCK=$* CALOXA_RUN=$(BUILD)/block/$* CALOXA_REPORT=$@ \
+	CALOXA_BLOCK=$* CALOXA_BUILD=$(BUILD) CALOXA_RUN=$(BUILD)/block/$* CALOXA_REPORT=$@ \
 	    sta -no_init -no_splash -exit block/timing.tcl > $(BUILD)/block/$*/timing.log 2>&1 \
 	    || { cat $(BUILD)/block/$*/timing.log; exit 1; }
 	@test -s $@

@@ -3,16 +3,18 @@
 # ----------------------------------------------------------------------
 #
 # Run as: openroad -no_init -threads 1 -exit block/flow.tcl, from the
-# project's root, with CALOXA_BLOCK naming the folder under block/ and
-# CALOXA_RUN the run folder that receives every output.
+# project's root, with CALOXA_BLOCK naming the folder under block/,
+# CALOXA_BUILD the build folder that holds the views and CALOXA_RUN the
+# run folder that receives every output.
 
-foreach name {CALOXA_BLOCK CALOXA_RUN PDK_ROOT PDK} {
+foreach name {CALOXA_BLOCK CALOXA_BUILD CALOXA_RUN PDK_ROOT PDK FLOW_HOME} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
         error "flow.tcl: $name is not set"
     }
 }
 set block $::env(CALOXA_BLOCK)
 set run   $::env(CALOXA_RUN)
+set build $::env(CALOXA_BUILD)
 source [file join block $block floorplan.tcl]
 
 # Outputs go first, so that a failed run leaves none behind
@@ -35,11 +37,11 @@ foreach path [list $tech_lef $rc_rules] {
 }
 
 read_lef $tech_lef
-read_lef build/lef/caloxa_site.lef
-foreach lef [lsort [glob build/lef/caloxa__*.lef]] {
+read_lef [file join $build lef caloxa_site.lef]
+foreach lef [lsort [glob [file join $build lef caloxa__*.lef]]] {
     read_lef $lef
 }
-read_liberty build/lib/caloxa__ss_100C_3v00.lib
+read_liberty [file join $build lib caloxa__ss_100C_3v00.lib]
 read_verilog [file join $run synth.v]
 link_design $floorplan::top
 
@@ -69,7 +71,7 @@ set die_top     [expr {$core_top + $core_bottom}]
 initialize_floorplan -site caloxa_site \
     -die_area  [list 0 0 $die_right $die_top] \
     -core_area [list $core_left $core_bottom $core_right $core_top]
-source build/block/tracks.tcl
+source [file join $build block tracks.tcl]
 
 # Every row begins and ends with tap_1, and taps stand inside it
 tapcell -distance $floorplan::tap_distance \

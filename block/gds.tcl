@@ -3,10 +3,10 @@
 # ----------------------------------------------------------------------
 #
 # Run through layout/magic_step.tcl from the project's root, with
-# CALOXA_BLOCK naming the folder under block/ and CALOXA_RUN the run
-# folder.
+# CALOXA_BLOCK naming the folder under block/, CALOXA_BUILD the build
+# folder and CALOXA_RUN the run folder.
 
-foreach name {CALOXA_BLOCK CALOXA_RUN PDK_ROOT PDK} {
+foreach name {CALOXA_BLOCK CALOXA_BUILD CALOXA_RUN PDK_ROOT PDK} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
         error "gds.tcl: $name is not set"
     }
@@ -27,7 +27,7 @@ snap internal
 # The technology LEF gives the vias that the DEF names, and the cells
 # come from their .mag views, never from their LEF abstracts
 lef read $tech_lef
-addpath build/mag
+addpath [file join $::env(CALOXA_BUILD) mag]
 def read [file join $run final.def]
 load $top
 select top cell

@@ -3,19 +3,19 @@
 # ----------------------------------------------------------------------
 #
 # Run as: yosys -c block/synth.tcl, from the project's root, with
-# CALOXA_BLOCK naming the folder under block/ and CALOXA_RUN the run
-# folder.
+# CALOXA_BLOCK naming the folder under block/, CALOXA_BUILD the build
+# folder and CALOXA_RUN the run folder.
 
 yosys -import
 
-foreach name {CALOXA_BLOCK CALOXA_RUN} {
+foreach name {CALOXA_BLOCK CALOXA_BUILD CALOXA_RUN} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
         error "synth.tcl: $name is not set"
     }
 }
 set block   $::env(CALOXA_BLOCK)
 set run     $::env(CALOXA_RUN)
-set liberty build/lib/caloxa__tt_025C_3v30.lib
+set liberty [file join $::env(CALOXA_BUILD) lib caloxa__tt_025C_3v30.lib]
 set netlist [file join $run synth.v]
 source [file join block $block floorplan.tcl]
 file delete $netlist

@@ -97,7 +97,7 @@ test gds-missing-cell {a DEF component whose cell Magic cannot find fails the st
     set pdk [expr {[info exists ::env(PDK)] ? $::env(PDK) : "sky130A"}]
     set rc [file join $::env(PDK_ROOT) $pdk libs.tech magic $pdk.magicrc]
     set status [catch {
-        exec env HOME=$scratch PDK=$pdk CALOXA_BLOCK=spine CALOXA_RUN=build/block/spine \
+        exec env HOME=$scratch PDK=$pdk CALOXA_BLOCK=spine CALOXA_BUILD=build CALOXA_RUN=build/block/spine \
             CALOXA_STEP=block/gds.tcl sh -c "cd $scratch && magic -dnull -noconsole -rcfile $rc \
             [file join $root layout magic_step.tcl] < /dev/null" 2>@1
     } output]

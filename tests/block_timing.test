@@ -43,7 +43,7 @@ proc make_root {} {
 
 proc run_timing {} {
     set status [catch {
-        exec env CALOXA_BLOCK=spine CALOXA_RUN=build/block/spine \
+        exec env CALOXA_BLOCK=spine CALOXA_BUILD=build CALOXA_RUN=build/block/spine \
             CALOXA_REPORT=build/block/spine/$::report \
             sh -c "cd $::scratch && sta -no_init -no_splash -exit block/timing.tcl" 2>@1
     } output]
