@@ -14,8 +14,8 @@ of the review of that repair, V1 to V9, of the sizing study with separate
 gate lengths, G1 to G8, of the review of that study, H1 to H7, of the
 buffers and the tie cell, J1 to J9, of the review of that work, M1 to
 M5, of the repair of the central cells, N1 to N11, of the review of
-that repair, P1 to P7, of the characteriser, Q1 to Q8, and of the review of
-the characteriser, W1 to W8.
+that repair, P1 to P7, of the characteriser, Q1 to Q8, of the review of
+the characteriser, W1 to W8, and of block A, B1 to B9.
 Each row gives the finding, the case in which the plan failed, the
 severity, the fix, and the test or run that covers the fix. A row that no
 test or run covers yet says so, and names the part of Caloxa Architecture
@@ -35,9 +35,8 @@ The coverage column rests on the parts listed below.
    * - The central cells tap_1, inv_1, buf_2, clkbuf_4 and conb_1
      - Drawn on the row template and judged by
        ``signoff run signoff/central.toml``. The checks drc, abutment, lvs,
-       pex, lef, original, logic, liberty, arcs, rebuilt, spec, faults and
-       lock pass. The check routed is open in ``signoff/pending``, because
-       no proving block exists yet.
+       pex, lef, original, logic, liberty, arcs, rebuilt, spec, faults,
+       lock and routed pass. routed judges block A.
    * - ``signoff/caloxa.toml``
      - Lists the five central cells, as the central configuration does.
    * - Sizing sweep
@@ -86,9 +85,14 @@ The coverage column rests on the parts listed below.
        specify delays come from the typical tables. ``make check-leakage``
        holds every leakage entry to an operating point, and ``make test``
        runs it (Caloxa specification, section 8).
+   * - Block A
+     - ``make block`` places and routes the clock spine of the central
+       cells on ``caloxa_site``, with tap_1 as its filler, writes its GDS
+       through Magic and times it at ``ss_100C_3v00`` (Caloxa
+       specification, section 9).
    * - ``make leakage``
      - Not built.
-   * - The drive, physical and sequential cells, block A and block B
+   * - The drive, physical and sequential cells and block B
      - Not built.
 
 1.2 Severity
@@ -125,11 +129,11 @@ The findings on the ordinary run of the flow are listed below.
      - tap_1 is one site wide and is block A's filler. Every cell keeps
        0.23 um between its diffusion and its sides, and tap_1 insets its
        taps by 0.14 um, so tap_1 abuts any cell.
-     - Partly covered. The abutment check of the central run places every
-       pair of tap_1 and inv_1 in every flip, and passes. Block A does not
-       exist yet, so its gaps are not covered yet. The routed check of the
-       central configuration judges them once block A is built (Caloxa
-       Architecture, section 8, and pending row ``central:routed``).
+     - The abutment check of the central run places every pair of the
+       central cells in every flip, and passes. Block A fills every empty
+       site with tap_1 after routing, and the routed check of the central
+       configuration passes drc in both decks and lvs on its GDS. ``make
+       rules`` runs the own deck on that GDS and finds nothing (row B2).
    * - R2
      - Block B does not use every row cell, so the routed check fails.
      - Yosys maps the timer onto inv_1, the gates and dfrtp_1. Nothing needs
@@ -573,8 +577,8 @@ deck that it led to, are the rows of section 8.
        section 3.2). The first repair kept four ports, and V2 found it
        wrong.
      - ``signoff run signoff/central.toml`` passes lvs, lef, rebuilt, spec
-       and faults with tap_1 of two ports. Block A, not built yet, is the
-       first placed and routed use (pending row ``plan:block:block_a``).
+       and faults with tap_1 of two ports. Block A places 22 tap_1 as row
+       ends and taps and 161 as filler, and passes routed.
    * - L3
      - The sizing sweep kept its own copies of the corners.
      - ``sizing/sizing.tcl`` repeated the process, VDD and temperature of
@@ -1307,7 +1311,9 @@ unit tests, and both sign-off runs ended open on the pending rows alone.
      - ``tests/pin_access.test`` holds every committed and built LEF to
        ``checks/pin_access.tcl`` in both row orientations, with pins 0.005 um
        too short, an off-track fit, the LEFs before the fix and missing and
-       garbled files.
+       garbled files. In block A the router reaches every pin of the
+       nine logic cells, pin A of five clkbuf_4 and two buf_2 among them,
+       with no violation left after its first iteration.
    * - N4
      - ``layout/`` held the generators beside three studies and three own
        checks, so a reader could not see which files make the cells.
@@ -1710,3 +1716,95 @@ with its fix.
        characteriser, which runs beside its results, and passes
        ``-netlists`` and ``-runs`` to the leakage check.
      - ``make lib`` and ``make check-leakage`` at commit 517e8bd.
+
+18. Block A
+===========
+
+Block A was built by ``make block`` and judged by ``signoff run`` on the
+central configuration, whose routed check passed. The findings below came
+from its first runs and from planted cases in its tests.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 17 19 7 22 30
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Coverage
+   * - B1
+     - Magic goes on after an error in the DEF and after a problem in the
+       GDS it writes, and exits 0.
+     - A DEF that names a cell Magic cannot find gave a GDS of 191 of its
+       192 components, with the error only in the log. ``gds write`` ended
+       with "8 problems occurred" and exit 0.
+     - high
+     - The GDS step compares Magic's instances with the DEF's COMPONENTS
+       count, the make rule fails on any error line of the DEF or LEF
+       reader in the log, and every feedback entry fails but the kind of
+       row B2.
+     - ``tests/block_gds.test`` runs the step on the built DEF with one
+       inv_1 renamed, and holds the log reader and the feedback reader to
+       saved cases, garbled and missing files among them.
+   * - B2
+     - tap_1's P tap leaves an HVI stub at each row end on a VGND edge.
+     - Drawn alone, the P tap's HVI grows to 0.84 by 0.84 um and reaches
+       0.18 um past the cell's side. In a row the neighbours' HVI swallows
+       it, and at a row end Magic finds that the cell and the block
+       disagree on HVI and keeps the cell's stub.
+     - low
+     - The stub stays, because both DRC decks and the own deck find nothing
+       in it. The GDS step prints each such entry with its place and lets
+       that kind through (Caloxa specification, section 9.4).
+     - routed passes drc in both decks on block A's GDS, and ``make rules``
+       runs the own deck on it. ``gds-stubs`` and ``gds-built`` hold the
+       eight entries to the known kind.
+   * - B3
+     - ``tapcell -distance`` sets a checkerboard at twice the distance in
+       each row.
+     - With ``-distance 14`` the taps of the second and fourth rows lay
+       20.64 um apart, the row ends alone, against the 14 um of the Caloxa
+       specification, section 4.5.
+     - medium
+     - The flow gives ``-distance 7``.
+     - ``tests/block_taps.test`` measures the widest gap between taps of
+       each row of block A, 13.92 um, and holds its reader to a gap of
+       14.40 um, to rows and taps in either order and to garbled input.
+   * - B4
+     - The routed check of ``signoff`` leaves antennas out.
+     - Its report notes that the block's timing, antennas and density are
+       not checked there.
+     - medium
+     - The flow runs ``check_antennas`` after routing and stops on any
+       violation. Block A has none.
+     - The flow's run only. No planted case breaks an antenna ratio.
+   * - B5
+     - OpenSTA leaves the pins of a clock network out of its slew and
+       capacitance checks.
+     - With the clock defined, ``report_check_types`` named only the tie
+       output, and every other net of block A belongs to the clock.
+     - medium
+     - ``block/timing.tcl`` judges the Liberty's limits before it defines
+       the clock and fails on a broken one.
+     - ``timing-load-under`` and ``timing-load-over`` load ``clk_n`` with
+       30 and 31 fF, against inv_1's 32 fF with about 1.6 fF of pin and
+       wire.
+   * - B6
+     - OpenSTA's violation counts let a small excess through.
+     - With 31 fF on ``clk_n`` the report marked ``invert/Y`` violated by
+       0.6 fF, and ``max_capacitance_violation_count`` returned 0. At
+       31.5 fF it returned 1.
+     - medium
+     - The worst slack of each limit decides.
+     - ``timing-load-over``.
+   * - B7
+     - make removed the flow's intermediate files.
+     - ``synth.v``, ``final.def``, ``final.v`` and ``final.spef`` came from
+       a chain of pattern rules, and make deleted them once the GDS and the
+       report were written, though ``signoff`` and the tests read them.
+     - low
+     - The Makefile marks them secondary.
+     - ``make block`` from an empty run folder leaves them, and the unit
+       tests of block A read them.
