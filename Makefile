@@ -271,10 +271,20 @@ check-leakage: $(CORNERS:%=$(BUILD)/lib/caloxa__%.lib)
 	$(TCLSH) char/check_leakage.tcl -netlists $(BUILD)/extracted -runs $(BUILD)/check_leakage $^
 
 # ----------------------------------------------------------------------
+# Block masters
+# ----------------------------------------------------------------------
+
+# The masters of block A's instances against the central row cells
+.PHONY: check-masters
+check-masters: $(BUILD)/block/spine/final.odb
+	CALOXA_CONFIG=signoff/central.toml CALOXA_DESIGN=$< \
+	    openroad -no_init -no_splash -exit block/masters.tcl
+
+# ----------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------
 
-test: unit rules check-leakage signoff pending
+test: unit rules check-leakage check-masters signoff pending
 
 unit: all
 	$(TCLSH) tests/all.tcl

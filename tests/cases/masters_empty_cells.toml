@@ -1,0 +1,4 @@
+# A [library] table whose cells array is empty
+
+[library]
+cells = []
