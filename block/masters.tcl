@@ -16,6 +16,15 @@ namespace eval sizing {}
 
 source [file join $masters::root sizing inputs.tcl]
 
+# Environment variables that must be set
+proc masters::require {names} {
+    foreach name $names {
+        if {![info exists ::env($name)] || $::env($name) eq ""} {
+            error "$name is not set"
+        }
+    }
+}
+
 # ----------------------------------------------------------------------
 # Configuration
 # ----------------------------------------------------------------------
@@ -107,11 +116,7 @@ proc masters::row_cells {path} {
 # The technology, site and cell LEFs under a DEF
 proc masters::read_views {} {
     variable lef_folder
-    foreach name {PDK_ROOT PDK} {
-        if {![info exists ::env($name)] || $::env($name) eq ""} {
-            error "$name is not set"
-        }
-    }
+    require {PDK_ROOT PDK}
     set tech_lef [file join $::env(PDK_ROOT) $::env(PDK) \
         libs.ref sky130_fd_sc_hd techlef sky130_fd_sc_hd__nom.tlef]
     set site_lef [file join $lef_folder caloxa_site.lef]
@@ -198,11 +203,7 @@ proc masters::compare {counts rows} {
 
 proc masters::run {} {
     variable lef_folder
-    foreach name {CALOXA_CONFIG CALOXA_DESIGN} {
-        if {![info exists ::env($name)] || $::env($name) eq ""} {
-            error "$name is not set"
-        }
-    }
+    require {CALOXA_CONFIG CALOXA_DESIGN}
     if {[info exists ::env(CALOXA_LEF)] && $::env(CALOXA_LEF) ne ""} {
         set lef_folder $::env(CALOXA_LEF)
     }

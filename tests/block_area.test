@@ -55,7 +55,7 @@ test block_area-committed {the committed area report equals the built one} -body
 # Hand calculation
 # ----------------------------------------------------------------------
 
-test block_area-rows {two rows by hand, the fillers left out of the placed area} -body {
+test block_area-rows {the figures of two rows, with the fillers left out of the placed area} -body {
     set hand [area::figures [area::read_def [case area_rows.def]] [area::read_sizes [committed_lefs]]]
     list [dict get $hand total] [format %.4f [dict get $hand core]] \
         [format %.4f [dict get $hand placed]] [format %.4f [dict get $hand utilisation]] \

@@ -137,4 +137,8 @@ test block_masters-other-file {a design that is neither a .odb nor a .def fails}
     refusal [case masters_five.toml] [case masters_five.toml]
 } -result {1 {masters.tcl: tests/cases/masters_five.toml is neither a .odb nor a .def} FAIL}
 
+test block_masters-unset {an empty configuration variable fails} -body {
+    refusal [case masters_exact.def] ""
+} -result {1 {masters.tcl: CALOXA_CONFIG is not set} FAIL}
+
 cleanupTests
