@@ -162,7 +162,7 @@ lappend lines ""
 lappend lines [format "%-32s %12.4f" "die area (um2)"  [expr {$die_right * $die_top}]]
 lappend lines [format "%-32s %12.4f" "core area (um2)" $core_area]
 lappend lines [format "%-32s %12.4f" "placed before fill (um2)" [expr {$placed * 1e12}]]
-lappend lines [format "%-32s %12.2f" "utilisation before fill (%)" \
+lappend lines [format "%-32s %12.4f" "utilisation before fill (%)" \
     [expr {100.0 * $placed * 1e12 / $core_area}]]
 
 # ----------------------------------------------------------------------
