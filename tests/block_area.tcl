@@ -296,8 +296,8 @@ proc area::agrees {hand reported} {
 }
 
 # Round a hand figure to the decimals of the printed one before the two
-# are compared, because the report gives utilisation to two decimals and
-# one step of that last place is 0.026 percent of 39
+# are compared, so that a figure printed with few decimals still meets the
+# tolerance
 proc area::judge {what hand printed} {
     set decimals [string length [lindex [split $printed .] 1]]
     set rounded [format %.${decimals}f $hand]
