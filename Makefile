@@ -260,6 +260,14 @@ $(BUILD)/block/%/reports/$(BLOCK_TIMING): $(BUILD)/block/%/final.v $(BUILD)/bloc
 	    || { cat $(BUILD)/block/$*/timing.log; exit 1; }
 	@test -s $@
 
+# Each block's clock paths in one ngspice run on the extracted netlists,
+# against the arrivals of its timing report
+.PHONY: check-block-timing
+check-block-timing: block
+	for name in $(BLOCKS); do \
+	    $(TCLSH) block/path_bench.tcl $$name $(BUILD)/path_bench/$$name || exit 1; \
+	done
+
 # ----------------------------------------------------------------------
 # Leakage check
 # ----------------------------------------------------------------------
@@ -274,7 +282,7 @@ check-leakage: $(CORNERS:%=$(BUILD)/lib/caloxa__%.lib)
 # Tests and sign-off
 # ----------------------------------------------------------------------
 
-test: unit rules check-leakage signoff pending
+test: unit rules check-leakage check-block-timing signoff pending
 
 unit: all
 	$(TCLSH) tests/all.tcl
