@@ -321,6 +321,31 @@ test pathbench-prepare-2 {net capacitance and port loads of the case deck in fF}
         [regexp -inline -line {^Xinvert.*$} $text] [llength $names]
 } -result {{{Cnet_clk clk 0 0.9f} {Cnet_clk_n clk_n 0 1.7f} {Cnet_tie_hi tie_hi 0 1.2f} {Cnet_tie_lo tie_lo 0 1.4f} {Cnet_clk_buf_0 clk_buf_0 0 1.1f} {Cnet_clk_out_0 clk_out_0 0 2.1f} {Cnet_clk_root clk_root 0 2.5f} {Cload_clk_out_0 clk_out_0 0 50f} {Cload_clk_buf_0 clk_buf_0 0 20f} {Cload_clk_n clk_n 0 13f}} {{Vclock clk 0 pulse(0 3.0 1.0n 0.375n 0.375n 29.625n 120.0n)}} {{Xinvert vpwr 0 vpwr 0 clk_root clk_n caloxa__inv_1}} 12}
 
+# Case block with one of its files changed by a string map
+proc changed_block {name relative changes} {
+    set folder [block_copy $name]
+    set path [file join $folder $relative]
+    sizing::write_file $path [string map $changes [sizing::read_file $path]]
+    return $folder
+}
+
+test pathbench-prepare-3 {a net without parasitics fails} -body {
+    set folder [changed_block no_tie_hi final.spef {"*D_NET *6 0.0012" "*D_NET *13 0.0012" "*12 tie\n" "*12 tie\n*13 other\n"}]
+    pathbench::prepare spine $folder $extracted
+} -returnCodes error -result {net tie_hi has no parasitics}
+
+test pathbench-prepare-4 {an output that the clock reaches and the report leaves out fails} -body {
+    set folder [changed_block no_clk_n reports/timing_ss_100C_3v00.txt {
+        "clk_n (output)                       1000.0000  501.2100  498.7900 (MET)\n" ""
+        "clk_n (output)                       1000.0000    1.2000  998.8000 (MET)\n" ""}]
+    list [catch {pathbench::prepare spine $folder $extracted} message] [string map [list $scratch/ ""] $message]
+} -result {1 {no_clk_n/reports/timing_ss_100C_3v00.txt does not time clk_n, which the clock reaches}}
+
+test pathbench-prepare-5 {a net without a driver fails} -body {
+    set folder [changed_block no_root final.v {" caloxa__clkbuf_4 root (.A(clk),\n    .X(clk_root));\n" ""}]
+    pathbench::prepare spine $folder $extracted
+} -returnCodes error -result {net clk_root has no driver}
+
 # ----------------------------------------------------------------------
 # Measures and judgement
 # ----------------------------------------------------------------------
