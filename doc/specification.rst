@@ -1654,3 +1654,128 @@ The two states of buf_2 differ in the sixth digit at both corners. tap_1's
 extracted netlist holds no device, since its only current is the well
 junction, which the Liberty files leave out and the tap bench of section 5.3
 adds.
+
+8.6 Block timing against a second simulation
+--------------------------------------------
+
+``signoff`` re-simulates each cell's Liberty tables but not a block's paths
+with their wires. ``block/path_bench.tcl`` therefore simulates the whole of a
+block in one ngspice run at ``ss_100C_3v00`` and holds each arrival of the
+block's timing report to that run. ``make check-block-timing`` runs it on
+every block, and ``make test`` runs that target.
+
+The deck holds every instance of the routed netlist ``final.v`` as its
+extracted netlist, with the models, corner, options and ngspice settings of
+the characteriser. Each net is one node that carries its total capacitance
+from the SPEF to ground, so the wire resistance is left out. The port loads
+and the input transition come from the block's SDC. The clock rises at 1 ns
+and falls 30 ns later, and each edge is a ramp whose 10 to 90 percent time is
+the input transition.
+
+For each output that the clock reaches and each launching edge, the bench
+measures the time from the clock at 50 percent of VDD to the output at
+50 percent. It compares that time with the report's arrival from the same
+launch, less the clock's fall at 500 ns for the falling launch. A path fails
+when the two differ by more than 10 percent of the ngspice figure, which a
+doubled or halved arrival exceeds by far. The two launches of one output
+arrive 0.2 to 2.7 percent apart in the report, so no such limit shows a
+swapped edge. The bench instead assigns each report row to its launch by its
+time, and fails a path whose output ends its window away from the rail that
+the path's sense sets.
+
+The bench also fails on a missing or garbled block netlist, extracted
+netlist, SPEF or report, on missing constraints or an SDC command that it
+does not read, and on a missing Liberty file or one with other thresholds. It
+fails on a net without parasitics, without a driver or with two, on an output
+that the clock reaches but the report leaves out, on a failed measure and on
+any ngspice line that the characteriser does not know.
+``tests/path_bench.test`` holds each of these cases.
+
+The table below gives the figures of ``make check-block-timing`` at commit
+f91edf9 on block A. The block was built by ``make all`` at commit 2ab83f4,
+and commit f91edf9 changes neither the block flow nor the cells. The bench
+took 10.1 s.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 20 20 24
+
+   * - Output
+     - Launch
+     - OpenSTA
+     - ngspice
+     - Difference
+   * - clk_buf[0]
+     - rise
+     - 1.4387 ns
+     - 1.4230 ns
+     - 1.10 percent
+   * - clk_buf[0]
+     - fall
+     - 1.4502 ns
+     - 1.4194 ns
+     - 2.17 percent
+   * - clk_buf[1]
+     - rise
+     - 1.4832 ns
+     - 1.4679 ns
+     - 1.04 percent
+   * - clk_buf[1]
+     - fall
+     - 1.4939 ns
+     - 1.4636 ns
+     - 2.07 percent
+   * - clk_n
+     - rise
+     - 1.2081 ns
+     - 1.2067 ns
+     - 0.12 percent
+   * - clk_n
+     - fall
+     - 1.2107 ns
+     - 1.1996 ns
+     - 0.93 percent
+   * - clk_out[0]
+     - rise
+     - 1.3367 ns
+     - 1.3288 ns
+     - 0.59 percent
+   * - clk_out[0]
+     - fall
+     - 1.3028 ns
+     - 1.2752 ns
+     - 2.17 percent
+   * - clk_out[1]
+     - rise
+     - 1.3386 ns
+     - 1.3309 ns
+     - 0.58 percent
+   * - clk_out[1]
+     - fall
+     - 1.3053 ns
+     - 1.2779 ns
+     - 2.14 percent
+   * - clk_out[2]
+     - rise
+     - 1.3328 ns
+     - 1.3247 ns
+     - 0.61 percent
+   * - clk_out[2]
+     - fall
+     - 1.2975 ns
+     - 1.2698 ns
+     - 2.18 percent
+   * - clk_out[3]
+     - rise
+     - 1.3364 ns
+     - 1.3289 ns
+     - 0.57 percent
+   * - clk_out[3]
+     - fall
+     - 1.3025 ns
+     - 1.2752 ns
+     - 2.14 percent
+
+OpenSTA reads every path longer than ngspice, by 0.12 to 2.18 percent. That
+is the direction in which the whole-swing pin capacitance of section 8.1
+moves a delay, and the bench does not separate it from other causes.

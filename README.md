@@ -14,14 +14,16 @@ root.
 | Command | Effect |
 |---|---|
 | `make` | builds every view into `build/`: CDL from the xschem schematics, Magic layout, GDS, LEF, the site LEF, the track file, the extracted netlists, Liberty at tt_025C_3v30 and ss_100C_3v00, and the Verilog models |
-| `make test` | runs the unit tests, the own rule deck, the Liberty leakage check, then `signoff run` on the central configuration and on the whole library, then prints `signoff/pending` |
+| `make test` | runs the unit tests, the own rule deck, the Liberty leakage check, the block path bench, then `signoff run` on the central configuration and on the whole library, then prints `signoff/pending` |
 
 `make views` copies the built views into the committed folders `cdl/`,
 `mag/`, `lef/`, `lib/`, `verilog/` and `block/`. `make lib` characterises
 each cell at each corner in one ngspice process and writes the Liberty
 files, `make verilog` writes the models from the typical Liberty file, and
 `make check-leakage` holds every leakage entry of both files to an
-operating point (specification, section 8). Three studies run outside CI and commit
+operating point (specification, section 8). `make check-block-timing`
+holds the arrivals of each block's timing report to one ngspice run of the
+whole block (specification, section 8.6). Three studies run outside CI and commit
 what they write. `make sizing` sweeps inv_1, buf_2 and clkbuf_4 into
 `sizing/reports/`, compares each chosen point with the extracted netlist
 of the drawn cell, and writes the record of conb_1. `make sizing-CELL`
