@@ -798,12 +798,13 @@ proc pathbench::deck {bench models options} {
     # Supplies and clock
     set period [expr {4 * $window}]
     set clock [dict get $nodes [dict get $bench clock]]
-    lappend lines "" \
+    lappend lines "" "* Supply and clock" \
         "Vvpwr vpwr 0 $vdd" \
         [format "Vclock %s 0 pulse(0 %s %sn %sn %sn %sn %sn)" $clock $vdd $start \
             [char::number $ramp] [char::number $ramp] [char::number [expr {$window - $ramp}]] $period] ""
 
     # Instances
+    lappend lines "* Instances of the routed netlist"
     foreach instance [dict get $design instances] {
         set words {}
         foreach node [dict get $instance nodes] {
@@ -814,11 +815,11 @@ proc pathbench::deck {bench models options} {
 
     # Each net is one node, since the wire resistance is left out, and
     # carries its total capacitance from the SPEF to ground at its driver
-    lappend lines ""
+    lappend lines "" "* Total capacitance of each net from the SPEF at its driver, no wire resistance"
     dict for {net node} $nodes {
         lappend lines "Cnet_$node $node 0 [char::number [expr {[dict get $bench totals $net] * 1e15}]]f"
     }
-    lappend lines ""
+    lappend lines "" "* Port loads of the SDC"
     dict for {output load} [dict get $bench loads] {
         set node [dict get $nodes $output]
         lappend lines "Cload_$node $node 0 [char::number [expr {$load * 1e15}]]f"
