@@ -39,20 +39,6 @@ namespace eval pathbench {
     # sense of each path from the level at the end of its window.
     variable limit         0.10
 
-    # Delay and transition thresholds that the bench measures at, as
-    # shares of VDD, which the Liberty file must state as well
-    variable liberty_thresholds {
-        input_threshold_pct_rise      50
-        input_threshold_pct_fall      50
-        output_threshold_pct_rise     50
-        output_threshold_pct_fall     50
-        slew_lower_threshold_pct_rise 10
-        slew_lower_threshold_pct_fall 10
-        slew_upper_threshold_pct_rise 90
-        slew_upper_threshold_pct_fall 90
-        slew_derate_from_library      1
-    }
-
     # Units of the Liberty file and the SPEF in SI
     variable time_units         {1ps 1e-12 10ps 1e-11 100ps 1e-10 1ns 1e-9}
     variable capacitance_units  {ff 1e-15 pf 1e-12}
@@ -76,10 +62,24 @@ proc pathbench::setting_path {pattern block} {
     return [string map [list BLOCK $block CORNER $corner] $pattern]
 }
 
+# Liberty thresholds in percent of the characteriser's, at which the
+# bench measures as well
+proc pathbench::thresholds {} {
+    set percent [dict map {name share} $char::thresholds {expr {round(100 * $share)}}]
+    set thresholds [dict create]
+    foreach edge {rise fall} {
+        dict set thresholds input_threshold_pct_$edge      [dict get $percent delay]
+        dict set thresholds output_threshold_pct_$edge     [dict get $percent delay]
+        dict set thresholds slew_lower_threshold_pct_$edge [dict get $percent low]
+        dict set thresholds slew_upper_threshold_pct_$edge [dict get $percent high]
+    }
+    dict set thresholds slew_derate_from_library 1
+    return $thresholds
+}
+
 # Time and capacitance units of a Liberty file in s and F. The file
 # must measure delay and transition at the bench's thresholds.
 proc pathbench::liberty_units {path} {
-    variable liberty_thresholds
     variable time_units
     variable capacitance_units
     if {![file readable $path]} {
@@ -87,7 +87,7 @@ proc pathbench::liberty_units {path} {
     }
     set tree [liberty::read $path]
     set library [liberty::library $tree]
-    dict for {title value} $liberty_thresholds {
+    dict for {title value} [thresholds] {
         set written [liberty::number $tree $library $title]
         if {$written != $value} {
             error "$path: $title is $written, where the bench measures at $value"
@@ -765,12 +765,13 @@ proc pathbench::prepare {block folder netlists} {
 }
 
 # Times of the run in ns. The clock rises at start and falls one window
-# later, as in the characteriser. Each edge is a ramp whose 10 to 90
-# percent time, 0.8 of the ramp, is the input transition.
+# later, as in the characteriser. Each edge is a ramp whose time between
+# the transition thresholds is the input transition.
 proc pathbench::times {transition} {
     set start  $char::start
     set window $char::window
-    set ramp [expr {$transition * 1e9 / 0.8}]
+    set span [expr {[dict get $char::thresholds high] - [dict get $char::thresholds low]}]
+    set ramp [expr {$transition * 1e9 / $span}]
     return [dict create start $start window $window ramp $ramp \
         falling [expr {$start + $window}] ending [expr {$start + 2 * $window}] \
         finish [expr {2 * $start + 2 * $window}]]
