@@ -1678,7 +1678,7 @@ measures the time from the clock at 50 percent of VDD to the output at
 launch, less the clock's fall at 500 ns for the falling launch. A path fails
 when the two differ by more than 10 percent of the ngspice figure, which a
 doubled or halved arrival exceeds by far. The two launches of one output
-arrive 0.2 to 2.7 percent apart in the report, so no such limit shows a
+arrive 0.2 to 2.7 percent apart in the report, so the limit cannot show a
 swapped edge. The bench instead assigns each report row to its launch by its
 time, and fails a path whose output ends its window away from the rail that
 the path's sense sets.
