@@ -34,9 +34,9 @@ namespace eval pathbench {
     # ngspice delay. The Liberty tables come from the same extracted
     # netlists, so the two agree within a few percent, and an arrival
     # doubled or halved fails by far. The two launches of one output
-    # arrive closer together than that, so no limit tells them apart;
-    # the launch of each row is read from its time instead, and the
-    # sense of each path from the level at the end of its window.
+    # arrive closer together than that, so the launch of each row is
+    # read from its time instead, and the sense of each path is held to
+    # the level at the end of its window.
     variable limit         0.10
 
     # Units of the Liberty file and the SPEF in SI
