@@ -144,9 +144,11 @@ The findings on the ordinary run of the flow are listed below.
        every drive cell, kept from removal, beside the synthesised timer. A
        test compares the masters in the block database with the cell list
        of the configuration.
-     - Not covered yet. Block B and its master test come with the drive and
-       physical group (Caloxa Architecture, section 8, and pending rows
-       ``caloxa:routed`` and ``plan:block:block_b``).
+     - Partly covered. ``block/masters.tcl`` compares the masters of a
+       block's database with a configuration's row cells, and ``make
+       check-masters`` runs it on block A (row B8). Block B comes with the
+       drive and physical group (Caloxa Architecture, section 8, and
+       pending rows ``caloxa:routed`` and ``plan:block:block_b``).
    * - R3
      - The plan put an ff corner among the locked sign-off corners, though
        Liberty is written at tt and ss only.
@@ -1808,3 +1810,25 @@ from its first runs and from planted cases in its tests.
      - The Makefile marks them secondary.
      - ``make block`` from an empty run folder leaves them, and the unit
        tests of block A read them.
+   * - B8
+     - Nothing of the project's own held a block's masters to the
+       configuration's row cells (row R2).
+     - A block that loses a row cell passes every own test.
+     - medium
+     - ``block/masters.tcl`` lists the masters of a database or DEF and
+       fails on a row cell with no instance and on a master that is no row
+       cell. ``make check-masters`` runs it on block A in ``make test``.
+     - ``tests/block_masters.test``, with a DEF that lacks buf_2, one with
+       an extra master, and garbled and missing inputs. The faults
+       ``spine_without_buf_2`` and ``spine_without_buf_2_masters`` of
+       ``signoff/central.toml`` fail routed and the own check.
+   * - B9
+     - ``signoff`` re-simulates each cell's tables but not a block's paths
+       with their wires.
+     - A block's arrivals reached the report without a second figure.
+     - medium
+     - ``block/path_bench.tcl`` simulates the whole block in one ngspice
+       run and holds each arrival of the report to it within 10 percent.
+       Block A's fourteen paths agree within 2.18 percent (Caloxa
+       specification, section 9.6).
+     - ``tests/path_bench.test`` and ``make check-block-timing``.

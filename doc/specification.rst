@@ -2034,3 +2034,80 @@ took 10.1 s.
 OpenSTA reads every path longer than ngspice, by 0.12 to 2.18 percent. That
 is the direction in which the whole-swing pin capacitance of section 8.1
 moves a delay, and the bench does not separate it from other causes.
+
+9.7 Results
+-----------
+
+The figures below come from ``make block`` at commit 38db2b8 on the
+project's eight-core machine, from an empty run folder with the views
+already built, and from ``signoff run signoff/central.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Figure
+     - Value
+   * - Instances
+     - 192, of which 9 are logic cells, 22 are tap_1 row ends and taps,
+       and 161 are tap_1 filler
+   * - Logic cells
+     - 5 clkbuf_4, 2 buf_2, 1 inv_1, 1 conb_1
+   * - Die area
+     - 1000.2432 um2
+   * - Core area
+     - 515.7504 um2
+   * - Placed before fill
+     - 201.2208 um2, of which the logic cells are 158.2416 um2
+   * - Utilisation before fill
+     - 39.0152 percent, or 30.68 percent for the logic cells alone
+   * - Detailed routing
+     - no violation after the first iteration
+   * - Antennas
+     - no violation
+   * - Worst setup slack at ``ss_100C_3v00``
+     - 498.5062 ns
+   * - Worst hold slack at ``ss_100C_3v00``
+     - 1.2081 ns
+   * - Wall time of ``make block``
+     - 2.0 s, of which OpenROAD took 1.1 s and Magic 0.7 s
+   * - routed check of ``signoff``
+     - 8 of 8 items pass, the five cells used as drawn, lvs with 34
+       devices, and drc in Magic's rules and the kit's KLayout deck
+
+9.8 Own checks of the block
+---------------------------
+
+The project's own checks and tests of block A are listed below. ``make
+test`` runs each of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Check or test
+     - What it holds
+   * - ``make check-masters``
+     - ``block/masters.tcl`` lists the masters of the block's database and
+       fails on a row cell of ``signoff/central.toml`` with no instance and
+       on a master that is no row cell. ``tests/block_masters.test`` holds
+       it to small DEF cases, one of them with buf_2 missing.
+   * - ``make check-block-timing``
+     - the second simulation of section 9.6
+   * - ``tests/block_area.test``
+     - works out every figure of ``area.txt`` from the DEF and the LEF
+       sizes, each within 0.01 percent and the counts exactly
+   * - ``tests/block_taps.test``
+     - the widest gap between taps of each row, 13.92 um, within 14 um
+   * - ``tests/block_gds.test``
+     - the GDS step's checks of section 9.4 and a DEF with one cell that
+       Magic cannot find
+   * - ``tests/block_timing.test``
+     - the timing step's Liberty limits, with loads on ``clk_n`` just
+       under and just over inv_1's limit, and its parasitics check
+   * - ``make rules``
+     - the own deck of section 4.7 on the block's GDS
+
+Two faults of ``signoff/central.toml`` plant a netlist without the two
+buf_2 drivers. The first fails the routed check of ``signoff``, and the
+second makes ``make check-masters`` name caloxa__buf_2 as missing.
