@@ -2,9 +2,10 @@
 # Makefile   Build, test and sign off the caloxa library
 # ----------------------------------------------------------------------
 
-PDK_ROOT ?= /opt/pdk
-PDK      ?= sky130A
-export PDK_ROOT PDK
+PDK_ROOT  ?= /opt/pdk
+PDK       ?= sky130A
+FLOW_HOME ?= /opt/orfs/flow
+export PDK_ROOT PDK FLOW_HOME
 
 MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc

@@ -59,9 +59,10 @@ image installs them, since no package registry serves these builds.
 | Netgen | any | 1.5.321 | LVS, inside `signoff` |
 | ngspice | 45 | 45 | sizing, benches, characterisation |
 | xschem | 3.4 | 3.4.7 | schematics, CDL netlists and the netlists of the sizing sweep |
-| Yosys | any | 0.69 | proving blocks, and the liberty check inside `signoff` |
+| Yosys | any | 0.69 | the netlists of the proving blocks, and the liberty check inside `signoff` |
 | OpenSTA | any | 3.1.0 | block timing, and the liberty check inside `signoff` |
 | OpenROAD | any | 26Q2 | proving blocks |
+| OpenROAD-flow-scripts | any | the copy in `$FLOW_HOME`, default `/opt/orfs/flow` | the RCX rules file of its sky130hd platform, read where it lies for the parasitics of the proving blocks |
 | signoff | any | 1.6c | sign-off |
 | tclsh and tcllib | 8.6 and 2.0 | Debian packages tcl8.6 and tcllib | scripts and tests |
 | valgrind | any | 3.24.0, Debian package valgrind | memcheck of the LEF step in the unit tests |
