@@ -72,17 +72,23 @@ The process kit is sky130A under `$PDK_ROOT` (default `/opt/pdk`).
 ## 4. Results
 
 The CI wall time below was measured with `taskset -c 0,1 .ci/run` on a
-clean clone of commit c424df4, on this project's eight-core machine held
+clean clone of commit d65707c, on this project's eight-core machine held
 to two cores. The specification's budget is 60 minutes on two cores.
 
 | Step | Wall time |
 |---|---|
 | packages | 0 s |
-| `make` (views, extraction, characterisation of both corners, models) | 157 s |
-| `make test` (765 unit tests, `make rules`, the leakage check, both sign-off runs) | 593 s |
-| total | 750 s |
+| `make` (views, extraction, characterisation of both corners, models, block A) | 191 s |
+| `make test` (864 unit tests, `make rules`, the leakage check, the block masters check, the block path bench, both sign-off runs) | 679 s |
+| total | 870 s |
 
-In that run the characteriser took 4.8 to 70.6 s for each cell and corner,
+Block A, the proving block of the central cells, holds 192 instances on a
+core of 515.75 um2, 39.02 percent used before the tap_1 filler, and meets
+timing at ss_100C_3v00 with a worst setup slack of 498.51 ns at 1 MHz.
+`make block` built it in 2.0 s at commit 38db2b8 (specification, section
+9.7).
+
+In the same run at commit c424df4 the characteriser took 4.8 to 70.6 s for each cell and corner,
 clkbuf_4 the longest at both corners. `make check-leakage` took 6.7 s on the
 same two cores at commit c424df4, one ngspice process for each Liberty file.
 
