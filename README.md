@@ -88,9 +88,10 @@ timing at ss_100C_3v00 with a worst setup slack of 498.51 ns at 1 MHz.
 `make block` built it in 2.0 s at commit 38db2b8 (specification, section
 9.7).
 
-In the same run at commit c424df4 the characteriser took 4.8 to 70.6 s for each cell and corner,
-clkbuf_4 the longest at both corners. `make check-leakage` took 6.7 s on the
-same two cores at commit c424df4, one ngspice process for each Liberty file.
+In the CI run at commit c424df4 the characteriser took 4.8 to 70.6 s for
+each cell and corner, clkbuf_4 the longest at both corners. `make
+check-leakage` took 6.7 s on the same two cores at that commit, one ngspice
+process for each Liberty file.
 
 `make sizing` wrote the committed reports with the code of commit ebbfc5b,
 four ngspice processes a sweep. `make sizing-caloxa__buf_2` and then `make
