@@ -112,4 +112,66 @@ test taps-no-section {a DEF without components fails} -body {
     tap_gaps "UNITS DISTANCE MICRONS 1000 ;\n"
 } -returnCodes error -result {no COMPONENTS section}
 
+# ----------------------------------------------------------------------
+# Supplies of the taps
+# ----------------------------------------------------------------------
+
+# Instance pins that each special net of a DEF connects, as a dict from
+# the net's name. An instance of * stands for every instance.
+proc special_pins {text} {
+    if {![regexp {\nSPECIALNETS \d+ ;\n(.*?)\nEND SPECIALNETS} $text -> body]} {
+        error "no SPECIALNETS section"
+    }
+    set nets [dict create]
+    foreach statement [split $body ";"] {
+        set statement [string trim $statement]
+        if {$statement eq ""} {
+            continue
+        }
+        if {![regexp {^- (\S+)([^+]*)} $statement -> net connections]} {
+            error "unparsed special net: [string range $statement 0 60]"
+        }
+        set pins {}
+        foreach {whole instance pin} [regexp -all -inline {\(\s*(\S+)\s+(\S+)\s*\)} $connections] {
+            lappend pins $instance/$pin
+        }
+        dict set nets $net $pins
+    }
+    return $nets
+}
+
+# tap_1 instances whose pin is on no special net of that name
+proc loose_taps {text pin} {
+    set nets [special_pins $text]
+    set pins [expr {[dict exists $nets $pin] ? [dict get $nets $pin] : {}}]
+    set loose {}
+    foreach {whole name} [regexp -all -inline -line {^\s*- (\S+) caloxa__tap_1 } $text] {
+        if {"$name/$pin" ni $pins && "*/$pin" ni $pins} {
+            lappend loose $name
+        }
+    }
+    return $loose
+}
+
+# filler_placement runs after global_connect, so the database leaves the
+# filler taps' supply pins on no net, while their rails join the grid in
+# the GDS
+test taps-supplies-built {every tap_1 of block A, filler included, is on VPWR and VGND} -body {
+    set handle [open $def r]
+    set text [read $handle]
+    close $handle
+    list [llength [regexp -all -inline -line {^\s*- \S+ caloxa__tap_1 } $text]] \
+        [llength [loose_taps $text VPWR]] [llength [loose_taps $text VGND]]
+} -result {183 0 0}
+
+test taps-supplies-case {a tap left off VGND is found, and a * connection counts for all} -body {
+    set text "COMPONENTS 2 ;\n[tap_line TAP_1 0 4070]\n[tap_line FILLER_0_1 480 4070]\nEND COMPONENTS\n"
+    append text "SPECIALNETS 2 ;\n- VGND ( TAP_1 VGND ) + USE GROUND ;\n- VPWR ( * VPWR ) + USE POWER ;\nEND SPECIALNETS\n"
+    list [loose_taps $text VGND] [loose_taps $text VPWR]
+} -result {FILLER_0_1 {}}
+
+test taps-supplies-no-section {a DEF without special nets fails} -body {
+    loose_taps [case_text [list [tap_line TAP_1 0 4070]]] VPWR
+} -returnCodes error -result {no SPECIALNETS section}
+
 cleanupTests

@@ -130,4 +130,36 @@ test timing-missing-spef {a missing parasitics file fails} -setup {
     file delete -force $scratch
 } -result {1 0}
 
+# ----------------------------------------------------------------------
+# Arrivals
+# ----------------------------------------------------------------------
+
+# 150 fF more on clk_root, still inside clkbuf_4's 200 fF, makes every
+# output arrive after the sum of its cells' delay limits of Caloxa
+# Architecture, section 2.4: 2.0 ns through two clkbuf_4, 1.9 ns through
+# clkbuf_4 and buf_2, 1.6 ns through clkbuf_4 and inv_1. The SDC allows
+# each output at least 500 ns.
+test timing-slow-spine {a spine whose outputs arrive after the sum of their cells' delay limits fails} -setup {
+    make_root
+    set path [file join $scratch build block spine final.spef]
+    set text [read_text $path]
+    regexp -line {^\*(\d+) clk_root$} $text -> index
+    set net [lindex [regexp -inline "\\*D_NET \\*$index .*?\\*END" $text] 0]
+    set lines {}
+    set grown 0
+    foreach line [split $net \n] {
+        if {[regexp {^(\*D_NET \*\d+|\d+ \*\d+:X) (\S+)$} $line -> head value]} {
+            set line "$head [expr {$value + 0.150}]"
+            incr grown
+        }
+        lappend lines $line
+    }
+    write_text $path [string map [list $net [join $lines \n]] $text]
+} -body {
+    lassign [run_timing] status output written
+    list $grown $status $written
+} -cleanup {
+    file delete -force $scratch
+} -result {2 1 0}
+
 cleanupTests
