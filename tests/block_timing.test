@@ -162,4 +162,19 @@ test timing-slow-spine {a spine whose outputs arrive after the sum of their cell
     file delete -force $scratch
 } -result {2 1 0}
 
+# The path bench reads the same SDC, so a load lost from it moves both
+# figures together
+test timing-lost-load {an output that the clock reaches with no load on it fails} -setup {
+    make_root
+    set path [file join $scratch block spine spine.sdc]
+    set text [read_text $path]
+    set dropped [regsub -line {^set_load \S+ \[get_ports clk_n\]\n} $text {} text]
+    write_text $path $text
+} -body {
+    lassign [run_timing] status output written
+    list $dropped $status $written
+} -cleanup {
+    file delete -force $scratch
+} -result {1 1 0}
+
 cleanupTests

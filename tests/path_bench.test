@@ -404,5 +404,25 @@ test pathbench-run-1 {the bench on the built block A passes, one line a path} -b
         [regexp {^path_bench: PASS, 14 paths within 10 percent, the worst \S+ (rise|fall) at -?\d+\.\d\d percent, \d+\.\d s$} [last_line $output]]
 } -result {0 14 1}
 
+# ngspice 45 stops this deck one rounding step short of its stop time and
+# exits 1, before the bench can excuse that stop as the characteriser does
+test pathbench-run-2 {the bench judges block A with 13.1 fF on clk_n, 0.1 fF over its SDC load} -setup {
+    set folder [file join $scratch heavier spine]
+    file mkdir $folder
+    set handle [open [file join $root block spine spine.sdc] r]
+    set text [read $handle]
+    close $handle
+    set changed [regsub -line {^set_load 0\.013 (\[get_ports clk_n\])$} $text {set_load 0.0131 \1} text]
+    set handle [open [file join $folder spine.sdc] w]
+    puts -nonewline $handle $text
+    close $handle
+    set saved $pathbench::constraints
+    set pathbench::constraints [file join $scratch heavier BLOCK BLOCK.sdc]
+} -body {
+    list $changed [pathbench::main [list spine [file join $scratch heavier run]]]
+} -cleanup {
+    set pathbench::constraints $saved
+} -result {1 0}
+
 file delete -force $scratch
 cleanupTests
