@@ -884,13 +884,42 @@ proc pathbench::simulate {folder deck finish} {
         cd $here
     }
     sizing::write_file $log $text
+    set kept [char::stops_at_end $text $finish]
     if {$status} {
-        error "ngspice failed on $path, see $log"
+        if {$kept eq $text} {
+            error "ngspice failed on $path, see $log"
+        }
+        if {[catch {batch_complaint $kept} kept]} {
+            error "ngspice failed on $path, see $log: $kept"
+        }
     }
-    set text [char::stops_at_end $text $finish]
+    set text $kept
     sizing::check_log $text
     char::check_lines $text
     return $text
+}
+
+# Log without the complaint of batch mode after the one transient ended
+# in the stop that char::stops_at_end excuses. ngspice then says that no
+# simulation ran and exits 1, though every measure was printed. The three
+# lines of that complaint and the exit line of Tcl's exec must all be
+# there, and nothing else is taken out.
+proc pathbench::batch_complaint {text} {
+    set complaint {
+        {^Error: incomplete or empty netlist$}
+        {^\s*or no "\.plot", "\.print", or "\.fourier" lines in batch mode;$}
+        {^no simulations run!$}
+        {^child process exited abnormally$}
+    }
+    set lines [split $text \n]
+    foreach pattern $complaint {
+        set index [lsearch -regexp $lines $pattern]
+        if {$index < 0} {
+            error "ngspice exited 1 without the complaint of batch mode"
+        }
+        set lines [lreplace $lines $index $index]
+    }
+    return [join $lines \n]
 }
 
 # ----------------------------------------------------------------------
