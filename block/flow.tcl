@@ -139,6 +139,10 @@ set placed    [rsz::design_area]
 filler_placement caloxa__tap_1
 check_placement -verbose
 
+# The filler comes after the first global_connect, so its supply pins
+# join the nets only now
+global_connect
+
 # Instances and area by master, before and after the fill
 set counts [dict create]
 foreach inst [[ord::get_db_block] getInsts] {

@@ -475,7 +475,8 @@ proc pathbench::read_sdc {path ports} {
     set constraint [dict create clocks {} transitions {} loads {}]
     set interpreter [interp create -safe]
     try {
-        foreach command {create_clock set_input_transition set_load set_output_delay} {
+        foreach command {create_clock set_input_transition set_load set_output_delay
+                         set_max_delay set_max_transition} {
             interp alias $interpreter $command {} pathbench::sdc_$command
         }
         interp alias $interpreter get_ports {} pathbench::sdc_get_ports $ports
@@ -579,13 +580,29 @@ proc pathbench::sdc_set_output_delay {args} {
     sdc_value set_output_delay [lindex $args 2]
 }
 
+# A path's delay limit and a port's transition limit set no figure of
+# the simulation
+proc pathbench::sdc_set_max_delay {args} {
+    if {[llength $args] != 5 || [lindex $args 1] ne "-from" || [lindex $args 3] ne "-to"} {
+        error "set_max_delay takes a value, -from ports and -to ports: $args"
+    }
+    sdc_value set_max_delay [lindex $args 0]
+}
+
+proc pathbench::sdc_set_max_transition {args} {
+    if {[llength $args] != 2} {
+        error "set_max_transition takes a value and ports, no options: $args"
+    }
+    sdc_value set_max_transition [lindex $args 0]
+}
+
 # ----------------------------------------------------------------------
 # Timing report
 # ----------------------------------------------------------------------
 
-# Clock group and rows of the first table of a report of
-# block/timing.tcl, each row an output port and its arrival in the
-# report's unit
+# Clock port and rows of the arrivals table of a report of
+# block/timing.tcl, each row an output port, its launching edge and its
+# arrival in ns
 proc pathbench::read_report {path block corner} {
     set text [read_text $path "timing report"]
     if {![regexp -line {^#.*\mfor block (\S+) at (\S+);} $text -> named at]} {
@@ -599,56 +616,43 @@ proc pathbench::read_report {path block corner} {
     }
 
     set lines [split $text \n]
-    set first [lsearch -regexp $lines {^max_delay/setup group \S+$}]
+    set first [lsearch -regexp $lines {^Arrivals from each edge of \S+$}]
     if {$first < 0} {
-        error "$path: no max_delay/setup table"
+        error "$path: no arrivals table"
     }
-    set group [lindex [lindex $lines $first] end]
-    set rule [expr {$first + 4}]
-    if {![regexp {^\s+Required\s+Actual$} [lindex $lines $first+2]]
-            || ![regexp {^Endpoint\s+Delay\s+Delay\s+Slack$} [lindex $lines $first+3]]
-            || ![regexp {^-+$} [lindex $lines $rule]]} {
-        error "$path line [expr {$first + 1}]: unparsed head of the max_delay/setup table"
+    set port [lindex [lindex $lines $first] end]
+    if {![regexp {^output\s+launch\s+arrival_ns\s+required_ns\s+slack_ns$} [lindex $lines $first+1]]} {
+        error "$path line [expr {$first + 2}]: unparsed head of the arrivals table"
     }
 
     set number {[-+]?[0-9]*\.?[0-9]+}
     set row [string map [list NUMBER $number] \
-        {^(\S+) \((\S+)\)\s+(NUMBER)\s+(NUMBER)\s+(NUMBER) \((MET|VIOLATED)\)$}]
+        {^(\S+)\s+(rise|fall)\s+(NUMBER)\s+(NUMBER)\s+(NUMBER)$}]
     set rows {}
-    for {set index [expr {$rule + 1}]} {$index < [llength $lines]} {incr index} {
+    for {set index [expr {$first + 2}]} {$index < [llength $lines]} {incr index} {
         set line [lindex $lines $index]
         if {[string trim $line] eq ""} {
             break
         }
-        if {![regexp $row $line -> endpoint kind required arrival slack]} {
+        if {![regexp $row $line -> output edge arrival required slack]} {
             error "$path line [expr {$index + 1}]: unparsed row: $line"
         }
-        if {$kind ne "output"} {
-            error "$path line [expr {$index + 1}]: endpoint $endpoint is a $kind, not an output"
-        }
-        lappend rows [list $endpoint $arrival]
+        lappend rows [list $output $edge $arrival]
     }
     if {[llength $rows] == 0} {
-        error "$path: the max_delay/setup table has no rows"
+        error "$path: the arrivals table has no rows"
     }
-    return [list $group $rows]
+    return [list $port $rows]
 }
 
 # Arrival of each output from the rising and the falling launch, as a
-# dict of output, edge and arrival. An arrival from the falling launch
-# lies after the clock's fall, and the fall is taken off it.
-proc pathbench::launches {rows fall} {
+# dict of output, edge and arrival
+proc pathbench::launches {rows} {
     set arrivals [dict create]
     foreach row $rows {
-        lassign $row output arrival
+        lassign $row output edge arrival
         if {$arrival < 0} {
             error "$output arrives at $arrival, before the launch"
-        }
-        if {$arrival < $fall} {
-            set edge rise
-        } else {
-            set edge fall
-            set arrival [expr {$arrival - $fall}]
         }
         if {[dict exists $arrivals $output $edge]} {
             error "the report gives $output two rows from the $edge launch"
@@ -690,7 +694,7 @@ proc pathbench::prepare {block folder netlists} {
     set ports [concat [dict get $design inputs] [dict get $design outputs]]
     set constraint [read_sdc [file join $root [setting_path $constraints $block]] $ports]
     set report [file join $folder [setting_path $report_path $block]]
-    lassign [read_report $report $block $corner] group rows
+    lassign [read_report $report $block $corner] timed rows
 
     # Clock
     set clock [lindex [dict get $constraint clocks] 0]
@@ -703,18 +707,17 @@ proc pathbench::prepare {block folder netlists} {
             error "input $input is not the clock, and the bench drives the clock only"
         }
     }
-    if {$group ne [dict get $clock name]} {
-        error "$report: table of group $group, not of clock [dict get $clock name]"
+    if {$timed ne $port} {
+        error "$report: arrivals from $timed, not from clock port $port"
     }
     if {![dict exists $constraint transitions $port]} {
         error "no input transition on clock port $port"
     }
     set transition [expr {[dict get $constraint transitions $port] * $time_unit}]
-    set fall [dict get $clock fall]
 
     # Outputs that the clock reaches, which the report must time
     set senses [reached $design $port]
-    set arrivals [launches $rows $fall]
+    set arrivals [launches $rows]
     foreach output [dict keys $arrivals] {
         if {![dict exists $senses $output]} {
             error "$report times $output, which the clock does not reach"
@@ -756,7 +759,7 @@ proc pathbench::prepare {block folder netlists} {
         foreach edge {rise fall} {
             lappend paths [dict create output $output edge $edge \
                 sense [dict get $senses $output] \
-                sta [expr {[dict get $arrivals $output $edge] * $time_unit}]]
+                sta [expr {[dict get $arrivals $output $edge] * 1e-9}]]
         }
     }
     return [dict create block $block corner [char::corner $corner] design $design \

@@ -25,12 +25,43 @@ link_design $floorplan::top
 read_spef [file join $run final.spef]
 read_sdc [file join block $block $block.sdc]
 
+# ----------------------------------------------------------------------
+# Constraints
+# ----------------------------------------------------------------------
+
+# Every output but the constants and supplies carries at least the load that the
+# block's settings give it, so that a load lost from the constraints
+# fails here and not only in the arrivals
+set outputs {}
+foreach port [all_outputs] {
+    set name [get_full_name $port]
+    if {$name in $floorplan::constant_outputs || $name in $floorplan::supplies} {
+        continue
+    }
+    set least ""
+    foreach {pattern value} $floorplan::least_loads {
+        if {[string match $pattern $name]} {
+            set least $value
+            break
+        }
+    }
+    if {$least eq ""} {
+        error "timing.tcl: output $name has no least load in block/$block/floorplan.tcl"
+    }
+    set load [expr {[sta::port_ext_pin_cap $port max] * 1e15}]
+    if {$load < $least - 1e-6} {
+        error "timing.tcl: output $name carries [format %.3f $load] fF, under its least load of $least fF"
+    }
+    lappend outputs $name
+}
+set outputs [lsort -dictionary $outputs]
+
 # Liberty's slew and capacitance limits on every pin. OpenSTA leaves the
 # pins of a clock network out of these checks, and every net here but the
 # tie outputs is one, so they run before the clock exists, and the
 # constraints are read again afterwards.
 set limits_path [file join $run liberty_limits.txt]
-delete_clock [get_clocks clk]
+delete_clock [get_clocks $floorplan::clock]
 report_check_types -max_slew -max_capacitance -max_fanout -digits 4 > $limits_path
 
 # OpenSTA's violation counts missed a load 0.6 fF over inv_1's limit that
@@ -60,7 +91,7 @@ foreach line $lines {
             lappend bare "$count partly annotated"
         }
     } elseif {[regexp {^ (\S+)$} $line -> driver]} {
-        if {$driver ni {VPWR VGND}} {
+        if {$driver ni $floorplan::supplies} {
             lappend bare $driver
         }
     } else {
@@ -83,14 +114,36 @@ puts $handle "# Liberty $liberty, parasitics $run/final.spef"
 puts $handle "# Constraints block/$block/$block.sdc"
 close $handle
 
-# Every output at both launching edges, then the worst path in full
-report_checks -path_delay max -group_path_count 20 -endpoint_path_count 2 \
-    -format end -digits 4 >> $path
-report_checks -path_delay min -group_path_count 20 -format end -digits 4 >> $path
+# Arrival of every output from each edge of the clock, with the edge
+# named, since report_checks gives both launches of one output the same
+# look
+set clock_port [get_full_name [lindex [get_property [get_clocks $floorplan::clock] sources] 0]]
+set rows {}
+foreach name $outputs {
+    foreach edge {rise fall} {
+        set ends [find_timing_paths -${edge}_from [get_ports $clock_port] \
+            -to [get_ports $name] -path_delay max]
+        if {[llength $ends] != 1} {
+            error "timing.tcl: [llength $ends] paths to $name from the $edge of $clock_port"
+        }
+        set end [lindex $ends 0]
+        set arrival [expr {[$end data_arrival_time] * 1e9}]
+        set slack   [get_property $end slack]
+        lappend rows [format "%-14s %-8s %12.4f %12.4f %12.4f" $name $edge \
+            $arrival [expr {$arrival + $slack}] $slack]
+    }
+}
+set handle [open $path a]
+puts $handle "Arrivals from each edge of $clock_port"
+puts $handle [format "%-14s %-8s %12s %12s %12s" output launch arrival_ns required_ns slack_ns]
+puts $handle [join $rows \n]
+puts $handle ""
+close $handle
+
+# The worst path in full
 report_checks -path_delay max -format full_clock_expanded \
     -fields {slew cap input_pins} -digits 4 >> $path
 report_worst_slack -max -digits 4 >> $path
-report_worst_slack -min -digits 4 >> $path
 report_tns -digits 4 >> $path
 
 set handle [open $limits_path r]
@@ -107,5 +160,10 @@ if {$limits > 0} {
 if {[llength $bare] > 0} {
     file delete $path
     error "timing.tcl: drivers without parasitics: $bare"
+}
+set worst [worst_slack -max]
+if {$worst < 0} {
+    file delete $path
+    error "timing.tcl: worst slack [format %.4f $worst] ns"
 }
 file rename -force $path $report

@@ -50,11 +50,16 @@ proc run_timing {} {
     return [list $status $output [file exists [file join $::scratch build block spine $::report]]]
 }
 
+# A heavier load on clk_n, whose delay limit is lifted so that only the
+# capacitance limit can fail
 proc set_clk_n_load {load} {
     set path [file join $::scratch block spine spine.sdc]
     set text [read_text $path]
     if {![regsub -line {^set_load \S+ \[get_ports clk_n\]$} $text "set_load $load \[get_ports clk_n\]" text]} {
         error "no load on clk_n in $path"
+    }
+    if {![regsub -line {^set_max_delay \S+ (-from \[get_ports clk\] -to \[get_ports clk_n\])$} $text {set_max_delay 10.00 \1} text]} {
+        error "no delay limit on clk_n in $path"
     }
     write_text $path $text
 }
@@ -65,11 +70,11 @@ proc set_clk_n_load {load} {
 
 test timing-built {the built report times every clock output from both edges} -body {
     set text [read_text [file join $run $report]]
-    set launches [regexp -all -line {^(clk_out\[\d\]|clk_n|clk_buf\[\d\]) \(output\)\s+1000\.0000\s} $text]
-    set holds    [regexp -all -line {^(clk_out\[\d\]|clk_n|clk_buf\[\d\]) \(output\)\s+0\.0000\s} $text]
-    list $launches $holds [regexp -line {^worst slack max \d+\.\d+$} $text] \
+    set rises [regexp -all -line {^(clk_out\[\d\]|clk_n|clk_buf\[\d\])\s+rise\s} $text]
+    set falls [regexp -all -line {^(clk_out\[\d\]|clk_n|clk_buf\[\d\])\s+fall\s} $text]
+    list $rises $falls [regexp -line {^worst slack max \d+\.\d+$} $text] \
         [regexp -line {^max capacitance$} $text]
-} -result {14 7 1 1}
+} -result {7 7 1 1}
 
 test timing-committed {the committed report equals the built one} -body {
     string equal [read_text [file join $run $report]] \
@@ -111,14 +116,17 @@ test timing-bare-net {a driver without parasitics fails} -setup {
     set path [file join $scratch build block spine final.spef]
     set text [read_text $path]
     regexp -line {^\*(\d+) clk_root$} $text -> index
-    set dropped [regsub "\\*D_NET \\*$index \[^\n\]*\n.*?\\*END\n" $text {} text]
+    set before [regexp -all -line {^\*D_NET } $text]
+    set dropped [regsub "\\*D_NET \\*$index .*?\\*END\n" $text {} text]
+    set after [regexp -all -line {^\*D_NET } $text]
     write_text $path $text
 } -body {
     lassign [run_timing] status output written
-    list $dropped $status [string match "*drivers without parasitics: root/X*" $output] $written
+    list $dropped [expr {$before - $after}] $status \
+        [regexp {drivers without parasitics: root/X\n} $output] $written
 } -cleanup {
     file delete -force $scratch
-} -result {1 1 1 0}
+} -result {1 1 1 1 0}
 
 test timing-missing-spef {a missing parasitics file fails} -setup {
     make_root

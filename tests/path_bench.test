@@ -139,21 +139,21 @@ test pathbench-worst-4 {no paths fail} -body {
 # Timing report
 # ----------------------------------------------------------------------
 
-test pathbench-report-1 {the first table of the case report, row by row} -body {
+test pathbench-report-1 {the arrivals table of the case report, row by row} -body {
     pathbench::read_report [case path_bench/reports/timing_ss_100C_3v00.txt] spine ss_100C_3v00
-} -result {clk {{{clk_buf[0]} 501.4500} {{clk_out[0]} 501.3000} {clk_n 501.2100} {{clk_buf[0]} 1.4400} {{clk_out[0]} 1.3400} {clk_n 1.2000}}}
+} -result {clk {{{clk_buf[0]} rise 1.4400} {{clk_buf[0]} fall 1.4500} {clk_n rise 1.2000} {clk_n fall 1.2100} {{clk_out[0]} rise 1.3400} {{clk_out[0]} fall 1.3000}}}
 
-test pathbench-report-2 {rows split by launch, the fall taken off the falling launch} -body {
-    lassign [pathbench::read_report [case path_bench/reports/timing_ss_100C_3v00.txt] spine ss_100C_3v00] group rows
-    set arrivals [pathbench::launches $rows 500.0]
+test pathbench-report-2 {rows split by their named launch} -body {
+    lassign [pathbench::read_report [case path_bench/reports/timing_ss_100C_3v00.txt] spine ss_100C_3v00] port rows
+    set arrivals [pathbench::launches $rows]
     lmap output [lsort [dict keys $arrivals]] {
         list $output [format %.4f [dict get $arrivals $output rise]] [format %.4f [dict get $arrivals $output fall]]
     }
 } -result {{{clk_buf[0]} 1.4400 1.4500} {clk_n 1.2000 1.2100} {{clk_out[0]} 1.3400 1.3000}}
 
 test pathbench-report-3 {an output with no row from one launch, or two from one, fails} -body {
-    set one [catch {pathbench::launches {{clk_n 1.2} {clk_out[0] 1.3} {clk_out[0] 501.3}} 500.0} first]
-    set two [catch {pathbench::launches {{clk_n 1.2} {clk_n 1.21} {clk_n 501.2}} 500.0} second]
+    set one [catch {pathbench::launches {{clk_n rise 1.2} {clk_out[0] rise 1.3} {clk_out[0] fall 1.3}}} first]
+    set two [catch {pathbench::launches {{clk_n rise 1.2} {clk_n rise 1.21} {clk_n fall 1.2}}} second]
     list $one $first $two $second
 } -result {1 {the report gives clk_n no row from the fall launch} 1 {the report gives clk_n two rows from the rise launch}}
 
@@ -172,7 +172,7 @@ test pathbench-report-6 {a garbled report fails} -body {
     lassign [run_block [block_copy garbled_report reports/timing_ss_100C_3v00.txt \
         path_bench_garbled_report.txt]] status output
     list $status $output
-} -result {1 {FAIL garbled_report/reports/timing_ss_100C_3v00.txt line 15: unparsed row: clk_n (output)                       1000.0000    1.20
+} -result {1 {FAIL garbled_report/reports/timing_ss_100C_3v00.txt line 10: unparsed row: clk_n          fall           1.21
 path_bench: FAIL, block spine not judged}}
 
 # ----------------------------------------------------------------------
@@ -336,8 +336,8 @@ test pathbench-prepare-3 {a net without parasitics fails} -body {
 
 test pathbench-prepare-4 {an output that the clock reaches and the report leaves out fails} -body {
     set folder [changed_block no_clk_n reports/timing_ss_100C_3v00.txt {
-        "clk_n (output)                       1000.0000  501.2100  498.7900 (MET)\n" ""
-        "clk_n (output)                       1000.0000    1.2000  998.8000 (MET)\n" ""}]
+        "clk_n          rise           1.2000       1.6000       0.4000\n" ""
+        "clk_n          fall           1.2100       1.6000       0.3900\n" ""}]
     list [catch {pathbench::prepare spine $folder $extracted} message] [string map [list $scratch/ ""] $message]
 } -result {1 {no_clk_n/reports/timing_ss_100C_3v00.txt does not time clk_n, which the clock reaches}}
 

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# floorplan.tcl   Floorplan and placement settings of block A
+# floorplan.tcl   Flow and timing settings of block A
 # ----------------------------------------------------------------------
 
 namespace eval floorplan {
@@ -20,4 +20,16 @@ namespace eval floorplan {
     variable strap_pitch  10.56
     variable strap_offset 3.00
     variable route_seed   1
+
+    # Least load on each output, in fF, from the delay rows of the
+    # specification. The timing step holds the constraints to these, so
+    # that a load lost from them fails. The tie outputs carry none.
+    variable least_loads {
+        clk_out* 50.0
+        clk_buf* 20.0
+        clk_n    13.0
+    }
+    variable constant_outputs {tie_hi tie_lo}
+    variable supplies         {VPWR VGND}
+    variable clock            clk
 }

@@ -13,5 +13,12 @@ set_load 0.050 [get_ports {clk_out[*]}]
 set_load 0.020 [get_ports {clk_buf[*]}]
 set_load 0.013 [get_ports clk_n]
 
-# Each clock output must settle before the next edge of clk
-set_output_delay -clock clk 0.0 [get_ports {clk_out[*] clk_buf[*] clk_n}]
+# Each output arrives within the sum of the delay limits of the cells on
+# its path, from either edge of clk, with clkbuf_4 at 1.00 ns, buf_2 at
+# 0.90 ns and inv_1 at 0.60 ns
+set_max_delay 2.00 -from [get_ports clk] -to [get_ports {clk_out[*]}]
+set_max_delay 1.90 -from [get_ports clk] -to [get_ports {clk_buf[*]}]
+set_max_delay 1.60 -from [get_ports clk] -to [get_ports clk_n]
+
+# Each branch output meets clkbuf_4's transition limit
+set_max_transition 0.60 [get_ports {clk_out[*]}]
