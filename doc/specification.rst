@@ -1705,7 +1705,8 @@ instances are listed below.
      - ``tie_hi`` and ``tie_lo``
 
 The ports of the block are given below. The supply pins lie on the met4
-straps of section 9.3 and the signal pins on the die's left and right edges.
+straps of section 9.3. ``place_pins`` puts the signal pins on the die's
+edges, on met3 at the left and right and on met2 at the top and bottom.
 
 .. list-table::
    :header-rows: 1
@@ -1731,10 +1732,14 @@ straps of section 9.3 and the signal pins on the die's left and right edges.
      - output
      - met3
      - clock through buf_2
-   * - ``tie_hi``, ``tie_lo``
+   * - ``tie_hi``
+     - output
+     - met2
+     - constant 1, on the top edge
+   * - ``tie_lo``
      - output
      - met3
-     - constant 1 and 0
+     - constant 0
    * - ``VPWR``, ``VGND``
      - inout
      - met4
@@ -1813,13 +1818,15 @@ are set in ``block/spine/floorplan.tcl`` and given below.
        first centred 3.00 um from the core's left edge, joined to every
        rail through via stacks, and carrying the supply pins
    * - Signal pins
-     - met3 on the left and right edges of the die
+     - met3 on the left and right edges of the die, met2 on the top and
+       bottom edges
    * - Routing layers
      - met1 to met4
    * - Placement density
      - 0.50
    * - Filler
-     - tap_1 in every empty site after routing
+     - tap_1 in every empty site after routing, its supply pins joined to
+       VPWR and VGND by a second ``global_connect``
 
 9.4 Magic's note on HVI
 -----------------------
@@ -1840,8 +1847,11 @@ check of ``signoff`` and the own deck of section 4.7 judge.
 
 ``block/timing.tcl`` times the routed netlist in OpenSTA with the slow
 Liberty, the extracted parasitics and the constraints of
-``block/spine/spine.sdc``, which are given below. It stops if any driver
-but the supply ports lacks parasitics.
+``block/spine/spine.sdc``, which are given below. Each output's delay limit
+is the sum of the delay limits of section 5.2 of the cells on its path,
+with clkbuf_4 at 1.00 ns, buf_2 at 0.90 ns and inv_1 at 0.60 ns. The
+parasitics come from the one nominal model of the RCX rules file, so the
+report has no slow wire corner.
 
 .. list-table::
    :header-rows: 1
@@ -1859,15 +1869,39 @@ but the supply ports lacks parasitics.
      - 20 fF, the load of buf_2's rows
    * - Load on ``clk_n``
      - 13 fF, four inv_1 inputs of 3.30 fF each in the slow Liberty
-   * - Output delay of every clock output
-     - 0 ns against ``clk``, so that each output settles before the next
-       edge of the clock
+   * - Delay from ``clk`` to each ``clk_out``
+     - 2.00 ns at most, through two clkbuf_4
+   * - Delay from ``clk`` to each ``clk_buf``
+     - 1.90 ns at most, through clkbuf_4 and buf_2
+   * - Delay from ``clk`` to ``clk_n``
+     - 1.60 ns at most, through clkbuf_4 and inv_1
+   * - Transition of each ``clk_out``
+     - 0.60 ns at most, the transition limit of clkbuf_4
 
-Each clock output is timed from both edges of ``clk``. An edge launched on
-the falling clock at 500 ns must arrive before the rising edge at 1000 ns,
-which gives the worst setup slack. The tie outputs carry no timing arc. The
-arrivals of the report are given below, as the delay from the launching
-edge of ``clk``.
+The step stops in any of the cases below, and then writes no report.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Case
+     - Reason
+   * - An output carries less load than ``block/spine/floorplan.tcl`` gives
+       it, 50, 20 and 13 fF as in the table above
+     - a load lost from the constraints would shorten both the report's
+       arrivals and those of the second simulation of section 9.6
+   * - A driver other than the supply ports lacks parasitics
+     - its net would be timed without its wire
+   * - A pin breaks a slew, capacitance or fanout limit of the Liberty or
+       the constraints
+     - the tables hold no figure past their limits
+   * - The worst slack is negative
+     - an output arrives later than its limit
+
+Each clock output is timed from both edges of ``clk``, and the report
+names the launching edge of each arrival. The tie outputs carry no timing
+arc, and block A has no register, so the report holds no hold check. The
+arrivals are given below, as the delay from the launching edge of ``clk``.
 
 .. list-table::
    :header-rows: 1
@@ -1878,7 +1912,7 @@ edge of ``clk``.
      - From the falling clock (ns)
    * - ``clk_out[0]``
      - 1.3367
-     - 1.3028
+     - 1.3027
    * - ``clk_out[1]``
      - 1.3386
      - 1.3053
@@ -1896,19 +1930,20 @@ edge of ``clk``.
      - 1.4502
    * - ``clk_buf[1]``
      - 1.4832
-     - 1.4939
+     - 1.4938
 
-The worst setup slack is 498.5062 ns, on ``clk_buf[1]`` from the falling
-clock, and the worst hold slack is 1.2081 ns, on ``clk_n``. The four branch
-outputs lie within 5.8 ps of each other from the rising clock and within
-7.8 ps from the falling clock.
+The worst slack is 0.3893 ns, on ``clk_n`` from the falling clock, against
+its limit of 1.60 ns. The four branch outputs lie within 5.8 ps of each
+other from the rising clock and within 7.8 ps from the falling clock.
 
 OpenSTA leaves the pins of a clock network out of its slew and capacitance
 checks, and every net of block A but the tie outputs belongs to the clock
-network. The script therefore judges the Liberty's limits before it defines
-the clock, and fails on any pin that breaks one. The worst slew is 1.0913 ns
-on ``drive_1/X`` against the 4.8 ns of the Liberty, and the load nearest its
-limit is 14.6 fF on ``invert/Y`` against 32 fF.
+network. The script therefore judges the limits before it defines the
+clock. OpenSTA's violation counts let a load 0.6 fF over inv_1's limit
+through that its own report marks, so the worst slack of each limit
+decides. The slew nearest its limit is 0.5665 ns on ``clk_out[1]`` against
+0.60 ns, and the load nearest its limit is 14.6 fF on ``invert/Y`` against
+32 fF.
 
 9.6 Timing against a second simulation
 --------------------------------------
@@ -1930,13 +1965,12 @@ the input transition.
 For each output that the clock reaches and each launching edge, the bench
 measures the time from the clock at 50 percent of VDD to the output at
 50 percent. It compares that time with the report's arrival from the same
-launch, less the clock's fall at 500 ns for the falling launch. A path fails
-when the two differ by more than 10 percent of the ngspice figure, which a
-doubled or halved arrival exceeds by far. The two launches of one output
-arrive 0.2 to 2.7 percent apart in the report, so the limit cannot show a
-swapped edge. The bench instead assigns each report row to its launch by its
-time, and fails a path whose output ends its window away from the rail that
-the path's sense sets.
+launch, which the report names. A path fails when the two differ by more
+than 10 percent of the ngspice figure, which a doubled or halved arrival
+exceeds by far. The two launches of one output arrive 0.2 to 2.7 percent
+apart, so the limit cannot show a swapped edge. The bench therefore fails a
+path whose output ends its window away from the rail that the path's sense
+sets.
 
 The bench also fails on a missing or garbled block netlist, extracted
 netlist, SPEF or report, on missing constraints or an SDC command that it
@@ -1946,10 +1980,15 @@ that the clock reaches but the report leaves out, on a failed measure and on
 any ngspice line that the characteriser does not know.
 ``tests/path_bench.test`` holds each of these cases.
 
+ngspice in batch mode exits 1 when its one transient ends in the stop one
+rounding step short of the stop time that the characteriser excuses, and
+says that no simulation ran, though every measure was printed. The bench
+lets that exit through only together with that stop and the whole of that
+complaint, which a load of 13.1 fF on ``clk_n`` brings about.
+
 The table below gives the figures of ``make check-block-timing`` at commit
-f91edf9 on block A. The block was built by ``make all`` at commit 2ab83f4,
-and commit f91edf9 changes neither the block flow nor the cells. The bench
-took 10.1 s.
+5667210 on block A, built by ``make block`` at the same commit. The bench
+took 9.5 s.
 
 .. list-table::
    :header-rows: 1
@@ -1977,7 +2016,7 @@ took 10.1 s.
      - 1.04 percent
    * - clk_buf[1]
      - fall
-     - 1.4939 ns
+     - 1.4938 ns
      - 1.4636 ns
      - 2.07 percent
    * - clk_n
@@ -1997,9 +2036,9 @@ took 10.1 s.
      - 0.59 percent
    * - clk_out[0]
      - fall
-     - 1.3028 ns
+     - 1.3027 ns
      - 1.2752 ns
-     - 2.17 percent
+     - 2.16 percent
    * - clk_out[1]
      - rise
      - 1.3386 ns
@@ -2038,7 +2077,7 @@ moves a delay, and the bench does not separate it from other causes.
 9.7 Results
 -----------
 
-The figures below come from ``make block`` at commit 38db2b8 on the
+The figures below come from ``make block`` at commit 5667210 on the
 project's eight-core machine, from an empty run folder with the views
 already built, and from ``signoff run signoff/central.toml``.
 
@@ -2065,12 +2104,10 @@ already built, and from ``signoff run signoff/central.toml``.
      - no violation after the first iteration
    * - Antennas
      - no violation
-   * - Worst setup slack at ``ss_100C_3v00``
-     - 498.5062 ns
-   * - Worst hold slack at ``ss_100C_3v00``
-     - 1.2081 ns
+   * - Worst slack at ``ss_100C_3v00``
+     - 0.3893 ns, on ``clk_n`` against its limit of 1.60 ns
    * - Wall time of ``make block``
-     - 2.0 s, of which OpenROAD took 1.1 s and Magic 0.7 s
+     - 1.7 s, of which OpenROAD took 1.0 s and Magic 0.6 s
    * - routed check of ``signoff``
      - 8 of 8 items pass, the five cells used as drawn, lvs with 34
        devices, and drc in Magic's rules and the kit's KLayout deck

@@ -83,10 +83,10 @@ to two cores. The specification's budget is 60 minutes on two cores.
 | total | 870 s |
 
 Block A, the proving block of the central cells, holds 192 instances on a
-core of 515.75 um2, 39.02 percent used before the tap_1 filler, and meets
-timing at ss_100C_3v00 with a worst setup slack of 498.51 ns at 1 MHz.
-`make block` built it in 2.0 s at commit 38db2b8 (specification, section
-9.7).
+core of 515.75 um2, 39.02 percent used before the tap_1 filler. At
+ss_100C_3v00 with a 1 MHz clock each output arrives within the summed delay
+limits of its cells, with a worst slack of 0.389 ns. `make block` built it
+in 1.7 s at commit 5667210 (specification, section 9.7).
 
 In the CI run at commit c424df4 the characteriser took 4.8 to 70.6 s for
 each cell and corner, clkbuf_4 the longest at both corners. `make
