@@ -15,7 +15,8 @@ gate lengths, G1 to G8, of the review of that study, H1 to H7, of the
 buffers and the tie cell, J1 to J9, of the review of that work, M1 to
 M5, of the repair of the central cells, N1 to N11, of the review of
 that repair, P1 to P7, of the characteriser, Q1 to Q8, of the review of
-the characteriser, W1 to W8, and of block A, B1 to B9.
+the characteriser, W1 to W8, of block A, B1 to B9, and of the review of
+block A, D1 to D7.
 Each row gives the finding, the case in which the plan failed, the
 severity, the fix, and the test or run that covers the fix. A row that no
 test or run covers yet says so, and names the part of Caloxa Architecture
@@ -1832,3 +1833,88 @@ from its first runs and from planted cases in its tests.
        Block A's fourteen paths agree within 2.18 percent (Caloxa
        specification, section 9.6).
      - ``tests/path_bench.test`` and ``make check-block-timing``.
+
+19. Review of block A
+=====================
+
+One reviewer who had not built block A read it, ran ``make block``, the own
+checks of the block, ``signoff run`` on the central configuration, ``make
+test`` and ``.ci/run`` on a clean clone, and probed the flow. It wrote four
+failing cases into the suites, ``taps-supplies-built``,
+``timing-slow-spine``, ``timing-lost-load`` and ``pathbench-run-2``, which
+now pass. It found the GDS equal to the DEF on every routing layer, two
+flow runs equal, every rail joined to a strap of its net, and a report
+with one arrival doubled failed by the path bench. It did not run
+``signoff run --release`` or a planted antenna case. The rows below carry
+its findings, each with its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 17 19 7 22 30
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Coverage
+   * - D1
+     - The constraints passed almost any spine.
+     - An output delay of 0 against a clock of 1000 ns let each output take
+       500 ns. With 150 fF more on ``clk_root``, inside clkbuf_4's limit,
+       the outputs arrived at 1.91 to 2.41 ns against 1.6 to 2.0 ns summed
+       from the cells' delay limits, and the step passed.
+     - medium
+     - Each output's delay from ``clk`` is held to the sum of its cells'
+       delay limits, and each ``clk_out`` to clkbuf_4's transition limit.
+       The step fails on a negative slack. The specification says that
+       the wires are timed at the one nominal model of the RCX rules.
+     - ``timing-slow-spine`` in ``tests/block_timing.test``.
+   * - D2
+     - The path bench failed on a small change of load.
+     - With 13.1 fF on ``clk_n`` ngspice ended its one transient one
+       rounding step short of the stop time and exited 1, and the bench
+       failed on the exit status before the stop could be excused.
+     - medium
+     - The bench lets an exit of 1 through only with that excused stop and
+       the whole complaint of batch mode that follows it.
+     - ``pathbench-run-2``, ``pathbench-complaint-whole`` and
+       ``pathbench-complaint-partial`` in ``tests/path_bench.test``.
+   * - D3
+     - The filler's supply pins were on no net in the database.
+     - ``filler_placement`` ran after ``global_connect``, so 161 tap_1 had
+       322 supply pins on no net in ``final.odb`` and ``final.def``, while
+       their rails joined the grid in the GDS. DRC and LVS both passed.
+     - medium
+     - The flow runs ``global_connect`` again after the filler.
+     - ``taps-supplies-built`` in ``tests/block_taps.test``.
+   * - D4
+     - Nothing held the constraints' port loads, which the path bench reads
+       as well.
+     - Without the load line of ``clk_n`` the step passed with ``clk_n``
+       at 0.83 ns instead of 1.21 ns.
+     - medium
+     - ``block/spine/floorplan.tcl`` gives each output a least load, and
+       the timing step fails on an output that carries less or has none.
+     - ``timing-lost-load`` in ``tests/block_timing.test``.
+   * - D5
+     - The specification put ``tie_hi`` on met3 at a side edge.
+     - ``final.def`` has it on met2 at the top edge.
+     - low
+     - Sections 9.1 and 9.3 give each pin's layer and edge as placed.
+     - The Caloxa specification, section 9.
+   * - D6
+     - The test of a net without parasitics removed three nets.
+     - The first quantifier of a Tcl regular expression sets the greed of
+       the whole, so the pattern took nets 9 to 11.
+     - low
+     - The pattern takes one net, and the test counts the nets removed and
+       matches the whole message.
+     - ``timing-bare-net``.
+   * - D7
+     - The CI wall time in the README came from a run before block A.
+     - It named commit c424df4.
+     - low
+     - The README gives the clean-clone run at commit d65707c, 870 s on
+       two cores.
+     - README, section 4.
