@@ -1793,7 +1793,7 @@ from its first runs and from planted cases in its tests.
        the clock and fails on a broken one.
      - ``timing-load-under`` and ``timing-load-over`` load ``clk_n`` with
        30 and 31 fF, against inv_1's 32 fF with about 1.6 fF of pin and
-       wire.
+       wire, and lift its delay limit so that only the load can fail.
    * - B6
      - OpenSTA's violation counts let a small excess through.
      - With 31 fF on ``clk_n`` the report marked ``invert/Y`` violated by
