@@ -1915,6 +1915,6 @@ its findings, each with its fix.
      - The CI wall time in the README came from a run before block A.
      - It named commit c424df4.
      - low
-     - The README gives the clean-clone run at commit d65707c, 870 s on
+     - The README gives the clean-clone run at commit 5c2eff6, 831 s on
        two cores.
      - README, section 4.

@@ -72,15 +72,15 @@ The process kit is sky130A under `$PDK_ROOT` (default `/opt/pdk`).
 ## 4. Results
 
 The CI wall time below was measured with `taskset -c 0,1 .ci/run` on a
-clean clone of commit d65707c, on this project's eight-core machine held
+clean clone of commit 5c2eff6, on this project's eight-core machine held
 to two cores. The specification's budget is 60 minutes on two cores.
 
 | Step | Wall time |
 |---|---|
 | packages | 0 s |
-| `make` (views, extraction, characterisation of both corners, models, block A) | 191 s |
-| `make test` (864 unit tests, `make rules`, the leakage check, the block masters check, the block path bench, both sign-off runs) | 679 s |
-| total | 870 s |
+| `make` (views, extraction, characterisation of both corners, models, block A) | 189 s |
+| `make test` (872 unit tests, `make rules`, the leakage check, the block masters check, the block path bench, both sign-off runs) | 642 s |
+| total | 831 s |
 
 Block A, the proving block of the central cells, holds 192 instances on a
 core of 515.75 um2, 39.02 percent used before the tap_1 filler. At
