@@ -870,61 +870,6 @@ proc pathbench::measures {text names} {
     return $values
 }
 
-# Run a deck in its folder with the characteriser's settings and return
-# the checked log
-proc pathbench::simulate {folder deck finish} {
-    file mkdir $folder
-    set path [file join $folder paths.spice]
-    set log  [file join $folder paths.log]
-    file delete $path $log
-    sizing::write_file [file join $folder .spiceinit] [sizing::spiceinit]\n
-    sizing::write_file $path $deck
-    set here [pwd]
-    cd $folder
-    try {
-        set status [catch {exec [sizing::simulator] -b [file tail $path] 2>@1} text]
-    } finally {
-        cd $here
-    }
-    sizing::write_file $log $text
-    set kept [char::stops_at_end $text $finish]
-    if {$status} {
-        if {$kept eq $text} {
-            error "ngspice failed on $path, see $log"
-        }
-        if {[catch {batch_complaint $kept} kept]} {
-            error "ngspice failed on $path, see $log: $kept"
-        }
-    }
-    set text $kept
-    sizing::check_log $text
-    char::check_lines $text
-    return $text
-}
-
-# Log without the complaint of batch mode after the one transient ended
-# in the stop that char::stops_at_end excuses. ngspice then says that no
-# simulation ran and exits 1, though every measure was printed. The three
-# lines of that complaint and the exit line of Tcl's exec must all be
-# there, and nothing else is taken out.
-proc pathbench::batch_complaint {text} {
-    set complaint {
-        {^Error: incomplete or empty netlist$}
-        {^\s*or no "\.plot", "\.print", or "\.fourier" lines in batch mode;$}
-        {^no simulations run!$}
-        {^child process exited abnormally$}
-    }
-    set lines [split $text \n]
-    foreach pattern $complaint {
-        set index [lsearch -regexp $lines $pattern]
-        if {$index < 0} {
-            error "ngspice exited 1 without the complaint of batch mode"
-        }
-        set lines [lreplace $lines $index $index]
-    }
-    return [join $lines \n]
-}
-
 # ----------------------------------------------------------------------
 # Judgement
 # ----------------------------------------------------------------------
@@ -1039,7 +984,8 @@ proc pathbench::main {arguments} {
         sizing::check_section $models [dict get $bench corner process]
         lassign [deck $bench $models [char::options]] text names
         set finish [dict get [times [dict get $bench transition]] finish]
-        set log [simulate $run $text $finish]
+        file mkdir $run
+        set log [char::simulate [file join $run paths.spice] $text $finish]
         set paths [judge $bench [measures $log $names]]
     } message]} {
         puts "FAIL $message"

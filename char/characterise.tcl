@@ -529,25 +529,9 @@ proc char::characterise {cell corner_name netlist lef folder} {
 
     file delete -force $folder
     file mkdir $folder
-    sizing::write_file [file join $folder .spiceinit] [sizing::spiceinit]\n
     set deck [file join $folder $cell.spice]
-    sizing::write_file $deck [deck $cell $ports [file normalize $netlist] $corner $models $options]
-
-    set log [file join $folder $cell.log]
-    set here [pwd]
-    cd $folder
-    try {
-        set status [catch {exec [sizing::simulator] -b [file tail $deck] 2>@1} text]
-    } finally {
-        cd $here
-    }
-    sizing::write_file $log $text
-    if {$status} {
-        error "ngspice failed on $deck, see $log"
-    }
-    set text [stops_at_end $text [finish $cell]]
-    sizing::check_log $text
-    check_lines $text
+    set text [simulate $deck [deck $cell $ports [file normalize $netlist] $corner $models $options] \
+        [finish $cell]]
 
     set vdd [dict get $corner vdd]
     set states [states $inputs]
@@ -587,6 +571,60 @@ proc char::finish {cell} {
     variable start
     variable window
     return [expr {2 * $start + 2 * $window}]
+}
+
+# Run one deck in batch mode in its folder, beside a .spiceinit with the
+# characteriser's settings, keep its log beside it and return the log
+# once it has passed every check. finish is the stop time in ns.
+proc char::simulate {deck text finish} {
+    set folder [file dirname $deck]
+    set log [file rootname $deck].log
+    file delete $deck $log
+    sizing::write_file [file join $folder .spiceinit] [sizing::spiceinit]\n
+    sizing::write_file $deck $text
+    set here [pwd]
+    cd $folder
+    try {
+        set status [catch {exec [sizing::simulator] -b [file tail $deck] 2>@1} output]
+    } finally {
+        cd $here
+    }
+    sizing::write_file $log $output
+    set kept [stops_at_end $output $finish]
+    if {$status} {
+        if {$kept eq $output} {
+            error "ngspice failed on $deck, see $log"
+        }
+        if {[catch {batch_complaint $kept} kept]} {
+            error "ngspice failed on $deck, see $log: $kept"
+        }
+    }
+    sizing::check_log $kept
+    check_lines $kept
+    return $kept
+}
+
+# Log without the complaint of batch mode after the last transient ended
+# in the stop that stops_at_end excuses. ngspice then says that no
+# simulation ran and exits 1, though every measure was printed. The three
+# lines of that complaint and the exit line of Tcl's exec must all be
+# there, and nothing else is taken out.
+proc char::batch_complaint {text} {
+    set complaint {
+        {^Error: incomplete or empty netlist$}
+        {^\s*or no "\.plot", "\.print", or "\.fourier" lines in batch mode;$}
+        {^no simulations run!$}
+        {^child process exited abnormally$}
+    }
+    set lines [split $text \n]
+    foreach pattern $complaint {
+        set index [lsearch -regexp $lines $pattern]
+        if {$index < 0} {
+            error "ngspice exited 1 without the complaint of batch mode"
+        }
+        set lines [lreplace $lines $index $index]
+    }
+    return [join $lines \n]
 }
 
 # Log without the time-step failures that fall one rounding step short

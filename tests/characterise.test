@@ -155,6 +155,28 @@ test stop-other-abort {an abort without a stall at the end fails} -body {
     sizing::check_log [char::stops_at_end "tran simulation(s) aborted\n" 62]
 } -returnCodes error -result {ngspice reported: tran simulation(s) aborted}
 
+# The complaint of batch mode after an excused stop is taken out whole,
+# and an exit of 1 without it fails
+test stop-complaint-whole {the complaint of batch mode is taken out with nothing else} -body {
+    set text [join {
+        {delay_13            =  1.328869e-09 targ=  2.516369e-09 trig=  1.187500e-09}
+        {Error: incomplete or empty netlist}
+        {       or no ".plot", ".print", or ".fourier" lines in batch mode;}
+        {no simulations run!}
+        {delay_14            =  1.275201e-09 targ=  3.246270e-08 trig=  3.118750e-08}
+        {child process exited abnormally}
+    } \n]
+    char::batch_complaint $text
+} -result {delay_13            =  1.328869e-09 targ=  2.516369e-09 trig=  1.187500e-09
+delay_14            =  1.275201e-09 targ=  3.246270e-08 trig=  3.118750e-08}
+
+test stop-complaint-partial {an exit of 1 without the whole complaint fails} -body {
+    char::batch_complaint [join {
+        {Error: incomplete or empty netlist}
+        {child process exited abnormally}
+    } \n]
+} -returnCodes error -result {ngspice exited 1 without the complaint of batch mode}
+
 test lines-known {notes, node tables, measures and the own lines pass} -body {
     char::check_lines [join {
         "Doing analysis at TEMP = 25.000000 and TNOM = 27.000000"

@@ -404,28 +404,6 @@ test pathbench-run-1 {the bench on the built block A passes, one line a path} -b
         [regexp {^path_bench: PASS, 14 paths within 10 percent, the worst \S+ (rise|fall) at -?\d+\.\d\d percent, \d+\.\d s$} [last_line $output]]
 } -result {0 14 1}
 
-# The complaint of batch mode after an excused stop is taken out whole,
-# and an exit of 1 without it fails
-test pathbench-complaint-whole {the complaint of batch mode is taken out with nothing else} -body {
-    set text [join {
-        {delay_13            =  1.328869e-09 targ=  2.516369e-09 trig=  1.187500e-09}
-        {Error: incomplete or empty netlist}
-        {       or no ".plot", ".print", or ".fourier" lines in batch mode;}
-        {no simulations run!}
-        {delay_14            =  1.275201e-09 targ=  3.246270e-08 trig=  3.118750e-08}
-        {child process exited abnormally}
-    } \n]
-    pathbench::batch_complaint $text
-} -result {delay_13            =  1.328869e-09 targ=  2.516369e-09 trig=  1.187500e-09
-delay_14            =  1.275201e-09 targ=  3.246270e-08 trig=  3.118750e-08}
-
-test pathbench-complaint-partial {an exit of 1 without the whole complaint fails} -body {
-    pathbench::batch_complaint [join {
-        {Error: incomplete or empty netlist}
-        {child process exited abnormally}
-    } \n]
-} -returnCodes error -result {ngspice exited 1 without the complaint of batch mode}
-
 # ngspice 45 stops this deck one rounding step short of its stop time,
 # says that no simulation ran and exits 1, which the bench excuses
 test pathbench-run-2 {the bench judges block A with 13.1 fF on clk_n, 0.1 fF over its SDC load} -setup {
