@@ -2,6 +2,8 @@
 # block_area.tcl   Hand calculation of a block's area report
 # ----------------------------------------------------------------------
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] checks check_template.tcl]
+
 namespace eval area {
 
     # The site of Caloxa Architecture, section 2.2, in um. The values are
@@ -130,37 +132,19 @@ proc area::read_def {path} {
 # LEF
 # ----------------------------------------------------------------------
 
-# Width and height in um of every macro of some LEF files
+# Width and height in um of every macro of some LEF files, read by the
+# row template check's LEF reader
 proc area::read_sizes {paths} {
     if {[llength $paths] == 0} {
         error "no LEF file to read sizes from"
     }
     set sizes [dict create]
     foreach path $paths {
-        set macro ""
-        set number 0
-        foreach line [split [read_text $path LEF] \n] {
-            incr number
-            set line [string trim $line]
-            if {[regexp {^MACRO\s+(\S+)$} $line -> name]} {
-                set macro $name
-            } elseif {$macro ne "" && [regexp {^SIZE\s} $line]} {
-                if {![regexp {^SIZE\s+([0-9]+\.?[0-9]*)\s+BY\s+([0-9]+\.?[0-9]*)\s*;$} $line -> width height]} {
-                    error "$path line $number: unparsed size: $line"
-                }
-                if {[dict exists $sizes $macro]} {
-                    error "$path line $number: a second size of $macro"
-                }
-                dict set sizes $macro [list $width $height]
-            } elseif {$macro ne "" && $line eq "END $macro"} {
-                if {![dict exists $sizes $macro]} {
-                    error "$path line $number: macro $macro has no size"
-                }
-                set macro ""
+        dict for {macro fields} [check_template::read_cell_lef $path] {
+            if {[dict exists $sizes $macro]} {
+                error "$path: a second size of $macro"
             }
-        }
-        if {$macro ne ""} {
-            error "$path: macro $macro has no end"
+            dict set sizes $macro [dict get $fields size]
         }
     }
     return $sizes

@@ -120,14 +120,14 @@ test block_area-no-core {a report without its core area fails} -body {
 
 test block_area-garbled-lef {a LEF size without its height fails} -body {
     refusal {area::read_sizes [list [case area_garbled.lef]]}
-} -result {area_garbled.lef line 7: unparsed size: SIZE 2.880 BY ;}
+} -result {area_garbled.lef:7: unparsed line: SIZE 2.880 BY ;}
 
 test block_area-absent {a missing DEF, report or LEF fails, and so does no LEF at all} -body {
     list [refusal {area::read_def [case area_absent.def]}] \
         [refusal {area::read_report [case area_absent.txt]}] \
         [refusal {area::read_sizes [list [case area_absent.lef]]}] \
         [refusal {area::read_sizes {}}]
-} -result {{cannot read DEF area_absent.def} {cannot read area report area_absent.txt} {cannot read LEF area_absent.lef} {no LEF file to read sizes from}}
+} -result {{cannot read DEF area_absent.def} {cannot read area report area_absent.txt} {area_absent.lef: no such file} {no LEF file to read sizes from}}
 
 test block_area-unknown-master {a component whose master has no LEF size fails} -body {
     set lefs [list [file join $root lef caloxa__inv_1.lef]]
