@@ -475,10 +475,12 @@ proc pathbench::read_sdc {path ports} {
     set constraint [dict create clocks {} transitions {} loads {}]
     set interpreter [interp create -safe]
     try {
-        foreach command {create_clock set_input_transition set_load set_output_delay
-                         set_max_delay set_max_transition} {
+        foreach command {create_clock set_output_delay set_max_delay set_max_transition} {
             interp alias $interpreter $command {} pathbench::sdc_$command
         }
+        interp alias $interpreter set_input_transition {} \
+            pathbench::sdc_port_value set_input_transition transitions
+        interp alias $interpreter set_load {} pathbench::sdc_port_value set_load loads
         interp alias $interpreter get_ports {} pathbench::sdc_get_ports $ports
         interp alias $interpreter unknown {} pathbench::sdc_unknown
         $interpreter eval $text
@@ -548,27 +550,16 @@ proc pathbench::sdc_create_clock {args} {
         port $port period $period fall [lindex $waveform 1]]
 }
 
-proc pathbench::sdc_set_input_transition {args} {
+# A value on some ports, kept under key for each port
+proc pathbench::sdc_port_value {command key args} {
     variable constraint
     if {[llength $args] != 2} {
-        error "set_input_transition takes a value and ports, no options: $args"
+        error "$command takes a value and ports, no options: $args"
     }
     lassign $args value ports
-    sdc_value set_input_transition $value
+    sdc_value $command $value
     foreach port $ports {
-        dict set constraint transitions $port $value
-    }
-}
-
-proc pathbench::sdc_set_load {args} {
-    variable constraint
-    if {[llength $args] != 2} {
-        error "set_load takes a value and ports, no options: $args"
-    }
-    lassign $args value ports
-    sdc_value set_load $value
-    foreach port $ports {
-        dict set constraint loads $port $value
+        dict set constraint $key $port $value
     }
 }
 
