@@ -225,7 +225,7 @@ block: $(BLOCKS:%=$(BUILD)/block/%/final.gds) $(BLOCKS:%=$(BUILD)/block/%/report
 .SECONDARY: $(foreach name,synth.v final.odb final.def final.v final.spef area.txt, \
                 $(BLOCKS:%=$(BUILD)/block/%/$(name)))
 
-$(BUILD)/block/%/synth.v: block/%/$$*.v block/%/floorplan.tcl block/synth.tcl \
+$(BUILD)/block/%/synth.v: block/%/$$*.v block/%/floorplan.tcl block/synth.tcl block/environment.tcl \
                           $(BUILD)/lib/caloxa__tt_025C_3v30.lib
 	@mkdir -p $(@D)
 	rm -f $@
@@ -236,14 +236,15 @@ $(BUILD)/block/%/synth.v: block/%/$$*.v block/%/floorplan.tcl block/synth.tcl \
 # One thread and a fixed routing seed, so that a run repeats exactly
 $(BUILD)/block/%/final.odb $(BUILD)/block/%/final.def $(BUILD)/block/%/final.v \
 $(BUILD)/block/%/final.spef $(BUILD)/block/%/area.txt: \
-        $(BUILD)/block/%/synth.v block/%/floorplan.tcl block/flow.tcl $(BLOCK_CELLS) \
+        $(BUILD)/block/%/synth.v block/%/floorplan.tcl block/flow.tcl block/environment.tcl $(BLOCK_CELLS) \
         $(BUILD)/lib/caloxa__ss_100C_3v00.lib
 	rm -f $(@D)/final.odb $(@D)/final.def $(@D)/final.v $(@D)/final.spef $(@D)/area.txt
 	CALOXA_BLOCK=$* CALOXA_BUILD=$(BUILD) CALOXA_RUN=$(@D) openroad -no_init -no_splash -threads 1 -exit block/flow.tcl \
 	    > $(@D)/flow.log 2>&1 || { tail -40 $(@D)/flow.log; exit 1; }
 	@test -s $(@D)/final.odb
 
-$(BUILD)/block/%/final.gds: $(BUILD)/block/%/final.def block/gds.tcl block/magic_feedback.tcl layout/magic_step.tcl \
+$(BUILD)/block/%/final.gds: $(BUILD)/block/%/final.def block/gds.tcl block/magic_feedback.tcl block/environment.tcl \
+                            layout/magic_step.tcl \
                             $(CELLS:%=$(BUILD)/mag/%.mag)
 	@mkdir -p $(RUNHOME)/block_$*
 	rm -f $@
@@ -253,7 +254,7 @@ $(BUILD)/block/%/final.gds: $(BUILD)/block/%/final.def block/gds.tcl block/magic
 	@test -s $@
 
 $(BUILD)/block/%/reports/$(BLOCK_TIMING): $(BUILD)/block/%/final.v $(BUILD)/block/%/final.spef \
-                                          block/%/$$*.sdc block/timing.tcl \
+                                          block/%/$$*.sdc block/timing.tcl block/environment.tcl \
                                           $(BUILD)/lib/caloxa__ss_100C_3v00.lib
 	@mkdir -p $(@D)
 	rm -f $@

@@ -7,11 +7,8 @@
 # CALOXA_BUILD the build folder that holds the views and CALOXA_RUN the
 # run folder that receives every output.
 
-foreach name {CALOXA_BLOCK CALOXA_BUILD CALOXA_RUN PDK_ROOT PDK FLOW_HOME} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        error "flow.tcl: $name is not set"
-    }
-}
+source [file join [file dirname [file normalize [info script]]] environment.tcl]
+environment::require {CALOXA_BLOCK CALOXA_BUILD CALOXA_RUN FLOW_HOME}
 set block $::env(CALOXA_BLOCK)
 set run   $::env(CALOXA_RUN)
 set build $::env(CALOXA_BUILD)
@@ -27,16 +24,12 @@ foreach name $outputs {
 # Views
 # ----------------------------------------------------------------------
 
-set tech_lef [file join $::env(PDK_ROOT) $::env(PDK) \
-    libs.ref sky130_fd_sc_hd techlef sky130_fd_sc_hd__nom.tlef]
 set rc_rules [file join $::env(FLOW_HOME) platforms sky130hd rcx_patterns.rules]
-foreach path [list $tech_lef $rc_rules] {
-    if {![file readable $path]} {
-        error "flow.tcl: cannot read $path"
-    }
+if {![file readable $rc_rules]} {
+    error "flow.tcl: cannot read $rc_rules"
 }
 
-read_lef $tech_lef
+read_lef [environment::tech_lef]
 read_lef [file join $build lef caloxa_site.lef]
 foreach lef [lsort [glob [file join $build lef caloxa__*.lef]]] {
     read_lef $lef

@@ -6,11 +6,8 @@
 # CALOXA_BLOCK naming the folder under block/, CALOXA_BUILD the build
 # folder and CALOXA_RUN the run folder.
 
-foreach name {CALOXA_BLOCK CALOXA_BUILD CALOXA_RUN PDK_ROOT PDK} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        error "gds.tcl: $name is not set"
-    }
-}
+source [file join [file dirname [file normalize [info script]]] environment.tcl]
+environment::require {CALOXA_BLOCK CALOXA_BUILD CALOXA_RUN}
 set run $::env(CALOXA_RUN)
 source [file join block $::env(CALOXA_BLOCK) floorplan.tcl]
 set top $floorplan::top
@@ -18,15 +15,12 @@ set gds [file join $run final.gds]
 file delete $gds
 source block/magic_feedback.tcl
 
-set tech_lef [file join $::env(PDK_ROOT) $::env(PDK) \
-    libs.ref sky130_fd_sc_hd techlef sky130_fd_sc_hd__nom.tlef]
-
 drc off
 snap internal
 
 # The technology LEF gives the vias that the DEF names, and the cells
 # come from their .mag views, never from their LEF abstracts
-lef read $tech_lef
+lef read [environment::tech_lef]
 addpath [file join $::env(CALOXA_BUILD) mag]
 def read [file join $run final.def]
 load $top

@@ -15,15 +15,7 @@ namespace eval masters {
 namespace eval sizing {}
 
 source [file join $masters::root sizing inputs.tcl]
-
-# Environment variables that must be set
-proc masters::require {names} {
-    foreach name $names {
-        if {![info exists ::env($name)] || $::env($name) eq ""} {
-            error "$name is not set"
-        }
-    }
-}
+source [file join $masters::here environment.tcl]
 
 # ----------------------------------------------------------------------
 # Configuration
@@ -116,9 +108,7 @@ proc masters::row_cells {path} {
 # The technology, site and cell LEFs under a DEF
 proc masters::read_views {} {
     variable lef_folder
-    require {PDK_ROOT PDK}
-    set tech_lef [file join $::env(PDK_ROOT) $::env(PDK) \
-        libs.ref sky130_fd_sc_hd techlef sky130_fd_sc_hd__nom.tlef]
+    set tech_lef [environment::tech_lef]
     set site_lef [file join $lef_folder caloxa_site.lef]
     set cell_lefs [lsort [glob -nocomplain -directory $lef_folder caloxa__*.lef]]
     if {[llength $cell_lefs] == 0} {
@@ -203,7 +193,7 @@ proc masters::compare {counts rows} {
 
 proc masters::run {} {
     variable lef_folder
-    require {CALOXA_CONFIG CALOXA_DESIGN}
+    environment::require {CALOXA_CONFIG CALOXA_DESIGN}
     if {[info exists ::env(CALOXA_LEF)] && $::env(CALOXA_LEF) ne ""} {
         set lef_folder $::env(CALOXA_LEF)
     }

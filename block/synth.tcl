@@ -8,11 +8,8 @@
 
 yosys -import
 
-foreach name {CALOXA_BLOCK CALOXA_BUILD CALOXA_RUN} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        error "synth.tcl: $name is not set"
-    }
-}
+source [file join [file dirname [file normalize [info script]]] environment.tcl]
+environment::require {CALOXA_BLOCK CALOXA_BUILD CALOXA_RUN}
 set block   $::env(CALOXA_BLOCK)
 set run     $::env(CALOXA_RUN)
 set liberty [file join $::env(CALOXA_BUILD) lib caloxa__tt_025C_3v30.lib]

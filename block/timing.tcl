@@ -6,11 +6,8 @@
 # project's root, with CALOXA_BLOCK, CALOXA_BUILD, CALOXA_RUN and
 # CALOXA_REPORT.
 
-foreach name {CALOXA_BLOCK CALOXA_BUILD CALOXA_RUN CALOXA_REPORT} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        error "timing.tcl: $name is not set"
-    }
-}
+source [file join [file dirname [file normalize [info script]]] environment.tcl]
+environment::require {CALOXA_BLOCK CALOXA_BUILD CALOXA_RUN CALOXA_REPORT}
 set block  $::env(CALOXA_BLOCK)
 set run    $::env(CALOXA_RUN)
 set report $::env(CALOXA_REPORT)

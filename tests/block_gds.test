@@ -82,7 +82,7 @@ test gds-built {the built block's log is clean and its feedback is eight stubs} 
 test gds-missing-cell {a DEF component whose cell Magic cannot find fails the step} -setup {
     file delete -force $scratch
     file mkdir [file join $scratch block spine] [file join $scratch build block spine]
-    foreach name {gds.tcl magic_feedback.tcl} {
+    foreach name {gds.tcl magic_feedback.tcl environment.tcl} {
         file copy [file join $root block $name] [file join $scratch block $name]
     }
     file copy [file join $root block spine floorplan.tcl] [file join $scratch block spine]

@@ -31,7 +31,9 @@ proc write_text {path text} {
 proc make_root {} {
     file delete -force $::scratch
     file mkdir [file join $::scratch block spine] [file join $::scratch build block spine]
-    file copy [file join $::root block timing.tcl] [file join $::scratch block]
+    foreach name {timing.tcl environment.tcl} {
+        file copy [file join $::root block $name] [file join $::scratch block]
+    }
     foreach name {floorplan.tcl spine.sdc} {
         file copy [file join $::root block spine $name] [file join $::scratch block spine]
     }
