@@ -8,16 +8,21 @@ namespace eval magic_feedback {
     variable known {^CIF error in cell \S+, layer HVI: parent and child disagree on CIF$}
 }
 
-# Entries of a script written by Magic's "feedback save", each a list of
-# the box in um and the message. scale is um per internal unit.
-proc magic_feedback::read_entries {path scale} {
+# Lines of a file, or an error that names it as what
+proc magic_feedback::read_lines {path what} {
     if {![file readable $path]} {
-        error "cannot read feedback file $path"
+        error "cannot read $what $path"
     }
     set handle [open $path r]
     set lines [split [read $handle] \n]
     close $handle
+    return $lines
+}
 
+# Entries of a script written by Magic's "feedback save", each a list of
+# the box in um and the message. scale is um per internal unit.
+proc magic_feedback::read_entries {path scale} {
+    set lines [read_lines $path "feedback file"]
     set entries {}
     set where {}
     set number 0
@@ -65,12 +70,7 @@ proc magic_feedback::judge {entries} {
 # Lines of a Magic log in which the DEF or LEF reader reports an error.
 # Those readers print their errors and go on without a feedback entry.
 proc magic_feedback::log_errors {path} {
-    if {![file readable $path]} {
-        error "cannot read Magic log $path"
-    }
-    set handle [open $path r]
-    set lines [split [read $handle] \n]
-    close $handle
+    set lines [read_lines $path "Magic log"]
     set errors {}
     set number 0
     foreach line $lines {
