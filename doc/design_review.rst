@@ -1876,10 +1876,15 @@ its findings, each with its fix.
        rounding step short of the stop time and exited 1, and the bench
        failed on the exit status before the stop could be excused.
      - medium
-     - The bench lets an exit of 1 through only with that excused stop and
-       the whole complaint of batch mode that follows it.
-     - ``pathbench-run-2``, ``pathbench-complaint-whole`` and
-       ``pathbench-complaint-partial`` in ``tests/path_bench.test``.
+     - The characteriser and the bench run ngspice through one procedure,
+       ``char::simulate``, which lets an exit of 1 through only with that
+       excused stop and the whole complaint of batch mode that follows it.
+       The characteriser's last transient of a grid could end the same
+       way, so the fix lies in the shared procedure.
+     - ``pathbench-run-2`` in ``tests/path_bench.test``, and
+       ``stop-complaint-whole`` and ``stop-complaint-partial`` in
+       ``tests/characterise.test``. ``make lib`` wrote the same Liberty
+       files through the shared procedure.
    * - D3
      - The filler's supply pins were on no net in the database.
      - ``filler_placement`` ran after ``global_connect``, so 161 tap_1 had

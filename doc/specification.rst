@@ -1980,11 +1980,12 @@ that the clock reaches but the report leaves out, on a failed measure and on
 any ngspice line that the characteriser does not know.
 ``tests/path_bench.test`` holds each of these cases.
 
-ngspice in batch mode exits 1 when its one transient ends in the stop one
+ngspice in batch mode exits 1 when its last transient ends in the stop one
 rounding step short of the stop time that the characteriser excuses, and
-says that no simulation ran, though every measure was printed. The bench
-lets that exit through only together with that stop and the whole of that
-complaint, which a load of 13.1 fF on ``clk_n`` brings about.
+says that no simulation ran, though every measure was printed. A load of
+13.1 fF on ``clk_n`` brings this about. The bench runs its deck through
+``char::simulate``, the characteriser's own run procedure, which lets that
+exit through only together with that stop and the whole of that complaint.
 
 The table below gives the figures of ``make check-block-timing`` at commit
 5667210 on block A, built by ``make block`` at the same commit. The bench
