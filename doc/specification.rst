@@ -1491,7 +1491,10 @@ rise and fall together give the energy of a cycle.
 ngspice 45 ends some runs of the grid with a time step of about 1e-23 s at
 the stop time and calls the run aborted, after every measured window. The
 characteriser lets that failure through only at the stop time and with a step
-under 1e-20 s. Any other stall fails the cell.
+under 1e-20 s. Any other stall fails the cell. When the last run of a deck ends
+that way, ngspice in batch mode also says that no simulation ran and exits 1,
+and ``char::simulate`` lets that exit through only with that stop and the
+whole of that complaint.
 
 The characteriser handles cells of one input and cells of none. A cell of more
 inputs stops the run with a message, so the side states of section 7 come
